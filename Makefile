@@ -1,0 +1,59 @@
+# pan-vernier build
+
+COSIM_RTL := rtl/lap_counter.sv rtl/decoder.sv rtl/tdc_logic.sv rtl/tdc_cosim.sv
+COSIM := build/cosim
+PYTEST ?= python3 -m pytest -v -s
+
+.PHONY: all cosim lint test test-python test-logic test-cosim signoff convert clean
+
+all: cosim
+
+cosim: $(COSIM)/tdc_cosim.so
+
+# Build the d_cosim library
+# vlnggen names its output after a .v source and finds none among .sv files,
+# so it writes .so and _obj_dir, and ngspice exits 0 even when it fails. The
+# ports of the generated inputs.h and outputs.h are checked because d_cosim
+# takes its vector bits in that order.
+$(COSIM)/tdc_cosim.so: $(wildcard rtl/*.sv) Makefile
+	rm -rf $(COSIM)
+	mkdir -p $(COSIM)
+	cd $(COSIM) && ngspice vlnggen -- --top-module tdc_cosim -Wall \
+		$(addprefix $(CURDIR)/,$(COSIM_RTL)) > vlnggen.log 2>&1 || (cat vlnggen.log; false)
+	@test -f $(COSIM)/.so || (cat $(COSIM)/vlnggen.log; echo "vlnggen built no library"; false)
+	@printf '%s\n' '/* Generated code: do not edit. */' 'VL_DATA(,in3,24,0)' \
+		'VL_DATA(,in2,25,0)' 'VL_DATA(,in1,25,0)' 'VL_DATA(,in0,25,0)' \
+		| cmp -s - $(COSIM)/_obj_dir/inputs.h \
+		|| (echo "unexpected d_cosim input ports:"; cat $(COSIM)/_obj_dir/inputs.h; false)
+	@printf '%s\n' '/* Generated code: do not edit. */' 'VL_DATA(,out,21,0)' \
+		| cmp -s - $(COSIM)/_obj_dir/outputs.h \
+		|| (echo "unexpected d_cosim output ports:"; cat $(COSIM)/_obj_dir/outputs.h; false)
+	mv $(COSIM)/.so $@
+
+lint:
+	verilator --lint-only -Wall --top-module tdc_cosim $(COSIM_RTL)
+
+# Run the project's tests, then sign off every configuration
+test: test-python signoff
+
+test-python: cosim
+	$(PYTEST) tests
+
+signoff: cosim
+	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+# Convert the twelve intervals once at typical
+convert: cosim
+	signoff sim signoff/tdc.toml convert --corner tt
+
+test-logic:
+	$(PYTEST) tests/test_decoder.py
+
+test-cosim: cosim
+	$(PYTEST) tests/test_cosim.py
+
+clean:
+	rm -rf $(COSIM)

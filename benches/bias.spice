@@ -1,0 +1,2 @@
+* ring load bias
+.param vctrl_bias=0

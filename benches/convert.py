@@ -1,0 +1,81 @@
+"""Twelve fixed intervals through the whole converter."""
+
+import sys
+
+from convert_measure import MeasureError, average_current, fit_error, fitted_step_ps, min_step
+from converter_deck import charge_window_ns, deck_text, environment, ring_x_leads, run_all
+
+INTERVALS_NS = [-1.000, -0.818, -0.636, -0.455, -0.273, -0.091,
+                0.091, 0.273, 0.455, 0.636, 0.818, 1.000]
+PRIMING_NS = 0.3
+RUNS = 4
+WORKERS = 4
+
+
+def run_plan(run):
+    """Interleave the intervals so that every run holds both signs."""
+    return [INTERVALS_NS[index] for index in range(run, len(INTERVALS_NS), RUNS)]
+
+
+def main():
+    header, netlist, folder = environment()
+
+    # write and run the four decks
+    plans = []
+    for run in range(RUNS):
+        intervals = [PRIMING_NS] + run_plan(run)
+        deck = deck_text(intervals, header, netlist, f"converter run {run}")
+        plans.append((folder / f"run{run}", deck, len(intervals)))
+    print(f"running {RUNS} converter runs, {WORKERS} at a time", flush=True)
+    outcomes = run_all(plans, WORKERS)
+
+    # collect codes of the measured frames
+    codes = {}
+    leads = []
+    failures = []
+    charges, durations = [], []
+    for run, (frames, figures, cpu) in enumerate(outcomes):
+        print(f"run {run}: {cpu:.0f} s of CPU", flush=True)
+        print(f"cpu_s_run{run} = {cpu:.1f}")
+        charges.append(-figures["idd_charge"])
+        window = charge_window_ns(len(frames))
+        durations.append((window[1] - window[0]) * 1e-9)
+        if frames[0]["valid"]:
+            failures.append(f"run {run}: the priming frame reads valid")
+        leads += ring_x_leads(folder / f"run{run}")[1:]
+        for interval, frame in zip(run_plan(run), frames[1:]):
+            codes[interval] = frame["code"]
+            label = f"{'m' if interval < 0 else 'p'}{abs(round(interval * 1000)):04d}"
+            print(f"T {interval:+.3f} ns: code {frame['code']:+d}, valid {int(frame['valid'])}, "
+                  f"done {int(frame['done'])}, sign {int(frame['sign'])}, M {frame['m']}", flush=True)
+            print(f"code_{label} = {frame['code']}")
+            if not frame["valid"]:
+                failures.append(f"T {interval:+.3f} ns: VALID low")
+
+    # transfer-curve figures, only from frames that all read valid
+    print(f"idd_ua = {average_current(charges, durations) * 1e6:.1f}")
+    for failure in failures:
+        print(f"failure: {failure}")
+    if failures:
+        print("transfer-curve figures withheld: a measured frame is not valid")
+        return 0
+    intervals = sorted(codes)
+    values = [codes[interval] for interval in intervals]
+    print(f"min_step_codes = {min_step(intervals, values):g}")
+    print(f"fit_error_lsb = {fit_error(intervals, values):.3f}")
+    try:
+        step = fitted_step_ps(intervals, values)
+    except MeasureError as error:
+        print(f"fitted step: {error}")
+        return 0
+    print(f"step_ps = {step:.3f}")
+
+    # frames whose stop came 1 to 7 steps before the next X tap
+    in_steps = [lead * 1e12 / step for lead in leads]
+    print("stop lead over the next X tap, in steps: " + " ".join(f"{lead:.1f}" for lead in in_steps))
+    print(f"stops_before_tap = {sum(1 for lead in in_steps if 1 <= lead <= 7)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,258 @@
+"""Whole-converter transient runs with the logic in d_cosim."""
+
+import os
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from convert_measure import MeasureError, parse_figures, stop_leads
+
+ROOT = Path(__file__).resolve().parents[1]
+COSIM_LIBRARY = ROOT / "build" / "cosim" / "tdc_cosim.so"
+BIAS_FILE = ROOT / "benches" / "bias.spice"
+
+PERIOD_NS = 20.0
+FIRST_FALL_NS = 5.0
+START_DELAY_NS = 2.5
+READ_DELAY_NS = 3.0
+EDGE_PS = 50
+SOURCE_OHMS = 50
+PULSE_NS = 4.0
+LOG_FAILURES = ["error", "cannot open", "failed", "mismatched", "timestep too small",
+                "aborted", "no such vector"]
+
+
+def clock_fall_ns(frame):
+    return FIRST_FALL_NS + PERIOD_NS * frame
+
+
+def read_time_ns(frame):
+    return clock_fall_ns(frame) + PERIOD_NS / 2 + READ_DELAY_NS
+
+
+def charge_window_ns(frames):
+    """Supply charge is taken over the measured frames, the priming frame left out."""
+    return clock_fall_ns(1) - 1.0, clock_fall_ns(frames) - 1.0
+
+
+def _edge_source(name, node, rises_ns):
+    """Pulses that rise at the given times and fall 4 ns later or just before the next rise."""
+    points = ["0 0"]
+    rises = sorted(rises_ns)
+    for index, rise in enumerate(rises):
+        fall = rise + PULSE_NS
+        if index + 1 < len(rises):
+            fall = min(fall, rises[index + 1] - 0.1)
+        points += [f"{rise:.4f}n 0", f"{rise + EDGE_PS / 1000:.4f}n {{vdd}}",
+                   f"{fall:.4f}n {{vdd}}", f"{fall + EDGE_PS / 1000:.4f}n 0"]
+    return [f"v{name} {node}_source 0 pwl({' '.join(points)})",
+            f"r{name} {node}_source {node} {SOURCE_OHMS}"]
+
+
+def interval_edges(interval_ns):
+    """START 2.5 ns after CLK falls and STOP the interval later, relative to CLK falling."""
+    return {"start": [START_DELAY_NS], "stop": [START_DELAY_NS + interval_ns]}
+
+
+def _bus(prefix, count):
+    return " ".join(f"{prefix}{index}" for index in range(count))
+
+
+def deck_text(intervals_ns, header, netlist, title):
+    """A deck that resets the converter and converts one interval per frame."""
+    return edges_deck_text([interval_edges(interval) for interval in intervals_ns], header, netlist, title)
+
+
+def edges_deck_text(frame_edges, header, netlist, title):
+    """A deck that resets the converter and applies the given START and STOP edges in each frame."""
+    frames = len(frame_edges)
+    start_times = [clock_fall_ns(n) + t for n, edges in enumerate(frame_edges) for t in edges["start"]]
+    stop_times = [clock_fall_ns(n) + t for n, edges in enumerate(frame_edges) for t in edges["stop"]]
+    end_ns = clock_fall_ns(frames) + 1.0
+    charge_from_ns, charge_to_ns = charge_window_ns(frames)
+
+    lines = [f"* {title}",
+             f".include {header}",
+             f".include {netlist}",
+             f".include {ROOT / 'spice' / 'saff_matrix.spice'}",
+             f".include {ROOT / 'spice' / 'tdc_core.spice'}",
+             f".include {BIAS_FILE}",
+             "",
+             "* supplies and bias",
+             "vdda vdda 0 {vdd}",
+             "vddd vddd 0 {vdd}",
+             "vctrl vctrl_source 0 {vctrl_bias}",
+             "rctrl vctrl_source vctrl 10",
+             "",
+             "* clock, reset and the two edges"]
+    lines += [f"vclk clk_source 0 pulse({{vdd}} 0 {FIRST_FALL_NS}n {EDGE_PS}p {EDGE_PS}p "
+              f"{PERIOD_NS / 2 - EDGE_PS / 1000}n {PERIOD_NS}n)",
+              f"rclk clk_source clk {SOURCE_OHMS}",
+              f"vrst rstb_source 0 pwl(0 0 2n 0 {2 + EDGE_PS / 1000}n {{vdd}})",
+              f"rrst rstb_source rstb {SOURCE_OHMS}"]
+    lines += _edge_source("start", "start", start_times)
+    lines += _edge_source("stop", "stop", stop_times)
+    lines += ["",
+              "* converter core",
+              f"xcore start stop clk rstb vctrl {_bus('q', 81)}",
+              f"+ {_bus('xt', 9)} {_bus('yt', 9)} sign done vdda 0 tdc_core",
+              ""]
+    lines += cosim_lines()
+    lines += ["",
+              ".control",
+              "set num_threads=1",
+              "save " + " ".join(["v(done)", "v(sign)", "i(vdda)", "v(xcore.enx)"]
+                                 + [f"v(code{bit})" for bit in range(8)]
+                                 + ["v(valid)", "v(ovr)"] + [f"v(m{bit})" for bit in range(12)]
+                                 + [f"v(xcore.xn{node})" for node in range(9)]),
+              f"tran 5p {end_ns:.3f}n 0 0.5n",
+              "set wr_singlescale",
+              "wrdata ring_x.txt v(xcore.enx) " + " ".join(f"v(xcore.xn{node})" for node in range(9)),
+              f"meas tran idd_charge integ i(vdda) from={charge_from_ns:.3f}n to={charge_to_ns:.3f}n"]
+    for frame in range(frames):
+        at = f"{read_time_ns(frame):.3f}n"
+        signals = ([f"code{bit}" for bit in range(8)] + ["valid", "ovr", "done", "sign"]
+                   + [f"m{bit}" for bit in range(12)])
+        for signal in signals:
+            name = f"f{frame}_{signal}"
+            lines.append(f"meas tran {name} find v({signal}) at={at}")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def _continued(names, per_line=12):
+    return ["+ " + " ".join(names[index:index + per_line]) for index in range(0, len(names), per_line)]
+
+
+def cosim_lines():
+    """Bridges and the d_cosim instance of the lap counters and decoder."""
+    analog_in = (["rstb", "clk", "sign", "done"] + [f"xt{p}" for p in range(9)]
+                 + [f"yt{p}" for p in range(9)] + [f"q{index}" for index in range(81)])
+    digital_in = [f"d_{name}" for name in analog_in]
+    digital_out = ([f"d_code{bit}" for bit in range(8)] + ["d_valid", "d_ovr"]
+                   + [f"d_m{bit}" for bit in range(12)])
+    analog_out = [name[2:] for name in digital_out]
+
+    # the wrapper takes its input vector and gives its output vector MSB first
+    lines = ["* logic in d_cosim, every delay set",
+             ".model tdc_to_logic adc_bridge in_low={0.45*vdd} in_high={0.55*vdd} "
+             "rise_delay=10p fall_delay=10p",
+             "Alogic_in ["]
+    lines += _continued(analog_in) + ["+ ] ["] + _continued(digital_in) + ["+ ] tdc_to_logic"]
+    lines += [f'.model tdc_logic d_cosim simulation="{COSIM_LIBRARY}" delay=100p', "Alogic ["]
+    lines += _continued(digital_in[::-1]) + ["+ ] ["] + _continued(digital_out[::-1]) + ["+ ] tdc_logic"]
+    lines += [".model tdc_to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} "
+              "t_rise=50p t_fall=50p",
+              "Alogic_out ["]
+    lines += _continued(digital_out) + ["+ ] ["] + _continued(analog_out) + ["+ ] tdc_to_analog"]
+
+    # load every logic input with a gate like the logic's own
+    lines += ["", "* logic input loads",
+              ".subckt logic_input A VDD VSS",
+              "XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+              "XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88",
+              ".ends logic_input"]
+    lines += [f"xload_{name} {name} vddd 0 logic_input" for name in analog_in[2:]]
+    return lines
+
+
+def _bits(figures, frame, prefix, count):
+    value = 0
+    for bit in range(count):
+        level = figures[f"f{frame}_{prefix}{bit}"]
+        value |= (1 if level > 0.9 else 0) << bit
+    return value
+
+
+def frame_results(figures, frames):
+    """Decode the sampled logic outputs of every frame."""
+    results = []
+    for frame in range(frames):
+        code = _bits(figures, frame, "code", 8)
+        if code >= 128:
+            code -= 256
+        results.append({
+            "code": code,
+            "valid": figures[f"f{frame}_valid"] > 0.9,
+            "ovr": figures[f"f{frame}_ovr"] > 0.9,
+            "done": figures[f"f{frame}_done"] > 0.9,
+            "sign": figures[f"f{frame}_sign"] > 0.9,
+            "m": _bits(figures, frame, "m", 12),
+        })
+    return results
+
+
+def figure_names(frames):
+    names = ["idd_charge"]
+    for frame in range(frames):
+        names += [f"f{frame}_{signal}" for signal in
+                  [f"code{bit}" for bit in range(8)] + ["valid", "ovr", "done", "sign"]
+                  + [f"m{bit}" for bit in range(12)]]
+    return names
+
+
+def log_failure(text):
+    """The first sign of a failed simulation in an ngspice log, or None."""
+    # the first operating-point method may fail while a later one converges
+    lowered = text.lower().replace("warning: dynamic gmin stepping failed", "")
+    for sign in LOG_FAILURES:
+        if sign in lowered:
+            return sign
+    return None
+
+
+def run_one(folder, deck):
+    """Run one deck with ngspice in its own folder; returns (log text, CPU seconds)."""
+    folder.mkdir(parents=True, exist_ok=True)
+    deck_path = folder / "run.sp"
+    deck_path.write_text(deck)
+    log_path = folder / "run.log"
+    with open(log_path, "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", str(deck_path)], cwd=folder,
+                                   stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    text = log_path.read_text(errors="replace")
+    failure = log_failure(text)
+    if failure:
+        raise MeasureError(f"ngspice in {folder} reports: {failure}")
+    if os.waitstatus_to_exitcode(status) != 0:
+        raise MeasureError(f"ngspice failed in {folder} (exit {os.waitstatus_to_exitcode(status)})")
+    return text, usage.ru_utime + usage.ru_stime
+
+
+def run_all(plans, workers):
+    """Run several (folder, deck, frames) plans side by side, one thread each."""
+    def task(plan):
+        folder, deck, frames = plan
+        text, cpu = run_one(folder, deck)
+        figures = parse_figures(text, figure_names(frames))
+        return frame_results(figures, frames), figures, cpu
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(task, plans))
+
+
+def environment():
+    """The sign-off run's header, netlist and folder; every one must exist."""
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        sys.exit("missing environment: " + ", ".join(missing))
+    for path in [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], COSIM_LIBRARY, BIAS_FILE]:
+        if not Path(path).is_file():
+            sys.exit(f"missing file: {path} (run make first)")
+    return os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], Path(os.environ["SIGNOFF_DIR"])
+
+
+def ring_x_leads(folder):
+    """Lead of every stop of ring X over its next tap, from the run's ring_x.txt, in seconds."""
+    path = Path(folder) / "ring_x.txt"
+    if not path.is_file():
+        raise MeasureError(f"missing {path}")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 11:
+        raise MeasureError(f"{path} has {data.shape[1]} columns, expected 11")
+    return stop_leads(data[:, 0], data[:, 1], [data[:, column] for column in range(2, 11)], 0.9)

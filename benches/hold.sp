@@ -1,0 +1,159 @@
+* held ring phase across a long gated-off interval
+
+.param stop=5.4n hold=0.2n
+
+* supplies and load bias
+vdd vdd 0 {vdd}
+vctrl vctrl_source 0 0
+rctrl vctrl_source vctrl 10
+
+* reset, run, stop both rings together, hold, restart
+vrst rstb_source 0 pwl(0 0 0.3n 0 0.35n {vdd})
+rrst rstb_source rstb 50
+ven en_source 0 pwl(0 0 0.4n 0 0.45n {vdd} {stop} {vdd} {stop+50p} 0 {stop+hold} 0 {stop+hold+50p} {vdd})
+renx en_source enx 50
+reny en_source eny 50
+venb enb_source 0 pwl(0 {vdd} 0.4n {vdd} 0.45n 0 {stop} 0 {stop+50p} {vdd} {stop+hold} {vdd} {stop+hold+50p} 0)
+renxb enb_source enxb 50
+renyb enb_source enyb 50
+
+xrings enx enxb eny enyb rstb vctrl
++ x0 x1 x2 x3 x4 x5 x6 x7 x8
++ y0 y1 y2 y3 y4 y5 y6 y7 y8
++ vdd 0 gro_pair
+
+* tap buffers load the ring nodes, their outputs carry the line wire only
+xbufx0 x0 xt0 xtb0 vdd 0 tap_buffer
+cwxt0 xt0 0 15f
+cwxtb0 xtb0 0 15f
+xbufx1 x1 xt1 xtb1 vdd 0 tap_buffer
+cwxt1 xt1 0 15f
+cwxtb1 xtb1 0 15f
+xbufx2 x2 xt2 xtb2 vdd 0 tap_buffer
+cwxt2 xt2 0 15f
+cwxtb2 xtb2 0 15f
+xbufx3 x3 xt3 xtb3 vdd 0 tap_buffer
+cwxt3 xt3 0 15f
+cwxtb3 xtb3 0 15f
+xbufx4 x4 xt4 xtb4 vdd 0 tap_buffer
+cwxt4 xt4 0 15f
+cwxtb4 xtb4 0 15f
+xbufx5 x5 xt5 xtb5 vdd 0 tap_buffer
+cwxt5 xt5 0 15f
+cwxtb5 xtb5 0 15f
+xbufx6 x6 xt6 xtb6 vdd 0 tap_buffer
+cwxt6 xt6 0 15f
+cwxtb6 xtb6 0 15f
+xbufx7 x7 xt7 xtb7 vdd 0 tap_buffer
+cwxt7 xt7 0 15f
+cwxtb7 xtb7 0 15f
+xbufx8 x8 xt8 xtb8 vdd 0 tap_buffer
+cwxt8 xt8 0 15f
+cwxtb8 xtb8 0 15f
+xbufy0 y0 yt0 ytb0 vdd 0 tap_buffer
+cwyt0 yt0 0 15f
+cwytb0 ytb0 0 15f
+xbufy1 y1 yt1 ytb1 vdd 0 tap_buffer
+cwyt1 yt1 0 15f
+cwytb1 ytb1 0 15f
+xbufy2 y2 yt2 ytb2 vdd 0 tap_buffer
+cwyt2 yt2 0 15f
+cwytb2 ytb2 0 15f
+xbufy3 y3 yt3 ytb3 vdd 0 tap_buffer
+cwyt3 yt3 0 15f
+cwytb3 ytb3 0 15f
+xbufy4 y4 yt4 ytb4 vdd 0 tap_buffer
+cwyt4 yt4 0 15f
+cwytb4 ytb4 0 15f
+xbufy5 y5 yt5 ytb5 vdd 0 tap_buffer
+cwyt5 yt5 0 15f
+cwytb5 ytb5 0 15f
+xbufy6 y6 yt6 ytb6 vdd 0 tap_buffer
+cwyt6 yt6 0 15f
+cwytb6 ytb6 0 15f
+xbufy7 y7 yt7 ytb7 vdd 0 tap_buffer
+cwyt7 yt7 0 15f
+cwytb7 ytb7 0 15f
+xbufy8 y8 yt8 ytb8 vdd 0 tap_buffer
+cwyt8 yt8 0 15f
+cwytb8 ytb8 0 15f
+
+* one more tap buffer, swept slowly up and down, loaded like a matrix line
+vsweep sweep_source 0 0
+rsweep sweep_source sweep 50
+xswept sweep swept swept_b vdd 0 tap_buffer
+cwswept swept 0 35f
+cwswept_b swept_b 0 35f
+.csparam supply={vdd}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* OUT and OUTB must sit at a rail for every frozen input, sweeping up and then down
+dc vsweep 0 $&supply 5m
+let up = vecmax(0.5 * ($&supply - abs(2 * v(swept) - $&supply)))
+let upb = vecmax(0.5 * ($&supply - abs(2 * v(swept_b) - $&supply)))
+dc vsweep $&supply 0 -5m
+let down = vecmax(0.5 * ($&supply - abs(2 * v(swept) - $&supply)))
+let downb = vecmax(0.5 * ($&supply - abs(2 * v(swept_b) - $&supply)))
+let rising = 0.5 * (dc1.up + dc1.upb + abs(dc1.up - dc1.upb))
+let falling = 0.5 * (down + downb + abs(down - downb))
+let buffer_midrail_mv = 500 * (rising + falling + abs(rising - falling))
+echo "buffer_midrail_mv = $&buffer_midrail_mv"
+
+save vdd enx x0 x1 x2 x3 x4 x5 x6 x7 x8 y0 y1 y2 y3 y4 y5 y6 y7 y8
+
+* Every stop runs twice, held 0.2 ns and 20 ns. The four stops are 35 ps apart, about half an
+* inverter of X at ff, so they catch nodes at different points of their edges.
+alterparam stop=5400p
+alterparam hold=0.2n
+reset
+tran 5p 8.900n
+wrdata hold_0_short.txt v(vdd) v(enx) v(x0) v(x1) v(x2) v(x3) v(x4) v(x5) v(x6) v(x7) v(x8) v(y0) v(y1) v(y2) v(y3) v(y4) v(y5) v(y6) v(y7) v(y8)
+destroy all
+alterparam stop=5400p
+alterparam hold=20n
+reset
+tran 5p 28.700n
+wrdata hold_0_long.txt v(vdd) v(enx) v(x0) v(x1) v(x2) v(x3) v(x4) v(x5) v(x6) v(x7) v(x8) v(y0) v(y1) v(y2) v(y3) v(y4) v(y5) v(y6) v(y7) v(y8)
+destroy all
+alterparam stop=5435p
+alterparam hold=0.2n
+reset
+tran 5p 8.935n
+wrdata hold_1_short.txt v(vdd) v(enx) v(x0) v(x1) v(x2) v(x3) v(x4) v(x5) v(x6) v(x7) v(x8) v(y0) v(y1) v(y2) v(y3) v(y4) v(y5) v(y6) v(y7) v(y8)
+destroy all
+alterparam stop=5435p
+alterparam hold=20n
+reset
+tran 5p 28.735n
+wrdata hold_1_long.txt v(vdd) v(enx) v(x0) v(x1) v(x2) v(x3) v(x4) v(x5) v(x6) v(x7) v(x8) v(y0) v(y1) v(y2) v(y3) v(y4) v(y5) v(y6) v(y7) v(y8)
+destroy all
+alterparam stop=5470p
+alterparam hold=0.2n
+reset
+tran 5p 8.970n
+wrdata hold_2_short.txt v(vdd) v(enx) v(x0) v(x1) v(x2) v(x3) v(x4) v(x5) v(x6) v(x7) v(x8) v(y0) v(y1) v(y2) v(y3) v(y4) v(y5) v(y6) v(y7) v(y8)
+destroy all
+alterparam stop=5470p
+alterparam hold=20n
+reset
+tran 5p 28.770n
+wrdata hold_2_long.txt v(vdd) v(enx) v(x0) v(x1) v(x2) v(x3) v(x4) v(x5) v(x6) v(x7) v(x8) v(y0) v(y1) v(y2) v(y3) v(y4) v(y5) v(y6) v(y7) v(y8)
+destroy all
+alterparam stop=5505p
+alterparam hold=0.2n
+reset
+tran 5p 9.005n
+wrdata hold_3_short.txt v(vdd) v(enx) v(x0) v(x1) v(x2) v(x3) v(x4) v(x5) v(x6) v(x7) v(x8) v(y0) v(y1) v(y2) v(y3) v(y4) v(y5) v(y6) v(y7) v(y8)
+destroy all
+alterparam stop=5505p
+alterparam hold=20n
+reset
+tran 5p 28.805n
+wrdata hold_3_long.txt v(vdd) v(enx) v(x0) v(x1) v(x2) v(x3) v(x4) v(x5) v(x6) v(x7) v(x8) v(y0) v(y1) v(y2) v(y3) v(y4) v(y5) v(y6) v(y7) v(y8)
+destroy all
+.endc
+.end

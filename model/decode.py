@@ -1,0 +1,223 @@
+"""Reference decode and ideal ring frames"""
+
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+
+TAPS = 9
+LAPS = 256
+SPAN = TAPS * LAPS
+CODE_LIMIT = 127
+HIGH_TAPS = 4.5
+
+
+@dataclass
+class Frame:
+    rows: np.ndarray
+    x_laps: np.ndarray
+    y_laps: np.ndarray
+    sign: int = 0
+    done: int = 1
+
+    def __post_init__(self):
+        self.rows = _bits(self.rows, (TAPS, TAPS), "rows")
+        self.x_laps = _counts(self.x_laps, "x_laps")
+        self.y_laps = _counts(self.y_laps, "y_laps")
+        self.sign = _flag(self.sign, "sign")
+        self.done = _flag(self.done, "done")
+
+    @property
+    def q(self):
+        """Matrix outputs Q0..Q80, Q[9r + c] = rows[r, c]."""
+        return self.rows.reshape(-1)
+
+
+@dataclass
+class Output:
+    code: int
+    valid: int
+    ovr: int
+    m: int
+
+
+@dataclass
+class Decoded:
+    m: int
+    agrees: bool
+    j_new: int = field(repr=False, default=0)
+    i_new: int = field(repr=False, default=0)
+
+
+def _bits(value, shape, name):
+    array = np.asarray(value)
+    if array.shape != shape:
+        raise ValueError(f"{name} has shape {array.shape}, expected {shape}")
+    if array.dtype.kind not in "iub" or array.min() < 0 or array.max() > 1:
+        raise ValueError(f"{name} holds values other than 0 and 1")
+    return array.astype(np.uint8)
+
+
+def _counts(value, name):
+    array = np.asarray(value)
+    if array.shape != (TAPS,):
+        raise ValueError(f"{name} has shape {array.shape}, expected ({TAPS},)")
+    if array.dtype.kind not in "iu":
+        raise ValueError(f"{name} is not integer")
+    if array.min() < 0 or array.max() >= LAPS:
+        raise ValueError(f"{name} holds counts outside 0..{LAPS - 1}")
+    return array.astype(np.int64)
+
+
+def _flag(value, name):
+    if value not in (0, 1):
+        raise ValueError(f"{name} must be 0 or 1, got {value!r}")
+    return int(value)
+
+
+def row_top(row):
+    """Last 1 of the one cyclic run of ones in a row, in tap order."""
+    return _top(_bits(row, (TAPS,), "row").tolist())
+
+
+def _top(row):
+    ends = [c for c in range(TAPS) if row[c] and not row[(c + 1) % TAPS]]
+    if len(ends) != 1:
+        raise ValueError(f"row {row} is not one cyclic run of ones")
+    return ends[0]
+
+
+def newest_tap(laps):
+    """Last tap whose lap count equals that of tap 0."""
+    return _newest(_counts(laps, "laps").tolist())
+
+
+def _newest(laps):
+    newest = max(p for p in range(TAPS) if laps[p] == laps[0])
+    behind = (laps[0] - 1) % LAPS
+    if any(laps[p] != laps[0] for p in range(newest)) or any(
+            laps[p] != behind for p in range(newest + 1, TAPS)):
+        raise ValueError(f"lap counts {laps} are not one lap staircase")
+    return newest
+
+
+def decode_frame(frame):
+    """M = max over the nine rows of (9J - 8I), modulo 2304.
+
+    I of the newest row comes from the Y counters and J from the X counter of
+    its top tap. Older rows step back from the newest row by their patterns,
+    and the maximum is taken over plain integers before the modulus.
+    """
+    x_laps = frame.x_laps.tolist()
+    y_laps = frame.y_laps.tolist()
+    p_new = _newest(y_laps)
+    i_new = TAPS * (y_laps[p_new] - 1) + p_new
+
+    tops = [_top(row) for row in frame.rows.tolist()]
+    q_new = tops[p_new]
+    j_new = TAPS * (x_laps[q_new] - 1) + q_new
+
+    values = []
+    for r in range(TAPS):
+        i_row = i_new - (p_new - r) % TAPS
+        j_row = j_new - (q_new - tops[r]) % TAPS
+        values.append(9 * j_row - 8 * i_row)
+    m = max(values) % SPAN
+
+    # check the newest row against the newest X tap of the counters
+    q_max = _newest(x_laps)
+    j_max = TAPS * (x_laps[q_max] - 1) + q_max
+    agrees = (j_max - j_new) % SPAN in (0, 1)
+    return Decoded(m=m, agrees=agrees, j_new=j_new % SPAN, i_new=i_new % SPAN)
+
+
+def code_of(m, m_previous, sign):
+    """CODE = SIGN x (M(n) - M(n-1)), signed modulo 2304, saturated."""
+    step = (m - m_previous) % SPAN
+    if step >= SPAN // 2:
+        step -= SPAN
+    value = -step if sign else step
+    if value > CODE_LIMIT:
+        return CODE_LIMIT, 1
+    if value < -CODE_LIMIT:
+        return -CODE_LIMIT, 1
+    return value, 0
+
+
+def decode_sequence(frames):
+    """Registered outputs of the decoder for frames read after one RSTB."""
+    outputs = []
+    m_previous = 0
+    primed = False
+    for frame in frames:
+        decoded = decode_frame(frame)
+        good = bool(frame.done) and decoded.agrees
+        if good and primed:
+            code, ovr = code_of(decoded.m, m_previous, frame.sign)
+            outputs.append(Output(code=code, valid=1, ovr=ovr, m=decoded.m))
+        else:
+            outputs.append(Output(code=0, valid=0, ovr=0, m=decoded.m))
+        m_previous = decoded.m
+        primed = good
+    return outputs
+
+
+def ideal_frame(phi_x, phi_y, t_stop, tau1, tau2, sign=0, done=1):
+    """Frame of ideal rings whose tap J (I) rises at phi_x + J tau1 (phi_y + I tau2).
+
+    Indices count from the reset, so only taps with J >= 0 are counted; taps
+    before it stand for the reset state, which is one wavefront just ahead of
+    tap 0. A node is high for 4.5 tap intervals after it rises.
+    """
+    if not (tau1 > 0 and tau2 > 0):
+        raise ValueError("tap intervals must be positive")
+    j_max = math.floor((t_stop - phi_x) / tau1)
+    i_max = math.floor((t_stop - phi_y) / tau2)
+
+    # count rising taps since the reset
+    x_laps = [max(0, (j_max - p) // TAPS + 1) % LAPS for p in range(TAPS)]
+    y_laps = [max(0, (i_max - p) // TAPS + 1) % LAPS for p in range(TAPS)]
+
+    # record the X pattern at the newest Y tap of each row
+    rows = [None] * TAPS
+    for i in range(i_max - TAPS + 1, i_max + 1):
+        x_taps = (phi_y + i * tau2 - phi_x) / tau1
+        row = [0] * TAPS
+        for j in range(math.floor(x_taps - HIGH_TAPS) + 1, math.floor(x_taps) + 1):
+            row[j % TAPS] = 1
+        rows[i % TAPS] = row
+
+    return Frame(rows=rows, x_laps=x_laps, y_laps=y_laps, sign=sign, done=done)
+
+
+class IdealRings:
+    """Two ideal gated rings converting a sequence of intervals from reset.
+
+    The first edge starts X and the second Y; both stop together a window
+    after Y starts and hold their phase until the next conversion.
+    """
+
+    def __init__(self, delta=18e-12, window=10.0, lead_x=0.5, lead_y=0.3):
+        self.delta = delta
+        self.tau1 = 9 * delta
+        self.tau2 = 8 * delta
+        self.window = window
+        self.ring_x = 0.0
+        self.ring_y = 0.0
+        self.lead_x = lead_x * self.tau1
+        self.lead_y = lead_y * self.tau2
+
+    def convert(self, interval, window=None, done=1):
+        """Frame of one conversion of a signed interval (STOP minus START)."""
+        window = self.window if window is None else window
+        if window < TAPS:
+            raise ValueError("the window must hold nine Y taps")
+        magnitude = abs(interval)
+        sign = 1 if interval < 0 else 0
+        t_stop = magnitude + window * self.tau2
+        phi_x = self.lead_x - self.ring_x
+        phi_y = self.lead_y - self.ring_y + magnitude
+        frame = ideal_frame(phi_x, phi_y, t_stop, self.tau1, self.tau2, sign=sign, done=done)
+        self.ring_x += t_stop
+        self.ring_y += t_stop - magnitude
+        return frame

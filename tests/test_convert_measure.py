@@ -1,0 +1,164 @@
+"""Known answers for the transfer-curve figures."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+from convert_measure import (  # noqa: E402
+    MeasureError,
+    average_current,
+    fit_error,
+    fitted_step_ps,
+    line_fit,
+    min_step,
+    parse_figures,
+)
+
+INTERVALS = [-1.000, -0.818, -0.636, -0.455, -0.273, -0.091, 0.091, 0.273, 0.455, 0.636, 0.818, 1.000]
+
+
+def ideal_codes(step_ps, offset=0.0):
+    return [round(1000.0 * t / step_ps + offset) for t in INTERVALS]
+
+
+def test_line_of_known_step():
+    codes = [1000.0 * t / 20.0 for t in INTERVALS]
+    slope, intercept = line_fit(INTERVALS, codes)
+    assert slope == pytest.approx(50.0)
+    assert intercept == pytest.approx(0.0, abs=1e-9)
+    assert fitted_step_ps(INTERVALS, codes) == pytest.approx(20.0)
+
+
+def test_step_catches_factor_of_two():
+    assert fitted_step_ps(INTERVALS, ideal_codes(18.0)) == pytest.approx(18.0, rel=0.01)
+    assert fitted_step_ps(INTERVALS, ideal_codes(36.0)) == pytest.approx(36.0, rel=0.02)
+
+
+def test_swapped_sign_does_not_rise():
+    codes = [-c for c in ideal_codes(18.0)]
+    assert min_step(INTERVALS, codes) < 0
+    with pytest.raises(MeasureError):
+        fitted_step_ps(INTERVALS, codes)
+
+
+def test_min_step_sorts_by_interval():
+    codes = ideal_codes(18.0)
+    shuffled = list(zip(INTERVALS, codes))[::-1]
+    assert min_step([s[0] for s in shuffled], [s[1] for s in shuffled]) == min_step(INTERVALS, codes)
+    assert min_step(INTERVALS, codes) >= 9
+
+
+def test_min_step_finds_a_flat_pair_in_either_place():
+    codes = ideal_codes(18.0)
+    first = list(codes)
+    first[1] = first[0]
+    last = list(codes)
+    last[-2] = last[-1]
+    assert min_step(INTERVALS, first) == 0
+    assert min_step(INTERVALS, last) == 0
+
+
+def test_fit_error_of_one_outlier():
+    codes = np.array([1000.0 * t / 20.0 for t in INTERVALS])
+    early = codes.copy()
+    early[2] += 3.0
+    late = codes.copy()
+    late[9] -= 5.0
+    assert 2.0 < fit_error(INTERVALS, early) < 3.0
+    assert 4.0 < fit_error(INTERVALS, late) < 5.0
+
+
+def test_fit_error_of_step_at_zero():
+    codes = np.array([1000.0 * t / 20.0 + (1.0 if t > 0 else -1.0) for t in INTERVALS])
+    assert fit_error(INTERVALS, codes) == pytest.approx(1.0, abs=0.6)
+
+
+def test_average_current_weights_by_time():
+    assert average_current([1e-12, 3e-12], [1e-9, 1e-9]) == pytest.approx(2e-3)
+    assert average_current([3e-12, 1e-12], [3e-9, 1e-9]) == pytest.approx(1e-3)
+
+
+@pytest.mark.parametrize("bad", [[], [1.0, float("nan")], ["x", "y"]])
+def test_garbled_charges_fail(bad):
+    with pytest.raises(MeasureError):
+        average_current(bad, [1e-9] * max(len(bad), 1))
+
+
+def test_garbled_codes_fail():
+    with pytest.raises(MeasureError):
+        fit_error(INTERVALS, ideal_codes(18.0)[:-1])
+    with pytest.raises(MeasureError):
+        fit_error(INTERVALS, [None] * 12)
+    with pytest.raises(MeasureError):
+        min_step([0.1, 0.1, 0.2], [1, 2, 3])
+
+
+def test_parse_figures():
+    text = "progress line\ncode = 12\nidd_charge = 3.5e-12\n"
+    assert parse_figures(text, ["code", "idd_charge"]) == {"code": 12.0, "idd_charge": 3.5e-12}
+    with pytest.raises(MeasureError):
+        parse_figures(text, ["code", "missing"])
+    with pytest.raises(MeasureError):
+        parse_figures("code = abc\n", ["code"])
+    with pytest.raises(MeasureError):
+        parse_figures("code = 1\ncode = 2\n", ["code"])
+
+
+def test_log_failure_signs():
+    from converter_deck import log_failure
+
+    clean = "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\nNote: True gmin stepping completed\nf0_code0 = 0\n"
+    assert log_failure(clean) is None
+    assert log_failure("Cannot open shared library x.so\n") == "cannot open"
+    assert log_failure("doAnalyses: TRAN:  Timestep too small; time = 2.5e-08\n") == "timestep too small"
+    assert log_failure("Error: measure  idd_time  :\n") == "error"
+    assert log_failure("Warning: source stepping failed\n") == "failed"
+
+
+def _ring_waves(tap_times, stop, period=1e-12):
+    from convert_measure import rising_crossings  # noqa: F401
+
+    time = np.arange(0.0, stop + 1e-9, period)
+    enable = np.where((time > 0.1e-9) & (time < stop), 1.8, 0.0)
+    nodes = []
+    for node in range(9):
+        wave = np.zeros_like(time)
+        for tap in tap_times[node::9]:
+            wave = np.where((time >= tap) & (time < tap + 0.3e-9), 1.8, wave)
+        nodes.append(wave)
+    return time, enable, nodes
+
+
+def test_stop_lead_of_known_ring():
+    from convert_measure import stop_leads
+
+    taps = [0.2e-9 + k * 160e-12 for k in range(12)]
+    stop = taps[-1] + 50e-12
+    time, enable, nodes = _ring_waves(taps, stop)
+    leads = stop_leads(time, enable, nodes, 0.9)
+    assert len(leads) == 1
+    assert leads[0] == pytest.approx(110e-12, abs=3e-12)
+
+
+def test_stop_lead_ignores_falling_edges():
+    from convert_measure import stop_leads
+
+    taps = [0.2e-9 + k * 160e-12 for k in range(12)]
+    stop = taps[-1] + 130e-12
+    time, enable, nodes = _ring_waves(taps, stop)
+    inverted = [1.8 - node for node in nodes]
+    assert stop_leads(time, enable, nodes, 0.9)[0] == pytest.approx(30e-12, abs=3e-12)
+    assert stop_leads(time, enable, inverted, 0.9)[0] != pytest.approx(30e-12, abs=3e-12)
+
+
+def test_stop_lead_needs_input():
+    from convert_measure import stop_leads
+
+    with pytest.raises(MeasureError):
+        stop_leads([0.0, 1.0], [0.0, 1.8], [], 0.9)
+    with pytest.raises(MeasureError):
+        stop_leads([0.0, 1.0, 2.0], [1.8, 0.0, 0.0], [[0, 0, 0]], 0.9)

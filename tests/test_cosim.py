@@ -1,0 +1,106 @@
+"""Converter logic in ngspice through d_cosim"""
+
+import re
+import resource
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model.decode import Frame, decode_sequence  # noqa: E402
+
+DECK = ROOT / "tests" / "cases" / "cosim_smoke.sp"
+LIBRARY = ROOT / "build" / "cosim" / "tdc_cosim.so"
+FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$", re.M)
+FIGURES = ("valid_0", "m_0", "valid_1", "code_1", "ovr_1", "m_1",
+           "valid_2", "code_2", "ovr_2", "m_2")
+TROUBLE = ("error", "cannot open", "mismatched", "failed")
+
+
+def progress(message):
+    print(f"[cosim] {message}", flush=True)
+
+
+@pytest.fixture(scope="module")
+def library():
+    for tool in ("make", "ngspice", "verilator"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is not on PATH")
+    progress("bringing build/cosim/tdc_cosim.so up to date")
+    result = subprocess.run(["make", "-s", "cosim"], cwd=ROOT, capture_output=True, text=True)
+    if result.returncode != 0 or not LIBRARY.exists():
+        pytest.fail(f"make cosim failed:\n{result.stdout[-3000:]}{result.stderr[-3000:]}")
+    return LIBRARY
+
+
+def run_deck(text, folder):
+    """Run a deck with ngspice -b in its own folder and return its figures."""
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "run.sp"
+    deck.write_text(text.replace("$ROOT", str(ROOT)))
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder,
+                            capture_output=True, text=True, timeout=300)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+    progress(f"ngspice took {cpu:.2f} s of CPU")
+
+    trouble = [line for line in log.splitlines()
+               if any(word in line.lower() for word in TROUBLE)]
+    if result.returncode != 0 or trouble:
+        raise RuntimeError(f"ngspice run failed:\n" + "\n".join(trouble) + log[-2000:])
+    figures = {name: float(value) for name, value in FIGURE.findall(log)}
+    missing = [name for name in FIGURES if name not in figures]
+    if missing:
+        raise RuntimeError(f"figures missing from the log: {missing}\n{log[-2000:]}")
+    return figures
+
+
+def deck_inputs(text):
+    """Input list of the d_cosim instance, from in[102] down to in[0]."""
+    joined = re.sub(r"\n\+", " ", text)
+    match = re.search(r"^Alogic\s*\[([^\]]*)\]", joined, re.M)
+    if match is None:
+        raise ValueError("no d_cosim instance Alogic in the deck")
+    return match.group(1).split()
+
+
+def test_deck_matrix_decodes_as_stated():
+    inputs = deck_inputs(DECK.read_text())
+    assert len(inputs) == 103
+    bits = inputs[::-1]
+    assert bits[:4] == ["d_rstb", "d_clk", "d_sign", "d_done"]
+    assert bits[4:22] == ["d_tap"] * 18
+    q = np.array([{"hi": 1, "lo": 0}[name] for name in bits[22:]])
+    rows = q.reshape(9, 9)
+    first = Frame(rows=rows, x_laps=np.ones(9, dtype=int), y_laps=np.ones(9, dtype=int))
+    second = Frame(rows=rows, x_laps=np.full(9, 2), y_laps=np.full(9, 2), sign=1)
+    outputs = decode_sequence([first, second])
+    assert [(o.valid, o.code, o.m) for o in outputs] == [(0, 0, 6), (1, -9, 15)]
+
+
+def test_cosim_smoke(library, tmp_path):
+    progress("running tests/cases/cosim_smoke.sp")
+    figures = run_deck(DECK.read_text(), tmp_path / "smoke")
+    for name in FIGURES:
+        progress(f"{name} = {figures[name]:g}")
+    assert figures["valid_0"] == 0 and figures["m_0"] == 0
+    assert (figures["valid_1"], figures["code_1"], figures["ovr_1"]) == (0, 0, 0)
+    assert figures["m_1"] == pytest.approx(6, abs=1e-6)
+    assert (figures["valid_2"], figures["ovr_2"]) == (1, 0)
+    assert figures["code_2"] == pytest.approx(-9, abs=1e-6)
+    assert figures["m_2"] == pytest.approx(15, abs=1e-6)
+
+
+def test_cosim_missing_library_fails(library, tmp_path):
+    text = DECK.read_text().replace("build/cosim/tdc_cosim.so", "build/cosim/absent.so")
+    with pytest.raises(RuntimeError):
+        run_deck(text, tmp_path / "absent")

@@ -1,0 +1,545 @@
+"""Lap counter, decoder and reference decode tests"""
+
+import re
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model.decode import (  # noqa: E402
+    SPAN,
+    TAPS,
+    Frame,
+    IdealRings,
+    Output,
+    code_of,
+    decode_frame,
+    decode_sequence,
+    ideal_frame,
+    newest_tap,
+    row_top,
+)
+
+RTL = ROOT / "rtl"
+BENCHES = ROOT / "tests" / "logic"
+SUMMARY = re.compile(r"^(.+): (\d+) (frames|laps), (\d+) failures, (\d+) unknown$", re.M)
+RANDOM_FRAMES = 100_000
+ICARUS_FRAMES = 10_000
+LOGIC_FRAMES = 5_000
+
+
+def progress(message):
+    print(f"[decoder] {message}", flush=True)
+
+
+# Bench builds
+
+@pytest.fixture(scope="module")
+def benches(tmp_path_factory):
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is not on PATH")
+    folder = tmp_path_factory.mktemp("icarus")
+    sources = {
+        "lap_counter": [RTL / "lap_counter.sv", BENCHES / "tb_lap_counter.sv"],
+        "decoder": [RTL / "decoder.sv", BENCHES / "tb_decoder.sv"],
+        "tdc_logic": [RTL / "lap_counter.sv", RTL / "decoder.sv", RTL / "tdc_logic.sv",
+                      BENCHES / "tb_tdc_logic.sv"],
+    }
+    built = {}
+    for name, files in sources.items():
+        binary = folder / name
+        progress(f"compiling {name} bench in Icarus")
+        result = subprocess.run(
+            ["iverilog", "-g2012", "-Wall", "-I", str(BENCHES), "-o", str(binary)]
+            + [str(f) for f in files],
+            capture_output=True, text=True)
+        if result.returncode != 0:
+            pytest.fail(f"iverilog failed on {name}:\n{result.stderr}")
+        built[name] = binary
+    built["folder"] = folder
+    return built
+
+
+@pytest.fixture(scope="module")
+def verilated_decoder(tmp_path_factory):
+    if shutil.which("verilator") is None:
+        pytest.fail("verilator is not on PATH")
+    folder = tmp_path_factory.mktemp("verilator")
+    progress("compiling the decoder bench in Verilator")
+    result = subprocess.run(
+        ["verilator", "--binary", "--timing", "--timescale", "1ns/1ps", "-j", "1",
+         "-I" + str(BENCHES), "--top-module", "tb_decoder", "--Mdir", str(folder / "obj"),
+         "-o", "tb_decoder", str(RTL / "decoder.sv"), str(BENCHES / "tb_decoder.sv")],
+        capture_output=True, text=True)
+    binary = folder / "obj" / "tb_decoder"
+    if result.returncode != 0 or not binary.exists():
+        pytest.fail(f"verilator failed on the decoder bench:\n{result.stdout[-3000:]}"
+                    f"{result.stderr[-3000:]}")
+    return binary
+
+
+def test_rtl_lint():
+    progress("linting rtl/ in Verilator with -Wall")
+    result = subprocess.run(
+        ["verilator", "--lint-only", "-Wall", "--top-module", "tdc_cosim"]
+        + [str(RTL / name) for name in
+           ("lap_counter.sv", "decoder.sv", "tdc_logic.sv", "tdc_cosim.sv")],
+        capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+
+
+def run_bench(binary, frame_file=None):
+    """Run a bench and return its summary (name, count, failures, unknown) and log."""
+    if binary.suffix == "" and binary.parent.name == "obj":
+        command = [str(binary)]
+    else:
+        command = ["vvp", "-n", str(binary)]
+    if frame_file is not None:
+        command.append(f"+frames={frame_file}")
+    result = subprocess.run(command, capture_output=True, text=True, timeout=1800)
+    log = result.stdout + result.stderr
+    found = SUMMARY.findall(log)
+    if result.returncode != 0 or len(found) != 1:
+        raise RuntimeError(f"bench {binary.name} did not finish:\n{log[-3000:]}")
+    name, count, _, failures, unknown = found[0]
+    return (name, int(count), int(failures), int(unknown)), log
+
+
+# Frame files
+
+def packed(values, width):
+    return sum(int(v) << (width * k) for k, v in enumerate(values))
+
+
+def frame_line(frame, output, check_m=True, x_field=None, y_field=None):
+    x_field = frame.x_laps if x_field is None else x_field
+    y_field = frame.y_laps if y_field is None else y_field
+    return (f"F {frame.sign:x} {frame.done:x} {packed(frame.q, 1):021x} "
+            f"{packed(x_field, 8):018x} {packed(y_field, 8):018x} "
+            f"{output.valid:x} {output.ovr:x} {output.code & 0xff:02x} {output.m:03x} "
+            f"{int(check_m)}")
+
+
+class Expected:
+    """Outputs for events, with garbled frames handled as the decoder does."""
+
+    def __init__(self):
+        self.lines = []
+        self.outputs = []
+        self.frames = 0
+
+    def reset(self):
+        self.lines.append("R")
+
+    def add(self, frames, garbled=()):
+        # decode runs of clean frames with the reference and garbled ones by hand
+        segment_start = 0
+        for k in sorted(set(garbled)) + [len(frames)]:
+            if k > segment_start:
+                clean = frames[segment_start:k]
+                outputs = decode_sequence(clean)
+                for frame, output in zip(clean, outputs):
+                    self.lines.append(frame_line(frame, output))
+                    self.outputs.append(output)
+            if k < len(frames):
+                output = Output(code=0, valid=0, ovr=0, m=0)
+                self.lines.append(frame_line(frames[k], output, check_m=False))
+                self.outputs.append(output)
+            segment_start = k + 1
+        self.frames += len(frames)
+
+    def write(self, path):
+        path.write_text("\n".join(self.lines) + "\n")
+        return path
+
+
+def ring_frames(rings, intervals, windows=None, done=None):
+    frames = []
+    for n, interval in enumerate(intervals):
+        window = None if windows is None else windows[n]
+        flag = 1 if done is None else done[n]
+        frames.append(rings.convert(interval, window=window, done=flag))
+    return frames
+
+
+def frame_with_m(target, sign=0, fraction=0.4, laps=2000):
+    """Ideal frame (delta 1) whose M is target modulo 2304."""
+    phi_x = -9.0 * laps - 0.25
+    phi_y = phi_x + target + 4 * SPAN + fraction
+    return ideal_frame(phi_x, phi_y, 50.0, 9.0, 8.0, sign=sign)
+
+
+def j_max_of(frame):
+    q_max = newest_tap(frame.x_laps)
+    return TAPS * (int(frame.x_laps[q_max]) - 1) + q_max
+
+
+# Reference decode
+
+def test_reference_exact_steps():
+    progress("reference: intervals of exactly k steps")
+    for delta, lead_x, lead_y in ((1.0, 0.5, 0.3), (18e-12, 0.9, 0.05), (26e-12, 0.13, 0.77)):
+        for k in (0, 1, 2, 7, 9, 50, 126, 127):
+            rings = IdealRings(delta=delta, lead_x=lead_x, lead_y=lead_y)
+            outputs = decode_sequence(ring_frames(rings, [0.3 * delta, k * delta, -k * delta]))
+            assert [o.valid for o in outputs] == [0, 1, 1]
+            assert outputs[1].code == k, (delta, k)
+            assert outputs[2].code == -k, (delta, k)
+            assert outputs[1].ovr == outputs[2].ovr == 0
+
+
+def test_reference_matches_closed_form():
+    progress("reference: M against floor((phi_y - phi_x) / delta) for 5000 frames")
+    rng = np.random.default_rng(11)
+    catch_up_rows = set()
+    for _ in range(5000):
+        phi_x, phi_y = rng.uniform(-40000.0, -100.0, size=2)
+        t_stop = max(phi_x, phi_y) + rng.uniform(80.0, 200.0)
+        frame = ideal_frame(phi_x, phi_y, t_stop, 9.0, 8.0)
+        decoded = decode_frame(frame)
+        assert decoded.agrees
+        assert decoded.m == int(np.floor(phi_y - phi_x)) % SPAN
+        catch_up_rows.add((int(np.floor(phi_y - phi_x)) - 8 * int(decoded.i_new)) % TAPS)
+    # the best row must have been found at every distance from the newest row
+    assert catch_up_rows == set(range(TAPS))
+
+
+def test_reference_wraps_near_zero():
+    progress("reference: M modulo 2304 of 0, 3 and 2303")
+    for target in (0, 3, 7, 2303, 2296):
+        assert decode_frame(frame_with_m(target)).m == target
+
+
+def test_reference_code_arithmetic():
+    assert code_of(5, 2300, 0) == (9, 0)
+    assert code_of(2300, 5, 0) == (-9, 0)
+    assert code_of(5, 2300, 1) == (-9, 0)
+    assert code_of(130, 3, 0) == (127, 0)
+    assert code_of(131, 3, 0) == (127, 1)
+    assert code_of(131, 3, 1) == (-127, 1)
+    assert code_of(3, 131, 0) == (-127, 1)
+    assert code_of(1000, 0, 0) == (127, 1)
+
+
+def test_reference_row_top():
+    assert row_top([0, 0, 0, 0, 0, 1, 1, 1, 1]) == 8
+    assert row_top([1, 1, 0, 0, 0, 0, 1, 1, 1]) == 1
+    assert row_top([1, 1, 1, 1, 1, 0, 0, 0, 0]) == 4
+    assert row_top([0, 0, 1, 1, 1, 1, 0, 0, 0]) == 5
+
+
+@pytest.mark.parametrize("row", [
+    [0, 1, 1, 0, 1, 1, 0, 0, 0],
+    [0] * 9,
+    [1] * 9,
+    [1, 1, 0, 0, 0, 0, 0, 0],
+    [0, 0, 2, 1, 1, 0, 0, 0, 0],
+])
+def test_reference_rejects_garbled_row(row):
+    with pytest.raises(ValueError):
+        row_top(row)
+
+
+def test_reference_rejects_garbled_frames():
+    good = frame_with_m(100)
+    with pytest.raises(ValueError):
+        Frame(rows=good.rows[:8], x_laps=good.x_laps, y_laps=good.y_laps)
+    with pytest.raises(ValueError):
+        Frame(rows=good.rows, x_laps=good.x_laps[:8], y_laps=good.y_laps)
+    with pytest.raises(ValueError):
+        Frame(rows=good.rows, x_laps=good.x_laps, y_laps=np.full(9, 256))
+    with pytest.raises(ValueError):
+        Frame(rows=good.rows, x_laps=good.x_laps, y_laps=good.y_laps, sign=2)
+    with pytest.raises(ValueError):
+        Frame(rows=good.rows, x_laps=good.x_laps, y_laps=good.y_laps.astype(float))
+    rows = good.rows.copy()
+    rows[4] = [1, 0, 1, 0, 1, 0, 1, 0, 0]
+    with pytest.raises(ValueError):
+        decode_frame(Frame(rows=rows, x_laps=good.x_laps, y_laps=good.y_laps))
+    laps = good.y_laps.copy()
+    laps[3] = (laps[0] + 5) % 256
+    with pytest.raises(ValueError):
+        decode_frame(Frame(rows=good.rows, x_laps=good.x_laps, y_laps=laps))
+    with pytest.raises(ValueError):
+        newest_tap([4, 4, 3, 4, 3, 3, 3, 3, 3])
+
+
+def test_reference_flags_stale_top_bit():
+    frame, p_new, q_new = stale_candidate()
+    assert decode_frame(frame).agrees
+    rows = frame.rows.copy()
+    rows[p_new, (q_new + 1) % TAPS] = 1
+    stale = Frame(rows=rows, x_laps=frame.x_laps, y_laps=frame.y_laps)
+    assert not decode_frame(stale).agrees
+
+
+def stale_candidate(seed=5):
+    """An ideal frame whose X ring did not advance after the newest Y tap."""
+    rng = np.random.default_rng(seed)
+    rings = IdealRings(delta=1.0)
+    for _ in range(200):
+        frame = rings.convert(rng.uniform(-60.0, 60.0), window=rng.uniform(9.0, 11.0))
+        decoded = decode_frame(frame)
+        if (j_max_of(frame) - decoded.j_new) % SPAN == 0:
+            p_new = newest_tap(frame.y_laps)
+            return frame, p_new, row_top(frame.rows[p_new])
+    raise AssertionError("no frame with the X ring idle after the newest Y tap")
+
+
+# Lap counter
+
+def test_lap_counter_300_laps(benches):
+    progress("lap counter: 300 laps in Icarus")
+    (name, laps, failures, unknown), log = run_bench(benches["lap_counter"])
+    print(log, flush=True)
+    assert (laps, failures, unknown) == (300, 0, 0)
+
+
+# Decoder, directed cases
+
+def check_decoder(benches, expected, label):
+    path = expected.write(benches["folder"] / f"{label}.frames")
+    (name, frames, failures, unknown), log = run_bench(benches["decoder"], path)
+    progress(f"{label}: {frames} frames, {failures} failures, {unknown} unknown")
+    assert frames == expected.frames, log
+    assert failures == 0 and unknown == 0, log
+    return log
+
+
+@pytest.mark.parametrize("sign", [0, 1])
+def test_decoder_wrap_of_m(benches, sign):
+    targets = [2290, 2303, 0, 3, 2303, 5, 0]
+    frames = [frame_with_m(t, sign=sign) for t in targets]
+    expected = Expected()
+    expected.reset()
+    expected.add(frames)
+    assert [o.m for o in expected.outputs] == targets
+    steps = [(b - a) % SPAN for a, b in zip(targets, targets[1:])]
+    steps = [s - SPAN if s >= SPAN // 2 else s for s in steps]
+    assert [o.code for o in expected.outputs[1:]] == [-s if sign else s for s in steps]
+    check_decoder(benches, expected, f"wrap_sign{sign}")
+
+
+def test_decoder_both_signs(benches):
+    rings = IdealRings(delta=1.0)
+    intervals = [0.2, 5, -5, 0, 31, -64, 1, -1, 100, -100, 17.5, -17.5]
+    frames = ring_frames(rings, intervals)
+    expected = Expected()
+    expected.reset()
+    expected.add(frames)
+    codes = [o.code for o in expected.outputs[1:]]
+    assert codes[:9] == [5, -5, 0, 31, -64, 1, -1, 100, -100]
+    assert codes[9] in (17, 18) and codes[10] in (-17, -18)
+    check_decoder(benches, expected, "both_signs")
+
+
+def test_decoder_saturation(benches):
+    rings = IdealRings(delta=1.0)
+    intervals = [0.5, 127, 128, -127, -128, 300, -300, 0]
+    frames = ring_frames(rings, intervals)
+    expected = Expected()
+    expected.reset()
+    expected.add(frames)
+    got = [(o.code, o.ovr) for o in expected.outputs[1:]]
+    assert got == [(127, 0), (127, 1), (-127, 0), (-127, 1), (127, 1), (-127, 1), (0, 0)]
+    check_decoder(benches, expected, "saturation")
+
+
+def test_decoder_stale_top_bit(benches):
+    frame, p_new, q_new = stale_candidate()
+    rows = frame.rows.copy()
+    rows[p_new, (q_new + 1) % TAPS] = 1
+    stale = Frame(rows=rows, x_laps=frame.x_laps, y_laps=frame.y_laps, sign=frame.sign)
+
+    rings = IdealRings(delta=1.0, lead_x=0.2, lead_y=0.6)
+    frames = ring_frames(rings, [1, 2, 3])
+    after = IdealRings(delta=1.0, lead_x=0.7, lead_y=0.1)
+    sequence = frames + [stale] + ring_frames(after, [4, 5, 6])
+    expected = Expected()
+    expected.reset()
+    expected.add(sequence)
+    assert [o.valid for o in expected.outputs] == [0, 1, 1, 0, 0, 1, 1]
+    check_decoder(benches, expected, "stale_top_bit")
+
+
+def test_decoder_frame_without_done(benches):
+    rings = IdealRings(delta=1.0)
+    intervals = [0.5, 10, 20, 30, 40, 50, 60]
+    done = [1, 1, 1, 0, 1, 1, 1]
+    frames = ring_frames(rings, intervals, done=done)
+    expected = Expected()
+    expected.reset()
+    expected.add(frames)
+    assert [o.valid for o in expected.outputs] == [0, 1, 1, 0, 0, 1, 1]
+    assert [o.code for o in expected.outputs] == [0, 10, 20, 0, 0, 50, 60]
+    check_decoder(benches, expected, "without_done")
+
+
+def test_decoder_first_frame_after_reset(benches):
+    expected = Expected()
+    expected.reset()
+    expected.add(ring_frames(IdealRings(delta=1.0), [0.5, 12, -7]))
+    expected.reset()
+    expected.add(ring_frames(IdealRings(delta=1.0, lead_x=0.8, lead_y=0.4), [3, 9, -2]))
+    assert [o.valid for o in expected.outputs] == [0, 1, 1, 0, 1, 1]
+    assert [o.code for o in expected.outputs] == [0, 12, -7, 0, 9, -2]
+    check_decoder(benches, expected, "after_reset")
+
+
+def test_decoder_garbled_rows_and_counts(benches):
+    rings = IdealRings(delta=1.0)
+    frames = ring_frames(rings, [0.5, 8, 9, 10, 11, 12, 13, 14])
+
+    # split the run of row 2 in two, and skew one Y count
+    rows = frames[3].rows.copy()
+    rows[2] = [1, 0, 1, 0, 1, 0, 0, 0, 0]
+    frames[3] = Frame(rows=rows, x_laps=frames[3].x_laps, y_laps=frames[3].y_laps)
+    laps = frames[6].y_laps.copy()
+    laps[5] = (laps[5] + 2) % 256
+    frames[6] = Frame(rows=frames[6].rows, x_laps=frames[6].x_laps, y_laps=laps)
+
+    expected = Expected()
+    expected.reset()
+    expected.add(frames, garbled=[3, 6])
+    assert [o.valid for o in expected.outputs] == [0, 1, 1, 0, 0, 1, 0, 0]
+    check_decoder(benches, expected, "garbled")
+
+
+def test_decoder_bench_catches_a_wrong_code(benches):
+    expected = Expected()
+    expected.reset()
+    expected.add(ring_frames(IdealRings(delta=1.0), [0.5, 12, -7]))
+    expected.lines[2] = expected.lines[2].replace(" 0c ", " 0d ")
+    path = expected.write(benches["folder"] / "wrong.frames")
+    (name, frames, failures, unknown), log = run_bench(benches["decoder"], path)
+    assert (frames, failures) == (3, 1), log
+
+
+def test_decoder_bench_counts_unknown_outputs(benches):
+    expected = Expected()
+    expected.reset()
+    expected.add(ring_frames(IdealRings(delta=1.0), [0.5, 12]))
+    fields = expected.lines[2].split()
+    fields[3] = "x" * 21
+    expected.lines[2] = " ".join(fields)
+    path = expected.write(benches["folder"] / "unknown.frames")
+    (name, frames, failures, unknown), log = run_bench(benches["decoder"], path)
+    assert (frames, unknown) == (2, 1), log
+
+
+def test_decoder_bench_rejects_a_short_line(benches):
+    path = benches["folder"] / "short.frames"
+    path.write_text("R\nF 0 1 0 0\n")
+    with pytest.raises(RuntimeError):
+        run_bench(benches["decoder"], path)
+
+
+# Random frames
+
+def random_sequence(count, seed, delta=18e-12):
+    """Frames of ideal rings with random intervals, windows, missed DONEs and resets."""
+    rng = np.random.default_rng(seed)
+    events = []
+    rings = None
+    segment = []
+    for n in range(count):
+        if rings is None or rng.random() < 2e-4:
+            if segment:
+                events.append(segment)
+            segment = []
+            rings = IdealRings(delta=delta, lead_x=rng.uniform(0.01, 0.99),
+                               lead_y=rng.uniform(0.01, 0.99))
+        choice = rng.random()
+        if choice < 0.85:
+            interval = rng.uniform(-1e-9, 1e-9)
+        elif choice < 0.95:
+            interval = rng.uniform(-3e-9, 3e-9)
+        else:
+            interval = rng.uniform(-3 * delta, 3 * delta)
+        window = rng.uniform(9.05, 11.0)
+        done = 0 if rng.random() < 0.01 else 1
+        segment.append(rings.convert(interval, window=window, done=done))
+    events.append(segment)
+    return events
+
+
+def test_decoder_random_frames(benches, verilated_decoder):
+    progress(f"generating {RANDOM_FRAMES} random frames of ideal rings")
+    started = time.perf_counter()
+    expected = Expected()
+    for segment in random_sequence(RANDOM_FRAMES, seed=2304):
+        expected.reset()
+        expected.add(segment)
+    progress(f"frames and reference decode took {time.perf_counter() - started:.1f} s")
+
+    outputs = expected.outputs
+    valid = [o for o in outputs if o.valid]
+    near_zero = sum(1 for o in outputs if o.m < 8)
+    positive = sum(1 for o in valid if o.code > 0)
+    negative = sum(1 for o in valid if o.code < 0)
+    saturated = sum(1 for o in valid if o.ovr)
+    progress(f"{len(valid)} valid, {near_zero} with M mod 2304 below 8, "
+             f"{positive} positive, {negative} negative, {saturated} saturated")
+    assert len(outputs) == RANDOM_FRAMES
+    assert near_zero > 50 and positive > 1000 and negative > 1000 and saturated > 100
+    assert len(valid) < RANDOM_FRAMES - 1000
+
+    # run every frame in Verilator
+    path = expected.write(benches["folder"] / "random.frames")
+    started = time.perf_counter()
+    (name, frames, failures, unknown), log = run_bench(verilated_decoder, path)
+    progress(f"Verilator: {frames} frames, {failures} failures "
+             f"in {time.perf_counter() - started:.1f} s")
+    assert (frames, failures) == (RANDOM_FRAMES, 0), log
+
+    # run the first frames in Icarus, which also sees unknown values
+    head = []
+    frames_kept = 0
+    for line in expected.lines:
+        if line.startswith("F"):
+            if frames_kept == ICARUS_FRAMES:
+                break
+            frames_kept += 1
+        head.append(line)
+    path = benches["folder"] / "random_head.frames"
+    path.write_text("\n".join(head) + "\n")
+    started = time.perf_counter()
+    (name, frames, failures, unknown), log = run_bench(benches["decoder"], path)
+    progress(f"Icarus: {frames} frames, {failures} failures, {unknown} unknown "
+             f"in {time.perf_counter() - started:.1f} s")
+    assert (frames, failures, unknown) == (ICARUS_FRAMES, 0, 0), log
+
+
+# Counters and decoder together
+
+def test_tdc_logic_from_tap_edges(benches):
+    progress(f"converter logic: {LOGIC_FRAMES} frames driven by tap edges")
+    expected = Expected()
+    lines = []
+    for segment in random_sequence(LOGIC_FRAMES, seed=81):
+        expected.reset()
+        lines.append("R")
+        start = len(expected.outputs)
+        expected.add(segment)
+        x_before = np.zeros(TAPS, dtype=np.int64)
+        y_before = np.zeros(TAPS, dtype=np.int64)
+        for frame, output in zip(segment, expected.outputs[start:]):
+            x_pulses = (frame.x_laps - x_before) % 256
+            y_pulses = (frame.y_laps - y_before) % 256
+            lines.append(frame_line(frame, output, x_field=x_pulses, y_field=y_pulses))
+            x_before, y_before = frame.x_laps, frame.y_laps
+    assert len(lines) == len(expected.lines)
+    path = benches["folder"] / "logic.frames"
+    path.write_text("\n".join(lines) + "\n")
+    (name, frames, failures, unknown), log = run_bench(benches["tdc_logic"], path)
+    progress(f"{name}: {frames} frames, {failures} failures, {unknown} unknown")
+    assert frames == LOGIC_FRAMES, log
+    assert failures == 0 and unknown == 0, log
