@@ -4,7 +4,7 @@ COSIM_RTL := rtl/lap_counter.sv rtl/decoder.sv rtl/tdc_logic.sv rtl/tdc_cosim.sv
 COSIM := build/cosim
 PYTEST ?= python3 -m pytest -v -s
 
-.PHONY: all cosim lint test test-python test-logic test-cosim signoff convert clean
+.PHONY: all cosim lint test test-python test-logic test-cosim signoff convert errors clean
 
 all: cosim
 
@@ -42,7 +42,7 @@ test-python: cosim
 signoff: cosim
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		echo "signoff run $$config"; \
-		signoff run $$config || exit 1; \
+		signoff run -j 4 $$config || exit 1; \
 	done
 
 # Convert the twelve intervals once at typical
@@ -57,3 +57,7 @@ test-cosim: cosim
 
 clean:
 	rm -rf $(COSIM)
+
+# Run the bad-input cases once at typical
+errors: cosim
+	signoff sim signoff/tdc.toml errors --corner tt

@@ -9,7 +9,7 @@ INTERVALS_NS = [-1.000, -0.818, -0.636, -0.455, -0.273, -0.091,
                 0.091, 0.273, 0.455, 0.636, 0.818, 1.000]
 PRIMING_NS = 0.3
 RUNS = 4
-WORKERS = 4
+WORKERS = 2
 
 
 def run_plan(run):

@@ -4,7 +4,8 @@
 
 * supplies and load bias
 vdd vdd 0 {vdd}
-vctrl vctrl_source 0 0
+.include $ROOT/benches/bias.spice
+vctrl vctrl_source 0 {vctrl_bias}
 rctrl vctrl_source vctrl 10
 
 * reset, run, stop both rings together, hold, restart

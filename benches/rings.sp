@@ -2,7 +2,8 @@
 
 * supplies, and the load bias pin tied low through its route
 vdd vdd 0 {vdd}
-vctrl vctrl_source 0 0
+.include $ROOT/benches/bias.spice
+vctrl vctrl_source 0 {vctrl_bias}
 rctrl vctrl_source vctrl 10
 
 * reset, then both rings enabled together
@@ -41,6 +42,9 @@ xbufy7 y7 yt7 ytb7 vdd 0 tap_buffer
 xbufy8 y8 yt8 ytb8 vdd 0 tap_buffer
 
 * sampling matrix
+* Its supply net must not share a name with a parameter, because ngspice rewrites such a
+* node on an instance line of more than 100 nodes.
+vddm vddm 0 {vdd}
 .include $ROOT/spice/saff_matrix.spice
 xmatrix yt0 yt1 yt2 yt3 yt4 yt5 yt6 yt7 yt8
 + xt0 xt1 xt2 xt3 xt4 xt5 xt6 xt7 xt8
@@ -54,7 +58,7 @@ xmatrix yt0 yt1 yt2 yt3 yt4 yt5 yt6 yt7 yt8
 + q54 q55 q56 q57 q58 q59 q60 q61 q62
 + q63 q64 q65 q66 q67 q68 q69 q70 q71
 + q72 q73 q74 q75 q76 q77 q78 q79 q80
-+ vdd 0 saff_matrix
++ vddm 0 saff_matrix
 
 * lap counter inputs, one kit inverter a tap
 .subckt counter_input A VDD VSS

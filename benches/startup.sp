@@ -2,7 +2,8 @@
 
 * supply ramp, reset held low until after the ramp, both rings enabled after the release
 vdd vdd 0 pwl(0 0 20n {vdd})
-vctrl vctrl_source 0 0
+.include $ROOT/benches/bias.spice
+vctrl vctrl_source 0 {vctrl_bias}
 rctrl vctrl_source vctrl 10
 vrst rstb_source 0 pwl(0 0 25n 0 25.05n {vdd})
 rrst rstb_source rstb 50

@@ -22,7 +22,30 @@ pan-vernier is a time-to-digital converter IP for SKY130 at 1.8 V. It turns the 
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (hand-written netlists with junction areas and estimated wire capacitors), simulated by `signoff sim` at the typical corner (tt, 1.8 V, 27 C) unless the row names another corner. No block is drawn yet, the model of errors and noise is not built, and the logic has not been through its flow. Rows that are not met, or not measured yet, are listed in `signoff/pending`.
+
+| Row | Limit | Figure | Run | Source |
+|---|---|---|---|---|
+| monotonic_tt | at least 1 code | 9 codes | `signoff sim signoff/tdc.toml convert --corner tt` | schematic |
+| linearity_tt | at most 2 LSB | 1.34 LSB | same run | schematic |
+| step (tt, 27 C) | 9 to 42 ps | 18.22 ps | `signoff sim signoff/tdc.toml rings --corner tt --at temp=27` | schematic |
+| step (ss_cold, -40 C and 125 C) | 9 to 42 ps | 27.47 ps and 25.10 ps | `rings --corner ss_cold` at each temperature | schematic |
+| step (ff_hot, 125 C) | 9 to 42 ps | 15.04 ps | `rings --corner ff_hot --at temp=125` | schematic |
+| supply_current | at most 800 uA | 673 uA | the convert run at tt | schematic |
+| offset | -2 to +2 LSB, 5 mismatch samples | OFFSET_FIGURE | `signoff sim signoff/tdc.toml offset --corner tt` | schematic |
+| hold_drift (ff_hot) | at most 0.25 LSB | 0.12 LSB | `signoff sim signoff/tdc.toml hold --corner ff_hot` | schematic |
+| startup | exactly 1 wavefront | 1 in each ring, tap 0 first | `startup` at tt, ss_cold and ff_hot | schematic |
+| resolution | at most 8 ps | not measured | the model is not built | |
+| model_agreement | at most 1 LSB rms | not measured | the model is not built | |
+| logic rows and slack | | not measured | the logic bench, reset test and flow are not built | |
+
+The twelve intervals of the convert run at tt gave these codes (fitted step 18.21 ps):
+
+| T (ns) | -1.000 | -0.818 | -0.636 | -0.455 | -0.273 | -0.091 | +0.091 | +0.273 | +0.455 | +0.636 | +0.818 | +1.000 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| CODE | -55 | -45 | -35 | -25 | -15 | -5 | +4 | +14 | +24 | +34 | +45 | +56 |
+
+The ring bench at tt also prints tau1 = 164.02 ps, tau2 = 145.79 ps and a ratio error rho of +1.1 ppm. Over corners rho grows to +0.11 % at ss_cold, -40 C and +0.31 % at ss_cold, 125 C, above the 0.1 % budget of the resolution (listed as open).
 
 ## Getting started
 
@@ -42,4 +65,59 @@ make test
 
 `bash .ci/run` does the same on a fresh machine after installing the packages.
 
-USAGE_SECTIONS
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| START, STOP | in | rising edges to be compared, T = t(STOP) - t(START) |
+| CLK | in | 50 MHz sample clock; the falling edge clears and arms, the rising edge reads |
+| RSTB | in | low presets each ring to one wavefront and clears the logic; apply it with CLK stopped |
+| VCTRL | in | static load bias of both rings, 0 V at every corner, fed from a low impedance |
+| CODE[7:0] | out | two's-complement code, LSB = one step, saturates at +127 and -127 |
+| VALID | out | the code of this frame is valid |
+| OVR | out | the interval lies beyond the code range |
+| VDDA, VSSA | supply | 1.8 V for the analog blocks and gate drivers |
+| VDDD, VSSD | supply | 1.8 V for the synthesized logic |
+
+VCTRL is held at 0 V. The MOS load capacitors then turn on as early in the swing as they can, which keeps the ratio of the two rings' delays least sensitive to threshold and supply. Every bench takes this value from `benches/bias.spice`.
+
+## Timing
+
+Each CLK period is one frame. The falling edge of CLK starts a clear pulse of about 0.3 ns in the edge-order detector, and the gate driver arms both rings 0.9 ns after CLK falls. The first of START and STOP then starts the slow ring X, the second starts the fast ring Y, and both rings stop together about 1.6 ns (ten Y taps) after Y started. The rising edge of CLK reads the matrix, the lap counters, SIGN and DONE, which are static by then, and the code of that frame appears on CODE, VALID and OVR after the decoder's clock-to-output delay.
+
+Both edges must arrive at least 1.5 ns after CLK falls, and the later edge at least 4.5 ns before CLK rises. The first frame after RSTB only primes the decoder and reads VALID low.
+
+## Bad input
+
+`make errors` runs each case below from reset as one priming frame, the frame under test and two normal frames (T = +0.5 ns), and checks the response that the design gives.
+
+| Case | Frame under test | Response required | Codes of the four frames (VALID) | Result |
+|---|---|---|---|---|
+| missing_stop | START only | VALID low for this frame and the next | 0 (0), 0 (0), 0 (0), +27 (1) | as required |
+| late_stop | START at 2.5 ns, STOP 2 ns before CLK rises | rings forced off, VALID low for this frame and the next | 0 (0), 0 (0), 0 (0), +28 (1) | as required |
+| start_in_clear | START 0.2 ns after CLK falls, STOP at 2.5 ns | START ignored, so an edge is missing | 0 (0), 0 (0), 0 (0), +27 (1) | as required |
+| coincident | START and STOP together | code near zero, within 2 LSB | 0 (0), -1 (1), +26 (1), +28 (1) | as required |
+| extra_start | START at 2.5 and again at 2.9 ns, STOP at 3.5 ns | the second START ignored, T = 1.0 ns | 0 (0), +55 (1), +27 (1), +28 (1) | as required |
+| over_range | T = +3.0 ns | CODE +127 with OVR | 0 (0), +127 (1, OVR), +26 (1), +28 (1) | as required |
+
+These come from one run of `make errors` at tt on the schematic (six ngspice runs side by side, 620 to 770 s of CPU each). Every frame after a bad one converted again without RSTB.
+
+A gap of many frames without edges at the fast corner can let a held ring node leak past its tap buffer's threshold and leave one lap counter a lap ahead until RSTB. The design does not recover from this by itself yet, so RSTB must be applied after such a gap (listed as open in `signoff/pending`).
+
+## Run time
+
+Every ngspice run of the whole converter spends about 250 s of CPU expanding the subcircuits of the PDK's transistor models, and about 200 s more in the transient of four frames. The convert bench therefore runs its twelve intervals as four runs of one priming frame and three intervals, side by side, and the offset bench runs its eight conversions as two runs of four.
+
+CPU_TABLE
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| `spice/` | one hand-written subcircuit per block: `gro_pair`, `tap_buffer`, `saff`, `saff_matrix`, `edge_order`, `gate_driver`, `tdc_core` |
+| `rtl/` | lap counters, decoder and the d_cosim wrapper in SystemVerilog |
+| `benches/` | ngspice testbenches, the converter benches in Python and their measurement code |
+| `model/` | the reference decode written from the equations of the converter |
+| `signoff/` | the sign-off configuration, the locked limits and the list of open items |
+| `tests/` | pytest suites, logic testbenches and test inputs |
+| `doc/` | the design review table and one note per design failure met so far |
