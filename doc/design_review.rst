@@ -5,7 +5,8 @@ The architecture was reviewed before any circuit existed. The table keeps each
 finding with its failing case, its severity, the fix that the design carries and
 the test or run that covers it. A covering test marked *later* comes with the
 part that it tests and does not exist yet. Cases 11 to 13 come from a second
-reading of the plan against the specification, done without simulation.
+reading of the plan against the specification, done without simulation, and were
+then checked against the circuit where it exists.
 
 .. list-table::
    :header-rows: 1
@@ -20,7 +21,7 @@ reading of the plan against the specification, done without simulation.
      - A single-ended SAFF with CK and D stacked cannot decide a 0. At the stop the newest row keeps a 1 from a lap earlier, J reads 9 taps low and the code is wrong by up to 80 LSB.
      - blocks the function
      - Differential SAFF on the true and complement tap-buffer outputs that decides on every rising CK. The decoder drops VALID when the newest row disagrees with its counter.
-     - ``saff`` bench (row ``saff_decides``); stale-top-bit case in ``tests/test_decoder.py``; the convert case whose stop lands 1 to 7 steps before the next X tap is *later*.
+     - ``saff`` bench (row ``saff_decides``); stale-top-bit case in ``tests/test_decoder.py``; the convert bench prints how far each stop of ring X lands before its next tap and counts the frames 1 to 7 steps before it (``stops_before_tap``).
    * - 2
      - The ratio error rho of tau2/tau1 adds 80 rho steps times SIGN, a step at zero. Corner drift and near-minimum ring devices put rho at 0.4 to 0.9 %, enough to spoil the resolution.
      - blocks resolution
@@ -30,12 +31,12 @@ reading of the plan against the specification, done without simulation.
      - The resolution budget used only the systematic skew and took quantization as fully shaped. With SIGN applied after differencing, every sign change leaves a residue unshaped.
      - blocks resolution
      - Budget rebuilt with the skew at 1.4 sigma and quantization at 0.085 steps. The window timer's load on ENY is matched by a dummy stage on ENX.
-     - ``driver`` bench prints the start and stop skew of the enables; the model's known-answer tests are *later*.
+     - ``driver`` bench (rows ``enable_start_skew`` and ``enable_stop_skew``) and ``edge`` bench (row ``edge_skew``); mismatch runs of the skew and the model's known-answer tests are *later*.
    * - 4
      - SIGN and DONE were read on the CLK edge that cleared them, so on silicon every negative interval would read positive.
      - blocks the function
      - Clear by a short pulse after CLK falls, SIGN latched when DONE rises, everything static through CLK high.
-     - ``edge`` bench (sign errors); the ff_hot run with a delayed decoder clock and the flow's hold slack are *later*.
+     - ``edge`` bench (row ``edge_sign``); the ff_hot run with a delayed decoder clock and the flow's hold slack are *later*.
    * - 5
      - Synchronous 8-bit lap counters at the tap rate cannot meet setup at ss, 1.60 V, -40 C.
      - blocks setup slack
@@ -80,4 +81,4 @@ reading of the plan against the specification, done without simulation.
      - The timing rule protected only the later edge. An earlier edge inside the clear pulse is ignored and the frame loses DONE, or its flip-flop responds late and gives a wrong code with VALID high.
      - degrades the function
      - Both edges must arrive at least 1.5 ns after CLK falls, and the later one at least 4.5 ns before CLK rises.
-     - The README's input rule; a run with the earlier edge inside the clear pulse is *later*.
+     - The README's timing rule, and the ``start_in_clear`` case of ``make errors`` (VALID low for that frame and the next).

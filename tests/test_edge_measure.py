@@ -1,3 +1,5 @@
+"""Known answers for the edge-order skew and sign figures."""
+
 import sys
 from pathlib import Path
 

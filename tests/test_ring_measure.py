@@ -1,3 +1,5 @@
+"""Known answers for the ring step, drift and wave-count figures."""
+
 import sys
 from pathlib import Path
 

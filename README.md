@@ -24,22 +24,26 @@ pan-vernier is a time-to-digital converter IP for SKY130 at 1.8 V. It turns the 
 
 Every figure below comes from the schematic (hand-written netlists with junction areas and estimated wire capacitors), simulated by `signoff sim` at the typical corner (tt, 1.8 V, 27 C) unless the row names another corner. No block is drawn yet, the model of errors and noise is not built, and the logic has not been through its flow. Rows that are not met, or not measured yet, are listed in `signoff/pending`.
 
-| Row | Limit | Figure | Run | Source |
-|---|---|---|---|---|
-| monotonic_tt | at least 1 code | 9 codes | `signoff sim signoff/tdc.toml convert --corner tt` | schematic |
-| linearity_tt | at most 2 LSB | 1.34 LSB | same run | schematic |
-| step (tt, 27 C) | 9 to 42 ps | 18.22 ps | `signoff sim signoff/tdc.toml rings --corner tt --at temp=27` | schematic |
-| step (ss_cold, -40 C and 125 C) | 9 to 42 ps | 27.47 ps and 25.10 ps | `rings --corner ss_cold` at each temperature | schematic |
-| step (ff_hot, 125 C) | 9 to 42 ps | 15.04 ps | `rings --corner ff_hot --at temp=125` | schematic |
-| supply_current | at most 800 uA | 673 uA | the convert run at tt | schematic |
-| offset | -2 to +2 LSB, 5 mismatch samples | OFFSET_FIGURE | `signoff sim signoff/tdc.toml offset --corner tt` | schematic |
-| hold_drift (ff_hot) | at most 0.25 LSB | 0.12 LSB | `signoff sim signoff/tdc.toml hold --corner ff_hot` | schematic |
-| startup | exactly 1 wavefront | 1 in each ring, tap 0 first | `startup` at tt, ss_cold and ff_hot | schematic |
-| resolution | at most 8 ps | not measured | the model is not built | |
-| model_agreement | at most 1 LSB rms | not measured | the model is not built | |
-| logic rows and slack | | not measured | the logic bench, reset test and flow are not built | |
+| Row | Limit | Figure (worst over the corners run) | Source |
+|---|---|---|---|
+| monotonic_tt | at least 1 code | 9 codes | schematic |
+| linearity_tt | at most 2 LSB | 1.34 LSB | schematic |
+| monotonic (tt, ss_cold, ff_hot) | at least 1 code | 5 codes (ss_cold) | schematic |
+| linearity (tt, ss_cold, ff_hot) | at most 2 LSB | 1.40 LSB (ss_cold) | schematic |
+| step (every corner at -40, 27 and 125 C) | 9 to 42 ps | 12.1 ps (ff_hot, -40 C) to 27.5 ps (ss_cold, -40 C), 18.22 ps at tt, 27 C | schematic |
+| supply_current (tt) | at most 800 uA | 673 uA | schematic |
+| offset (tt, 5 mismatch samples) | -2 to +2 LSB | 0.00, -1.25, +0.50, +1.75, +2.00 LSB | schematic |
+| hold_drift (ff_hot) | at most 0.25 LSB | 0.12 LSB | schematic |
+| startup | exactly 1 wavefront | 1 in each ring, tap 0 first | schematic |
+| resolution | at most 8 ps | not measured, the model is not built | |
+| model_agreement | at most 1 LSB rms | not measured, the model is not built | |
+| logic bench, reset test, slack, route | | not measured, not built | |
 
-The twelve intervals of the convert run at tt gave these codes (fitted step 18.21 ps):
+The project adds rows of its own for the blocks: the SAFF makes no wrong decision at any corner, the edge-order detector's REQY - REQX matches |T| within 0.59 ps (ss_cold) and never gets SIGN wrong, and the enables of the two rings start within 0.01 ps and stop within 0.69 ps (ss_cold) of each other.
+
+All of these figures come from one `signoff run -j 4 signoff/tdc.toml` of this tree, which ended `SIGNOFF OPEN` with every failing row listed in `signoff/pending`. The offset of the fifth mismatch sample sits exactly at the limit, so the offset row has no margin yet.
+
+The twelve intervals of the convert run at tt gave these codes (fitted step 18.21 ps). The fitted step is 27.47 ps at ss_cold and 15.01 ps at ff_hot, and the supply current there is 563 uA and 895 uA.
 
 | T (ns) | -1.000 | -0.818 | -0.636 | -0.455 | -0.273 | -0.091 | +0.091 | +0.273 | +0.455 | +0.636 | +0.818 | +1.000 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -108,7 +112,16 @@ A gap of many frames without edges at the fast corner can let a held ring node l
 
 Every ngspice run of the whole converter spends about 250 s of CPU expanding the subcircuits of the PDK's transistor models, and about 200 s more in the transient of four frames. The convert bench therefore runs its twelve intervals as four runs of one priming frame and three intervals, side by side, and the offset bench runs its eight conversions as two runs of four.
 
-CPU_TABLE
+| Run | ngspice runs | CPU of each run |
+|---|---|---|
+| convert, one corner | 4 runs of 4 frames, 2 at a time | 510 to 660 s (ss_cold the longest) |
+| offset, one mismatch sample | 2 runs of 5 frames, side by side | 780 to 850 s |
+| errors (`make errors`) | 6 runs of 4 frames, side by side | 620 to 770 s |
+| rings, one corner and temperature | 1 run, 8.5 ns with the matrix loaded | about 435 s |
+| hold (ff_hot) | 1 run of several stop phases | about 400 s |
+| startup, saff, edge, driver | 1 run each | 20 to 85 s |
+
+The whole `signoff run -j 4` took 56 minutes of wall time on 8 cores, with at most eight ngspice runs at once. Every converter run takes about 2 GB of memory, so running more at once on a 24 GB machine ends in the kernel's out-of-memory killer.
 
 ## Files
 
