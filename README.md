@@ -55,7 +55,7 @@ The ring bench at tt also prints tau1 = 164.02 ps, tau2 = 145.79 ps and a ratio 
 
 The project needs ngspice 45 with d_cosim, Verilator, Icarus Verilog, Python 3 with numpy, scipy, matplotlib and pytest, and the sign-off command `signoff`, with the SKY130 PDK under `$PDK_ROOT`. Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off; `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
 
-Convert the twelve test intervals once at typical and print their codes (about 10 minutes on four cores):
+Convert the twelve test intervals once at typical and print their codes (about 20 minutes, two ngspice runs at a time):
 
 ```
 make convert
