@@ -22,7 +22,7 @@ pan-vernier is a time-to-digital converter IP for SKY130 at 1.8 V. It turns the 
 
 ## Results
 
-Every figure below comes from the schematic (hand-written netlists with junction areas and estimated wire capacitors), simulated by `signoff sim` at the typical corner (tt, 1.8 V, 27 C) unless the row names another corner. No block is drawn yet, the model of errors and noise is not built, and the logic has not been through its flow. Rows that are not met, or not measured yet, are listed in `signoff/pending`.
+Every figure below comes from the schematic (hand-written netlists with junction areas and estimated wire capacitors), simulated at the corners that each row names: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 125 C). No block is drawn yet, the model of errors and noise is not built, and the logic has not been through its flow. Rows that are not met, or not measured yet, are listed in `signoff/pending`.
 
 | Row | Limit | Figure (worst over the corners run) | Source |
 |---|---|---|---|
@@ -49,7 +49,7 @@ The twelve intervals of the convert run at tt gave these codes (fitted step 18.2
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | CODE | -55 | -45 | -35 | -25 | -15 | -5 | +4 | +14 | +24 | +34 | +45 | +56 |
 
-The ring bench at tt also prints tau1 = 164.02 ps, tau2 = 145.79 ps and a ratio error rho of +1.1 ppm. Over corners rho grows to +0.11 % at ss_cold, -40 C and +0.31 % at ss_cold, 125 C, above the 0.1 % budget of the resolution (listed as open).
+The ring bench at tt, 27 C also prints tau1 = 164.02 ps, tau2 = 145.79 ps and a ratio error rho of +0.9 ppm. Over the corners and temperatures rho ranges from -0.24 % (ff_hot, -40 C) to +0.31 % (ss_cold, 125 C), above the 0.1 % that the resolution budget allows, so the corner and mismatch work still has to bring it down. The supply current at ff_hot (895 uA) is above the 800 uA that the specification sets at typical.
 
 ## Getting started
 
@@ -87,7 +87,7 @@ VCTRL is held at 0 V. The MOS load capacitors then turn on as early in the swing
 
 ## Timing
 
-Each CLK period is one frame. The falling edge of CLK starts a clear pulse of about 0.3 ns in the edge-order detector, and the gate driver arms both rings 0.9 ns after CLK falls. The first of START and STOP then starts the slow ring X, the second starts the fast ring Y, and both rings stop together about 1.6 ns (ten Y taps) after Y started. The rising edge of CLK reads the matrix, the lap counters, SIGN and DONE, which are static by then, and the code of that frame appears on CODE, VALID and OVR after the decoder's clock-to-output delay.
+Each CLK period is one frame. The falling edge of CLK starts a clear pulse of about 0.3 ns in the edge-order detector, and the gate driver arms both rings 0.9 ns after CLK falls. The first of START and STOP then starts the slow ring X, the second starts the fast ring Y, and both rings stop together about 1.6 ns (eleven Y taps at typical) after Y started. The rising edge of CLK reads the matrix, the lap counters, SIGN and DONE, which are static by then, and the code of that frame appears on CODE, VALID and OVR after the decoder's clock-to-output delay.
 
 Both edges must arrive at least 1.5 ns after CLK falls, and the later edge at least 4.5 ns before CLK rises. The first frame after RSTB only primes the decoder and reads VALID low.
 
@@ -121,7 +121,7 @@ Every ngspice run of the whole converter spends about 250 s of CPU expanding the
 | hold (ff_hot) | 1 run of several stop phases | about 400 s |
 | startup, saff, edge, driver | 1 run each | 20 to 85 s |
 
-The whole `signoff run -j 4` took 56 minutes of wall time on 8 cores, with at most eight ngspice runs at once. Every converter run takes about 2 GB of memory, so running more at once on a 24 GB machine ends in the kernel's out-of-memory killer.
+The whole `signoff run -j 4` took 56 minutes of wall time on 8 cores, with at most eight ngspice runs at once. Every converter run takes about 2 GB of memory, so running more at once on a 24 GB machine ends in the kernel's out-of-memory killer. The whole run needs about 250 minutes of CPU, so on a machine with two cores it would not finish within two hours.
 
 ## Files
 
