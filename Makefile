@@ -47,7 +47,7 @@ signoff: cosim
 
 # Convert the twelve intervals once at typical
 convert: cosim
-	signoff sim signoff/tdc.toml convert --corner tt
+	python3 benches/convert_job.py tt
 
 test-logic:
 	$(PYTEST) tests/test_decoder.py

@@ -31,11 +31,12 @@ def main():
 
     # collect codes of the measured frames
     codes = {}
+    valid = {}
     leads = []
     failures = []
     charges, durations = [], []
     for run, (frames, figures, cpu) in enumerate(outcomes):
-        print(f"run {run}: {cpu:.0f} s of CPU", flush=True)
+        print(f"run {run}: {cpu:.0f} s of CPU, {figures['analysis_s']:.0f} s in the transient", flush=True)
         print(f"cpu_s_run{run} = {cpu:.1f}")
         charges.append(-figures["idd_charge"])
         window = charge_window_ns(len(frames))
@@ -45,12 +46,18 @@ def main():
         leads += ring_x_leads(folder / f"run{run}")[1:]
         for interval, frame in zip(run_plan(run), frames[1:]):
             codes[interval] = frame["code"]
+            valid[interval] = frame["valid"]
             label = f"{'m' if interval < 0 else 'p'}{abs(round(interval * 1000)):04d}"
             print(f"T {interval:+.3f} ns: code {frame['code']:+d}, valid {int(frame['valid'])}, "
                   f"done {int(frame['done'])}, sign {int(frame['sign'])}, M {frame['m']}", flush=True)
             print(f"code_{label} = {frame['code']}")
             if not frame["valid"]:
                 failures.append(f"T {interval:+.3f} ns: VALID low")
+
+    # keep the codes for the table of the convert job
+    with open(folder / "codes.txt", "w") as table:
+        for interval in sorted(codes):
+            table.write(f"{interval:+.3f} {codes[interval]:+d} {int(valid[interval])}\n")
 
     # transfer-curve figures, only from frames that all read valid
     print(f"idd_ua = {average_current(charges, durations) * 1e6:.1f}")

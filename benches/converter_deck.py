@@ -104,11 +104,13 @@ def edges_deck_text(frame_edges, header, netlist, title):
     lines += ["",
               ".control",
               "set num_threads=1",
+              "option klu",
               "save " + " ".join(["v(done)", "v(sign)", "i(vdda)", "v(xcore.enx)"]
                                  + [f"v(code{bit})" for bit in range(8)]
                                  + ["v(valid)", "v(ovr)"] + [f"v(m{bit})" for bit in range(12)]
                                  + [f"v(xcore.xn{node})" for node in range(9)]),
               f"tran 5p {end_ns:.3f}n 0 0.5n",
+              "rusage time",
               "set wr_singlescale",
               "wrdata ring_x.txt v(xcore.enx) " + " ".join(f"v(xcore.xn{node})" for node in range(9)),
               f"meas tran idd_charge integ i(vdda) from={charge_from_ns:.3f}n to={charge_to_ns:.3f}n"]
@@ -223,12 +225,28 @@ def run_one(folder, deck):
     return text, usage.ru_utime + usage.ru_stime
 
 
+def analysis_seconds(text):
+    """Time of the transient itself, from the 'rusage time' line that follows it in the log."""
+    values = []
+    for line in text.splitlines():
+        key, _, value = line.partition("=")
+        if key.strip() == "Total analysis time (seconds)":
+            try:
+                values.append(float(value.split()[0]))
+            except (IndexError, ValueError) as error:
+                raise MeasureError(f"unreadable analysis time: {line.strip()!r}") from error
+    if len(values) != 1:
+        raise MeasureError(f"expected one analysis time in the log, found {len(values)}")
+    return values[0]
+
+
 def run_all(plans, workers):
     """Run several (folder, deck, frames) plans side by side, one thread each."""
     def task(plan):
         folder, deck, frames = plan
         text, cpu = run_one(folder, deck)
         figures = parse_figures(text, figure_names(frames))
+        figures["analysis_s"] = analysis_seconds(text)
         return frame_results(figures, frames), figures, cpu
 
     with ThreadPoolExecutor(max_workers=workers) as pool:

@@ -5,37 +5,28 @@ import sys
 from converter_deck import deck_text, environment, run_all
 
 CONVERSIONS = 8
-RUNS = 2
 PRIMING_NS = 0.3
 
 
 def main():
     header, netlist, folder = environment()
 
-    # split the eight conversions over two runs of one mismatch draw
-    per_run = CONVERSIONS // RUNS
-    plans = []
-    for run in range(RUNS):
-        intervals = [PRIMING_NS] + [0.0] * per_run
-        deck = deck_text(intervals, header, netlist, f"offset run {run}")
-        plans.append((folder / f"run{run}", deck, len(intervals)))
-    print(f"running {RUNS} offset runs of {per_run} conversions", flush=True)
-    outcomes = run_all(plans, RUNS)
+    # one priming frame, then eight coincident conversions in one run
+    intervals = [PRIMING_NS] + [0.0] * CONVERSIONS
+    deck = deck_text(intervals, header, netlist, "offset run")
+    print(f"running one offset run of {CONVERSIONS} conversions", flush=True)
+    (frames, figures, cpu), = run_all([(folder / "run", deck, len(intervals))], 1)
+    print(f"run: {cpu:.0f} s of CPU, {figures['analysis_s']:.0f} s in the transient", flush=True)
+    print(f"cpu_s = {cpu:.1f}")
 
     # mean code of the valid conversions
     codes = []
-    invalid = 0
-    for run, (frames, _, cpu) in enumerate(outcomes):
-        print(f"run {run}: {cpu:.0f} s of CPU", flush=True)
-        print(f"cpu_s_run{run} = {cpu:.1f}")
-        for frame in frames[1:]:
-            print(f"code {frame['code']:+d}, valid {int(frame['valid'])}, sign {int(frame['sign'])}", flush=True)
-            if frame["valid"]:
-                codes.append(frame["code"])
-            else:
-                invalid += 1
-    if invalid:
-        print(f"failure: {invalid} of {CONVERSIONS} conversions not valid, offset withheld")
+    for frame in frames[1:]:
+        print(f"code {frame['code']:+d}, valid {int(frame['valid'])}, sign {int(frame['sign'])}", flush=True)
+        if frame["valid"]:
+            codes.append(frame["code"])
+    if len(codes) < CONVERSIONS:
+        print(f"failure: {CONVERSIONS - len(codes)} of {CONVERSIONS} conversions not valid, offset withheld")
         return 0
     print(f"offset_lsb = {sum(codes) / len(codes):.3f}")
     return 0

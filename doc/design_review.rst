@@ -40,7 +40,7 @@ then checked against the circuit where it exists.
    * - 5
      - Synchronous 8-bit lap counters at the tap rate cannot meet setup at ss, 1.60 V, -40 C.
      - blocks setup slack
-     - A 4-flop Johnson counter per node at the tap rate and a 5-bit ripple counter behind it.
+     - A 4-flop Johnson counter per node at the tap rate and a synchronous 5-bit binary counter clocked by its last flop.
      - Icarus run of one counter over 300 laps in ``tests/test_decoder.py``; the OpenROAD flow is *later*.
    * - 6
      - One 13-frame converter run exceeds 30 minutes and the default run limit of the sign-off.

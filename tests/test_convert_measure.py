@@ -162,3 +162,55 @@ def test_stop_lead_needs_input():
         stop_leads([0.0, 1.0], [0.0, 1.8], [], 0.9)
     with pytest.raises(MeasureError):
         stop_leads([0.0, 1.0, 2.0], [1.8, 0.0, 0.0], [[0, 0, 0]], 0.9)
+
+
+def test_average_current_is_charge_weighted_in_both_orders():
+    # a mean of the two ratios (1 mA and 3 mA) would read 2 mA
+    assert average_current([1e-12, 6e-12], [1e-9, 2e-9]) == pytest.approx(7e-12 / 3e-9)
+    assert average_current([6e-12, 1e-12], [2e-9, 1e-9]) == pytest.approx(7e-12 / 3e-9)
+
+
+def _frame_figures(code, frame=0, valid=1.8, m=0):
+    figures = {f"f{frame}_code{bit}": 1.8 * ((code & 0xFF) >> bit & 1) for bit in range(8)}
+    figures.update({f"f{frame}_valid": valid, f"f{frame}_ovr": 0.0, f"f{frame}_done": 1.8,
+                    f"f{frame}_sign": 0.0})
+    figures.update({f"f{frame}_m{bit}": 1.8 * (m >> bit & 1) for bit in range(12)})
+    return figures
+
+
+@pytest.mark.parametrize("code", [0, 1, 5, -1, -5, 127, -127, -128])
+def test_frame_code_is_twos_complement(code):
+    from converter_deck import frame_results
+
+    assert frame_results(_frame_figures(code, m=2290), 1)[0]["code"] == code
+    assert frame_results(_frame_figures(code, m=2290), 1)[0]["m"] == 2290
+
+
+def test_frame_results_of_several_frames_keep_their_order():
+    from converter_deck import frame_results
+
+    figures = {**_frame_figures(-7, frame=0), **_frame_figures(12, frame=1, valid=0.0)}
+    results = frame_results(figures, 2)
+    assert [(r["code"], r["valid"]) for r in results] == [(-7, True), (12, False)]
+
+
+def test_frame_results_need_every_bit():
+    from converter_deck import frame_results
+
+    figures = _frame_figures(3)
+    del figures["f0_code7"]
+    with pytest.raises(KeyError):
+        frame_results(figures, 1)
+
+
+def test_analysis_seconds():
+    from converter_deck import analysis_seconds
+
+    log = "Using KLU as Direct Linear Solver\nTotal analysis time (seconds) = 212.5\nf0_code0 = 0\n"
+    assert analysis_seconds(log) == pytest.approx(212.5)
+    with pytest.raises(MeasureError):
+        analysis_seconds("no time here\n")
+    with pytest.raises(MeasureError):
+        analysis_seconds("Total analysis time (seconds) = soon\n")
+    with pytest.raises(MeasureError):
+        analysis_seconds(log + log)

@@ -12,7 +12,9 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
+from converter_deck import cosim_lines, log_failure  # noqa: E402
 from model.decode import Frame, decode_sequence  # noqa: E402
 
 DECK = ROOT / "tests" / "cases" / "cosim_smoke.sp"
@@ -20,7 +22,6 @@ LIBRARY = ROOT / "build" / "cosim" / "tdc_cosim.so"
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$", re.M)
 FIGURES = ("valid_0", "m_0", "valid_1", "code_1", "ovr_1", "m_1",
            "valid_2", "code_2", "ovr_2", "m_2")
-TROUBLE = ("error", "cannot open", "mismatched", "failed")
 
 
 def progress(message):
@@ -53,10 +54,9 @@ def run_deck(text, folder):
     (folder / "run.log").write_text(log)
     progress(f"ngspice took {cpu:.2f} s of CPU")
 
-    trouble = [line for line in log.splitlines()
-               if any(word in line.lower() for word in TROUBLE)]
+    trouble = log_failure(log)
     if result.returncode != 0 or trouble:
-        raise RuntimeError(f"ngspice run failed:\n" + "\n".join(trouble) + log[-2000:])
+        raise RuntimeError(f"ngspice run failed ({trouble}):\n{log[-2000:]}")
     figures = {name: float(value) for name, value in FIGURE.findall(log)}
     missing = [name for name in FIGURES if name not in figures]
     if missing:
@@ -104,3 +104,47 @@ def test_cosim_missing_library_fails(library, tmp_path):
     text = DECK.read_text().replace("build/cosim/tdc_cosim.so", "build/cosim/absent.so")
     with pytest.raises(RuntimeError):
         run_deck(text, tmp_path / "absent")
+
+
+SMOKE_ROWS = ["011110000", "001111000", "001111100", "000111110", "000011111",
+              "100001111", "100000111", "110000011", "111000001"]
+
+
+def generated_deck():
+    """The smoke stimulus through the d_cosim lines that the converter benches write."""
+    # the smoke deck lists Q80 first; its rows read here from Q0 upwards
+    q_levels = "".join(SMOKE_ROWS)[::-1]
+    lines = ["* generated d_cosim lines", ".param vdd=1.8", "vddd vddd 0 {vdd}",
+             "Vrstb rstb_source 0 pwl(0 0 1n 0 1.05n {vdd})", "Rrstb rstb_source rstb 50",
+             "Vclk clk_source 0 pulse(0 {vdd} 10n 50p 50p 9.95n 20n)", "Rclk clk_source clk 50",
+             "Vdone done_source 0 pulse(0 {vdd} 6n 50p 50p 13.95n 20n)", "Rdone done_source done 50",
+             "Vsign sign_source 0 pwl(0 0 22n 0 22.05n {vdd})", "Rsign sign_source sign 50",
+             "Vtap tap 0 pulse(0 {vdd} 3n 50p 50p 0.5n 20n)"]
+    lines += [f"R{ring}t{p} tap {ring}t{p} 50" for ring in "xy" for p in range(9)]
+    lines += [f"Rq{index} {'vddd' if level == '1' else '0'} q{index} 50" for index, level in enumerate(q_levels)]
+    # leave out the gate loads on the logic inputs, which need the kit's models
+    generated = cosim_lines()
+    generated = generated[:generated.index("* logic input loads")]
+    lines += [line.replace(str(LIBRARY), "$ROOT/build/cosim/tdc_cosim.so") for line in generated]
+    smoke = DECK.read_text()
+    lines += [".options noinit", ".csparam high={vdd}", smoke[smoke.index(".control"):]]
+    return "\n".join(lines)
+
+
+def test_generated_lines_list_the_wrapper_order():
+    inputs = deck_inputs(generated_deck())
+    bits = inputs[::-1]
+    assert bits[:4] == ["d_rstb", "d_clk", "d_sign", "d_done"]
+    assert bits[4:13] == [f"d_xt{p}" for p in range(9)]
+    assert bits[13:22] == [f"d_yt{p}" for p in range(9)]
+    assert bits[22:] == [f"d_q{index}" for index in range(81)]
+
+
+def test_generated_lines_convert(library, tmp_path):
+    progress("running the smoke stimulus through the generated d_cosim lines")
+    figures = run_deck(generated_deck(), tmp_path / "generated")
+    assert figures["valid_0"] == 0
+    assert figures["m_1"] == pytest.approx(6, abs=1e-6)
+    assert (figures["valid_2"], figures["ovr_2"]) == (1, 0)
+    assert figures["code_2"] == pytest.approx(-9, abs=1e-6)
+    assert figures["m_2"] == pytest.approx(15, abs=1e-6)
