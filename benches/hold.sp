@@ -91,6 +91,7 @@ cwswept_b swept_b 0 35f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+option klu
 
 * OUT and OUTB must sit at a rail for every frozen input, sweeping up and then down
 dc vsweep 0 $&supply 5m

@@ -273,6 +273,74 @@ def hold_figures(runs):
     return step, drifts, caught
 
 
+def enable_runs(table, ring, level):
+    """Start and stop times of every run of one ring, from the edges of its enable."""
+    time, enable = column(table, "time"), column(table, f"en{ring}")
+    starts = crossings(time, enable, level)
+    stops = crossings(time, enable, level, rising=False)
+    if len(starts) < 3 or len(starts) != len(stops):
+        raise MeasureError(f"ring {ring}: {len(starts)} starts and {len(stops)} stops, expected at least three runs")
+    if np.any(stops <= starts) or np.any(starts[1:] <= stops[:-1]):
+        raise MeasureError(f"ring {ring}: enable edges out of order")
+    return starts, stops
+
+
+def running_interval(times, starts, stops):
+    """Tap interval while running, leaving out the first tap after each start."""
+    span, count = 0.0, 0
+    for start, stop in zip(starts, stops):
+        inside = times[(times >= start) & (times < stop)][1:]
+        if len(inside) >= 2:
+            span += inside[-1] - inside[0]
+            count += len(inside) - 1
+    if count < TAPS:
+        raise MeasureError("too few tap intervals while running")
+    return span / count
+
+
+def lost_times(table, ring, level):
+    """Time lost over each stop and restart, and the held phase as a fraction of a tap.
+
+    The ring runs from the last tap before the stop to the stop, and from the restart to the
+    first tap after it. Without a loss those two add up to the tap intervals between the taps.
+    """
+    starts, stops = enable_runs(table, ring, level)
+    events = merged(tap_rises(table, ring, level), starts[0])
+    check_tap_order(events)
+    times = np.array([time for time, _ in events])
+    tau = running_interval(times, starts, stops)
+
+    # one loss for each stop that is followed by a restart
+    lost, phases = [], []
+    for stop, restart in zip(stops[:-1], starts[1:]):
+        before = np.nonzero(times < stop)[0]
+        after = np.nonzero(times >= restart)[0]
+        if len(before) == 0 or len(after) == 0:
+            raise MeasureError(f"ring {ring}: no tap before the stop at {stop * 1e9:.3f} ns or after the restart")
+        last, first = before[-1], after[0]
+        lost.append((stop - times[last]) + (times[first] - restart) - (first - last) * tau)
+        phases.append((stop - times[last]) / tau)
+    return tau, lost, phases
+
+
+def slip_figures(table):
+    """Peak-to-peak lost time of each ring in steps, and the taus of the bench."""
+    level = half_supply(table)
+    figures, spreads = {}, {}
+    for ring in RINGS:
+        tau, lost, phases = lost_times(table, ring, level)
+
+        # the stops must hold the ring in both stages of a tap interval
+        if min(phases) >= 0.5 or max(phases) < 0.5:
+            raise MeasureError(f"ring {ring}: every stop held the same stage of the tap interval")
+        figures[ring] = (tau, lost, phases)
+        spreads[ring] = max(lost) - min(lost)
+    step = figures["x"][0] - figures["y"][0]
+    if step <= 0:
+        raise MeasureError("the slow ring is not slower than the fast ring")
+    return step, figures, {ring: spread / step for ring, spread in spreads.items()}
+
+
 def run_folder():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -281,14 +349,25 @@ def run_folder():
 
 
 def main(argv):
-    if len(argv) < 2 or argv[1] not in ("rings", "hold", "startup"):
-        raise MeasureError("usage: ring_measure.py rings | hold PHASES | startup")
+    if len(argv) < 2 or argv[1] not in ("rings", "hold", "startup", "slip"):
+        raise MeasureError("usage: ring_measure.py rings | hold PHASES | startup | slip")
     folder = run_folder()
     bench = argv[1]
     if bench == "rings":
         print("measuring tap intervals", file=sys.stderr)
         for name, value in rings_figures(read_table(folder / "rings.txt")).items():
             print(f"{name} = {value:.6g}")
+    elif bench == "slip":
+        print("measuring the time lost at each stop", file=sys.stderr)
+        step, figures, spreads = slip_figures(read_table(folder / "slip.txt"))
+        for ring, (tau, lost, phases) in figures.items():
+            for number, (loss, phase) in enumerate(zip(lost, phases)):
+                print(f"ring {ring} stop {number}: held at {phase:.3f} of a tap, lost {loss * 1e12:.2f} ps",
+                      file=sys.stderr)
+            print(f"slip_tau_{ring}_ps = {tau * 1e12:.6g}")
+            print(f"spread_{ring}_steps = {spreads[ring]:.4g}")
+        print(f"slip_delta_ps = {step * 1e12:.6g}")
+        print(f"spread_steps = {max(spreads.values()):.4g}")
     elif bench == "startup":
         print("counting wavefronts", file=sys.stderr)
         for ring, waves, first in startup_figures(read_table(folder / "startup.txt")):

@@ -41,24 +41,38 @@ xbufy6 y6 yt6 ytb6 vdd 0 tap_buffer
 xbufy7 y7 yt7 ytb7 vdd 0 tap_buffer
 xbufy8 y8 yt8 ytb8 vdd 0 tap_buffer
 
-* sampling matrix
-* Its supply net must not share a name with a parameter, because ngspice rewrites such a
-* node on an instance line of more than 100 nodes.
-vddm vddm 0 {vdd}
-.include $ROOT/spice/saff_matrix.spice
-xmatrix yt0 yt1 yt2 yt3 yt4 yt5 yt6 yt7 yt8
-+ xt0 xt1 xt2 xt3 xt4 xt5 xt6 xt7 xt8
-+ xtb0 xtb1 xtb2 xtb3 xtb4 xtb5 xtb6 xtb7 xtb8
-+ q0 q1 q2 q3 q4 q5 q6 q7 q8
-+ q9 q10 q11 q12 q13 q14 q15 q16 q17
-+ q18 q19 q20 q21 q22 q23 q24 q25 q26
-+ q27 q28 q29 q30 q31 q32 q33 q34 q35
-+ q36 q37 q38 q39 q40 q41 q42 q43 q44
-+ q45 q46 q47 q48 q49 q50 q51 q52 q53
-+ q54 q55 q56 q57 q58 q59 q60 q61 q62
-+ q63 q64 q65 q66 q67 q68 q69 q70 q71
-+ q72 q73 q74 q75 q76 q77 q78 q79 q80
-+ vddm 0 saff_matrix
+* matrix lines, each loaded like its nine SAFF inputs and its wire
+.subckt line_load A VSS
+XM1 VSS A VSS VSS sky130_fd_pr__nfet_01v8 w=16.2 l=0.15 ad=4.698 as=4.698 pd=32.98 ps=32.98
+Cw A VSS 15f
+.ends line_load
+xlinex0 xt0 0 line_load
+xlinex1 xt1 0 line_load
+xlinex2 xt2 0 line_load
+xlinex3 xt3 0 line_load
+xlinex4 xt4 0 line_load
+xlinex5 xt5 0 line_load
+xlinex6 xt6 0 line_load
+xlinex7 xt7 0 line_load
+xlinex8 xt8 0 line_load
+xlinexb0 xtb0 0 line_load
+xlinexb1 xtb1 0 line_load
+xlinexb2 xtb2 0 line_load
+xlinexb3 xtb3 0 line_load
+xlinexb4 xtb4 0 line_load
+xlinexb5 xtb5 0 line_load
+xlinexb6 xtb6 0 line_load
+xlinexb7 xtb7 0 line_load
+xlinexb8 xtb8 0 line_load
+xliney0 yt0 0 line_load
+xliney1 yt1 0 line_load
+xliney2 yt2 0 line_load
+xliney3 yt3 0 line_load
+xliney4 yt4 0 line_load
+xliney5 yt5 0 line_load
+xliney6 yt6 0 line_load
+xliney7 yt7 0 line_load
+xliney8 yt8 0 line_load
 
 * lap counter inputs, one kit inverter a tap
 .subckt counter_input A VDD VSS
@@ -89,6 +103,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
+option klu
 save vdd x0 x1 x2 x3 x4 x5 x6 x7 x8 y0 y1 y2 y3 y4 y5 y6 y7 y8
 tran 2p 8.5n
 wrdata rings.txt v(vdd) v(x0) v(x1) v(x2) v(x3) v(x4) v(x5) v(x6) v(x7) v(x8) v(y0) v(y1) v(y2) v(y3) v(y4) v(y5) v(y6) v(y7) v(y8)

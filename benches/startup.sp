@@ -74,6 +74,7 @@ xloady8 yt8 0 line_load
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+option klu
 
 save vdd rstb x0 x1 x2 x3 x4 x5 x6 x7 x8 y0 y1 y2 y3 y4 y5 y6 y7 y8
 tran 5p 33n

@@ -187,3 +187,94 @@ def test_missing_run_folder_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(rm.MeasureError):
         rm.main(["ring_measure.py", "rings"])
+
+
+def slip_file(path, losses_x, losses_y, run=1.3e-9, stretch=37e-12):
+    """Both rings run in frames, stop, hold and lose the given time at each restart."""
+    period = 2e-9
+    frames = len(losses_x) + 1
+    time = np.arange(0, frames * period + 0.2e-9, STEP)
+    starts = np.array([0.2e-9 + k * period for k in range(frames)])
+    stops = starts + run + np.arange(frames) * stretch
+    columns = [time, np.full_like(time, VDD)]
+    enables, rings = [], []
+    for tau, losses in ((TAU1, losses_x), (TAU2, losses_y)):
+        # ring time runs only while enabled, and resumes late by the loss
+        ring_time = np.zeros_like(time)
+        elapsed = 0.0
+        for k, (start, stop) in enumerate(zip(starts, stops)):
+            late = start + (losses[k - 1] if k else 0.0)
+            end = starts[k + 1] if k + 1 < frames else time[-1] + STEP
+            segment = (time >= start) & (time < end)
+            ring_time[segment] = elapsed + np.clip(time[segment] - late, 0.0, stop - late)
+            elapsed += stop - late
+        rings += ring_columns(ring_time, tau, 0.05e-9, 3 * frames)
+        enables.append(ring_wave(time, list(starts), list(stops), 30e-12))
+    columns += enables + rings
+    names = ["time", "v(vdd)", "v(enx)", "v(eny)"] + [f"v(x{p})" for p in range(9)] + [f"v(y{p})" for p in range(9)]
+    return write_table(path, names, columns)
+
+
+LOSSES_X = [60e-12, 64e-12, 61e-12, 60e-12, 63e-12, 62e-12, 60e-12]
+LOSSES_Y = [70e-12, 70.9e-12, 70e-12, 70e-12, 70.9e-12, 70e-12, 70.9e-12]
+
+
+def test_slip_known_losses(tmp_path):
+    print("ring X loses 60 to 64 ps, ring Y 70 to 70.9 ps")
+    step, figures, spreads = rm.slip_figures(rm.read_table(slip_file(tmp_path / "slip.txt", LOSSES_X, LOSSES_Y)))
+    assert step == pytest.approx(18e-12, abs=0.05e-12)
+    tau, lost, _ = figures["x"]
+    assert tau == pytest.approx(TAU1, abs=0.05e-12)
+    offset = np.mean(lost) - np.mean(LOSSES_X)
+    assert np.array(lost) - offset == pytest.approx(LOSSES_X, abs=0.1e-12)
+    assert abs(offset) < 1e-12
+    assert spreads["x"] == pytest.approx(4 / 18, abs=0.01)
+    assert spreads["y"] == pytest.approx(0.9 / 18, abs=0.01)
+
+
+def test_slip_sign_of_loss(tmp_path):
+    print("a late restart counts as lost, an early one as gained")
+    losses = [10e-12, -10e-12, 0, 0, 0, 0, 0]
+    _, figures, _ = rm.slip_figures(rm.read_table(slip_file(tmp_path / "slip.txt", losses, losses)))
+    lost = figures["y"][1]
+    assert lost[0] - lost[2] == pytest.approx(10e-12, abs=0.1e-12)
+    assert lost[1] - lost[2] == pytest.approx(-10e-12, abs=0.1e-12)
+
+
+def test_slip_worst_ring_in_both_orders(tmp_path, capsys, monkeypatch):
+    for first, second in ((LOSSES_X, LOSSES_Y), (LOSSES_Y, LOSSES_X)):
+        print(f"worst spread on ring {'x' if first is LOSSES_X else 'y'}")
+        folder = tmp_path / str(len(list(tmp_path.iterdir())))
+        folder.mkdir()
+        slip_file(folder / "slip.txt", first, second)
+        monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+        rm.main(["ring_measure.py", "slip"])
+        output = capsys.readouterr().out
+        worst = [float(line.split("=")[1]) for line in output.splitlines() if line.startswith("spread_steps = ")]
+        assert worst == [pytest.approx(4 / 18, abs=0.01)]
+
+
+def test_slip_inverted_enable_fails(tmp_path):
+    print("enable column of the wrong polarity")
+    table = rm.read_table(slip_file(tmp_path / "slip.txt", LOSSES_X, LOSSES_Y))
+    table["v(enx)"] = VDD - table["v(enx)"]
+    with pytest.raises(rm.MeasureError):
+        rm.slip_figures(table)
+
+
+def test_slip_missing_enable_or_too_few_runs_fail(tmp_path):
+    table = rm.read_table(slip_file(tmp_path / "slip.txt", LOSSES_X, LOSSES_Y))
+    del table["v(eny)"]
+    with pytest.raises(rm.MeasureError):
+        rm.slip_figures(table)
+    short = rm.read_table(slip_file(tmp_path / "short.txt", LOSSES_X[:1], LOSSES_Y[:1]))
+    with pytest.raises(rm.MeasureError):
+        rm.slip_figures(short)
+
+
+def test_slip_stops_in_one_stage_only_fail(tmp_path):
+    print("every stop holds the ring at the same phase")
+    zeros = [0.0] * 7
+    table = rm.read_table(slip_file(tmp_path / "slip.txt", zeros, zeros, run=8 * TAU1, stretch=0.0))
+    with pytest.raises(rm.MeasureError):
+        rm.slip_figures(table)

@@ -1,0 +1,130 @@
+* ring phase slip over a stop and restart
+
+* supplies and load bias
+vdd vdd 0 {vdd}
+.include $ROOT/benches/bias.spice
+vctrl vctrl_source 0 {vctrl_bias}
+rctrl vctrl_source vctrl 10
+
+* clock at 50 MHz, reset released before the first frame
+vclk clk_source 0 pulse(0 {vdd} 0 50p 50p 9.95n 20n)
+rclk clk_source clk 50
+vrst rstb_source 0 pwl(0 0 1n 0 1.05n {vdd})
+rrst rstb_source rstb 50
+
+* requests, eight frames
+* DONE stops ring X, which starts 40 ps earlier in every frame. Ring Y runs the whole window in
+* even frames, which gives its tap interval, and in odd frames REQY falls before DONE and stops it
+* 50 ps earlier each time. The residue carries from frame to frame, so the held phases of both
+* rings step through the tap interval in uneven steps.
+vrx rxs 0 pwl(
++ 0 0 12.50n 0 12.55n {vdd} 19.90n {vdd}
++ 19.95n 0 32.46n 0 32.51n {vdd} 39.90n {vdd}
++ 39.95n 0 52.42n 0 52.47n {vdd} 59.90n {vdd}
++ 59.95n 0 72.38n 0 72.43n {vdd} 79.90n {vdd}
++ 79.95n 0 92.34n 0 92.39n {vdd} 99.90n {vdd}
++ 99.95n 0 112.30n 0 112.35n {vdd} 119.90n {vdd}
++ 119.95n 0 132.26n 0 132.31n {vdd} 139.90n {vdd}
++ 139.95n 0 152.22n 0 152.27n {vdd} 159.90n {vdd}
++ 159.95n 0
++ )
+rrx rxs reqx 50
+vry rys 0 pwl(
++ 0 0 12.50n 0 12.55n {vdd} 19.90n {vdd}
++ 19.95n 0 32.50n 0 32.55n {vdd} 33.30n {vdd}
++ 33.35n 0 52.50n 0 52.55n {vdd} 59.90n {vdd}
++ 59.95n 0 72.50n 0 72.55n {vdd} 73.25n {vdd}
++ 73.30n 0 92.50n 0 92.55n {vdd} 99.90n {vdd}
++ 99.95n 0 112.50n 0 112.55n {vdd} 113.20n {vdd}
++ 113.25n 0 132.50n 0 132.55n {vdd} 139.90n {vdd}
++ 139.95n 0 152.50n 0 152.55n {vdd} 153.15n {vdd}
++ 153.20n 0
++ )
+rry rys reqy 50
+cwreqx reqx 0 4f
+cwreqy reqy 0 4f
+
+* drivers and rings as in the core
+xdriver reqx reqy clk rstb enx enxb eny enyb done vdd 0 gate_driver
+cwenx enx 0 10f
+cwenxb enxb 0 10f
+cweny eny 0 10f
+cwenyb enyb 0 10f
+cwdone done 0 8f
+xrings enx enxb eny enyb rstb vctrl
++ x0 x1 x2 x3 x4 x5 x6 x7 x8
++ y0 y1 y2 y3 y4 y5 y6 y7 y8
++ vdd 0 gro_pair
+
+* tap buffers, each matrix line loaded like its nine SAFF inputs and its wire
+.subckt line_load A VSS
+XM1 VSS A VSS VSS sky130_fd_pr__nfet_01v8 w=16.2 l=0.15 ad=4.698 as=4.698 pd=32.98 ps=32.98
+Cw A VSS 15f
+.ends line_load
+xbufx0 x0 xt0 xtb0 vdd 0 tap_buffer
+xlinex0 xt0 0 line_load
+xlinebx0 xtb0 0 line_load
+xbufx1 x1 xt1 xtb1 vdd 0 tap_buffer
+xlinex1 xt1 0 line_load
+xlinebx1 xtb1 0 line_load
+xbufx2 x2 xt2 xtb2 vdd 0 tap_buffer
+xlinex2 xt2 0 line_load
+xlinebx2 xtb2 0 line_load
+xbufx3 x3 xt3 xtb3 vdd 0 tap_buffer
+xlinex3 xt3 0 line_load
+xlinebx3 xtb3 0 line_load
+xbufx4 x4 xt4 xtb4 vdd 0 tap_buffer
+xlinex4 xt4 0 line_load
+xlinebx4 xtb4 0 line_load
+xbufx5 x5 xt5 xtb5 vdd 0 tap_buffer
+xlinex5 xt5 0 line_load
+xlinebx5 xtb5 0 line_load
+xbufx6 x6 xt6 xtb6 vdd 0 tap_buffer
+xlinex6 xt6 0 line_load
+xlinebx6 xtb6 0 line_load
+xbufx7 x7 xt7 xtb7 vdd 0 tap_buffer
+xlinex7 xt7 0 line_load
+xlinebx7 xtb7 0 line_load
+xbufx8 x8 xt8 xtb8 vdd 0 tap_buffer
+xlinex8 xt8 0 line_load
+xlinebx8 xtb8 0 line_load
+xbufy0 y0 yt0 ytb0 vdd 0 tap_buffer
+xliney0 yt0 0 line_load
+cwytb0 ytb0 0 15f
+xbufy1 y1 yt1 ytb1 vdd 0 tap_buffer
+xliney1 yt1 0 line_load
+cwytb1 ytb1 0 15f
+xbufy2 y2 yt2 ytb2 vdd 0 tap_buffer
+xliney2 yt2 0 line_load
+cwytb2 ytb2 0 15f
+xbufy3 y3 yt3 ytb3 vdd 0 tap_buffer
+xliney3 yt3 0 line_load
+cwytb3 ytb3 0 15f
+xbufy4 y4 yt4 ytb4 vdd 0 tap_buffer
+xliney4 yt4 0 line_load
+cwytb4 ytb4 0 15f
+xbufy5 y5 yt5 ytb5 vdd 0 tap_buffer
+xliney5 yt5 0 line_load
+cwytb5 ytb5 0 15f
+xbufy6 y6 yt6 ytb6 vdd 0 tap_buffer
+xliney6 yt6 0 line_load
+cwytb6 ytb6 0 15f
+xbufy7 y7 yt7 ytb7 vdd 0 tap_buffer
+xliney7 yt7 0 line_load
+cwytb7 ytb7 0 15f
+xbufy8 y8 yt8 ytb8 vdd 0 tap_buffer
+xliney8 yt8 0 line_load
+cwytb8 ytb8 0 15f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option klu
+
+* let the step grow while the rings hold
+save vdd enx eny x0 x1 x2 x3 x4 x5 x6 x7 x8 y0 y1 y2 y3 y4 y5 y6 y7 y8
+tran 2p 170n 0 10p
+wrdata slip.txt v(vdd) v(enx) v(eny) v(x0) v(x1) v(x2) v(x3) v(x4) v(x5) v(x6) v(x7) v(x8) v(y0) v(y1) v(y2) v(y3) v(y4) v(y5) v(y6) v(y7) v(y8)
+.endc
+.end
