@@ -319,7 +319,9 @@ def lost_times(table, ring, level):
             raise MeasureError(f"ring {ring}: no tap before the stop at {stop * 1e9:.3f} ns or after the restart")
         last, first = before[-1], after[0]
         lost.append((stop - times[last]) + (times[first] - restart) - (first - last) * tau)
-        phases.append((stop - times[last]) / tau)
+
+        # a tap that rises on the falling enable already belongs to the next interval
+        phases.append(((stop - times[last]) / tau) % 1.0)
     return tau, lost, phases
 
 
