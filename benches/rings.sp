@@ -21,7 +21,7 @@ xrings enx enxb eny enyb rstb vctrl
 + y0 y1 y2 y3 y4 y5 y6 y7 y8
 + vdd 0 gro_pair
 
-* tap buffers, Y complement outputs unloaded as in the core
+* tap buffers, Y complement outputs unloaded
 xbufx0 x0 xt0 xtb0 vdd 0 tap_buffer
 xbufx1 x1 xt1 xtb1 vdd 0 tap_buffer
 xbufx2 x2 xt2 xtb2 vdd 0 tap_buffer
