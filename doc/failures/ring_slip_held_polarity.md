@@ -10,7 +10,7 @@ The footer NMOS and the high-threshold header PMOS of every stage were driven st
 
 ## Fix
 
-Each ring now drives its own gating devices from local buffers. The header path starts from ENX and the footer path from ENXB, each with three inverters tapered to the nine gates, and two weak cross-coupled pairs tie the first and second stages of the two paths together. The local edges take 45 to 70 ps, and the widths of the two paths were set by slip runs at tt so that the headers and footers switch together. The loss fell to 0.18 steps peak to peak at tt and 0.15 at ss_cold. At ff_hot it is 0.48 steps, with stops in the first stage of a tap interval losing about 5 ps more than stops in the second, so the slip row is still open. Moving the header path later by a smaller first inverter made ff_hot worse (0.51 steps), while at tt the paths were already best balanced, so the gap between the two gating thresholds, which moves from corner to corner, is what is left to remove.
+Each ring now drives its own gating devices from local buffers. The header path starts from ENX and the footer path from ENXB, each with three inverters tapered to the nine gates, and two weak cross-coupled pairs tie the first and second stages of the two paths together. The local edges take 45 to 70 ps, and the widths of the two paths were set by slip runs at tt so that the headers and footers switch together. The loss fell to 0.18 steps peak to peak at tt and 0.15 at ss_cold. At ff_hot it is 0.48 steps, with stops in the first stage of a tap interval losing about 5 ps more than stops in the second, so the slip row is still open. Moving the header path later by a smaller first inverter made ff_hot worse (0.51 steps), and moving the footer path later made both tt (0.21) and ff_hot (0.52) worse, so the gap between the two gating thresholds, which moves from corner to corner, is what is left to remove.
 
 Three changes did not help. A header path one inverter longer than the footer path, so that the header window was the footer window moved by one inverter delay, gave 4.9 steps, because stages that rise and stages that fall then run at different moments. Two-inverter local paths with one cross-coupled pair left the header 31 ps late at the restart and 18 ps early at the stop (1.44 steps). Doubling every local buffer for edges twice as fast left 0.25 steps at tt and 0.44 at ff_hot, for more supply current, so it was not kept.
 
