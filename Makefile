@@ -2,9 +2,10 @@
 
 COSIM_RTL := rtl/lap_counter.sv rtl/decoder.sv rtl/tdc_logic.sv rtl/tdc_cosim.sv
 COSIM := build/cosim
+PYTHON_EXE ?= python3
 PYTEST ?= python3 -m pytest -v -s
 
-.PHONY: all cosim lint test test-python test-logic test-cosim signoff convert errors clean
+.PHONY: all cosim lint test test-python test-logic test-cosim signoff convert errors clean layout plot
 
 all: cosim
 
@@ -61,3 +62,13 @@ clean:
 # Run the bad-input cases once at typical
 errors: cosim
 	signoff sim signoff/tdc.toml errors --corner tt
+
+# Draw the ring pair
+layout: build/layout/gro_pair.gds
+
+build/layout/gro_pair.gds: layout/gro_pair.py spice/gro_pair.spice
+	$(PYTHON_EXE) layout/gro_pair.py $@
+
+# Picture of the drawn pair for the README
+plot: build/layout/gro_pair.gds
+	$(PYTHON_EXE) layout/plot.py build/layout/gro_pair.gds doc/gro_pair_layout.png

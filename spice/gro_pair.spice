@@ -7,7 +7,6 @@
 * reset inverter
 XMRP rst RSTB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ten small preset gates
 XMRN rst RSTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as MRP
-Cwrst rst VSS 8f $ to the presets of both rings, about 80 um
 
 * Port X<p> is tap p, ring node n<2p mod 9>, so stage k drives port <5k mod 9>.
 * Both rings use the same stage and differ only in the number of load units. The fixed
@@ -35,7 +34,6 @@ XMX0C5 VCTRL X0 VCTRL VSS sky130_fd_pr__nfet_01v8 w=2.87 l=0.15 ad=0.8323 as=0.8
 XMX0C6 VCTRL X0 VCTRL VSS sky130_fd_pr__nfet_01v8 w=2.87 l=0.15 ad=0.8323 as=0.8323 pd=6.32 ps=6.32 $ load unit
 XMX0C7 VCTRL X0 VCTRL VSS sky130_fd_pr__nfet_01v8 w=2.87 l=0.15 ad=0.8323 as=0.8323 pd=6.32 ps=6.32 $ load unit
 XMX0R X0 rst VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ preset low, narrow and long to leak little
-CwX0 X0 VSS 4f $ to the next stage and the tap buffer, about 40 um
 * stage 1
 XMX1PE x1p ENXB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=16 l=0.18 ad=1.68 as=4.64 pd=0.21 ps=32.58 $ as MX0PE
 XMX1P X5 X0 x1p VDD sky130_fd_pr__pfet_01v8 w=9.2 l=0.15 ad=2.668 as=0.966 pd=18.98 ps=0.21 $ as MX0P
@@ -50,7 +48,6 @@ XMX1C5 VCTRL X5 VCTRL VSS sky130_fd_pr__nfet_01v8 w=2.87 l=0.15 ad=0.8323 as=0.8
 XMX1C6 VCTRL X5 VCTRL VSS sky130_fd_pr__nfet_01v8 w=2.87 l=0.15 ad=0.8323 as=0.8323 pd=6.32 ps=6.32 $ load unit
 XMX1C7 VCTRL X5 VCTRL VSS sky130_fd_pr__nfet_01v8 w=2.87 l=0.15 ad=0.8323 as=0.8323 pd=6.32 ps=6.32 $ load unit
 XMX1R X5 RSTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ preset high, as MX0R
-CwX5 X5 VSS 4f
 * stage 2
 XMX2PE x2p ENXB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=16 l=0.18 ad=1.68 as=4.64 pd=0.21 ps=32.58 $ as MX0PE
 XMX2P X1 X5 x2p VDD sky130_fd_pr__pfet_01v8 w=9.2 l=0.15 ad=2.668 as=0.966 pd=18.98 ps=0.21 $ as MX0P
@@ -65,7 +62,6 @@ XMX2C5 VCTRL X1 VCTRL VSS sky130_fd_pr__nfet_01v8 w=2.87 l=0.15 ad=0.8323 as=0.8
 XMX2C6 VCTRL X1 VCTRL VSS sky130_fd_pr__nfet_01v8 w=2.87 l=0.15 ad=0.8323 as=0.8323 pd=6.32 ps=6.32 $ load unit
 XMX2C7 VCTRL X1 VCTRL VSS sky130_fd_pr__nfet_01v8 w=2.87 l=0.15 ad=0.8323 as=0.8323 pd=6.32 ps=6.32 $ load unit
 XMX2R X1 rst VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as MX0R
-CwX1 X1 VSS 4f
 * stage 3
 XMX3PE x3p ENXB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=16 l=0.18 ad=1.68 as=4.64 pd=0.21 ps=32.58 $ as MX0PE
 XMX3P X6 X1 x3p VDD sky130_fd_pr__pfet_01v8 w=9.2 l=0.15 ad=2.668 as=0.966 pd=18.98 ps=0.21 $ as MX0P
@@ -80,7 +76,6 @@ XMX3C5 VCTRL X6 VCTRL VSS sky130_fd_pr__nfet_01v8 w=2.87 l=0.15 ad=0.8323 as=0.8
 XMX3C6 VCTRL X6 VCTRL VSS sky130_fd_pr__nfet_01v8 w=2.87 l=0.15 ad=0.8323 as=0.8323 pd=6.32 ps=6.32 $ load unit
 XMX3C7 VCTRL X6 VCTRL VSS sky130_fd_pr__nfet_01v8 w=2.87 l=0.15 ad=0.8323 as=0.8323 pd=6.32 ps=6.32 $ load unit
 XMX3R X6 RSTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as MX1R
-CwX6 X6 VSS 4f
 * stage 4
 XMX4PE x4p ENXB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=16 l=0.18 ad=1.68 as=4.64 pd=0.21 ps=32.58 $ as MX0PE
 XMX4P X2 X6 x4p VDD sky130_fd_pr__pfet_01v8 w=9.2 l=0.15 ad=2.668 as=0.966 pd=18.98 ps=0.21 $ as MX0P
@@ -95,7 +90,6 @@ XMX4C5 VCTRL X2 VCTRL VSS sky130_fd_pr__nfet_01v8 w=2.87 l=0.15 ad=0.8323 as=0.8
 XMX4C6 VCTRL X2 VCTRL VSS sky130_fd_pr__nfet_01v8 w=2.87 l=0.15 ad=0.8323 as=0.8323 pd=6.32 ps=6.32 $ load unit
 XMX4C7 VCTRL X2 VCTRL VSS sky130_fd_pr__nfet_01v8 w=2.87 l=0.15 ad=0.8323 as=0.8323 pd=6.32 ps=6.32 $ load unit
 XMX4R X2 rst VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as MX0R
-CwX2 X2 VSS 4f
 * stage 5
 XMX5PE x5p ENXB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=16 l=0.18 ad=1.68 as=4.64 pd=0.21 ps=32.58 $ as MX0PE
 XMX5P X7 X2 x5p VDD sky130_fd_pr__pfet_01v8 w=9.2 l=0.15 ad=2.668 as=0.966 pd=18.98 ps=0.21 $ as MX0P
@@ -110,7 +104,6 @@ XMX5C5 VCTRL X7 VCTRL VSS sky130_fd_pr__nfet_01v8 w=2.87 l=0.15 ad=0.8323 as=0.8
 XMX5C6 VCTRL X7 VCTRL VSS sky130_fd_pr__nfet_01v8 w=2.87 l=0.15 ad=0.8323 as=0.8323 pd=6.32 ps=6.32 $ load unit
 XMX5C7 VCTRL X7 VCTRL VSS sky130_fd_pr__nfet_01v8 w=2.87 l=0.15 ad=0.8323 as=0.8323 pd=6.32 ps=6.32 $ load unit
 XMX5R X7 RSTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as MX1R
-CwX7 X7 VSS 4f
 * stage 6
 XMX6PE x6p ENXB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=16 l=0.18 ad=1.68 as=4.64 pd=0.21 ps=32.58 $ as MX0PE
 XMX6P X3 X7 x6p VDD sky130_fd_pr__pfet_01v8 w=9.2 l=0.15 ad=2.668 as=0.966 pd=18.98 ps=0.21 $ as MX0P
@@ -125,7 +118,6 @@ XMX6C5 VCTRL X3 VCTRL VSS sky130_fd_pr__nfet_01v8 w=2.87 l=0.15 ad=0.8323 as=0.8
 XMX6C6 VCTRL X3 VCTRL VSS sky130_fd_pr__nfet_01v8 w=2.87 l=0.15 ad=0.8323 as=0.8323 pd=6.32 ps=6.32 $ load unit
 XMX6C7 VCTRL X3 VCTRL VSS sky130_fd_pr__nfet_01v8 w=2.87 l=0.15 ad=0.8323 as=0.8323 pd=6.32 ps=6.32 $ load unit
 XMX6R X3 rst VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as MX0R
-CwX3 X3 VSS 4f
 * stage 7
 XMX7PE x7p ENXB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=16 l=0.18 ad=1.68 as=4.64 pd=0.21 ps=32.58 $ as MX0PE
 XMX7P X8 X3 x7p VDD sky130_fd_pr__pfet_01v8 w=9.2 l=0.15 ad=2.668 as=0.966 pd=18.98 ps=0.21 $ as MX0P
@@ -140,7 +132,6 @@ XMX7C5 VCTRL X8 VCTRL VSS sky130_fd_pr__nfet_01v8 w=2.87 l=0.15 ad=0.8323 as=0.8
 XMX7C6 VCTRL X8 VCTRL VSS sky130_fd_pr__nfet_01v8 w=2.87 l=0.15 ad=0.8323 as=0.8323 pd=6.32 ps=6.32 $ load unit
 XMX7C7 VCTRL X8 VCTRL VSS sky130_fd_pr__nfet_01v8 w=2.87 l=0.15 ad=0.8323 as=0.8323 pd=6.32 ps=6.32 $ load unit
 XMX7R X8 RSTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as MX1R
-CwX8 X8 VSS 4f
 * stage 8
 XMX8PE x8p ENXB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=16 l=0.18 ad=1.68 as=4.64 pd=0.21 ps=32.58 $ as MX0PE
 XMX8P X4 X8 x8p VDD sky130_fd_pr__pfet_01v8 w=9.2 l=0.15 ad=2.668 as=0.966 pd=18.98 ps=0.21 $ as MX0P
@@ -155,7 +146,6 @@ XMX8C5 VCTRL X4 VCTRL VSS sky130_fd_pr__nfet_01v8 w=2.87 l=0.15 ad=0.8323 as=0.8
 XMX8C6 VCTRL X4 VCTRL VSS sky130_fd_pr__nfet_01v8 w=2.87 l=0.15 ad=0.8323 as=0.8323 pd=6.32 ps=6.32 $ load unit
 XMX8C7 VCTRL X4 VCTRL VSS sky130_fd_pr__nfet_01v8 w=2.87 l=0.15 ad=0.8323 as=0.8323 pd=6.32 ps=6.32 $ load unit
 XMX8R X4 rst VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as MX0R
-CwX4 X4 VSS 4f
 
 * ring Y, six load units a node
 * stage 0
@@ -170,7 +160,6 @@ XMY0C3 VCTRL Y0 VCTRL VSS sky130_fd_pr__nfet_01v8 w=2.87 l=0.15 ad=0.8323 as=0.8
 XMY0C4 VCTRL Y0 VCTRL VSS sky130_fd_pr__nfet_01v8 w=2.87 l=0.15 ad=0.8323 as=0.8323 pd=6.32 ps=6.32 $ load unit
 XMY0C5 VCTRL Y0 VCTRL VSS sky130_fd_pr__nfet_01v8 w=2.87 l=0.15 ad=0.8323 as=0.8323 pd=6.32 ps=6.32 $ load unit
 XMY0R Y0 rst VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as MX0R
-CwY0 Y0 VSS 4f
 * stage 1
 XMY1PE y1p ENYB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=16 l=0.18 ad=1.68 as=4.64 pd=0.21 ps=32.58 $ as MX0PE
 XMY1P Y5 Y0 y1p VDD sky130_fd_pr__pfet_01v8 w=9.2 l=0.15 ad=2.668 as=0.966 pd=18.98 ps=0.21 $ as MX0P
@@ -183,7 +172,6 @@ XMY1C3 VCTRL Y5 VCTRL VSS sky130_fd_pr__nfet_01v8 w=2.87 l=0.15 ad=0.8323 as=0.8
 XMY1C4 VCTRL Y5 VCTRL VSS sky130_fd_pr__nfet_01v8 w=2.87 l=0.15 ad=0.8323 as=0.8323 pd=6.32 ps=6.32 $ load unit
 XMY1C5 VCTRL Y5 VCTRL VSS sky130_fd_pr__nfet_01v8 w=2.87 l=0.15 ad=0.8323 as=0.8323 pd=6.32 ps=6.32 $ load unit
 XMY1R Y5 RSTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as MX1R
-CwY5 Y5 VSS 4f
 * stage 2
 XMY2PE y2p ENYB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=16 l=0.18 ad=1.68 as=4.64 pd=0.21 ps=32.58 $ as MX0PE
 XMY2P Y1 Y5 y2p VDD sky130_fd_pr__pfet_01v8 w=9.2 l=0.15 ad=2.668 as=0.966 pd=18.98 ps=0.21 $ as MX0P
@@ -196,7 +184,6 @@ XMY2C3 VCTRL Y1 VCTRL VSS sky130_fd_pr__nfet_01v8 w=2.87 l=0.15 ad=0.8323 as=0.8
 XMY2C4 VCTRL Y1 VCTRL VSS sky130_fd_pr__nfet_01v8 w=2.87 l=0.15 ad=0.8323 as=0.8323 pd=6.32 ps=6.32 $ load unit
 XMY2C5 VCTRL Y1 VCTRL VSS sky130_fd_pr__nfet_01v8 w=2.87 l=0.15 ad=0.8323 as=0.8323 pd=6.32 ps=6.32 $ load unit
 XMY2R Y1 rst VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as MX0R
-CwY1 Y1 VSS 4f
 * stage 3
 XMY3PE y3p ENYB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=16 l=0.18 ad=1.68 as=4.64 pd=0.21 ps=32.58 $ as MX0PE
 XMY3P Y6 Y1 y3p VDD sky130_fd_pr__pfet_01v8 w=9.2 l=0.15 ad=2.668 as=0.966 pd=18.98 ps=0.21 $ as MX0P
@@ -209,7 +196,6 @@ XMY3C3 VCTRL Y6 VCTRL VSS sky130_fd_pr__nfet_01v8 w=2.87 l=0.15 ad=0.8323 as=0.8
 XMY3C4 VCTRL Y6 VCTRL VSS sky130_fd_pr__nfet_01v8 w=2.87 l=0.15 ad=0.8323 as=0.8323 pd=6.32 ps=6.32 $ load unit
 XMY3C5 VCTRL Y6 VCTRL VSS sky130_fd_pr__nfet_01v8 w=2.87 l=0.15 ad=0.8323 as=0.8323 pd=6.32 ps=6.32 $ load unit
 XMY3R Y6 RSTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as MX1R
-CwY6 Y6 VSS 4f
 * stage 4
 XMY4PE y4p ENYB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=16 l=0.18 ad=1.68 as=4.64 pd=0.21 ps=32.58 $ as MX0PE
 XMY4P Y2 Y6 y4p VDD sky130_fd_pr__pfet_01v8 w=9.2 l=0.15 ad=2.668 as=0.966 pd=18.98 ps=0.21 $ as MX0P
@@ -222,7 +208,6 @@ XMY4C3 VCTRL Y2 VCTRL VSS sky130_fd_pr__nfet_01v8 w=2.87 l=0.15 ad=0.8323 as=0.8
 XMY4C4 VCTRL Y2 VCTRL VSS sky130_fd_pr__nfet_01v8 w=2.87 l=0.15 ad=0.8323 as=0.8323 pd=6.32 ps=6.32 $ load unit
 XMY4C5 VCTRL Y2 VCTRL VSS sky130_fd_pr__nfet_01v8 w=2.87 l=0.15 ad=0.8323 as=0.8323 pd=6.32 ps=6.32 $ load unit
 XMY4R Y2 rst VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as MX0R
-CwY2 Y2 VSS 4f
 * stage 5
 XMY5PE y5p ENYB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=16 l=0.18 ad=1.68 as=4.64 pd=0.21 ps=32.58 $ as MX0PE
 XMY5P Y7 Y2 y5p VDD sky130_fd_pr__pfet_01v8 w=9.2 l=0.15 ad=2.668 as=0.966 pd=18.98 ps=0.21 $ as MX0P
@@ -235,7 +220,6 @@ XMY5C3 VCTRL Y7 VCTRL VSS sky130_fd_pr__nfet_01v8 w=2.87 l=0.15 ad=0.8323 as=0.8
 XMY5C4 VCTRL Y7 VCTRL VSS sky130_fd_pr__nfet_01v8 w=2.87 l=0.15 ad=0.8323 as=0.8323 pd=6.32 ps=6.32 $ load unit
 XMY5C5 VCTRL Y7 VCTRL VSS sky130_fd_pr__nfet_01v8 w=2.87 l=0.15 ad=0.8323 as=0.8323 pd=6.32 ps=6.32 $ load unit
 XMY5R Y7 RSTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as MX1R
-CwY7 Y7 VSS 4f
 * stage 6
 XMY6PE y6p ENYB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=16 l=0.18 ad=1.68 as=4.64 pd=0.21 ps=32.58 $ as MX0PE
 XMY6P Y3 Y7 y6p VDD sky130_fd_pr__pfet_01v8 w=9.2 l=0.15 ad=2.668 as=0.966 pd=18.98 ps=0.21 $ as MX0P
@@ -248,7 +232,6 @@ XMY6C3 VCTRL Y3 VCTRL VSS sky130_fd_pr__nfet_01v8 w=2.87 l=0.15 ad=0.8323 as=0.8
 XMY6C4 VCTRL Y3 VCTRL VSS sky130_fd_pr__nfet_01v8 w=2.87 l=0.15 ad=0.8323 as=0.8323 pd=6.32 ps=6.32 $ load unit
 XMY6C5 VCTRL Y3 VCTRL VSS sky130_fd_pr__nfet_01v8 w=2.87 l=0.15 ad=0.8323 as=0.8323 pd=6.32 ps=6.32 $ load unit
 XMY6R Y3 rst VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as MX0R
-CwY3 Y3 VSS 4f
 * stage 7
 XMY7PE y7p ENYB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=16 l=0.18 ad=1.68 as=4.64 pd=0.21 ps=32.58 $ as MX0PE
 XMY7P Y8 Y3 y7p VDD sky130_fd_pr__pfet_01v8 w=9.2 l=0.15 ad=2.668 as=0.966 pd=18.98 ps=0.21 $ as MX0P
@@ -261,7 +244,6 @@ XMY7C3 VCTRL Y8 VCTRL VSS sky130_fd_pr__nfet_01v8 w=2.87 l=0.15 ad=0.8323 as=0.8
 XMY7C4 VCTRL Y8 VCTRL VSS sky130_fd_pr__nfet_01v8 w=2.87 l=0.15 ad=0.8323 as=0.8323 pd=6.32 ps=6.32 $ load unit
 XMY7C5 VCTRL Y8 VCTRL VSS sky130_fd_pr__nfet_01v8 w=2.87 l=0.15 ad=0.8323 as=0.8323 pd=6.32 ps=6.32 $ load unit
 XMY7R Y8 RSTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as MX1R
-CwY8 Y8 VSS 4f
 * stage 8
 XMY8PE y8p ENYB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=16 l=0.18 ad=1.68 as=4.64 pd=0.21 ps=32.58 $ as MX0PE
 XMY8P Y4 Y8 y8p VDD sky130_fd_pr__pfet_01v8 w=9.2 l=0.15 ad=2.668 as=0.966 pd=18.98 ps=0.21 $ as MX0P
@@ -274,11 +256,5 @@ XMY8C3 VCTRL Y4 VCTRL VSS sky130_fd_pr__nfet_01v8 w=2.87 l=0.15 ad=0.8323 as=0.8
 XMY8C4 VCTRL Y4 VCTRL VSS sky130_fd_pr__nfet_01v8 w=2.87 l=0.15 ad=0.8323 as=0.8323 pd=6.32 ps=6.32 $ load unit
 XMY8C5 VCTRL Y4 VCTRL VSS sky130_fd_pr__nfet_01v8 w=2.87 l=0.15 ad=0.8323 as=0.8323 pd=6.32 ps=6.32 $ load unit
 XMY8R Y4 rst VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as MX0R
-CwY4 Y4 VSS 4f
 
-* gating nets, nine gates each, about 100 um
-CwENX ENX VSS 10f
-CwENXB ENXB VSS 10f
-CwENY ENY VSS 10f
-CwENYB ENYB VSS 10f
 .ends gro_pair

@@ -1,0 +1,619 @@
+# Gated ring pair layout
+import math
+import os
+import re
+import sys
+
+import klayout.db as db
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SCHEMATIC = os.path.join(ROOT, "spice", "gro_pair.spice")
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
+    "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
+    "met3_pin": (70, 16), "met3_label": (70, 5), "nsdm": (93, 44), "psdm": (94, 20),
+    "hvtp": (78, 44), "lvtn": (125, 44), "npc": (95, 20),
+}
+
+# Device kinds: implant, well, threshold marker
+KINDS = {
+    "sky130_fd_pr__nfet_01v8": ("nsdm", None, None),
+    "sky130_fd_pr__nfet_01v8_lvt": ("nsdm", None, "lvtn"),
+    "sky130_fd_pr__pfet_01v8": ("psdm", "nwell", None),
+    "sky130_fd_pr__pfet_01v8_hvt": ("psdm", "nwell", "hvtp"),
+    "sky130_fd_pr__pfet_01v8_lvt": ("psdm", "nwell", "lvtn"),
+}
+
+# Rules in nm, from the kit's DRC decks
+CONTACT = 170
+CONTACT_GATE = 55
+DIFF_END = 60
+CONTACT_PITCH = 340
+SHARED_MIN = 210
+SHARED_STEP = 325
+SHARED_FLAVOUR = 360
+STEP_WIDE = 250
+ENDCAP = 130
+BAR_GAP = 340
+BAR = 270
+STRAP_GAP = 200
+STRAP = 320
+STRIP_MARGIN = 200
+FINGER_MAX = 4000
+STACK_MAX = 20000
+SPINE = 300
+SPINE_PITCH = 500
+TRACK_GAP = 400
+
+# Spine order in a stage column; the input must sit left of the output
+ROLE_ORDER = ["VSS", "VCTRL", "en", "in", "enb", "RSTB", "rst", "VDD", "out"]
+
+
+def nm(value):
+    return int(round(value * 1000))
+
+
+def grid(value):
+    return 5 * int(round(value / 5.0))
+
+
+def parse_value(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    match = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]*)", text)
+    number = float(match.group(1))
+    suffix = match.group(2).lower()
+    return number * scale.get(suffix[:1], 1.0) if suffix else number
+
+
+class Device:
+    def __init__(self, name, drain, gate, source, bulk, model, params):
+        self.name = name
+        self.drain, self.gate, self.source, self.bulk = drain, gate, source, bulk
+        self.model = model
+        self.w = grid(nm(params["w"]))
+        self.l = grid(nm(params["l"]))
+        if params.get("m", 1) != 1 or params.get("nf", 1) != 1:
+            raise SystemExit(f"{name}: m and nf are not drawn, write the devices out")
+        if model not in KINDS:
+            raise SystemExit(f"{name}: no drawing for {model}")
+        self.pmos = "pfet" in model
+
+
+def read_schematic(path):
+    """Return the port list and devices of subcircuit gro_pair."""
+    lines = []
+    with open(path) as handle:
+        for raw in handle:
+            text = raw.split("$")[0].rstrip()
+            if not text.strip() or text.lstrip().startswith("*"):
+                continue
+            if text.startswith("+") and lines:
+                lines[-1] += " " + text[1:]
+            else:
+                lines.append(text)
+    ports, devices, inside = None, [], False
+    for line in lines:
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt" and words[1] == "gro_pair":
+            ports, inside = words[2:], True
+        elif head == ".ends":
+            inside = False
+        elif inside and head.startswith("x"):
+            nodes = [word for word in words[1:] if "=" not in word]
+            params = {}
+            for word in words[1:]:
+                if "=" in word:
+                    key, value = word.split("=")
+                    params[key.lower()] = parse_value(value)
+            devices.append(Device(words[0], *nodes[:4], nodes[4], params))
+        elif inside and head[0] in "crlvie":
+            print(f"skipping {words[0]}: ideal elements are not drawn")
+    if ports is None:
+        raise SystemExit(f"no subcircuit gro_pair in {path}")
+    return ports, devices
+
+
+class Stage:
+    """Devices of one ring stage, with each net given a role shared by all stages."""
+
+    def __init__(self, ring, index, devices, ports):
+        self.ring, self.index, self.devices = ring, index, devices
+        ring_ports = {f"{ring}{tap}" for tap in range(9)}
+        outputs = {net for dev in devices for net in (dev.drain, dev.source) if net in ring_ports}
+        inputs = {dev.gate for dev in devices if dev.gate in ring_ports} - outputs
+        if len(outputs) != 1 or len(inputs) != 1:
+            raise SystemExit(f"stage {ring}{index}: expected one input and one output node")
+        self.output, self.input = outputs.pop(), inputs.pop()
+        self.roles = {self.output: "out", self.input: "in", f"EN{ring}": "en", f"EN{ring}B": "enb"}
+        self.ports = set(ports)
+
+    def role(self, net):
+        if net in self.roles:
+            return self.roles[net]
+        local = re.fullmatch(f"{self.ring.lower()}{self.index}(\\w+)", net)
+        return "local_" + local.group(1) if local else net
+
+    def groups(self):
+        """Split the stage into stacks that share an uncontacted diffusion, and rows of fingers."""
+        uses = {}
+        for dev in self.devices:
+            for net in (dev.drain, dev.source):
+                uses.setdefault(net, []).append(dev)
+        gates = {dev.gate for dev in self.devices}
+        stacked, groups = set(), []
+        for net, devs in uses.items():
+            if net in self.ports or net in gates or len(devs) != 2:
+                continue
+            first, second = devs
+            if first.pmos != second.pmos or first is second:
+                continue
+            outer = [other_terminal(dev, net) for dev in devs]
+            supplies = ("VDD", "VSS")
+            if outer[1] in supplies and outer[0] not in supplies:
+                first, second = second, first
+            groups.append(Stack(first, second, net, self))
+            stacked.update((first.name, second.name))
+        rows = {}
+        for dev in self.devices:
+            if dev.name in stacked:
+                continue
+            key = (dev.model, dev.w, dev.l, self.role(dev.gate),
+                   tuple(sorted({self.role(dev.drain), self.role(dev.source)})))
+            rows.setdefault(key, []).append(dev)
+        for key, devs in rows.items():
+            groups.append(Row(devs, key, self))
+        return groups
+
+
+def other_terminal(dev, net):
+    return dev.source if dev.drain == net else dev.drain
+
+
+class Stack:
+    """Two devices in series, outer device first; the first gate is wired above, the second below."""
+
+    def __init__(self, top, bottom, middle, stage):
+        self.top, self.bottom, self.middle = top, bottom, middle
+        self.pmos = top.pmos
+        self.key = ("stack", top.model, top.w, top.l, stage.role(top.gate),
+                    bottom.model, bottom.w, bottom.l, stage.role(bottom.gate),
+                    stage.role(other_terminal(top, middle)), stage.role(other_terminal(bottom, middle)))
+        if max(top.w, bottom.w) > STACK_MAX:
+            raise SystemExit(f"{top.name}, {bottom.name}: stacks wider than {STACK_MAX} nm are not drawn")
+
+
+class Row:
+    """Devices of one kind and size side by side, each split into fingers no wider than FINGER_MAX."""
+
+    def __init__(self, devices, key, stage):
+        self.devices = devices
+        self.pmos = devices[0].pmos
+        self.key = ("row",) + key
+
+
+class Shapes:
+    def __init__(self):
+        self.regions = {name: db.Region() for name in LAYERS}
+        self.texts = []
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.regions[layer].insert(db.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+
+class Column:
+    """One column: a strip of devices under each slot, net spines on metal 2 at its left."""
+
+    def __init__(self, shapes, x0, width, spines):
+        self.shapes, self.x0, self.width = shapes, x0, width
+        self.spines = {role: x0 + 400 + index * SPINE_PITCH for index, role in enumerate(spines)}
+        self.vias = {}
+        self.device_x = x0 + 400 + len(spines) * SPINE_PITCH + 800
+
+    def rail(self, role, y, height, x_end):
+        """Horizontal metal 1 from the net's spine to x_end, with a via on the spine."""
+        x_spine = self.spines[role]
+        self.shapes.box("met1", x_spine - 180, y - height // 2, x_end, y + height // 2)
+        self.shapes.box("via", x_spine - 75, y - 75, x_spine + 75, y + 75)
+        self.vias.setdefault(role, []).append(y)
+
+
+def contact_column(shapes, x_center, y0, y1, direction, strap_y, wire):
+    """Diffusion contacts between y0 and y1, local interconnect over them, metal 1 to a strap."""
+    count = max(1, (y1 - y0 - 2 * DIFF_END - CONTACT) // CONTACT_PITCH + 1)
+    span = (count - 1) * CONTACT_PITCH + CONTACT
+    first = grid(y0 + (y1 - y0 - span) / 2)
+    for index in range(count):
+        y = first + index * CONTACT_PITCH
+        shapes.box("licon", x_center - 85, y, x_center + 85, y + CONTACT)
+    li_bottom, li_top = first - 90, first + span + 90
+    shapes.box("li", x_center - 85, li_bottom, x_center + 85, li_top)
+    mcons = max(1, (li_top - li_bottom - CONTACT) // 360 + 1)
+    mspan = (mcons - 1) * 360 + CONTACT
+    mfirst = grid(li_bottom + (li_top - li_bottom - mspan) / 2)
+    for index in range(mcons):
+        y = mfirst + index * 360
+        shapes.box("mcon", x_center - 85, y, x_center + 85, y + CONTACT)
+    if not wire:
+        return
+    low, high = mfirst - 60, mfirst + mspan + 60
+    if direction > 0:
+        high = strap_y + STRAP // 2
+    else:
+        low = strap_y - STRAP // 2
+    shapes.box("met1", x_center - 115, low, x_center + 115, high)
+
+
+def gate_line(shapes, column, role, fingers, y_center):
+    """Poly bar over the fingers, contacted along local interconnect to a metal 1 pad left of the strip."""
+    left = min(x for x, length in fingers) - 90
+    right = max(x + length for x, length in fingers) + 90
+    shapes.box("poly", left, y_center - BAR // 2, right, y_center + BAR // 2)
+    centers = []
+    for x, length in sorted(fingers):
+        center = grid(x + length / 2)
+        if centers and center - centers[-1] < CONTACT + 170:
+            continue
+        centers.append(center)
+        shapes.box("licon", center - 85, y_center - 85, center + 85, y_center + 85)
+    pad = column.device_x - 600
+    shapes.box("li", pad - 85, y_center - 85, centers[-1] + 85 + 80, y_center + 85)
+    shapes.box("npc", centers[0] - 185, y_center - 185, centers[-1] + 185, y_center + 185)
+    shapes.box("mcon", pad - 85, y_center - 85, pad + 85, y_center + 85)
+    column.rail(role, y_center, 290, pad + 145)
+
+
+def finger_plan(group, net_of):
+    """Segments along the strip: ('c', net, width), ('g', device, width, side), ('s', gap, left, right), ('b',)."""
+    if isinstance(group, Stack):
+        top, bottom = group.top, group.bottom
+        gap = SHARED_MIN
+        if top.w != bottom.w:
+            gap = SHARED_STEP
+        if top.model != bottom.model:
+            gap = max(gap, SHARED_FLAVOUR)
+        return [("c", net_of(top, other_terminal(top, group.middle)), top.w),
+                ("g", top, top.w, "top"),
+                ("s", gap, top.w, bottom.w, net_of(top, group.middle)),
+                ("g", bottom, bottom.w, "bottom"),
+                ("c", net_of(bottom, other_terminal(bottom, group.middle)), bottom.w)]
+    segments, last = [], None
+    for dev in group.devices:
+        fingers = math.ceil(dev.w / FINGER_MAX)
+        width = int(round(dev.w / fingers / 5)) * 5
+        source, drain = net_of(dev, dev.source), net_of(dev, dev.drain)
+        if last is not None and last not in (source, drain):
+            segments.append(("b",))
+            last = None
+        if last == drain:
+            source, drain = drain, source
+        if last is None:
+            segments.append(("c", source, width))
+        ends = [source, drain]
+        for finger in range(fingers):
+            segments.append(("g", dev, width, "top"))
+            segments.append(("c", ends[(finger + 1) % 2], width))
+        last = segments[-1][1]
+    return segments
+
+
+def draw_strip(shapes, column, group, y0, net_of, dummy):
+    """Draw one group with its diffusion bottom at y0; return the strip's device width."""
+    segments = finger_plan(group, net_of)
+    depth = max(seg[2] for seg in segments if seg[0] == "g")
+    implant, _, _ = KINDS[(group.top if isinstance(group, Stack) else group.devices[0]).model]
+    contact_nets = [seg[1] for seg in segments if seg[0] == "c"]
+    up_net = contact_nets[0]
+    top_strap = y0 + depth + BAR_GAP + BAR + STRAP_GAP + STRAP // 2
+    bottom_strap = y0 - BAR_GAP - BAR - STRAP_GAP - STRAP // 2
+    bars = {"top": y0 + depth + BAR_GAP + BAR // 2, "bottom": y0 - BAR_GAP - BAR // 2}
+    x = column.device_x
+    fingers = {}
+    diffusion = db.Region()
+    for index, seg in enumerate(segments):
+        kind = seg[0]
+        if kind == "b":
+            x += 270
+            continue
+        if kind == "c":
+            first = index == 0 or segments[index - 1][0] == "b"
+            last = index == len(segments) - 1 or segments[index + 1][0] == "b"
+            length = (DIFF_END if first else CONTACT_GATE) + CONTACT + (DIFF_END if last else CONTACT_GATE)
+            length = int(math.ceil(length / 10.0)) * 10
+            center = x + (DIFF_END if first else CONTACT_GATE) + CONTACT // 2
+            diffusion.insert(db.Box(x, y0, x + length, y0 + seg[2]))
+            direction = 1 if seg[1] == up_net else -1
+            strap = top_strap if direction > 0 else bottom_strap
+            contact_column(shapes, center, y0, y0 + seg[2], direction, strap, True)
+            x += length
+        elif kind == "g":
+            dev, width, side = seg[1], seg[2], seg[3]
+            diffusion.insert(db.Box(x, y0, x + dev.l, y0 + width))
+            if side == "top":
+                shapes.box("poly", x, y0 - ENDCAP, x + dev.l, bars["top"])
+            else:
+                shapes.box("poly", x, bars["bottom"], x + dev.l, y0 + width + ENDCAP)
+            fingers.setdefault((side, net_of(dev, dev.gate)), []).append((x, dev.l))
+            marker = KINDS[dev.model][2]
+            if marker:
+                shapes.box(marker, x - 180, y0 - ENDCAP - 50, x + dev.l + 180, y0 + width + ENDCAP + 50)
+            x += dev.l
+        else:
+            gap, left, right = seg[1], seg[2], seg[3]
+            if dummy:
+                gap = max(gap, 2 * CONTACT_GATE + CONTACT)
+            if left > right:
+                diffusion.insert(db.Box(x, y0, x + STEP_WIDE, y0 + left))
+                diffusion.insert(db.Box(x + STEP_WIDE, y0, x + gap, y0 + right))
+            elif right > left:
+                diffusion.insert(db.Box(x, y0, x + gap - STEP_WIDE, y0 + left))
+                diffusion.insert(db.Box(x + gap - STEP_WIDE, y0, x + gap, y0 + right))
+            else:
+                diffusion.insert(db.Box(x, y0, x + gap, y0 + left))
+            if dummy:
+                # A dummy stack ties its middle diffusion to the supply, so no net of it floats.
+                contact_column(shapes, grid(x + gap / 2), y0, y0 + min(left, right), 1, top_strap, True)
+            x += gap
+    shapes.regions["diff"] += diffusion
+    shapes.box(implant, column.device_x - 125, y0 - 125, x + 125, y0 + depth + 125)
+    for (side, net), spots in fingers.items():
+        gate_line(shapes, column, net, spots, bars[side])
+    nets = list(dict.fromkeys(contact_nets))
+    column.rail(nets[0], top_strap, STRAP, x)
+    if len(nets) > 1:
+        column.rail(nets[1], bottom_strap, STRAP, x)
+    if len(nets) > 2:
+        raise SystemExit("a strip with more than two source and drain nets is not drawn")
+    return x - column.device_x
+
+
+def strip_height(group):
+    segments = finger_plan(group, lambda dev, net: net)
+    depth = max(seg[2] for seg in segments if seg[0] == "g")
+    side = BAR_GAP + BAR + STRAP_GAP + STRAP + STRIP_MARGIN
+    return depth + 2 * side, side
+
+
+def tap_strip(shapes, column, y_center, role):
+    """Well or substrate tap across the whole column, strapped on metal 1."""
+    layer = "nsdm" if role == "VDD" else "psdm"
+    x0, x1 = column.x0, column.x0 + column.width
+    shapes.box("tap", x0, y_center - 205, x1, y_center + 205)
+    shapes.box(layer, x0, y_center - 330, x1, y_center + 330)
+    spots = list(range(x0 + 300, x1 - 300, 510))
+    for x in spots:
+        shapes.box("licon", x - 85, y_center - 85, x + 85, y_center + 85)
+        shapes.box("mcon", x - 85, y_center - 85, x + 85, y_center + 85)
+    shapes.box("li", spots[0] - 165, y_center - 85, spots[-1] + 165, y_center + 85)
+    shapes.box("met1", x0, y_center - 145, x1, y_center + 145)
+    x_spine = column.spines[role]
+    shapes.box("via", x_spine - 75, y_center - 75, x_spine + 75, y_center + 75)
+    column.vias.setdefault(role, []).append(y_center)
+
+
+TAP_HEIGHT = 1200
+
+
+def build(out_path):
+    ports, devices = read_schematic(SCHEMATIC)
+    stages, misc = {}, []
+    for dev in devices:
+        match = re.fullmatch(r"XM([XY])(\d)\w+", dev.name)
+        if match:
+            stages.setdefault((match.group(1), int(match.group(2))), []).append(dev)
+        else:
+            misc.append(dev)
+    if sorted(stages) != sorted((ring, k) for ring in "XY" for k in range(9)):
+        raise SystemExit("expected nine stages in each of rings X and Y")
+    for dev in devices:
+        if dev.bulk != ("VDD" if dev.pmos else "VSS"):
+            raise SystemExit(f"{dev.name}: bulk must be VDD for PMOS and VSS for NMOS")
+    stages = {key: Stage(key[0], key[1], devs, ports) for key, devs in stages.items()}
+
+    # Stack the slots of every stage kind, PMOS under the well tap, NMOS under the middle substrate tap
+    slots = {}
+    for stage in stages.values():
+        for group in stage.groups():
+            height, side = strip_height(group)
+            slot = slots.setdefault(group.key, {"height": 0, "pmos": group.pmos})
+            slot["height"] = max(slot["height"], height)
+    pmos_keys = sorted((key for key in slots if slots[key]["pmos"]), key=str)
+    nmos_keys = sorted((key for key in slots if not slots[key]["pmos"]), key=str)
+    roles = {"VDD", "VSS"}
+    for stage in stages.values():
+        for group in stage.groups():
+            for seg in finger_plan(group, role_of(stage)):
+                if seg[0] == "c":
+                    roles.add(seg[1])
+                elif seg[0] == "g":
+                    roles.add(stage.role(seg[1].gate))
+    spines = [role for role in ROLE_ORDER if role in roles]
+    spines += sorted(roles - set(spines) - {"VDD", "VSS"})
+    if "VDD" not in spines:
+        spines.append("VDD")
+
+    misc_groups = MiscStage(misc, ports).groups()
+    misc_spines = ["VSS", "RSTB", "rst", "VDD"]
+
+    # Column heights
+    pmos_area = sum(slots[key]["height"] for key in pmos_keys)
+    nmos_area = sum(slots[key]["height"] for key in nmos_keys)
+    misc_pmos = sum(strip_height(group)[0] for group in misc_groups if group.pmos)
+    misc_nmos = sum(strip_height(group)[0] for group in misc_groups if not group.pmos)
+    pmos_area, nmos_area = max(pmos_area, misc_pmos), max(nmos_area, misc_nmos)
+    bottom_tap = TAP_HEIGHT // 2
+    nmos_top = TAP_HEIGHT + nmos_area
+    middle_tap = nmos_top + TAP_HEIGHT // 2
+    lower_well_tap = nmos_top + TAP_HEIGHT + TAP_HEIGHT // 2
+    pmos_bottom = nmos_top + 2 * TAP_HEIGHT
+    well_tap = pmos_bottom + pmos_area + TAP_HEIGHT // 2
+    column_top = pmos_bottom + pmos_area + TAP_HEIGHT
+
+    shapes = Shapes()
+    stage_width = None
+    columns = []
+
+    def place(groups, column, slot_of, net_of, dummy):
+        widest = 0
+        for group in groups:
+            bottom, height = slot_of(group)
+            _, side = strip_height(group)
+            widest = max(widest, draw_strip(shapes, column, group, bottom + side, net_of, dummy))
+        for y, role in ((bottom_tap, "VSS"), (middle_tap, "VSS"), (lower_well_tap, "VDD"), (well_tap, "VDD")):
+            tap_strip(shapes, column, y, role)
+        return widest
+
+    def stage_slot(group):
+        keys = pmos_keys if group.pmos else nmos_keys
+        top = column_top - TAP_HEIGHT if group.pmos else nmos_top
+        for key in keys:
+            top -= slots[key]["height"]
+            if key == group.key:
+                return top, slots[key]["height"]
+        raise KeyError(group.key)
+
+    def misc_slot_factory():
+        tops = {True: column_top - TAP_HEIGHT, False: nmos_top}
+
+        def slot(group):
+            height = strip_height(group)[0]
+            tops[group.pmos] -= height
+            return tops[group.pmos], height
+        return slot
+
+    # Widths: spines, gate pads, then the widest strip
+    probe = Shapes()
+    widths = []
+    for stage in stages.values():
+        column = Column(probe, 0, 10**6, spines)
+        for group in stage.groups():
+            widths.append(draw_strip(probe, column, group, 0, role_of(stage), False))
+    stage_width = Column(probe, 0, 0, spines).device_x + max(widths) + 600
+    stage_width = int(math.ceil(stage_width / 10.0)) * 10
+    column = Column(probe, 0, 10**6, misc_spines)
+    misc_width = column.device_x + max(draw_strip(probe, column, group, 0, lambda d, n: n, False)
+                                       for group in misc_groups) + 600
+    misc_width = int(math.ceil(misc_width / 10.0)) * 10
+
+    # Reset inverter, left dummy, the interleaved stages, right dummy
+    x = 0
+    misc_column = Column(shapes, x, misc_width, misc_spines)
+    place(misc_groups, misc_column, misc_slot_factory(), lambda dev, net: net, False)
+    x += misc_width
+    order = [("dummy", "Y")] + [(ring, k) for k in range(9) for ring in "XY"] + [("dummy", "X")]
+    placed = {}
+    for entry in order:
+        column = Column(shapes, x, stage_width, spines)
+        if entry[0] == "dummy":
+            template = stages[(entry[1], 0)]
+            place(template.groups(), column, stage_slot, dummy_net, True)
+        else:
+            stage = stages[entry]
+            place(stage.groups(), column, stage_slot, role_of(stage), False)
+            placed[entry] = column
+        columns.append((entry, column))
+        x += stage_width
+    row_width = x
+
+    # Well over the PMOS slots of the whole row
+    shapes.box("nwell", -200, nmos_top + TAP_HEIGHT, row_width + 200, column_top)
+
+    # Tracks on metal 3 above the columns
+    names = ["VDD", "VSS", "VCTRL", "RSTB", "rst", "ENX", "ENXB", "ENY", "ENYB",
+             "hopX", "hopY", "retX", "retY"]
+    tracks, y = {}, column_top + 800
+    for name in names:
+        height = 800 if name in ("VDD", "VSS") else 400
+        tracks[name] = y + height // 2
+        if not name.startswith(("hop", "ret")):
+            shapes.box("met3", 0, y, row_width, y + height)
+        y += height + TRACK_GAP
+    band_top = y
+
+    def spine_to(column, role, track_y):
+        x_spine = column.spines[role]
+        bottom = min(column.vias.get(role, [track_y])) - 200
+        shapes.box("met2", x_spine - SPINE // 2, bottom, x_spine + SPINE // 2, track_y + 200)
+        shapes.box("via2", x_spine - 100, track_y - 100, x_spine + 100, track_y + 100)
+
+    for role in misc_spines:
+        spine_to(misc_column, role, tracks[role])
+    for entry, column in columns:
+        if entry[0] == "dummy":
+            for role in ("VDD", "VSS"):
+                spine_to(column, role, tracks[role])
+            continue
+        ring, k = entry
+        for role in spines:
+            if role in ("in", "out"):
+                continue
+            net = {"en": f"EN{ring}", "enb": f"EN{ring}B"}.get(role, role)
+            spine_to(column, role, tracks[net])
+
+    # Ring wiring: each stage to the next of its ring two columns on, the last back to the first
+    for ring in "XY":
+        for k in range(9):
+            source = placed[(ring, k)]
+            target = placed[(ring, (k + 1) % 9)]
+            track = f"hop{ring}" if k < 8 else f"ret{ring}"
+            track_y = tracks[track]
+            spine_to(source, "out", track_y)
+            spine_to(target, "in", track_y)
+            x_out, x_in = source.spines["out"], target.spines["in"]
+            shapes.box("met3", min(x_out, x_in) - 200, track_y - 200, max(x_out, x_in) + 200, track_y + 200)
+            port = stages[(ring, k)].output
+            label(shapes, port, grid((x_out + x_in) / 2), track_y)
+
+    for name in ("VDD", "VSS", "VCTRL", "RSTB", "ENX", "ENXB", "ENY", "ENYB"):
+        label(shapes, name, 1000, tracks[name])
+
+    write(shapes, out_path)
+    print(f"gro_pair: {row_width / 1000:.2f} um by {band_top / 1000:.2f} um, "
+          f"{len(columns)} stage columns of {stage_width / 1000:.2f} um")
+
+
+class MiscStage(Stage):
+    def __init__(self, devices, ports):
+        self.devices = devices
+        self.ports = set(ports)
+        self.roles = {}
+
+    def role(self, net):
+        return net
+
+
+def role_of(stage):
+    return lambda dev, net: stage.role(net)
+
+
+def dummy_net(dev, net):
+    return "VDD" if dev.pmos else "VSS"
+
+
+def label(shapes, text, x, y):
+    shapes.box("met3_pin", x - 150, y - 150, x + 150, y + 150)
+    shapes.texts.append((text, x, y))
+
+
+def write(shapes, out_path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("gro_pair")
+    for name, (layer, datatype) in LAYERS.items():
+        index = layout.layer(layer, datatype)
+        top.shapes(index).insert(shapes.regions[name].merged())
+    pin = layout.layer(*LAYERS["met3_pin"])
+    text_layer = layout.layer(*LAYERS["met3_label"])
+    for text, x, y in shapes.texts:
+        top.shapes(pin).insert(db.Text(text, db.Trans(x, y)))
+        top.shapes(text_layer).insert(db.Text(text, db.Trans(x, y)))
+    os.makedirs(os.path.dirname(os.path.abspath(out_path)), exist_ok=True)
+    layout.write(out_path)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2:
+        raise SystemExit("usage: gro_pair.py OUT.gds")
+    build(sys.argv[1])
