@@ -1,4 +1,5 @@
 # Gated ring pair layout
+import itertools
 import math
 import os
 import re
@@ -48,7 +49,10 @@ SPINE_PITCH = 500
 TRACK_GAP = 400
 
 # Spine order in a stage column; the input must sit left of the output
-ROLE_ORDER = ["VSS", "VCTRL", "en", "in", "enb", "RSTB", "rst", "VDD", "out"]
+# Spine order in a stage column: the ring nodes nearest the devices, with a free pitch each
+# side to keep their coupling low, and the input left of the output
+ROLE_ORDER = ["VSS", "VCTRL", "en", "enb", "RSTB", "rst", "VDD", None, "in", None, "out"]
+SUPPLIES = ("VDD", "VSS")
 
 
 def nm(value):
@@ -150,9 +154,10 @@ class Stage:
             first, second = devs
             if first.pmos != second.pmos or first is second:
                 continue
+            # Put the supply side away from the ring wiring in the middle of the column:
+            # above for PMOS, below for NMOS.
             outer = [other_terminal(dev, net) for dev in devs]
-            supplies = ("VDD", "VSS")
-            if outer[1] in supplies and outer[0] not in supplies:
+            if (outer[0] in SUPPLIES) != first.pmos:
                 first, second = second, first
             groups.append(Stack(first, second, net, self))
             stacked.update((first.name, second.name))
@@ -208,7 +213,7 @@ class Column:
 
     def __init__(self, shapes, x0, width, spines):
         self.shapes, self.x0, self.width = shapes, x0, width
-        self.spines = {role: x0 + 400 + index * SPINE_PITCH for index, role in enumerate(spines)}
+        self.spines = {role: x0 + 400 + index * SPINE_PITCH for index, role in enumerate(spines) if role}
         self.vias = {}
         self.device_x = x0 + 400 + len(spines) * SPINE_PITCH + 800
 
@@ -305,7 +310,12 @@ def draw_strip(shapes, column, group, y0, net_of, dummy):
     depth = max(seg[2] for seg in segments if seg[0] == "g")
     implant, _, _ = KINDS[(group.top if isinstance(group, Stack) else group.devices[0]).model]
     contact_nets = [seg[1] for seg in segments if seg[0] == "c"]
-    up_net = contact_nets[0]
+    nets = list(dict.fromkeys(contact_nets))
+    if len(nets) > 2:
+        raise SystemExit("a strip with more than two source and drain nets is not drawn")
+    if isinstance(group, Row) and len(nets) == 2 and (nets[0] in SUPPLIES) != group.pmos:
+        nets.reverse()
+    up_net = nets[0]
     top_strap = y0 + depth + BAR_GAP + BAR + STRAP_GAP + STRAP // 2
     bottom_strap = y0 - BAR_GAP - BAR - STRAP_GAP - STRAP // 2
     bars = {"top": y0 + depth + BAR_GAP + BAR // 2, "bottom": y0 - BAR_GAP - BAR // 2}
@@ -360,12 +370,9 @@ def draw_strip(shapes, column, group, y0, net_of, dummy):
     shapes.box(implant, column.device_x - 125, y0 - 125, x + 125, y0 + depth + 125)
     for (side, net), spots in fingers.items():
         gate_line(shapes, column, net, spots, bars[side])
-    nets = list(dict.fromkeys(contact_nets))
     column.rail(nets[0], top_strap, STRAP, x)
     if len(nets) > 1:
         column.rail(nets[1], bottom_strap, STRAP, x)
-    if len(nets) > 2:
-        raise SystemExit("a strip with more than two source and drain nets is not drawn")
     return x - column.device_x
 
 
@@ -396,6 +403,51 @@ def tap_strip(shapes, column, y_center, role):
 TAP_HEIGHT = 1200
 
 
+NODE_TRACKS = {"retX": -1800, "hopX": -600, "hopY": 600, "retY": 1800}
+
+
+def slot_bottoms(pmos_keys, nmos_keys, slots, nmos_top, pmos_bottom):
+    """Slot bottoms, filled outwards from the middle taps: PMOS upwards, NMOS downwards."""
+    bottoms, y = {}, pmos_bottom
+    for key in pmos_keys:
+        bottoms[key] = y
+        y += slots[key]["height"]
+    y = nmos_top
+    for key in nmos_keys:
+        y -= slots[key]["height"]
+        bottoms[key] = y
+    return bottoms
+
+
+def slot_order(stages, slots, spines, node_offset):
+    """Slot orders that keep the input and output spines of two neighbouring stages shortest."""
+    probe = Shapes()
+    vias = {}
+    for key in ("X", 0), ("X", 1):
+        stage = stages[key]
+        for group in stage.groups():
+            column = Column(probe, 0, 10**6, spines)
+            draw_strip(probe, column, group, strip_height(group)[1], role_of(stage), False)
+            vias.setdefault(key, []).append((group.key, column.vias))
+    pmos = [key for key in slots if slots[key]["pmos"]]
+    nmos = [key for key in slots if not slots[key]["pmos"]]
+    nmos_top = sum(slots[key]["height"] for key in nmos)
+    best = None
+    for pmos_order in itertools.permutations(sorted(pmos, key=str)):
+        for nmos_order in itertools.permutations(sorted(nmos, key=str)):
+            bottoms = slot_bottoms(pmos_order, nmos_order, slots, nmos_top, nmos_top + 2 * TAP_HEIGHT)
+            length = 0
+            for placed in vias.values():
+                for role in ("in", "out"):
+                    ys = [nmos_top + node_offset]
+                    for key, found in placed:
+                        ys += [bottoms[key] + y for y in found.get(role, [])]
+                    length += max(ys) - min(ys)
+            if best is None or length < best[0]:
+                best = (length, list(pmos_order), list(nmos_order))
+    return best[1], best[2]
+
+
 def build(out_path):
     ports, devices = read_schematic(SCHEMATIC)
     stages, misc = {}, []
@@ -419,8 +471,6 @@ def build(out_path):
             height, side = strip_height(group)
             slot = slots.setdefault(group.key, {"height": 0, "pmos": group.pmos})
             slot["height"] = max(slot["height"], height)
-    pmos_keys = sorted((key for key in slots if slots[key]["pmos"]), key=str)
-    nmos_keys = sorted((key for key in slots if not slots[key]["pmos"]), key=str)
     roles = {"VDD", "VSS"}
     for stage in stages.values():
         for group in stage.groups():
@@ -429,7 +479,7 @@ def build(out_path):
                     roles.add(seg[1])
                 elif seg[0] == "g":
                     roles.add(stage.role(seg[1].gate))
-    spines = [role for role in ROLE_ORDER if role in roles]
+    spines = [role for role in ROLE_ORDER if role is None or role in roles]
     spines += sorted(roles - set(spines) - {"VDD", "VSS"})
     if "VDD" not in spines:
         spines.append("VDD")
@@ -438,8 +488,8 @@ def build(out_path):
     misc_spines = ["VSS", "RSTB", "rst", "VDD"]
 
     # Column heights
-    pmos_area = sum(slots[key]["height"] for key in pmos_keys)
-    nmos_area = sum(slots[key]["height"] for key in nmos_keys)
+    pmos_area = sum(slot["height"] for slot in slots.values() if slot["pmos"])
+    nmos_area = sum(slot["height"] for slot in slots.values() if not slot["pmos"])
     misc_pmos = sum(strip_height(group)[0] for group in misc_groups if group.pmos)
     misc_nmos = sum(strip_height(group)[0] for group in misc_groups if not group.pmos)
     pmos_area, nmos_area = max(pmos_area, misc_pmos), max(nmos_area, misc_nmos)
@@ -450,6 +500,8 @@ def build(out_path):
     pmos_bottom = nmos_top + 2 * TAP_HEIGHT
     well_tap = pmos_bottom + pmos_area + TAP_HEIGHT // 2
     column_top = pmos_bottom + pmos_area + TAP_HEIGHT
+    node_track = nmos_top + TAP_HEIGHT
+    pmos_keys, nmos_keys = slot_order(stages, slots, spines, node_track - nmos_top)
 
     shapes = Shapes()
     stage_width = None
@@ -466,13 +518,7 @@ def build(out_path):
         return widest
 
     def stage_slot(group):
-        keys = pmos_keys if group.pmos else nmos_keys
-        top = column_top - TAP_HEIGHT if group.pmos else nmos_top
-        for key in keys:
-            top -= slots[key]["height"]
-            if key == group.key:
-                return top, slots[key]["height"]
-        raise KeyError(group.key)
+        return slot_bottoms(pmos_keys, nmos_keys, slots, nmos_top, pmos_bottom)[group.key], 0
 
     def misc_slot_factory():
         tops = {True: column_top - TAP_HEIGHT, False: nmos_top}
@@ -521,21 +567,23 @@ def build(out_path):
     shapes.box("nwell", -200, nmos_top + TAP_HEIGHT, row_width + 200, column_top)
 
     # Tracks on metal 3 above the columns
-    names = ["VDD", "VSS", "VCTRL", "RSTB", "rst", "ENX", "ENXB", "ENY", "ENYB",
-             "hopX", "hopY", "retX", "retY"]
+    names = ["VDD", "VSS", "VCTRL", "RSTB", "rst", "ENX", "ENXB", "ENY", "ENYB"]
     tracks, y = {}, column_top + 800
     for name in names:
-        height = 800 if name in ("VDD", "VSS") else 400
+        height = 800 if name in SUPPLIES else 400
         tracks[name] = y + height // 2
-        if not name.startswith(("hop", "ret")):
-            shapes.box("met3", 0, y, row_width, y + height)
+        shapes.box("met3", 0, y, row_width, y + height)
         y += height + TRACK_GAP
     band_top = y
 
+    # Ring node tracks over the middle taps, both returns outside their rings' hops
+    for name, offset in NODE_TRACKS.items():
+        tracks[name] = node_track + offset
+
     def spine_to(column, role, track_y):
         x_spine = column.spines[role]
-        bottom = min(column.vias.get(role, [track_y])) - 200
-        shapes.box("met2", x_spine - SPINE // 2, bottom, x_spine + SPINE // 2, track_y + 200)
+        ys = column.vias.get(role, []) + [track_y]
+        shapes.box("met2", x_spine - SPINE // 2, min(ys) - 200, x_spine + SPINE // 2, max(ys) + 200)
         shapes.box("via2", x_spine - 100, track_y - 100, x_spine + 100, track_y + 100)
 
     for role in misc_spines:
@@ -547,7 +595,7 @@ def build(out_path):
             continue
         ring, k = entry
         for role in spines:
-            if role in ("in", "out"):
+            if role in (None, "in", "out"):
                 continue
             net = {"en": f"EN{ring}", "enb": f"EN{ring}B"}.get(role, role)
             spine_to(column, role, tracks[net])
