@@ -34,7 +34,7 @@ DIFF_END = 60
 CONTACT_PITCH = 340
 SHARED_MIN = 210
 SHARED_STEP = 325
-SHARED_FLAVOUR = 360
+SHARED_FLAVOUR = {"hvtp": 360, "lvtn": 600}
 STEP_WIDE = 250
 ENDCAP = 130
 BAR_GAP = 340
@@ -278,7 +278,8 @@ def finger_plan(group, net_of):
         if top.w != bottom.w:
             gap = SHARED_STEP
         if top.model != bottom.model:
-            gap = max(gap, SHARED_FLAVOUR)
+            markers = {KINDS[top.model][2], KINDS[bottom.model][2]} - {None}
+            gap = max([gap] + [SHARED_FLAVOUR[marker] for marker in markers])
         return [("c", net_of(top, other_terminal(top, group.middle)), top.w),
                 ("g", top, top.w, "top"),
                 ("s", gap, top.w, bottom.w, net_of(top, group.middle)),
@@ -401,22 +402,40 @@ def tap_strip(shapes, column, y_center, role):
 
 
 TAP_HEIGHT = 1200
+TAP_REACH = 12000
 
 
 NODE_TRACKS = {"retX": -1800, "hopX": -600, "hopY": 600, "retY": 1800}
 
 
 def slot_bottoms(pmos_keys, nmos_keys, slots, nmos_top, pmos_bottom):
-    """Slot bottoms, filled outwards from the middle taps: PMOS upwards, NMOS downwards."""
-    bottoms, y = {}, pmos_bottom
-    for key in pmos_keys:
+    """Slot bottoms, filled outwards from the middle taps (PMOS upwards, NMOS downwards),
+    with a tap row before a slot that would end farther than TAP_REACH from the last tap
+    while the outer tap lies more than twice that away.
+    Return the bottoms, the added taps, the top of the PMOS slots and the bottom of the NMOS slots."""
+    bottoms, taps = {}, []
+    y, last_tap = pmos_bottom, pmos_bottom - TAP_HEIGHT // 2
+    for index, key in enumerate(pmos_keys):
+        height = slots[key]["height"]
+        rest = sum(slots[other]["height"] for other in pmos_keys[index:])
+        if y + rest + TAP_HEIGHT // 2 - last_tap > 2 * TAP_REACH and y + height - last_tap > TAP_REACH:
+            last_tap = y + TAP_HEIGHT // 2
+            taps.append((last_tap, "VDD"))
+            y += TAP_HEIGHT
         bottoms[key] = y
-        y += slots[key]["height"]
-    y = nmos_top
-    for key in nmos_keys:
-        y -= slots[key]["height"]
+        y += height
+    pmos_top = y
+    y, last_tap = nmos_top, nmos_top + TAP_HEIGHT // 2
+    for index, key in enumerate(nmos_keys):
+        height = slots[key]["height"]
+        rest = sum(slots[other]["height"] for other in nmos_keys[index:])
+        if last_tap - (y - rest - TAP_HEIGHT // 2) > 2 * TAP_REACH and last_tap - (y - height) > TAP_REACH:
+            last_tap = y - TAP_HEIGHT // 2
+            taps.append((last_tap, "VSS"))
+            y -= TAP_HEIGHT
+        y -= height
         bottoms[key] = y
-    return bottoms
+    return bottoms, taps, pmos_top, y
 
 
 def slot_order(stages, slots, spines, node_offset):
@@ -431,11 +450,11 @@ def slot_order(stages, slots, spines, node_offset):
             vias.setdefault(key, []).append((group.key, column.vias))
     pmos = [key for key in slots if slots[key]["pmos"]]
     nmos = [key for key in slots if not slots[key]["pmos"]]
-    nmos_top = sum(slots[key]["height"] for key in nmos)
+    nmos_top = 0
     best = None
     for pmos_order in itertools.permutations(sorted(pmos, key=str)):
         for nmos_order in itertools.permutations(sorted(nmos, key=str)):
-            bottoms = slot_bottoms(pmos_order, nmos_order, slots, nmos_top, nmos_top + 2 * TAP_HEIGHT)
+            bottoms = slot_bottoms(pmos_order, nmos_order, slots, nmos_top, nmos_top + 2 * TAP_HEIGHT)[0]
             length = 0
             for placed in vias.values():
                 for role in ("in", "out"):
@@ -488,8 +507,9 @@ def build(out_path):
     misc_spines = ["VSS", "RSTB", "rst", "VDD"]
 
     # Column heights
-    pmos_area = sum(slot["height"] for slot in slots.values() if slot["pmos"])
-    nmos_area = sum(slot["height"] for slot in slots.values() if not slot["pmos"])
+    pmos_keys, nmos_keys = slot_order(stages, slots, spines, TAP_HEIGHT)
+    _, _, pmos_top, nmos_bottom = slot_bottoms(pmos_keys, nmos_keys, slots, 0, 2 * TAP_HEIGHT)
+    pmos_area, nmos_area = pmos_top - 2 * TAP_HEIGHT, -nmos_bottom
     misc_pmos = sum(strip_height(group)[0] for group in misc_groups if group.pmos)
     misc_nmos = sum(strip_height(group)[0] for group in misc_groups if not group.pmos)
     pmos_area, nmos_area = max(pmos_area, misc_pmos), max(nmos_area, misc_nmos)
@@ -501,7 +521,8 @@ def build(out_path):
     well_tap = pmos_bottom + pmos_area + TAP_HEIGHT // 2
     column_top = pmos_bottom + pmos_area + TAP_HEIGHT
     node_track = nmos_top + TAP_HEIGHT
-    pmos_keys, nmos_keys = slot_order(stages, slots, spines, node_track - nmos_top)
+    bottoms, extra_taps, _, _ = slot_bottoms(pmos_keys, nmos_keys, slots, nmos_top, pmos_bottom)
+    taps = [(bottom_tap, "VSS"), (middle_tap, "VSS"), (lower_well_tap, "VDD"), (well_tap, "VDD")] + extra_taps
 
     shapes = Shapes()
     stage_width = None
@@ -513,12 +534,12 @@ def build(out_path):
             bottom, height = slot_of(group)
             _, side = strip_height(group)
             widest = max(widest, draw_strip(shapes, column, group, bottom + side, net_of, dummy))
-        for y, role in ((bottom_tap, "VSS"), (middle_tap, "VSS"), (lower_well_tap, "VDD"), (well_tap, "VDD")):
+        for y, role in taps:
             tap_strip(shapes, column, y, role)
         return widest
 
     def stage_slot(group):
-        return slot_bottoms(pmos_keys, nmos_keys, slots, nmos_top, pmos_bottom)[group.key], 0
+        return bottoms[group.key], 0
 
     def misc_slot_factory():
         tops = {True: column_top - TAP_HEIGHT, False: nmos_top}
