@@ -7,7 +7,7 @@ PYTEST ?= python3 -m pytest -v -s
 
 .PHONY: all cosim lint test test-python test-logic test-cosim signoff convert errors clean layout plot
 
-all: cosim
+all: cosim layout
 
 cosim: $(COSIM)/tdc_cosim.so
 
@@ -40,7 +40,7 @@ test: test-python signoff
 test-python: cosim
 	$(PYTEST) tests
 
-signoff: cosim
+signoff: cosim layout
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		echo "signoff run $$config"; \
 		signoff run -j 4 $$config || exit 1; \
