@@ -50,8 +50,9 @@ TRACK_GAP = 400
 
 # Spine order in a stage column; the input must sit left of the output
 # Spine order in a stage column: the ring nodes nearest the devices, with a free pitch each
-# side to keep their coupling low, and the input left of the output
-ROLE_ORDER = ["VSS", "VCTRL", "en", "enb", "RSTB", "rst", "VDD", None, "in", None, "out"]
+# side to keep their coupling low, and the input left of the output. A static spine lies
+# between the complementary enables, which switch against each other.
+ROLE_ORDER = ["VSS", "en", "VCTRL", "enb", "RSTB", "rst", "VDD", None, "in", None, "out"]
 SUPPLIES = ("VDD", "VSS")
 
 
@@ -588,7 +589,8 @@ def build(out_path):
     shapes.box("nwell", -200, nmos_top + TAP_HEIGHT, row_width + 200, column_top)
 
     # Tracks on metal 3 above the columns
-    names = ["VDD", "VSS", "VCTRL", "RSTB", "rst", "ENX", "ENXB", "ENY", "ENYB"]
+    # The enables of one ring never neighbour those of the other, so both see the same coupling
+    names = ["VDD", "VSS", "VCTRL", "ENX", "ENXB", "ENYB", "ENY", "RSTB", "rst"]
     tracks, y = {}, column_top + 800
     for name in names:
         height = 800 if name in SUPPLIES else 400
