@@ -18,13 +18,13 @@ LAYERS = {
     "hvtp": (78, 44), "lvtn": (125, 44), "npc": (95, 20),
 }
 
-# Device kinds: implant, well, threshold marker
+# Device kinds: implant and threshold marker; PMOS lie in the well over the upper slots
 KINDS = {
-    "sky130_fd_pr__nfet_01v8": ("nsdm", None, None),
-    "sky130_fd_pr__nfet_01v8_lvt": ("nsdm", None, "lvtn"),
-    "sky130_fd_pr__pfet_01v8": ("psdm", "nwell", None),
-    "sky130_fd_pr__pfet_01v8_hvt": ("psdm", "nwell", "hvtp"),
-    "sky130_fd_pr__pfet_01v8_lvt": ("psdm", "nwell", "lvtn"),
+    "sky130_fd_pr__nfet_01v8": ("nsdm", None),
+    "sky130_fd_pr__nfet_01v8_lvt": ("nsdm", "lvtn"),
+    "sky130_fd_pr__pfet_01v8": ("psdm", None),
+    "sky130_fd_pr__pfet_01v8_hvt": ("psdm", "hvtp"),
+    "sky130_fd_pr__pfet_01v8_lvt": ("psdm", "lvtn"),
 }
 
 # Rules in nm, from the kit's DRC decks
@@ -48,7 +48,6 @@ SPINE = 300
 SPINE_PITCH = 500
 TRACK_GAP = 400
 
-# Spine order in a stage column; the input must sit left of the output
 # Spine order in a stage column: the ring nodes nearest the devices, with a free pitch each
 # side to keep their coupling low, and the input left of the output. A static spine lies
 # between the complementary enables, which switch against each other.
@@ -279,7 +278,7 @@ def finger_plan(group, net_of):
         if top.w != bottom.w:
             gap = SHARED_STEP
         if top.model != bottom.model:
-            markers = {KINDS[top.model][2], KINDS[bottom.model][2]} - {None}
+            markers = {KINDS[top.model][1], KINDS[bottom.model][1]} - {None}
             gap = max([gap] + [SHARED_FLAVOUR[marker] for marker in markers])
         return [("c", net_of(top, other_terminal(top, group.middle)), top.w),
                 ("g", top, top.w, "top"),
@@ -310,7 +309,7 @@ def draw_strip(shapes, column, group, y0, net_of, dummy):
     """Draw one group with its diffusion bottom at y0; return the strip's device width."""
     segments = finger_plan(group, net_of)
     depth = max(seg[2] for seg in segments if seg[0] == "g")
-    implant, _, _ = KINDS[(group.top if isinstance(group, Stack) else group.devices[0]).model]
+    implant, _ = KINDS[(group.top if isinstance(group, Stack) else group.devices[0]).model]
     contact_nets = [seg[1] for seg in segments if seg[0] == "c"]
     nets = list(dict.fromkeys(contact_nets))
     if len(nets) > 2:
@@ -348,7 +347,7 @@ def draw_strip(shapes, column, group, y0, net_of, dummy):
             else:
                 shapes.box("poly", x, bars["bottom"], x + dev.l, y0 + width + ENDCAP)
             fingers.setdefault((side, net_of(dev, dev.gate)), []).append((x, dev.l))
-            marker = KINDS[dev.model][2]
+            marker = KINDS[dev.model][1]
             if marker:
                 shapes.box(marker, x - 180, y0 - ENDCAP - 50, x + dev.l + 180, y0 + width + ENDCAP + 50)
             x += dev.l
@@ -484,11 +483,11 @@ def build(out_path):
             raise SystemExit(f"{dev.name}: bulk must be VDD for PMOS and VSS for NMOS")
     stages = {key: Stage(key[0], key[1], devs, ports) for key, devs in stages.items()}
 
-    # Stack the slots of every stage kind, PMOS under the well tap, NMOS under the middle substrate tap
+    # One slot for each kind of group, as tall as its tallest strip
     slots = {}
     for stage in stages.values():
         for group in stage.groups():
-            height, side = strip_height(group)
+            height = strip_height(group)[0]
             slot = slots.setdefault(group.key, {"height": 0, "pmos": group.pmos})
             slot["height"] = max(slot["height"], height)
     roles = {"VDD", "VSS"}
@@ -526,21 +525,17 @@ def build(out_path):
     taps = [(bottom_tap, "VSS"), (middle_tap, "VSS"), (lower_well_tap, "VDD"), (well_tap, "VDD")] + extra_taps
 
     shapes = Shapes()
-    stage_width = None
     columns = []
 
     def place(groups, column, slot_of, net_of, dummy):
-        widest = 0
         for group in groups:
-            bottom, height = slot_of(group)
-            _, side = strip_height(group)
-            widest = max(widest, draw_strip(shapes, column, group, bottom + side, net_of, dummy))
+            side = strip_height(group)[1]
+            draw_strip(shapes, column, group, slot_of(group) + side, net_of, dummy)
         for y, role in taps:
             tap_strip(shapes, column, y, role)
-        return widest
 
     def stage_slot(group):
-        return bottoms[group.key], 0
+        return bottoms[group.key]
 
     def misc_slot_factory():
         tops = {True: column_top - TAP_HEIGHT, False: nmos_top}
@@ -548,7 +543,7 @@ def build(out_path):
         def slot(group):
             height = strip_height(group)[0]
             tops[group.pmos] -= height
-            return tops[group.pmos], height
+            return tops[group.pmos]
         return slot
 
     # Widths: spines, gate pads, then the widest strip
@@ -604,10 +599,14 @@ def build(out_path):
         tracks[name] = node_track + offset
 
     def spine_to(column, role, track_y):
+        """Metal 2 over every via of the role in the column, and down to a track if there is one."""
         x_spine = column.spines[role]
-        ys = column.vias.get(role, []) + [track_y]
+        ys = column.vias.get(role, []) + ([] if track_y is None else [track_y])
+        if not ys:
+            return
         shapes.box("met2", x_spine - SPINE // 2, min(ys) - 200, x_spine + SPINE // 2, max(ys) + 200)
-        shapes.box("via2", x_spine - 100, track_y - 100, x_spine + 100, track_y + 100)
+        if track_y is not None:
+            shapes.box("via2", x_spine - 100, track_y - 100, x_spine + 100, track_y + 100)
 
     for role in misc_spines:
         spine_to(misc_column, role, tracks[role])
@@ -621,7 +620,7 @@ def build(out_path):
             if role in (None, "in", "out"):
                 continue
             net = {"en": f"EN{ring}", "enb": f"EN{ring}B"}.get(role, role)
-            spine_to(column, role, tracks[net])
+            spine_to(column, role, tracks.get(net))
 
     # Ring wiring: each stage to the next of its ring two columns on, the last back to the first
     for ring in "XY":
