@@ -46,12 +46,25 @@ FINGER_MAX = 4000
 STACK_MAX = 20000
 SPINE = 300
 SPINE_PITCH = 500
-TRACK_GAP = 400
+BAND_TRACK = 400
+SUPPLY_TRACK = 800
+BAND_GAP = 1500
+BAND_MARGIN = 800
+NODE_PITCH = 1200
+NODE_GROUP_GAP = 2400
+NODE_END_GAP = 600
 
-# Spine order in a stage column: the ring nodes nearest the devices, with a free pitch each
-# side to keep their coupling low, and the input left of the output. A static spine lies
-# between the complementary enables, which switch against each other.
-ROLE_ORDER = ["VSS", "en", "VCTRL", "enb", "RSTB", "rst", "VDD", None, "in", None, "out"]
+# Spine order in a stage column. The enables lie leftmost, so that no other net's rail crosses
+# them, and the ring nodes nearest the devices with a free pitch each side, the input left of
+# the output.
+ROLE_ORDER = ["en", "enb", None, "VSS", "VCTRL", "rst", "RSTB", "VDD", None, "in", None, "out"]
+
+# Stage order along the row. Every hop then spans one or two stage pairs and no wire returns
+# over the whole row.
+FOLD = [0, 8, 1, 7, 2, 6, 3, 5, 4]
+
+# Tracks of the bands above and below the row, nearest first
+BAND_ORDER = ["ENX", "ENXB", "ENY", "ENYB", "RSTB", "rst", "VCTRL"]
 SUPPLIES = ("VDD", "VSS")
 
 
@@ -405,9 +418,6 @@ TAP_HEIGHT = 1200
 TAP_REACH = 12000
 
 
-NODE_TRACKS = {"retX": -1800, "hopX": -600, "hopY": 600, "retY": 1800}
-
-
 def slot_bottoms(pmos_keys, nmos_keys, slots, nmos_top, pmos_bottom):
     """Slot bottoms, filled outwards from the middle taps (PMOS upwards, NMOS downwards),
     with a tap row before a slot that would end farther than TAP_REACH from the last tap
@@ -438,7 +448,7 @@ def slot_bottoms(pmos_keys, nmos_keys, slots, nmos_top, pmos_bottom):
     return bottoms, taps, pmos_top, y
 
 
-def slot_order(stages, slots, spines, node_offset):
+def slot_order(stages, slots, spines, middle, node_offset):
     """Slot orders that keep the input and output spines of two neighbouring stages shortest."""
     probe = Shapes()
     vias = {}
@@ -454,7 +464,7 @@ def slot_order(stages, slots, spines, node_offset):
     best = None
     for pmos_order in itertools.permutations(sorted(pmos, key=str)):
         for nmos_order in itertools.permutations(sorted(nmos, key=str)):
-            bottoms = slot_bottoms(pmos_order, nmos_order, slots, nmos_top, nmos_top + 2 * TAP_HEIGHT)[0]
+            bottoms = slot_bottoms(pmos_order, nmos_order, slots, nmos_top, nmos_top + middle + TAP_HEIGHT)[0]
             length = 0
             for placed in vias.values():
                 for role in ("in", "out"):
@@ -506,21 +516,53 @@ def build(out_path):
     misc_groups = MiscStage(misc, ports).groups()
     misc_spines = ["VSS", "RSTB", "rst", "VDD"]
 
+    # Widths: spines, gate pads, then the widest strip
+    probe = Shapes()
+    widths = []
+    for stage in stages.values():
+        column = Column(probe, 0, 10**6, spines)
+        for group in stage.groups():
+            widths.append(draw_strip(probe, column, group, 0, role_of(stage), False))
+    stage_width = Column(probe, 0, 0, spines).device_x + max(widths) + 600
+    stage_width = int(math.ceil(stage_width / 10.0)) * 10
+    column = Column(probe, 0, 10**6, misc_spines)
+    misc_width = column.device_x + max(draw_strip(probe, column, group, 0, lambda d, n: n, False)
+                                       for group in misc_groups) + 600
+    misc_width = int(math.ceil(misc_width / 10.0)) * 10
+
+    # Column order: reset inverter, left dummy, the folded stage pairs, right dummy
+    order = [("dummy", "Y")] + [(ring, k) for k in FOLD for ring in "XY"] + [("dummy", "X")]
+    origins = {entry: misc_width + index * stage_width for index, entry in enumerate(order)}
+    row_width = misc_width + len(order) * stage_width
+    probe_columns = {entry: Column(probe, x, stage_width, spines) for entry, x in origins.items()}
+
+    # Ring hops, each on a track of its own ring
+    routes, track_count = {}, 0
+    for ring in "XY":
+        ends = []
+        for k in range(9):
+            x_out = probe_columns[(ring, k)].spines["out"]
+            x_in = probe_columns[(ring, (k + 1) % 9)].spines["in"]
+            ends.append((min(x_out, x_in) - 200, max(x_out, x_in) + 200))
+        routes[ring], count = node_routes(ends, misc_width, row_width)
+        track_count = max(track_count, count)
+    node_span = 2 * (track_count - 1) * NODE_PITCH + NODE_GROUP_GAP
+    middle = max(node_span, TAP_HEIGHT)
+
     # Column heights
-    pmos_keys, nmos_keys = slot_order(stages, slots, spines, TAP_HEIGHT)
-    _, _, pmos_top, nmos_bottom = slot_bottoms(pmos_keys, nmos_keys, slots, 0, 2 * TAP_HEIGHT)
-    pmos_area, nmos_area = pmos_top - 2 * TAP_HEIGHT, -nmos_bottom
+    pmos_keys, nmos_keys = slot_order(stages, slots, spines, middle, TAP_HEIGHT // 2 + node_span // 2)
+    _, _, pmos_top, nmos_bottom = slot_bottoms(pmos_keys, nmos_keys, slots, 0, middle + TAP_HEIGHT)
+    pmos_area, nmos_area = pmos_top - middle - TAP_HEIGHT, -nmos_bottom
     misc_pmos = sum(strip_height(group)[0] for group in misc_groups if group.pmos)
     misc_nmos = sum(strip_height(group)[0] for group in misc_groups if not group.pmos)
     pmos_area, nmos_area = max(pmos_area, misc_pmos), max(nmos_area, misc_nmos)
     bottom_tap = TAP_HEIGHT // 2
     nmos_top = TAP_HEIGHT + nmos_area
     middle_tap = nmos_top + TAP_HEIGHT // 2
-    lower_well_tap = nmos_top + TAP_HEIGHT + TAP_HEIGHT // 2
-    pmos_bottom = nmos_top + 2 * TAP_HEIGHT
+    lower_well_tap = middle_tap + middle
+    pmos_bottom = nmos_top + middle + TAP_HEIGHT
     well_tap = pmos_bottom + pmos_area + TAP_HEIGHT // 2
     column_top = pmos_bottom + pmos_area + TAP_HEIGHT
-    node_track = nmos_top + TAP_HEIGHT
     bottoms, extra_taps, _, _ = slot_bottoms(pmos_keys, nmos_keys, slots, nmos_top, pmos_bottom)
     taps = [(bottom_tap, "VSS"), (middle_tap, "VSS"), (lower_well_tap, "VDD"), (well_tap, "VDD")] + extra_taps
 
@@ -546,29 +588,12 @@ def build(out_path):
             return tops[group.pmos]
         return slot
 
-    # Widths: spines, gate pads, then the widest strip
-    probe = Shapes()
-    widths = []
-    for stage in stages.values():
-        column = Column(probe, 0, 10**6, spines)
-        for group in stage.groups():
-            widths.append(draw_strip(probe, column, group, 0, role_of(stage), False))
-    stage_width = Column(probe, 0, 0, spines).device_x + max(widths) + 600
-    stage_width = int(math.ceil(stage_width / 10.0)) * 10
-    column = Column(probe, 0, 10**6, misc_spines)
-    misc_width = column.device_x + max(draw_strip(probe, column, group, 0, lambda d, n: n, False)
-                                       for group in misc_groups) + 600
-    misc_width = int(math.ceil(misc_width / 10.0)) * 10
-
-    # Reset inverter, left dummy, the interleaved stages, right dummy
-    x = 0
-    misc_column = Column(shapes, x, misc_width, misc_spines)
+    # Draw the columns
+    misc_column = Column(shapes, 0, misc_width, misc_spines)
     place(misc_groups, misc_column, misc_slot_factory(), lambda dev, net: net, False)
-    x += misc_width
-    order = [("dummy", "Y")] + [(ring, k) for k in range(9) for ring in "XY"] + [("dummy", "X")]
     placed = {}
     for entry in order:
-        column = Column(shapes, x, stage_width, spines)
+        column = Column(shapes, origins[entry], stage_width, spines)
         if entry[0] == "dummy":
             template = stages[(entry[1], 0)]
             place(template.groups(), column, stage_slot, dummy_net, True)
@@ -577,29 +602,40 @@ def build(out_path):
             place(stage.groups(), column, stage_slot, role_of(stage), False)
             placed[entry] = column
         columns.append((entry, column))
-        x += stage_width
-    row_width = x
 
     # Well over the PMOS slots of the whole row
-    shapes.box("nwell", -200, nmos_top + TAP_HEIGHT, row_width + 200, column_top)
+    shapes.box("nwell", -200, lower_well_tap - TAP_HEIGHT // 2, row_width + 200, column_top)
 
-    # Tracks on metal 3 above the columns
-    # The enables of one ring never neighbour those of the other, so both see the same coupling
-    names = ["VDD", "VSS", "VCTRL", "ENX", "ENXB", "ENYB", "ENY", "RSTB", "rst"]
-    tracks, y = {}, column_top + 800
-    for name in names:
-        height = 800 if name in SUPPLIES else 400
-        tracks[name] = y + height // 2
-        shapes.box("met3", 0, y, row_width, y + height)
-        y += height + TRACK_GAP
-    band_top = y
+    # Sides: a net wired only below the middle taps gets its track under the row, any other above
+    node_middle = middle_tap + node_span // 2
+    sides = {"VDD": "top", "VSS": "bottom"}
+    for entry, column in columns:
+        if entry[0] == "dummy":
+            continue
+        for role, ys in column.vias.items():
+            if role in ("in", "out") or role in SUPPLIES:
+                continue
+            net = net_name(entry[0], role)
+            side = "bottom" if max(ys) < node_middle else "top"
+            if sides.setdefault(net, side) != side:
+                sides[net] = "top"
+    for role in misc_spines:
+        sides.setdefault(role, "top")
 
-    # Ring node tracks over the middle taps, both returns outside their rings' hops
-    for name, offset in NODE_TRACKS.items():
-        tracks[name] = node_track + offset
+    # Tracks on metal 3 above and below the columns, enables nearest the row and supplies outermost
+    tracks = {}
+    for side, start, step in (("top", column_top + BAND_MARGIN, 1), ("bottom", -BAND_MARGIN, -1)):
+        names = [name for name in BAND_ORDER if sides.get(name) == side]
+        names += sorted(name for name in sides if sides[name] == side and name not in names)
+        y = start
+        for name in sorted(names, key=lambda name: name in SUPPLIES):
+            width = SUPPLY_TRACK if name in SUPPLIES else BAND_TRACK
+            tracks[name] = y + step * width // 2
+            shapes.box("met3", 0, y, row_width, y + step * width)
+            y += step * (width + BAND_GAP)
 
     def spine_to(column, role, track_y):
-        """Metal 2 over every via of the role in the column, and down to a track if there is one."""
+        """Metal 2 over every via of the role in the column, and on to a track if there is one."""
         x_spine = column.spines[role]
         ys = column.vias.get(role, []) + ([] if track_y is None else [track_y])
         if not ys:
@@ -612,36 +648,68 @@ def build(out_path):
         spine_to(misc_column, role, tracks[role])
     for entry, column in columns:
         if entry[0] == "dummy":
-            for role in ("VDD", "VSS"):
+            for role in SUPPLIES:
                 spine_to(column, role, tracks[role])
             continue
-        ring, k = entry
         for role in spines:
             if role in (None, "in", "out"):
                 continue
-            net = {"en": f"EN{ring}", "enb": f"EN{ring}B"}.get(role, role)
-            spine_to(column, role, tracks.get(net))
+            spine_to(column, role, tracks.get(net_name(entry[0], role)))
 
-    # Ring wiring: each stage to the next of its ring two columns on, the last back to the first
-    for ring in "XY":
+    # Ring hops on the node tracks between the middle taps, ring X below ring Y
+    for ring_index, ring in enumerate("XY"):
+        base = middle_tap + ring_index * ((track_count - 1) * NODE_PITCH + NODE_GROUP_GAP)
         for k in range(9):
-            source = placed[(ring, k)]
-            target = placed[(ring, (k + 1) % 9)]
-            track = f"hop{ring}" if k < 8 else f"ret{ring}"
-            track_y = tracks[track]
+            track, left, right = routes[ring][k]
+            track_y = base + track * NODE_PITCH
+            source, target = placed[(ring, k)], placed[(ring, (k + 1) % 9)]
             spine_to(source, "out", track_y)
             spine_to(target, "in", track_y)
+            shapes.box("met3", left, track_y - 200, right, track_y + 200)
             x_out, x_in = source.spines["out"], target.spines["in"]
-            shapes.box("met3", min(x_out, x_in) - 200, track_y - 200, max(x_out, x_in) + 200, track_y + 200)
-            port = stages[(ring, k)].output
-            label(shapes, port, grid((x_out + x_in) / 2), track_y)
+            label(shapes, stages[(ring, k)].output, grid((x_out + x_in) / 2), track_y)
 
-    for name in ("VDD", "VSS", "VCTRL", "RSTB", "ENX", "ENXB", "ENY", "ENYB"):
-        label(shapes, name, 1000, tracks[name])
+    for name in tracks:
+        if name in ports:
+            label(shapes, name, 1000, tracks[name])
 
     write(shapes, out_path)
-    print(f"gro_pair: {row_width / 1000:.2f} um by {band_top / 1000:.2f} um, "
-          f"{len(columns)} stage columns of {stage_width / 1000:.2f} um")
+    print(f"gro_pair: {row_width / 1000:.2f} um by {(tracks['VDD'] - tracks['VSS'] + SUPPLY_TRACK) / 1000:.2f} um, "
+          f"{len(columns)} stage columns of {stage_width / 1000:.2f} um, {track_count} node tracks a ring")
+
+
+def net_name(ring, role):
+    return {"en": f"EN{ring}", "enb": f"EN{ring}B"}.get(role, role)
+
+
+def node_routes(ends, low, high):
+    """Place the hops of one ring on as few tracks as possible. A hop much shorter than the
+    longest is drawn as long, with the extra split between its ends where it fits, so every
+    node carries about the same track length. Return (track, left, right) for each hop and
+    the track count."""
+    longest = max(right - left for left, right in ends)
+    used, routes = [], [None] * len(ends)
+    for index in sorted(range(len(ends)), key=lambda i: (ends[i][0] - ends[i][1], ends[i][0])):
+        left, right = ends[index]
+        extra = longest - (right - left)
+        if extra < longest // 8:
+            extra = 0
+        options = [(left - extra // 2, right + extra - extra // 2), (left - extra, right), (left, right + extra)]
+        options = [(a, b) for a, b in options if a >= low and b <= high]
+        choice = None
+        for track, spans in enumerate(used):
+            for a, b in options:
+                if all(b + NODE_END_GAP <= c or d + NODE_END_GAP <= a for c, d in spans):
+                    choice = (track, a, b)
+                    break
+            if choice:
+                break
+        if choice is None:
+            used.append([])
+            choice = (len(used) - 1,) + options[0]
+        used[choice[0]].append(choice[1:])
+        routes[index] = choice
+    return routes, len(used)
 
 
 class MiscStage(Stage):
