@@ -53,11 +53,12 @@ BAND_MARGIN = 800
 NODE_PITCH = 1200
 NODE_GROUP_GAP = 2400
 NODE_END_GAP = 600
+LANE_GAP = 2000
 
 # Spine order in a stage column. The enables lie leftmost, so that no other net's rail crosses
 # them, and the ring nodes nearest the devices with a free pitch each side, the input left of
 # the output.
-ROLE_ORDER = ["en", "enb", None, "VSS", "VCTRL", "rst", "RSTB", "VDD", None, "in", None, "out"]
+ROLE_ORDER = ["en", "enb", None, "VSS", "VDD", "VCTRL", "RSTB", "rst", None, "in", None, "out"]
 
 # Stage order along the row. Every hop then spans one or two stage pairs and no wire returns
 # over the whole row.
@@ -224,11 +225,14 @@ class Shapes:
 class Column:
     """One column: a strip of devices under each slot, net spines on metal 2 at its left."""
 
-    def __init__(self, shapes, x0, width, spines):
+    def __init__(self, shapes, x0, width, lanes):
         self.shapes, self.x0, self.width = shapes, x0, width
-        self.spines = {role: x0 + 400 + index * SPINE_PITCH for index, role in enumerate(spines) if role}
+        self.spines = {}
+        for index, lane in enumerate(lanes):
+            for role in [lane] if isinstance(lane, str) else lane or []:
+                self.spines[role] = x0 + 400 + index * SPINE_PITCH
         self.vias = {}
-        self.device_x = x0 + 400 + len(spines) * SPINE_PITCH + 800
+        self.device_x = x0 + 400 + len(lanes) * SPINE_PITCH + 800
 
     def rail(self, role, y, height, x_end):
         """Horizontal metal 1 from the net's spine to x_end, with a via on the spine."""
@@ -523,8 +527,7 @@ def build(out_path):
         column = Column(probe, 0, 10**6, spines)
         for group in stage.groups():
             widths.append(draw_strip(probe, column, group, 0, role_of(stage), False))
-    stage_width = Column(probe, 0, 0, spines).device_x + max(widths) + 600
-    stage_width = int(math.ceil(stage_width / 10.0)) * 10
+    strip_width = max(widths) + 600
     column = Column(probe, 0, 10**6, misc_spines)
     misc_width = column.device_x + max(draw_strip(probe, column, group, 0, lambda d, n: n, False)
                                        for group in misc_groups) + 600
@@ -532,20 +535,26 @@ def build(out_path):
 
     # Column order: reset inverter, left dummy, the folded stage pairs, right dummy
     order = [("dummy", "Y")] + [(ring, k) for k in FOLD for ring in "XY"] + [("dummy", "X")]
-    origins = {entry: misc_width + index * stage_width for index, entry in enumerate(order)}
-    row_width = misc_width + len(order) * stage_width
-    probe_columns = {entry: Column(probe, x, stage_width, spines) for entry, x in origins.items()}
 
-    # Ring hops, each on a track of its own ring
-    routes, track_count = {}, 0
-    for ring in "XY":
-        ends = []
-        for k in range(9):
-            x_out = probe_columns[(ring, k)].spines["out"]
-            x_in = probe_columns[(ring, (k + 1) % 9)].spines["in"]
-            ends.append((min(x_out, x_in) - 200, max(x_out, x_in) + 200))
-        routes[ring], count = node_routes(ends, misc_width, row_width)
-        track_count = max(track_count, count)
+    def row_plan(lanes):
+        """Column width, column origins, row width and the ring hops for a lane list."""
+        width = Column(probe, 0, 0, lanes).device_x + strip_width
+        width = int(math.ceil(width / 10.0)) * 10
+        origins = {entry: misc_width + index * width for index, entry in enumerate(order)}
+        row_width = misc_width + len(order) * width
+        routes, count = {}, 0
+        for ring in "XY":
+            ends = []
+            for k in range(9):
+                x_out = Column(probe, origins[(ring, k)], width, lanes).spines["out"]
+                x_in = Column(probe, origins[(ring, (k + 1) % 9)], width, lanes).spines["in"]
+                ends.append((min(x_out, x_in) - 200, max(x_out, x_in) + 200))
+            routes[ring], ring_count = node_routes(ends, misc_width, row_width)
+            count = max(count, ring_count)
+        return width, origins, row_width, routes, count
+
+    # Node tracks a ring, from a first plan with a lane for every spine
+    track_count = row_plan(spines)[4]
     node_span = 2 * (track_count - 1) * NODE_PITCH + NODE_GROUP_GAP
     middle = max(node_span, TAP_HEIGHT)
 
@@ -563,8 +572,40 @@ def build(out_path):
     pmos_bottom = nmos_top + middle + TAP_HEIGHT
     well_tap = pmos_bottom + pmos_area + TAP_HEIGHT // 2
     column_top = pmos_bottom + pmos_area + TAP_HEIGHT
+    node_middle = middle_tap + node_span // 2
     bottoms, extra_taps, _, _ = slot_bottoms(pmos_keys, nmos_keys, slots, nmos_top, pmos_bottom)
     taps = [(bottom_tap, "VSS"), (middle_tap, "VSS"), (lower_well_tap, "VDD"), (well_tap, "VDD")] + extra_taps
+
+    # Sides: a net wired only below the middle taps gets its track under the row, any other above
+    sides = {"VDD": "top", "VSS": "bottom"}
+    reach = {}
+    for key, stage in stages.items():
+        column = Column(probe, 0, 10**6, spines)
+        for group in stage.groups():
+            draw_strip(probe, column, group, bottoms[group.key] + strip_height(group)[1], role_of(stage), False)
+        for role, ys in column.vias.items():
+            low, high = reach.get(role, (min(ys), max(ys)))
+            reach[role] = (min(low, *ys), max(high, *ys))
+            if role in ("in", "out") or role in SUPPLIES:
+                continue
+            net = net_name(key[0], role)
+            side = "bottom" if max(ys) < node_middle else "top"
+            if sides.setdefault(net, side) != side:
+                sides[net] = "top"
+    for role in misc_spines:
+        sides.setdefault(role, "top")
+
+    # Spines that never overlap share a lane; each runs on to its band
+    spans = {}
+    for role, (low, high) in reach.items():
+        side = sides.get(net_name("X", role), "top")
+        spans[role] = (-10**9, high) if side == "bottom" and role not in ("in", "out") else (low, 10**9)
+        if role in ("in", "out"):
+            spans[role] = (low, high)
+    lanes = share_lanes(spines, spans)
+    stage_width, origins, row_width, routes, count = row_plan(lanes)
+    if count != track_count:
+        raise SystemExit("the node track count changed with the lanes")
 
     shapes = Shapes()
     columns = []
@@ -593,7 +634,7 @@ def build(out_path):
     place(misc_groups, misc_column, misc_slot_factory(), lambda dev, net: net, False)
     placed = {}
     for entry in order:
-        column = Column(shapes, origins[entry], stage_width, spines)
+        column = Column(shapes, origins[entry], stage_width, lanes)
         if entry[0] == "dummy":
             template = stages[(entry[1], 0)]
             place(template.groups(), column, stage_slot, dummy_net, True)
@@ -605,22 +646,6 @@ def build(out_path):
 
     # Well over the PMOS slots of the whole row
     shapes.box("nwell", -200, lower_well_tap - TAP_HEIGHT // 2, row_width + 200, column_top)
-
-    # Sides: a net wired only below the middle taps gets its track under the row, any other above
-    node_middle = middle_tap + node_span // 2
-    sides = {"VDD": "top", "VSS": "bottom"}
-    for entry, column in columns:
-        if entry[0] == "dummy":
-            continue
-        for role, ys in column.vias.items():
-            if role in ("in", "out") or role in SUPPLIES:
-                continue
-            net = net_name(entry[0], role)
-            side = "bottom" if max(ys) < node_middle else "top"
-            if sides.setdefault(net, side) != side:
-                sides[net] = "top"
-    for role in misc_spines:
-        sides.setdefault(role, "top")
 
     # Tracks on metal 3 above and below the columns, enables nearest the row and supplies outermost
     tracks = {}
@@ -651,17 +676,20 @@ def build(out_path):
             for role in SUPPLIES:
                 spine_to(column, role, tracks[role])
             continue
-        for role in spines:
-            if role in (None, "in", "out"):
+        for role in column.spines:
+            if role in ("in", "out"):
                 continue
             spine_to(column, role, tracks.get(net_name(entry[0], role)))
 
-    # Ring hops on the node tracks between the middle taps, ring X below ring Y
+    # Ring hops on the node tracks between the middle taps, ring X below ring Y. The rings mirror
+    # each other about the gap between them, with each ring's first track next to it, which
+    # left the least spread between the nodes of a ring.
     for ring_index, ring in enumerate("XY"):
         base = middle_tap + ring_index * ((track_count - 1) * NODE_PITCH + NODE_GROUP_GAP)
         for k in range(9):
             track, left, right = routes[ring][k]
-            track_y = base + track * NODE_PITCH
+            slot = track_count - 1 - track if ring == "X" else track
+            track_y = base + slot * NODE_PITCH
             source, target = placed[(ring, k)], placed[(ring, (k + 1) % 9)]
             spine_to(source, "out", track_y)
             spine_to(target, "in", track_y)
@@ -676,6 +704,26 @@ def build(out_path):
     write(shapes, out_path)
     print(f"gro_pair: {row_width / 1000:.2f} um by {(tracks['VDD'] - tracks['VSS'] + SUPPLY_TRACK) / 1000:.2f} um, "
           f"{len(columns)} stage columns of {stage_width / 1000:.2f} um, {track_count} node tracks a ring")
+
+
+def share_lanes(spines, spans):
+    """Lanes in spine order. A role joins an earlier lane when its span lies LANE_GAP clear of
+    every span there; free lanes and the ring node lanes are never shared."""
+    lanes = []
+    for role in spines:
+        if role is None:
+            lanes.append(None)
+            continue
+        low, high = spans.get(role, (-10**9, 10**9))
+        for lane in lanes:
+            if lane is None or "in" in lane or "out" in lane or role in ("in", "out"):
+                continue
+            if all(high + LANE_GAP <= spans[other][0] or spans[other][1] + LANE_GAP <= low for other in lane):
+                lane.append(role)
+                break
+        else:
+            lanes.append([role])
+    return lanes
 
 
 def net_name(ring, role):
@@ -706,7 +754,7 @@ def node_routes(ends, low, high):
                 break
         if choice is None:
             used.append([])
-            choice = (len(used) - 1,) + options[0]
+            choice = (len(used) - 1,) + (options[0] if options else (left, right))
         used[choice[0]].append(choice[1:])
         routes[index] = choice
     return routes, len(used)
