@@ -50,6 +50,7 @@ BAND_TRACK = 400
 SUPPLY_TRACK = 800
 BAND_GAP = 1500
 BAND_MARGIN = 800
+ENABLE_REACH = 1500
 NODE_PITCH = 1200
 NODE_GROUP_GAP = 2400
 NODE_END_GAP = 600
@@ -518,7 +519,7 @@ def build(out_path):
         spines.append("VDD")
 
     misc_groups = MiscStage(misc, ports).groups()
-    misc_spines = ["VSS", "RSTB", "rst", "VDD"]
+    misc_spines = ["VSS", None, "RSTB", None, "rst", None, "VDD"]
 
     # Widths: spines, gate pads, then the widest strip
     probe = Shapes()
@@ -593,7 +594,8 @@ def build(out_path):
             if sides.setdefault(net, side) != side:
                 sides[net] = "top"
     for role in misc_spines:
-        sides.setdefault(role, "top")
+        if role:
+            sides.setdefault(role, "top")
 
     # Spines that never overlap share a lane; each runs on to its band
     spans = {}
@@ -647,8 +649,38 @@ def build(out_path):
     # Well over the PMOS slots of the whole row
     shapes.box("nwell", -200, lower_well_tap - TAP_HEIGHT // 2, row_width + 200, column_top)
 
-    # Tracks on metal 3 above and below the columns, enables nearest the row and supplies outermost
-    tracks = {}
+    # Which columns reach each net
+    users = {}
+    for entry, column in [(("misc", None), misc_column)] + columns:
+        for role, x_spine in column.spines.items():
+            if role in ("in", "out") or not column.vias.get(role):
+                continue
+            net = net_name(entry[0], role) if entry[0] in ("X", "Y") else role
+            users.setdefault(net, []).append(x_spine)
+
+    # Enable tracks on metal 3 over the columns, ENABLE_REACH beyond the gates that they drive:
+    # ring X on the side away from the middle taps, ring Y on the side towards them. Every
+    # enable spine is then equally short, and each track spans its own ring's columns only.
+    tracks, spans = {}, {}
+    for role in ("en", "enb"):
+        if role not in reach:
+            continue
+        low, high = reach[role]
+        nets = {ring: net_name(ring, role) for ring in "XY"}
+        if any(sides.get(net) != ("bottom" if high < node_middle else "top") for net in nets.values()):
+            continue
+        if high < node_middle:
+            places = {"X": low - ENABLE_REACH, "Y": high + ENABLE_REACH}
+        elif low > node_middle:
+            places = {"X": high + ENABLE_REACH, "Y": low - ENABLE_REACH}
+        else:
+            continue
+        for ring, net in nets.items():
+            tracks[net] = places[ring]
+            spans[net] = (min(users[net]) - 400, max(users[net]) + 400)
+            sides[net] = "inside"
+
+    # Other tracks in bands above and below the columns, supplies outermost
     for side, start, step in (("top", column_top + BAND_MARGIN, 1), ("bottom", -BAND_MARGIN, -1)):
         names = [name for name in BAND_ORDER if sides.get(name) == side]
         names += sorted(name for name in sides if sides[name] == side and name not in names)
@@ -656,20 +688,23 @@ def build(out_path):
         for name in sorted(names, key=lambda name: name in SUPPLIES):
             width = SUPPLY_TRACK if name in SUPPLIES else BAND_TRACK
             tracks[name] = y + step * width // 2
-            shapes.box("met3", 0, y, row_width, y + step * width)
+            spans[name] = (0, row_width) if name in SUPPLIES else (0, max(users.get(name, [0])) + 400)
             y += step * (width + BAND_GAP)
+    for name, (left, right) in spans.items():
+        width = SUPPLY_TRACK if name in SUPPLIES else BAND_TRACK
+        shapes.box("met3", left, tracks[name] - width // 2, right, tracks[name] + width // 2)
 
     def spine_to(column, role, track_y):
         """Metal 2 over every via of the role in the column, and on to a track if there is one."""
         x_spine = column.spines[role]
-        ys = column.vias.get(role, []) + ([] if track_y is None else [track_y])
-        if not ys:
+        if not column.vias.get(role):
             return
+        ys = column.vias[role] + ([] if track_y is None else [track_y])
         shapes.box("met2", x_spine - SPINE // 2, min(ys) - 200, x_spine + SPINE // 2, max(ys) + 200)
         if track_y is not None:
             shapes.box("via2", x_spine - 100, track_y - 100, x_spine + 100, track_y + 100)
 
-    for role in misc_spines:
+    for role in misc_column.spines:
         spine_to(misc_column, role, tracks[role])
     for entry, column in columns:
         if entry[0] == "dummy":
@@ -699,7 +734,7 @@ def build(out_path):
 
     for name in tracks:
         if name in ports:
-            label(shapes, name, 1000, tracks[name])
+            label(shapes, name, spans[name][0] + 600, tracks[name])
 
     write(shapes, out_path)
     print(f"gro_pair: {row_width / 1000:.2f} um by {(tracks['VDD'] - tracks['VSS'] + SUPPLY_TRACK) / 1000:.2f} um, "
