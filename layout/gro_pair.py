@@ -48,7 +48,7 @@ SPINE = 300
 SPINE_PITCH = 500
 BAND_TRACK = 400
 SUPPLY_TRACK = 800
-BAND_GAP = 1500
+BAND_GAP = 3000
 BAND_MARGIN = 800
 ENABLE_REACH = 1500
 NODE_PITCH = 1200
@@ -56,10 +56,10 @@ NODE_GROUP_GAP = 2400
 NODE_END_GAP = 600
 LANE_GAP = 2000
 
-# Spine order in a stage column. The enables lie leftmost, so that no other net's rail crosses
-# them, and the ring nodes nearest the devices with a free pitch each side, the input left of
-# the output.
-ROLE_ORDER = ["en", "enb", None, "VSS", "VDD", "VCTRL", "RSTB", "rst", None, "in", None, "out"]
+# Spine order in a stage column, each net sharing the first lane that it fits. The resets and
+# the enables have short spines or none in the half where their neighbour lanes run long, and
+# the ring nodes lie nearest the devices with a free lane each side, the input left of the output.
+ROLE_ORDER = ["rst", "RSTB", "en", "enb", "VSS", "VDD", "VCTRL", None, "in", None, "out"]
 
 # Stage order along the row. Every hop then spans one or two stage pairs and no wire returns
 # over the whole row.
@@ -658,30 +658,39 @@ def build(out_path):
             net = net_name(entry[0], role) if entry[0] in ("X", "Y") else role
             users.setdefault(net, []).append(x_spine)
 
-    # Enable tracks on metal 3 over the columns, ENABLE_REACH beyond the gates that they drive:
-    # ring X on the side away from the middle taps, ring Y on the side towards them. Every
-    # enable spine is then equally short, and each track spans its own ring's columns only.
+    # Tracks on metal 3 over the columns for the enables and resets, ENABLE_REACH beyond the
+    # gates that they drive, clear of the node tracks and of each other. Ring X's enable
+    # lies on the side away from the middle taps and ring Y's on the side towards them, so
+    # every enable spine is equally short; each track spans only the columns that it feeds.
+    node_low, node_high = middle_tap - TAP_HEIGHT // 2, middle_tap + node_span + TAP_HEIGHT // 2
     tracks, spans = {}, {}
-    for role in ("en", "enb"):
+    for role in ("en", "enb", "rst", "RSTB"):
         if role not in reach:
             continue
         low, high = reach[role]
         nets = {ring: net_name(ring, role) for ring in "XY"}
-        if any(sides.get(net) != ("bottom" if high < node_middle else "top") for net in nets.values()):
-            continue
-        if high < node_middle:
-            places = {"X": low - ENABLE_REACH, "Y": high + ENABLE_REACH}
-        elif low > node_middle:
-            places = {"X": high + ENABLE_REACH, "Y": low - ENABLE_REACH}
+        if len(set(nets.values())) == 1:
+            nets = {"X": role}
+        if high < node_middle and all(sides.get(net) == "bottom" for net in nets.values()):
+            places, outward = {"X": low - ENABLE_REACH, "Y": high + ENABLE_REACH}, -1
+        elif low > node_middle and all(sides.get(net) == "top" for net in nets.values()):
+            places, outward = {"X": high + ENABLE_REACH, "Y": low - ENABLE_REACH}, 1
         else:
             continue
         for ring, net in nets.items():
-            tracks[net] = places[ring]
+            y = places[ring]
+            while (node_low - BAND_TRACK // 2 < y < node_high + BAND_TRACK // 2
+                   or any(abs(y - other) < BAND_TRACK + BAND_GAP // 2 for other in tracks.values())):
+                y += outward * 100
+            tracks[net] = y
             spans[net] = (min(users[net]) - 400, max(users[net]) + 400)
             sides[net] = "inside"
 
     # Other tracks in bands above and below the columns, supplies outermost
-    for side, start, step in (("top", column_top + BAND_MARGIN, 1), ("bottom", -BAND_MARGIN, -1)):
+    inside = [tracks[name] for name in tracks]
+    top_start = max([column_top + BAND_MARGIN] + [y + BAND_TRACK // 2 + BAND_GAP for y in inside])
+    bottom_start = min([-BAND_MARGIN] + [y - BAND_TRACK // 2 - BAND_GAP for y in inside])
+    for side, start, step in (("top", top_start, 1), ("bottom", bottom_start, -1)):
         names = [name for name in BAND_ORDER if sides.get(name) == side]
         names += sorted(name for name in sides if sides[name] == side and name not in names)
         y = start
