@@ -550,7 +550,7 @@ def build(out_path):
                 x_out = Column(probe, origins[(ring, k)], width, lanes).spines["out"]
                 x_in = Column(probe, origins[(ring, (k + 1) % 9)], width, lanes).spines["in"]
                 ends.append((min(x_out, x_in) - 200, max(x_out, x_in) + 200))
-            routes[ring], ring_count = node_routes(ends, misc_width, row_width)
+            routes[ring], ring_count = node_routes(ends, misc_width - width, row_width + width)
             count = max(count, ring_count)
         return width, origins, row_width, routes, count
 
@@ -725,14 +725,14 @@ def build(out_path):
                 continue
             spine_to(column, role, tracks.get(net_name(entry[0], role)))
 
-    # Ring hops on the node tracks between the middle taps, ring X below ring Y. The rings mirror
-    # each other about the gap between them, with each ring's first track next to it, which
-    # left the least spread between the nodes of a ring.
+    # Ring hops on the node tracks between the middle taps, ring X below ring Y, mirrored about
+    # the gap between them
+    slots = track_slots(routes["X"], track_count)
     for ring_index, ring in enumerate("XY"):
         base = middle_tap + ring_index * ((track_count - 1) * NODE_PITCH + NODE_GROUP_GAP)
         for k in range(9):
             track, left, right = routes[ring][k]
-            slot = track_count - 1 - track if ring == "X" else track
+            slot = slots.index(track) if ring == "X" else track_count - 1 - slots.index(track)
             track_y = base + slot * NODE_PITCH
             source, target = placed[(ring, k)], placed[(ring, (k + 1) % 9)]
             spine_to(source, "out", track_y)
@@ -748,6 +748,21 @@ def build(out_path):
     write(shapes, out_path)
     print(f"gro_pair: {row_width / 1000:.2f} um by {(tracks['VDD'] - tracks['VSS'] + SUPPLY_TRACK) / 1000:.2f} um, "
           f"{len(columns)} stage columns of {stage_width / 1000:.2f} um, {track_count} node tracks a ring")
+
+
+def track_slots(routes, count):
+    """Track order from the middle taps outwards that keeps the hops of consecutive stages,
+    which switch against each other, off neighbouring tracks where they run side by side."""
+    best = None
+    for order in itertools.permutations(range(count)):
+        overlap = 0
+        for index, (track, left, right) in enumerate(routes):
+            other, other_left, other_right = routes[(index + 1) % len(routes)]
+            if abs(order.index(track) - order.index(other)) == 1:
+                overlap += max(0, min(right, other_right) - max(left, other_left))
+        if best is None or overlap < best[0]:
+            best = (overlap, list(order))
+    return best[1]
 
 
 def share_lanes(spines, spans):
@@ -776,9 +791,9 @@ def net_name(ring, role):
 
 def node_routes(ends, low, high):
     """Place the hops of one ring on as few tracks as possible. A hop much shorter than the
-    longest is drawn as long, with the extra split between its ends where it fits, so every
-    node carries about the same track length. Return (track, left, right) for each hop and
-    the track count."""
+    longest is drawn as long, so every node carries about the same track length. Its extra
+    length points to the nearer end of the row, where it runs beside no hop of the next or
+    previous stage. Return (track, left, right) for each hop and the track count."""
     longest = max(right - left for left, right in ends)
     used, routes = [], [None] * len(ends)
     for index in sorted(range(len(ends)), key=lambda i: (ends[i][0] - ends[i][1], ends[i][0])):
@@ -786,7 +801,10 @@ def node_routes(ends, low, high):
         extra = longest - (right - left)
         if extra < longest // 8:
             extra = 0
-        options = [(left - extra // 2, right + extra - extra // 2), (left - extra, right), (left, right + extra)]
+        outward = [(left - extra, right), (left, right + extra)]
+        if left + right > low + high:
+            outward.reverse()
+        options = outward + [(left - extra // 2, right + extra - extra // 2)]
         options = [(a, b) for a, b in options if a >= low and b <= high]
         choice = None
         for track, spans in enumerate(used):
