@@ -767,7 +767,8 @@ def track_slots(routes, count):
 
 def share_lanes(spines, spans):
     """Lanes in spine order. A role joins an earlier lane when its span lies LANE_GAP clear of
-    every span there; free lanes and the ring node lanes are never shared."""
+    every span there; free lanes and the ring node lanes are never shared, and a free lane
+    is kept only between spines that run beside each other."""
     lanes = []
     for role in spines:
         if role is None:
@@ -782,7 +783,16 @@ def share_lanes(spines, spans):
                 break
         else:
             lanes.append([role])
-    return lanes
+
+    # Drop a free lane where the spines on either side never run beside each other
+    def apart(first, second):
+        return all(spans.get(a, (-10**9, 10**9))[1] + LANE_GAP <= spans.get(b, (-10**9, 10**9))[0]
+                   or spans.get(b, (-10**9, 10**9))[1] + LANE_GAP <= spans.get(a, (-10**9, 10**9))[0]
+                   for a in first for b in second)
+    return [lane for index, lane in enumerate(lanes)
+            if lane is not None or not (0 < index < len(lanes) - 1
+                                        and lanes[index - 1] and lanes[index + 1]
+                                        and apart(lanes[index - 1], lanes[index + 1]))]
 
 
 def net_name(ring, role):
