@@ -12,7 +12,11 @@ Every net of a stage column reached a band of tracks above the columns on a meta
 
 The hop and return tracks now lie over the taps in the middle of the column, the slots are ordered so that the input and output spines are shortest, the node spines have a free pitch on each side, and each return track lies outside its own ring's hop track. The wiring is now 15.2 to 15.8 fF a node and 37.7 fF on the return node. In the pair testbench at tt the slow tap interval is 203 ps and the ratio error +1.9 %.
 
-The load units were sized for a 4 fF wire. They must be sized again against the extracted netlist, because the fixed part of each node grew by about 11 fF and the 9:8 ratio moved with it. The return node is 22 fF heavier than the others in both rings, which makes the taps that follow it uneven. A folded placement, where every hop spans one or two column pairs, would spread that evenly.
+The load units were sized for a 4 fF wire. They must be sized again against the extracted netlist, because the fixed part of each node grew by about 11 fF and the 9:8 ratio moved with it. The return node is 22 fF heavier than the others in both rings, which makes the taps that follow it uneven.
+
+## Folded placement
+
+The stage pairs now stand in the order 0, 8, 1, 7, 2, 6, 3, 5, 4 along the row, so every hop spans two stage pairs except 4 to 5 and 8 to 0, which span one. Those two hops are drawn as long as the others, with the extra length pointing to the nearer end of the row. At the two turns of the fold the hops of consecutive stages run side by side for two columns, and consecutive stages switch against each other, so the three node tracks of a ring are ordered to keep those hops off neighbouring tracks. That cut their coupling from 3.2 fF to 1.9 fF. The wiring is now 17.5 to 18.6 fF on every node of X and 16.6 to 18.1 fF on Y, with no return node. The folded hop is about twice as long as the old one, so the mean over a ring stayed near 18 fF. About 13 fF of each node lies in the stage itself (its two spines, the drain contacts and the load gates), which keeps a node above 15 fF in any placement of these devices.
 
 ## Run that showed it
 
