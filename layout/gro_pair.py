@@ -577,7 +577,8 @@ def build(out_path):
     bottoms, extra_taps, _, _ = slot_bottoms(pmos_keys, nmos_keys, slots, nmos_top, pmos_bottom)
     taps = [(bottom_tap, "VSS"), (middle_tap, "VSS"), (lower_well_tap, "VDD"), (well_tap, "VDD")] + extra_taps
 
-    # Sides: a net wired only below the middle taps gets its track under the row, any other above
+    # Sides: a net wired only below the middle taps gets its track under the row, any other
+    # above, and a net local to a stage none
     sides = {"VDD": "top", "VSS": "bottom"}
     reach = {}
     for key, stage in stages.items():
@@ -587,7 +588,7 @@ def build(out_path):
         for role, ys in column.vias.items():
             low, high = reach.get(role, (min(ys), max(ys)))
             reach[role] = (min(low, *ys), max(high, *ys))
-            if role in ("in", "out") or role in SUPPLIES:
+            if role in ("in", "out") or role in SUPPLIES or role.startswith("local_"):
                 continue
             net = net_name(key[0], role)
             side = "bottom" if max(ys) < node_middle else "top"
@@ -600,10 +601,8 @@ def build(out_path):
     # Spines that never overlap share a lane; each runs on to its band
     spans = {}
     for role, (low, high) in reach.items():
-        side = sides.get(net_name("X", role), "top")
-        spans[role] = (-10**9, high) if side == "bottom" and role not in ("in", "out") else (low, 10**9)
-        if role in ("in", "out"):
-            spans[role] = (low, high)
+        side = sides.get(net_name("X", role))
+        spans[role] = {"bottom": (-10**9, high), "top": (low, 10**9)}.get(side, (low, high))
     lanes = share_lanes(spines, spans)
     stage_width, origins, row_width, routes, count = row_plan(lanes)
     if count != track_count:
