@@ -22,7 +22,7 @@ pan-vernier is a time-to-digital converter IP for SKY130 at 1.8 V. It turns the 
 
 ## Results
 
-Every figure below comes from the schematic (hand-written netlists with junction areas and estimated wire capacitors), simulated at the corners that each row names: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 125 C). No block is drawn yet, the model of errors and noise is not built, and the logic has not been through its flow. Rows that are not met, or not measured yet, are listed in `signoff/pending`.
+Every figure below comes from the schematic (hand-written netlists with junction areas and estimated wire capacitors), simulated at the corners that each row names: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 125 C). No block was drawn when these were run (the drawn ring pair is under Layout), the model of errors and noise is not built, and the logic has not been through its flow. Rows that are not met, or not measured yet, are listed in `signoff/pending`.
 
 | Row | Limit | Figure (worst over the corners run) | Source |
 |---|---|---|---|
@@ -50,6 +50,47 @@ The twelve intervals of the convert run at tt gave these codes (fitted step 18.2
 | CODE | -55 | -45 | -35 | -25 | -15 | -5 | +4 | +14 | +24 | +34 | +45 | +56 |
 
 The ring bench at tt, 27 C also prints tau1 = 164.02 ps, tau2 = 145.79 ps and a ratio error rho of +0.9 ppm. Over the corners and temperatures rho ranges from -0.24 % (ff_hot, -40 C) to +0.31 % (ss_cold, 125 C), above the 0.1 % that the resolution budget allows, so the corner and mismatch work still has to bring it down. The supply current at ff_hot (895 uA) is above the 800 uA that the specification sets at typical.
+
+## Layout
+
+The ring pair `gro_pair` is the one block drawn so far. `layout/gro_pair.py` reads each stage's devices from `spice/gro_pair.spice` and draws the pair with klayout.db, so a change of device kind, size or count in the netlist needs no change to the script. `make layout` writes `build/layout/gro_pair.gds` (never committed), and `make plot` draws `doc/gro_pair_layout.png` from it.
+
+![Drawn ring pair](doc/gro_pair_layout.png)
+
+Each stage is one column: NMOS in the lower half, PMOS in the upper half, and a tap row at the bottom, in the middle and at the top. Stage k of X stands beside stage k of Y, and the pairs stand in the order 0, 8, 1, 7, 2, 6, 3, 5, 4 along the row, so every ring hop spans one or two pairs and no wire returns over the whole row. A dummy stage closes each end and the reset inverter stands at the left. Every stage is wired identically, and both rings are routed alike:
+
+- The nets of a column run on metal 2 spines at its left. Spines that never overlap share a lane, and the ring node spines lie next to the devices with a free lane between them.
+- The ring hops run on metal 3 between the middle taps, three tracks a ring, the two rings mirrored about the gap between them. The two hops that span one pair (4 to 5 and 8 to 0) are drawn as long as the others.
+- Each enable and the two resets have a metal 3 track over the columns, 1.5 um beyond the gates that they drive, so every enable spine is equally short. VCTRL and VSS run in a band below the row, VDD in a band above.
+
+The cell is 191.2 um by 60.9 um (11,652 um2). The hop track from stage 4 to stage 5 of ring Y ends 3.6 um beyond the right end of the row, and the one from stage 8 to stage 0 of ring X 0.8 um beyond the left end.
+
+### Extracted wiring
+
+The wiring below is the capacitance that Magic extracts (capacitance only) on each net of the drawn pair, from `signoff run -j 2 signoff/gro_pair.toml`. The tap p is the port Xp or Yp.
+
+| Tap | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|---|
+| X (fF) | 18.1 | 18.0 | 17.6 | 18.4 | 17.7 | 17.6 | 17.7 | 18.4 | 18.4 |
+| Y (fF) | 17.7 | 17.5 | 16.8 | 17.9 | 17.2 | 17.2 | 17.2 | 17.8 | 17.8 |
+
+| Net | ENX | ENXB | ENY | ENYB | rst | RSTB | VCTRL |
+|---|---|---|---|---|---|---|---|
+| Wiring (fF) | 30.4 | 29.3 | 28.3 | 28.5 | 34.8 | 31.6 | 93.2 |
+
+The nodes of a ring lie within 4.5 % (X) and 6.7 % (Y) of each other, and each enable within 3.7 % of its complement. The rows node_wiring_spread and enable_wiring_balance of `signoff/gro_pair.toml` hold both to 10 %. The whole pair carries 1070 fF of wiring. About 13 fF of each node lies in its two stages (spines, drain contacts and load gates), so the node wiring stays well above the 4 fF that the load units were sized for.
+
+### Pair and hold on the extracted rings
+
+| Corner | tau1 (ps) | tau2 (ps) | Step (ps) | rho |
+|---|---|---|---|---|
+| tt | 203.79 | 184.17 | 19.62 | +1.67 % |
+| ss_cold | 313.98 | 284.32 | 29.66 | +1.87 % |
+| ff_hot | 165.57 | 149.44 | 16.13 | +1.54 % |
+
+These come from the pair bench of `signoff/gro_pair.toml` (the extracted pair alone, each tap loaded by a tap buffer's input stage), about 17 s of CPU a corner. The step row (9 to 42 ps) is met at every corner. The ratio error is far outside its 0.1 % budget because the load units were sized against 4 fF of wire, and they must be sized again against this netlist.
+
+The hold bench of `signoff/tdc.toml` at ff_hot, with this extracted pair and the tap buffer's schematic, gives a drift of 0.147 LSB across the 20 ns gated-off interval (limit 0.25 LSB), in about 150 s of CPU.
 
 ## Getting started
 

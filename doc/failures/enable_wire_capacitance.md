@@ -10,7 +10,7 @@ Every enable ran on metal 3 in the band above the row and reached its gates on a
 
 ## Fix
 
-Each enable and reset now has its own metal 3 track over the columns, 1.5 um beyond the gates that it drives: ring X's on the side away from the middle taps, ring Y's on the side towards them. Every enable spine is then 1.5 um long, and each track spans only the columns that it feeds. The spines share lanes where they never overlap, and the resets and enables lie in lanes whose neighbours are empty over their length. Only VCTRL and the supplies stay in the bands above and below the row. The wiring is now 30.4 fF on ENX, 29.3 fF on ENXB, 28.3 fF on ENY, 28.5 fF on ENYB, 34.6 fF on rst and 31.5 fF on RSTB.
+Each enable and reset now has its own metal 3 track over the columns, 1.5 um beyond the gates that it drives: ring X's on the side away from the middle taps, ring Y's on the side towards them. Every enable spine is then 1.5 um long, and each track spans only the columns that it feeds. The spines share lanes where they never overlap, and the resets and enables lie in lanes whose neighbours are empty over their length. Only VCTRL and the supplies stay in the bands above and below the row. The wiring is now 30.4 fF on ENX, 29.3 fF on ENXB, 28.3 fF on ENY, 28.5 fF on ENYB, 34.8 fF on rst and 31.6 fF on RSTB.
 
 ## Run that showed it
 

@@ -16,7 +16,7 @@ The load units were sized for a 4 fF wire. They must be sized again against the 
 
 ## Folded placement
 
-The stage pairs now stand in the order 0, 8, 1, 7, 2, 6, 3, 5, 4 along the row, so every hop spans two stage pairs except 4 to 5 and 8 to 0, which span one. Those two hops are drawn as long as the others, with the extra length pointing to the nearer end of the row. At the two turns of the fold the hops of consecutive stages run side by side for two columns, and consecutive stages switch against each other, so the three node tracks of a ring are ordered to keep those hops off neighbouring tracks. That cut their coupling from 3.2 fF to 1.9 fF. The wiring is now 17.5 to 18.6 fF on every node of X and 16.6 to 18.1 fF on Y, with no return node. The folded hop is about twice as long as the old one, so the mean over a ring stayed near 18 fF. About 13 fF of each node lies in the stage itself (its two spines, the drain contacts and the load gates), which keeps a node above 15 fF in any placement of these devices.
+The stage pairs now stand in the order 0, 8, 1, 7, 2, 6, 3, 5, 4 along the row, so every hop spans two stage pairs except 4 to 5 and 8 to 0, which span one. Those two hops are drawn as long as the others, with the extra length pointing to the nearer end of the row. At the two turns of the fold the hops of consecutive stages run side by side for two columns, and consecutive stages switch against each other, so the three node tracks of a ring are ordered to keep those hops off neighbouring tracks. That cut their coupling from 3.2 fF to 1.9 fF. The wiring is now 17.6 to 18.4 fF on every node of X and 16.8 to 17.9 fF on Y, with no return node. The folded hop is about twice as long as the old one, so the mean over a ring stayed near 18 fF. About 13 fF of each node lies in the stage itself (its two spines, the drain contacts and the load gates, measured with the hop tracks cut), so a folded node, whose hop is about 36 um long, can only come under 15 fF if the stage wiring gets smaller.
 
 ## Run that showed it
 
