@@ -65,7 +65,8 @@ ROLE_ORDER = ["rst", "RSTB", "en", "enb", "VSS", "VDD", "VCTRL", None, "in", Non
 # over the whole row.
 FOLD = [0, 8, 1, 7, 2, 6, 3, 5, 4]
 
-# Tracks of the bands above and below the row, nearest first
+# Tracks of the bands above and below the row, nearest first, for the nets that get no track
+# over the columns
 BAND_ORDER = ["ENX", "ENXB", "ENY", "ENYB", "RSTB", "rst", "VCTRL"]
 SUPPLIES = ("VDD", "VSS")
 
