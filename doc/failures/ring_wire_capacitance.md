@@ -16,8 +16,8 @@ The load units were sized for a 4 fF wire. They must be sized again against the 
 
 ## Folded placement
 
-The stage pairs now stand in the order 0, 8, 1, 7, 2, 6, 3, 5, 4 along the row, so every hop spans two stage pairs except 4 to 5 and 8 to 0, which span one. Those two hops are drawn as long as the others, with the extra length pointing to the nearer end of the row. At the two turns of the fold the hops of consecutive stages run side by side for two columns, and consecutive stages switch against each other, so the three node tracks of a ring are ordered to keep those hops off neighbouring tracks. That cut their coupling from 3.2 fF to 1.9 fF. The wiring is now 17.6 to 18.4 fF on every node of X and 16.8 to 17.9 fF on Y, with no return node. The folded hop is about twice as long as the old one, so the mean over a ring stayed near 18 fF. About 13 fF of each node lies in the stage itself (its two spines, the drain contacts and the load gates, measured with the hop tracks cut), so a folded node, whose hop is about 36 um long, can only come under 15 fF if the stage wiring gets smaller.
+The stage pairs now stand in the order 0, 8, 1, 7, 2, 6, 3, 5, 4 along the row, so every hop spans two stage pairs except 4 to 5 and 8 to 0, which span one. Those two hops are drawn as long as the others, with the extra length pointing to the nearer end of the row. At the two turns of the fold the hops of consecutive stages run side by side for two columns, and consecutive stages switch against each other, so the three node tracks of a ring are ordered to keep those hops off neighbouring tracks. That cut their coupling from 3.2 fF to 1.9 fF. The wiring is now 17.6 to 18.4 fF on every node of X and 16.8 to 17.9 fF on Y, with no return node. In the pair testbench at tt the nine tap intervals of a ring now lie within 0.9 % of each other, where the return node had spread them by 13 % (X) and 15 % (Y). The folded hop is about twice as long as the old one, so the mean over a ring stayed near 18 fF. About 13 fF of each node lies in the stage itself (its two spines, the drain contacts and the load gates, measured with the hop tracks cut), so a folded node, whose hop is about 36 um long, can only come under 15 fF if the stage wiring gets smaller.
 
 ## Run that showed it
 
-`signoff sim signoff/gro_pair.toml pair --corner tt`, with and without `--schematic`, and the capacitors of build/extracted/gro_pair.spice summed per node.
+`signoff sim signoff/gro_pair.toml pair --corner tt`, with and without `--schematic`, and the capacitors of build/extracted/gro_pair.spice summed per node. The tap intervals are the mean times from each tap's rising crossing at half the supply to the next tap's, over the laps after the first 2 ns of the pair testbench's rings.txt.
