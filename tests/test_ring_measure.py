@@ -278,3 +278,28 @@ def test_slip_stops_in_one_stage_only_fail(tmp_path):
     table = rm.read_table(slip_file(tmp_path / "slip.txt", zeros, zeros, run=8 * TAU1, stretch=0.0))
     with pytest.raises(rm.MeasureError):
         rm.slip_figures(table)
+
+
+def startup_file(path, waves_x, waves_y, first_y=0):
+    """Reset released at 0.2 ns, ring X with waves_x wavefronts and ring Y with waves_y."""
+    time = np.arange(0, 6e-9, STEP)
+    rstb = np.where(time > 0.2e-9, VDD, 0.0)
+    columns = [time, np.full_like(time, VDD), rstb]
+    columns += ring_columns(time, TAU1, 0.3e-9, 4, waves=waves_x, ramp=40e-12)
+    y = ring_columns(time, TAU2, 0.3e-9, 4, waves=waves_y, ramp=40e-12)
+    columns += y[first_y:] + y[:first_y]
+    names = ["time", "v(vdd)", "v(rstb)"] + [f"v(x{p})" for p in range(9)] + [f"v(y{p})" for p in range(9)]
+    return write_table(path, names, columns)
+
+
+@pytest.mark.parametrize("waves_x, waves_y", [(1, 1), (3, 1), (1, 3)])
+def test_startup_counts_each_ring(tmp_path, waves_x, waves_y):
+    print(f"startup with {waves_x} and {waves_y} wavefronts")
+    figures = rm.startup_figures(rm.read_table(startup_file(tmp_path / "startup.txt", waves_x, waves_y)))
+    assert [(ring, waves, first) for ring, waves, first in figures] == [("x", waves_x, 0), ("y", waves_y, 0)]
+
+
+def test_startup_names_the_first_tap(tmp_path):
+    figures = rm.startup_figures(rm.read_table(startup_file(tmp_path / "startup.txt", 1, 1, first_y=3)))
+    assert figures[0][2] == 0
+    assert figures[1][2] != 0
