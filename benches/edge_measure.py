@@ -12,6 +12,8 @@ WAVES_FILE = "edge_waves.txt"
 SKEW_RANGE_NS = (0.04, 1.05)
 SIGN_SETTLE_NS = 1.0
 COINCIDENT_PS = 1.0
+REFERENCE_NS = 0.5
+REFERENCE_TOLERANCE_PS = 1.0
 RAIL_SHARE = 0.1
 
 
@@ -134,9 +136,21 @@ def measure(waves, vdd):
         "order_errors": int(sum(row["order_error"] for row in frames)),
         "clear_ns": max(row["clear"] for row in frames) * 1e9,
     }
+    for name, sign in (("start_first_skew_ps", 1), ("stop_first_skew_ps", -1)):
+        figures[name] = reference_skew(frames, sign) * 1e12
     if zero:
         figures["zero_skew_ps"] = max((row["reqy"] - row["reqx"] for row in zero), key=abs) * 1e12
     return frames, figures
+
+
+def reference_skew(frames, sign):
+    """Mean signed error of the frames of one order at |T| = REFERENCE_NS, sign +1 for START first."""
+    chosen = [row["skew"] for row in frames
+              if abs(sign * row["interval"] - REFERENCE_NS * 1e-9) * 1e12 < REFERENCE_TOLERANCE_PS]
+    if not chosen:
+        order = "START" if sign > 0 else "STOP"
+        raise MeasureError(f"no frame with {order} first at |T| = {REFERENCE_NS} ns")
+    return float(np.mean(chosen))
 
 
 def main():

@@ -78,27 +78,27 @@ def frames(intervals_ns, errors_ps=None):
 
 def test_skew_is_worst_absolute_error_in_both_orders():
     print("edge_measure: worst skew, negative error larger")
-    _, figures = edge_measure.measure(build(frames([-0.5, 0.2, 1.0, -0.05], [0.7, -1.3, 0.0, 0.2])), VDD)
+    _, figures = edge_measure.measure(build(frames([-0.5, 0.2, 1.0, -0.05, 0.5], [0.7, -1.3, 0.0, 0.2, 0.0])), VDD)
     assert figures["skew_ps"] == pytest.approx(1.3, abs=0.01)
     print("edge_measure: worst skew, positive error larger")
-    _, figures = edge_measure.measure(build(frames([-0.5, 0.2, 1.0, -0.05], [-1.3, 0.7, 2.6, 0.0])), VDD)
+    _, figures = edge_measure.measure(build(frames([-0.5, 0.2, 1.0, -0.05, 0.5], [-1.3, 0.7, 2.6, 0.0, 0.0])), VDD)
     assert figures["skew_ps"] == pytest.approx(2.6, abs=0.01)
     print("edge_measure: worst skew on a negative interval")
-    _, figures = edge_measure.measure(build(frames([-0.5, 0.2, 1.0, -0.05], [0.1, 0.2, 0.0, -0.9])), VDD)
+    _, figures = edge_measure.measure(build(frames([-0.5, 0.2, 1.0, -0.05, 0.5], [0.1, 0.2, 0.0, -0.9, 0.0])), VDD)
     assert figures["skew_ps"] == pytest.approx(0.9, abs=0.01)
     assert figures["sign_errors"] == 0 and figures["order_errors"] == 0
 
 
 def test_known_times_per_frame():
-    rows, figures = edge_measure.measure(build(frames([-1.0, 0.0, 0.5], [0.0, 0.0, 2.0])), VDD)
-    assert [round(row["interval"] * 1e9, 6) for row in rows] == [-1.0, 0.0, 0.5]
+    rows, figures = edge_measure.measure(build(frames([-1.0, 0.0, 0.5, -0.5], [0.0, 0.0, 2.0, 0.0])), VDD)
+    assert [round(row["interval"] * 1e9, 6) for row in rows] == [-1.0, 0.0, 0.5, -0.5]
     assert rows[2]["skew"] * 1e12 == pytest.approx(2.0, abs=0.01)
     assert figures["clear_ns"] == pytest.approx(0.45, abs=0.001)
     assert figures["zero_skew_ps"] == pytest.approx(0.0, abs=0.01)
 
 
 def test_swapped_requests_are_caught():
-    cases = frames([-0.5, 0.3, 1.0])
+    cases = frames([-0.5, 0.3, 1.0, 0.5])
     cases[1]["swap"] = True
     _, figures = edge_measure.measure(build(cases), VDD)
     assert figures["skew_ps"] == pytest.approx(600.0, abs=0.1)
@@ -106,18 +106,18 @@ def test_swapped_requests_are_caught():
 
 
 def test_wrong_sign_is_counted():
-    cases = frames([-0.5, 0.3, 1.0, -1.0])
+    cases = frames([-0.5, 0.3, 1.0, -1.0, 0.5])
     cases[2]["sign"] = True
     _, figures = edge_measure.measure(build(cases), VDD)
     assert figures["sign_errors"] == 1
     print("edge_measure: inverted sign convention")
-    inverted = [dict(case, sign=case["interval"] > 0) for case in frames([-0.5, 0.3, 1.0, -1.0])]
+    inverted = [dict(case, sign=case["interval"] > 0) for case in frames([-0.5, 0.3, 1.0, -1.0, 0.5])]
     _, figures = edge_measure.measure(build(inverted), VDD)
-    assert figures["sign_errors"] == 4
+    assert figures["sign_errors"] == 5
 
 
 def test_sign_that_moves_after_done_is_counted():
-    waves = build(frames([-0.5, 0.3, 1.0]))
+    waves = build(frames([-0.5, 0.3, 1.0, 0.5]))
     late = (waves["time"] > FIRST_FALL + FRAME + 9e-9) & (waves["time"] < FIRST_FALL + FRAME + 9.5e-9)
     waves["sign"][late] = VDD
     _, figures = edge_measure.measure(waves, VDD)
@@ -125,7 +125,7 @@ def test_sign_that_moves_after_done_is_counted():
 
 
 def test_edge_during_clear_is_skipped_and_early_request_counted():
-    cases = frames([-0.5, 0.4, 1.0])
+    cases = frames([-0.5, 0.4, 1.0, 0.5])
     fall = FIRST_FALL + FRAME
     cases[1]["start_pulses"] = [(fall + 0.3e-9, 1.0e-9), (fall + 2.5e-9, 4e-9)]
     rows, figures = edge_measure.measure(build(cases), VDD)
@@ -140,7 +140,7 @@ def test_edge_during_clear_is_skipped_and_early_request_counted():
 
 def test_file_round_trip(tmp_path):
     path = tmp_path / edge_measure.WAVES_FILE
-    write(build(frames([-0.2, 0.2], [0.5, -0.25])), path)
+    write(build(frames([-0.2, 0.2, -0.5, 0.5], [0.5, -0.25, 0.0, 0.0])), path)
     _, figures = edge_measure.measure(edge_measure.load_waves(path), VDD)
     assert figures["skew_ps"] == pytest.approx(0.5, abs=0.01)
 
@@ -179,7 +179,7 @@ def test_main_needs_its_environment(monkeypatch):
 
 
 def test_coincident_edges_take_either_rail_but_not_mid_rail():
-    cases = frames([-0.5, 0.3, 1.0])
+    cases = frames([-0.5, 0.3, 1.0, 0.5])
     cases.insert(1, {"interval": 3e-16, "sign": True})
     _, figures = edge_measure.measure(build(cases), VDD)
     assert figures["sign_errors"] == 0
@@ -188,3 +188,40 @@ def test_coincident_edges_take_either_rail_but_not_mid_rail():
     waves["sign"][held] = VDD / 2
     _, figures = edge_measure.measure(waves, VDD)
     assert figures["sign_errors"] == 1
+
+
+def test_signed_error_of_each_order_at_half_a_nanosecond():
+    print("edge_measure: signed errors, STOP first larger")
+    cases = frames([-0.5, 0.5, -0.2, 0.2, 1.0], [2.4, -0.8, 5.0, -5.0, 3.0])
+    _, figures = edge_measure.measure(build(cases), VDD)
+    assert figures["stop_first_skew_ps"] == pytest.approx(2.4, abs=0.01)
+    assert figures["start_first_skew_ps"] == pytest.approx(-0.8, abs=0.01)
+    print("edge_measure: signed errors, START first larger")
+    cases = frames([-0.5, 0.5, -1.0], [-0.6, 1.9, 0.0])
+    _, figures = edge_measure.measure(build(cases), VDD)
+    assert figures["stop_first_skew_ps"] == pytest.approx(-0.6, abs=0.01)
+    assert figures["start_first_skew_ps"] == pytest.approx(1.9, abs=0.01)
+
+
+def test_signed_error_averages_repeated_frames():
+    cases = frames([0.5, -0.5, 0.5], [1.0, 0.0, 2.0])
+    _, figures = edge_measure.measure(build(cases), VDD)
+    assert figures["start_first_skew_ps"] == pytest.approx(1.5, abs=0.01)
+    assert figures["stop_first_skew_ps"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_swapped_requests_flip_the_signed_error():
+    cases = frames([0.5, -0.5, 1.0])
+    cases[0]["swap"] = True
+    _, figures = edge_measure.measure(build(cases), VDD)
+    assert figures["start_first_skew_ps"] == pytest.approx(-1000.0, abs=0.1)
+    assert figures["stop_first_skew_ps"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_missing_order_at_half_a_nanosecond_fails():
+    print("edge_measure: no STOP-first frame at 0.5 ns")
+    with pytest.raises(edge_measure.MeasureError):
+        edge_measure.measure(build(frames([-0.2, 0.5, -1.0])), VDD)
+    print("edge_measure: no START-first frame at 0.5 ns")
+    with pytest.raises(edge_measure.MeasureError):
+        edge_measure.measure(build(frames([-0.5, 0.2, 1.0])), VDD)
