@@ -1,5 +1,17 @@
 gate driver window and enable skew
+
+* Gating thresholds of the ring pair, where a header or footer passes 10 % of a stage's current
+* with the input device on and the output at mid-rail. They come from a DC sweep of one gated
+* stage of spice/gro_pair.spice at each corner (footer nfet 7/0.15, header pfet_01v8_hvt 16/0.18)
+* and must be renewed whenever that gating changes. The corner is told apart by its supply.
+.param footer_tt=0.81 header_tt=0.73
+.param footer_ss=0.87 header_ss=0.44
+.param footer_ff=0.73 header_ff=1.09
+.param footer_level={vdd < 1.7 ? footer_ss : (vdd > 1.9 ? footer_ff : footer_tt)}
+.param header_level={vdd < 1.7 ? header_ss : (vdd > 1.9 ? header_ff : header_tt)}
+
 vdd vdd 0 {vdd}
+vdrv vdrv 0 {vdd}
 vclk clks 0 pulse(0 {vdd} 0 50p 50p 9.95n 20n)
 rclk clks clk 50
 vrst rsts 0 pwl(0 0 1n 0 1.05n {vdd})
@@ -8,7 +20,7 @@ vrx rxs 0 pwl(0 0 12.5n 0 12.55n {vdd} 19.9n {vdd} 19.95n 0)
 rrx rxs reqx 50
 vry rys 0 pwl(0 0 13.0n 0 13.05n {vdd} 19.9n {vdd} 19.95n 0)
 rry rys reqy 50
-xdut reqx reqy clk rstb enx enxb eny enyb done vdd 0 gate_driver
+xdut reqx reqy clk rstb enx enxb eny enyb done vdrv 0 gate_driver
 .include $ROOT/benches/bias.spice
 vctrl vctrl 0 {vctrl_bias}
 cwx enx 0 10f
@@ -16,9 +28,18 @@ cwxb enxb 0 10f
 cwy eny 0 10f
 cwyb enyb 0 10f
 xrings enx enxb eny enyb rstb vctrl x0 x1 x2 x3 x4 x5 x6 x7 x8 y0 y1 y2 y3 y4 y5 y6 y7 y8 vdd 0 gro_pair
+
+* hand the threshold levels to the measures
+vfooter footer_ref 0 {footer_level}
+vheader header_ref 0 {header_level}
+
+.option klu
 .control
 set num_threads=1
+save v(enx) v(enxb) v(eny) v(enyb) v(done) v(xdut.armed) v(xdut.clr) v(footer_ref) v(header_ref) i(vdrv)
 tran 2p 24n
+
+* edges at mid-rail
 meas tran tx_on when v(enx)=0.9 rise=1
 meas tran ty_on when v(eny)=0.9 rise=1
 meas tran tx_off when v(enx)=0.9 fall=1
@@ -27,16 +48,50 @@ meas tran txb_on when v(enxb)=0.9 fall=1
 meas tran tyb_on when v(enyb)=0.9 fall=1
 meas tran tdone when v(done)=0.9 rise=1
 meas tran tarmed when v(xdut.armed)=0.9 rise=1
+meas tran tclr_on when v(xdut.clr)=0.9 rise=1 from=9n
+meas tran tclr_off when v(xdut.clr)=0.9 fall=1 from=9n
+
+* edges at the footer's and header's own thresholds
+meas tran tfx_on when v(enx)=v(footer_ref) rise=1
+meas tran tfy_on when v(eny)=v(footer_ref) rise=1
+meas tran tfx_off when v(enx)=v(footer_ref) fall=1
+meas tran tfy_off when v(eny)=v(footer_ref) fall=1
+meas tran thx_on when v(enxb)=v(header_ref) fall=1
+meas tran thy_on when v(enyb)=v(header_ref) fall=1
+meas tran thx_off when v(enxb)=v(header_ref) rise=1
+meas tran thy_off when v(enyb)=v(header_ref) rise=1
+
+* average driver current over one 20 ns frame, ring enables included
+meas tran drive_current avg i(vdrv) from=4n to=24n
+
+* Round to 1 fs: the X and Y paths are alike and a bare difference can print as -1e-12.
 let window_ns = (ty_off - ty_on)*1e9
-* round to 1 fs, the X and Y paths are alike and a bare difference can print as -1e-12
 let start_skew_ps = floor(((tx_on - 12.525e-9) - (ty_on - 13.025e-9))*1e15 + 0.5)/1000
 let stop_skew_ps = floor((tx_off - ty_off)*1e15 + 0.5)/1000
+let start_footer_skew_ps = floor(((tfx_on - 12.525e-9) - (tfy_on - 13.025e-9))*1e15 + 0.5)/1000
+let start_header_skew_ps = floor(((thx_on - 12.525e-9) - (thy_on - 13.025e-9))*1e15 + 0.5)/1000
+let stop_footer_skew_ps = floor((tfx_off - tfy_off)*1e15 + 0.5)/1000
+let stop_header_skew_ps = floor((thx_off - thy_off)*1e15 + 0.5)/1000
 let enb_lag_ps = (tyb_on - ty_on)*1e12
+let header_lag_ps = (thy_on - tfy_on)*1e12
+let header_stop_lead_ps = (tfy_off - thy_off)*1e12
 let armed_ns = (tarmed - 10.025e-9)*1e9
+let clear_ns = (tclr_off - tclr_on)*1e9
+let done_to_stop_ps = (ty_off - tdone)*1e12
+let idd_ua = -drive_current*1e6
 echo "window_ns = $&window_ns"
 echo "start_skew_ps = $&start_skew_ps"
 echo "stop_skew_ps = $&stop_skew_ps"
+echo "start_footer_skew_ps = $&start_footer_skew_ps"
+echo "start_header_skew_ps = $&start_header_skew_ps"
+echo "stop_footer_skew_ps = $&stop_footer_skew_ps"
+echo "stop_header_skew_ps = $&stop_header_skew_ps"
 echo "enb_lag_ps = $&enb_lag_ps"
+echo "header_lag_ps = $&header_lag_ps"
+echo "header_stop_lead_ps = $&header_stop_lead_ps"
 echo "armed_ns = $&armed_ns"
+echo "clear_ns = $&clear_ns"
+echo "done_to_stop_ps = $&done_to_stop_ps"
+echo "idd_ua = $&idd_ua"
 .endc
 .end
