@@ -1,6 +1,7 @@
 * edge-order detector skew and sign
 
 vdd vdd 0 {vdd}
+vdet vdet 0 {vdd}
 
 * 50 MHz sample clock, falling at 2 ns and every 20 ns after
 vclk clk_source 0 pulse({vdd} 0 2n 50p 50p 9.95n 20n)
@@ -52,17 +53,13 @@ vdone done_source 0 pwl(0 0
 + 207.500n 0 207.550n {vdd} 222.400n {vdd} 222.450n 0)
 rdone done_source done 50
 
-xdut start stop clk done reqx reqy sign vdd 0 edge_order
+xdut start stop clk done reqx reqy sign vdet 0 edge_order
 
 * gate driver inputs on REQX and REQY, with their wire
-XPX1 nx1 reqx vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNX1 nx1 reqx 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPX2 nx2 reqx vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNX2 nx2 reqx 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPY1 ny1 reqy vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNY1 ny1 reqy 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPY2 ny2 reqy vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNY2 ny2 reqy 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPX1 nx1 reqx vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XNX1 nx1 reqx 0 0 sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPY1 ny1 reqy vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XNY1 ny1 reqy 0 0 sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 cwire_reqx reqx 0 4f
 cwire_reqy reqy 0 4f
 
@@ -72,15 +69,21 @@ XNS sload sign 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.
 
 * resolve sub-picosecond skews with tight tolerances, and let the step grow between edges
 .option reltol=1e-5 trtol=1
+.option klu
 
 * start the records armed and SIGN low, ahead of the first clear
 .ic v(xdut.qbs)={vdd} v(xdut.qbp)={vdd} v(xdut.gs)={vdd} v(xdut.gp)={vdd} v(xdut.m)={vdd}
 
 .control
 set num_threads=1
-save v(clk) v(start) v(stop) v(done) v(reqx) v(reqy) v(sign) v(xdut.clr)
+save v(clk) v(start) v(stop) v(done) v(reqx) v(reqy) v(sign) v(xdut.clr) i(vdet)
 tran 5p 222n 0 100p
 * edge_measure.py reads these columns in this order
 wrdata edge_waves.txt v(clk) v(start) v(stop) v(done) v(reqx) v(reqy) v(sign) v(xdut.clr)
+
+* average detector current over the frame at T = +0.5 ns
+meas tran detector_current avg i(vdet) from=142n to=162n
+let idd_ua = -detector_current*1e6
+echo "idd_ua = $&idd_ua"
 .endc
 .end
