@@ -1,0 +1,17 @@
+# SIGN late at exactly coincident edges at the slow corner
+
+## What failed
+
+At ss_cold the edge bench counts one SIGN error, in the frame where START and STOP rise at the same instant. SIGN settles about 2.5 ns after the edges, inside the window from 1 ns after the second edge to DONE in which it must already sit at a rail.
+
+## Cause
+
+The netlist is exactly symmetric, so the cross-coupled NAND arbiter starts from no imbalance and resolves only from numerical noise, in about 35 of its own time constants. At ss_cold that takes about 2 ns. The detector with multiplexers showed the same error once its output stage was widened to drive the 24/12 um first stage of the gate driver, and the error did not depend on the KLU solver.
+
+## Fix
+
+Not fixed yet. Twice-minimum arbiter devices and sharper arbiter inputs did not bring the decision inside 1 ns. The row is listed in `signoff/pending`.
+
+## Run that showed it
+
+`signoff sim signoff/tdc.toml edge --corner ss_cold`, with the frame at T = 0 printed by `benches/edge_measure.py`.
