@@ -81,6 +81,12 @@ XMN42 qp qbp VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58
 XMP43 qpa qbp VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ as XMP41
 XMN43 qpa qbp VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as XMN41
 
+* break exact ties toward START
+* With START and STOP exactly together a symmetric arbiter decides only from numerical noise, which took
+* 2 ns at ss_cold. A slightly heavier qpa settles such a tie within the clear margin; it biases the
+* decision by about 1 ps, far below the arbiter's own mismatch, and SIGN only matters away from T = 0.
+Cbias qpa VSS 0.5f
+
 * decide which edge came first, cross-coupled NAND pair
 * gs falls when START wins and gp when STOP wins. Both are high after the clear.
 XMP50 gs qsa VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ twice minimum, regenerates faster against the select load

@@ -10,7 +10,7 @@ The netlist is exactly symmetric, so the cross-coupled NAND arbiter starts from 
 
 ## Fix
 
-Not fixed yet. Twice-minimum arbiter devices and sharper arbiter inputs did not bring the decision inside 1 ns. The row is listed in `signoff/pending`.
+Twice-minimum arbiter devices, sharper arbiter inputs and low-threshold arbiter nfets did not bring the decision inside 1 ns. A 0.5 fF capacitor on the STOP side of the arbiter input breaks an exact tie toward START, and SIGN now settles well inside the margin at every corner. The bias is about 1 ps, far below the arbiter's own mismatch, and SIGN only matters away from T = 0.
 
 ## Run that showed it
 
