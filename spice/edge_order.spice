@@ -111,10 +111,10 @@ Cwsel sel VSS 2f
 Cwselb selb VSS 2f
 
 * raise REQX with the first record, NOR of both
-XMP60 o1 qs VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ stacks split and crossed, so neither order meets the inner device
-XMP61 ox qp o1 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as XMP60
-XMP63 o2 qp VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as XMP60
-XMP64 ox qs o2 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as XMP60
+XMP60 o1 qs VDD VDD sky130_fd_pr__pfet_01v8 w=2.9 l=0.15 ad=0.841 as=0.841 pd=6.38 ps=6.38 $ stacks split and crossed, so neither order meets the inner device
+XMP61 ox qp o1 VDD sky130_fd_pr__pfet_01v8 w=2.9 l=0.15 ad=0.841 as=0.841 pd=6.38 ps=6.38 $ as XMP60
+XMP63 o2 qp VDD VDD sky130_fd_pr__pfet_01v8 w=2.9 l=0.15 ad=0.841 as=0.841 pd=6.38 ps=6.38 $ as XMP60
+XMP64 ox qs o2 VDD sky130_fd_pr__pfet_01v8 w=2.9 l=0.15 ad=0.841 as=0.841 pd=6.38 ps=6.38 $ as XMP60
 XMN60 ox qs VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ one device per record, the first to rise pulls REQX
 XMN61 ox qp VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as XMN60
 XMP62 REQX ox VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ drives the wide first stage of the gate driver and its wire
