@@ -65,16 +65,16 @@ XMN23 rn2 rstp VSS VSS sky130_fd_pr__nfet_01v8 w=3.78 l=0.15 ad=1.096 as=1.096 p
 * drive the shared stop nets, run falls and halt rises when DONE is set
 * Both nets reach the last stage of each ring driver, so at the stop the rings differ only in
 * those wide devices. Their edges are sharp, which keeps the threshold mismatch of the last stage small.
-XMP27 rb1 runb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ first of three inverters to run, so run falls with halt at every corner
-XMN27 rb1 runb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XMP27
-XMP28 rb2 rb1 VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ second inverter to run
-XMN28 rb2 rb1 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as XMP28
-XMP24 run rb2 VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ drives the run inputs of both rings, shared
-XMN24 run rb2 VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as XMP24
-XMP25 hp runb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ first of two inverters to halt, small so halt rises in step with run
-XMN25 hp runb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMP25
-XMP26 halt hp VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ drives the halt inputs of both rings, shared, sharp edge
-XMN26 halt hp VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as XMP26
+XMP27 rb1 runb VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ first of three inverters to run, so run falls with halt at every corner
+XMN27 rb1 runb VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as XMP27
+XMP28 rb2 rb1 VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ second inverter to run
+XMN28 rb2 rb1 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as XMP28
+XMP24 run rb2 VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ drives the run inputs of both rings, shared
+XMN24 run rb2 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as XMP24
+XMP25 hp runb VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ first of two inverters to halt, small so halt rises in step with run
+XMN25 hp runb VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as XMP25
+XMP26 halt hp VDD VDD sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ drives the halt inputs of both rings, shared, sharp edge
+XMN26 halt hp VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ as XMP26
 Cwrun run VSS 5f $ run net to both drivers, about 30 um
 Cwhalt halt VSS 5f $ halt net to both drivers, drawn beside run
 

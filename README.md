@@ -87,7 +87,7 @@ VCTRL is held at 0 V. The MOS load capacitors then turn on as early in the swing
 
 ## Timing
 
-Each CLK period is one frame. The falling edge of CLK starts a clear pulse of about 0.3 ns in the edge-order detector, and the gate driver arms both rings 0.9 ns after CLK falls. The first of START and STOP then starts the slow ring X, the second starts the fast ring Y, and both rings stop together about ten Y taps after Y started. The window from ENY rising to ENY falling is 1.53 ns at tt, 2.31 ns at ss_cold and 1.19 ns at ff_hot (`driver` bench, `window_ns`). The rising edge of CLK reads the matrix, the lap counters, SIGN and DONE, which are static by then, and the code of that frame appears on CODE, VALID and OVR after the decoder's clock-to-output delay.
+Each CLK period is one frame. The falling edge of CLK starts a clear pulse of about 0.3 ns in the edge-order detector, and the gate driver arms both rings 0.9 ns after CLK falls. The first of START and STOP then starts the slow ring X, the second starts the fast ring Y, and both rings stop together about ten Y taps after Y started. The window from ENY rising to ENY falling is 1.52 ns at tt, 2.30 ns at ss_cold and 1.19 ns at ff_hot (`driver` bench, `window_ns`). The rising edge of CLK reads the matrix, the lap counters, SIGN and DONE, which are static by then, and the code of that frame appears on CODE, VALID and OVR after the decoder's clock-to-output delay.
 
 Both edges must arrive at least 1.5 ns after CLK falls, and the later edge at least 4.5 ns before CLK rises. The first frame after RSTB only primes the decoder and reads VALID low.
 
