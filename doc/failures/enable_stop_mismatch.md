@@ -12,7 +12,7 @@ Each ring had its own slow stages between the shared run net and its enables: a 
 
 The stop enters each ring driver at its last stage. A strong shared halt net pulls ENX low through one wide nfet and a shared run net pulls ENXB high through one wide pfet, so only those devices differ between the rings at the stop. The first stage after REQX is 24/12 um and the pass gate 9/18 um. The stop sigma is 0.41 ps and the start sigma 0.50 ps. Run falls through three inverters and halt rises through two, so that the header and footer stop within 17 ps of each other at every corner.
 
-In the detector, REQX is the NOR and REQY the NAND of the two records, with split and crossed stacks so that both orders see the same devices, and the input buffers are wide. Delay line and multiplexers are gone. The sigma is 0.52 ps with START first and 0.59 ps with STOP first. REQY - REQX now reads about 14 ps at exactly coincident edges, where the multiplexers gave 0 ps.
+In the detector, REQX is the NOR and REQY the NAND of the two records, with split and crossed stacks so that both orders see the same devices, and the input buffers are wide. Delay line and multiplexers are gone. The sigma is 0.51 ps with START first and 0.58 ps with STOP first. REQY - REQX now reads about 14 ps at exactly coincident edges, where the multiplexers gave 0 ps.
 
 ## Run that showed it
 
