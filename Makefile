@@ -5,7 +5,7 @@ COSIM := build/cosim
 PYTHON_EXE ?= python3
 PYTEST ?= python3 -m pytest -v -s
 
-.PHONY: all cosim lint test test-python test-logic test-cosim signoff convert errors clean layout plot
+.PHONY: all cosim lint test test-python test-logic test-cosim signoff convert errors clean layout plot crossed rings-compare
 
 all: cosim layout
 
@@ -64,11 +64,27 @@ errors: cosim
 	signoff sim signoff/tdc.toml errors --corner tt
 
 # Draw the ring pair
-layout: build/layout/gro_pair.gds
+layout: build/layout/gro_pair.gds build/lvs/gro_pair.spice
 
 build/layout/gro_pair.gds: layout/gro_pair.py spice/gro_pair.spice
 	$(PYTHON_EXE) layout/gro_pair.py $@
 
+# Drop the wire estimates for LVS, where the extraction supplies the wiring
+build/lvs/gro_pair.spice: spice/gro_pair.spice
+	mkdir -p build/lvs
+	sed '/^Cw/d' $< > $@
+
 # Picture of the drawn pair for the README
 plot: build/layout/gro_pair.gds
 	$(PYTHON_EXE) layout/plot.py build/layout/gro_pair.gds doc/gro_pair_layout.png
+
+# Run the shortest bench of each block at the crossed corners
+CROSSED := ss_hot,ss_cold_hv,ff_hot_lv,ff_cold_hv,ss_rc_low,ff_rc_high,sf,fs
+crossed: cosim
+	signoff sim sweeps/crossed.toml saff edge driver rings slip startup --corner $(CROSSED) \
+		--samples 0 -j 4 --out build/crossed
+
+# Compare the light ring bench with the full matrix at typical and at the fast, hot corner
+rings-compare:
+	signoff sim signoff/tdc.toml rings rings_matrix --corner tt,ff_hot --at temp=27,125 \
+		--samples 0 -j 4 --out build/rings-compare

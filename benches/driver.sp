@@ -36,7 +36,7 @@ vheader header_ref 0 {header_level}
 .option klu
 .control
 set num_threads=1
-save v(enx) v(enxb) v(eny) v(enyb) v(done) v(xdut.armed) v(xdut.clr) v(footer_ref) v(header_ref) i(vdrv)
+save v(enx) v(enxb) v(eny) v(enyb) v(xrings.xfoot) v(xrings.xhead) v(xrings.yfoot) v(xrings.yhead) v(done) v(xdut.armed) v(xdut.clr) v(footer_ref) v(header_ref) i(vdrv)
 tran 2p 24n
 
 * edges at mid-rail
@@ -51,15 +51,15 @@ meas tran tarmed when v(xdut.armed)=0.9 rise=1
 meas tran tclr_on when v(xdut.clr)=0.9 rise=1 from=9n
 meas tran tclr_off when v(xdut.clr)=0.9 fall=1 from=9n
 
-* edges at the footer's and header's own thresholds
-meas tran tfx_on when v(enx)=v(footer_ref) rise=1
-meas tran tfy_on when v(eny)=v(footer_ref) rise=1
-meas tran tfx_off when v(enx)=v(footer_ref) fall=1
-meas tran tfy_off when v(eny)=v(footer_ref) fall=1
-meas tran thx_on when v(enxb)=v(header_ref) fall=1
-meas tran thy_on when v(enyb)=v(header_ref) fall=1
-meas tran thx_off when v(enxb)=v(header_ref) rise=1
-meas tran thy_off when v(enyb)=v(header_ref) rise=1
+* edges at the footers' and headers' own gates and thresholds, behind the rings' local buffers
+meas tran tfx_on when v(xrings.xfoot)=v(footer_ref) rise=1
+meas tran tfy_on when v(xrings.yfoot)=v(footer_ref) rise=1
+meas tran tfx_off when v(xrings.xfoot)=v(footer_ref) fall=1
+meas tran tfy_off when v(xrings.yfoot)=v(footer_ref) fall=1
+meas tran thx_on when v(xrings.xhead)=v(header_ref) fall=1
+meas tran thy_on when v(xrings.yhead)=v(header_ref) fall=1
+meas tran thx_off when v(xrings.xhead)=v(header_ref) rise=1
+meas tran thy_off when v(xrings.yhead)=v(header_ref) rise=1
 
 * average driver current over one 20 ns frame, ring enables included
 meas tran drive_current avg i(vdrv) from=4n to=24n

@@ -83,7 +83,7 @@ def net_wiring(lines):
 
 
 def wiring_figures(totals):
-    """Node wiring of each ring, its spread, and how far each enable pair is apart."""
+    """Node wiring of each ring, its spread, and how far each header enable is from its footer enable."""
     figures = {}
     spreads, mismatches = [], []
     for ring in RINGS:
@@ -99,17 +99,20 @@ def wiring_figures(totals):
         figures[f"node_spread_{ring.lower()}_pct"] = spread
         spreads.append(spread)
 
-        # each enable against its complement
+        # the header enable against the footer enable, as the local buffers drive them
         pair = []
-        for name in (f"EN{ring}", f"EN{ring}B"):
+        for name in (f"{ring.lower()}head", f"{ring.lower()}foot"):
             value = totals.get(name, 0.0)
             if value <= 0:
-                raise MeasureError(f"no wiring on enable {name}")
+                raise MeasureError(f"no wiring on gate enable {name}")
             pair.append(value * 1e15)
             figures[f"{name.lower()}_ff"] = value * 1e15
         mismatch = abs(pair[0] - pair[1]) / min(pair) * 100
         figures[f"enable_mismatch_{ring.lower()}_pct"] = mismatch
         mismatches.append(mismatch)
+    for name in ("ENX", "ENXB", "ENY", "ENYB", "rst", "RSTB"):
+        if name in totals:
+            figures[f"{name.lower()}_ff"] = totals[name] * 1e15
     figures["node_max_ff"] = max(figures["node_max_x_ff"], figures["node_max_y_ff"])
     figures["node_spread_pct"] = max(spreads)
     figures["enable_mismatch_pct"] = max(mismatches)

@@ -6,7 +6,10 @@ finding with its failing case, its severity, the fix that the design carries and
 the test or run that covers it. A covering test marked *later* comes with the
 part that it tests and does not exist yet. Cases 11 to 13 come from a second
 reading of the plan against the specification, done without simulation, and were
-then checked against the circuit where it exists.
+then checked against the circuit where it exists. Cases 14 to 24 come from the
+review of the first landed converter, which read its netlists, benches and
+measurement code and ran the gate driver with the ring pair, decoder frames in
+Icarus and a sign-off run from a clean clone.
 
 .. list-table::
    :header-rows: 1
@@ -21,17 +24,17 @@ then checked against the circuit where it exists.
      - A single-ended SAFF with CK and D stacked cannot decide a 0. At the stop the newest row keeps a 1 from a lap earlier, J reads 9 taps low and the code is wrong by up to 80 LSB.
      - blocks the function
      - Differential SAFF on the true and complement tap-buffer outputs that decides on every rising CK. The decoder drops VALID when the newest row disagrees with its counter.
-     - ``saff`` bench (row ``saff_decides``); stale-top-bit case in ``tests/test_decoder.py``; the convert bench prints how far each stop of ring X lands before its next tap and counts the frames 1 to 7 steps before it (``stops_before_tap``).
+     - ``saff`` bench (row ``saff_decides``); stale-top-bit case in ``tests/test_decoder.py``; the convert bench prints how far each stop of ring X lands before its next tap and counts the frames 1 to 7 steps before it (row ``stop_before_tap_covered``).
    * - 2
      - The ratio error rho of tau2/tau1 adds 80 rho steps times SIGN, a step at zero. Corner drift and near-minimum ring devices put rho at 0.4 to 0.9 %, enough to spoil the resolution.
      - blocks resolution
      - Window of 10 Y taps, rho budgeted at 0.1 % systematic and 0.1 % sigma, loads that dominate the ring nodes and differ only in the number of unit MOS capacitors.
-     - ``rings`` bench prints tau1, tau2 and rho_ppm at every corner and temperature; mismatch runs of gro_pair and the model's worst of eight draws are *later*.
+     - ``rings`` bench, rows ``rho`` at every corner and temperature and ``rho_mismatch`` over 8 samples; the model's worst of eight draws is *later*.
    * - 3
      - The resolution budget used only the systematic skew and took quantization as fully shaped. With SIGN applied after differencing, every sign change leaves a residue unshaped.
      - blocks resolution
      - Budget rebuilt with the skew at 1.4 sigma and quantization at 0.085 steps. The window timer's load on ENY is matched by a dummy stage on ENX.
-     - ``driver`` bench (rows ``enable_start_skew`` and ``enable_stop_skew``) and ``edge`` bench (row ``edge_skew``); mismatch runs of the skew and the model's known-answer tests are *later*.
+     - ``driver`` bench (rows ``enable_start_skew`` and ``enable_stop_skew``, and their mismatch rows) and ``edge`` bench (row ``edge_skew`` and the mismatch rows of each order); the model's known-answer tests are *later*.
    * - 4
      - SIGN and DONE were read on the CLK edge that cleared them, so on silicon every negative interval would read positive.
      - blocks the function
@@ -66,7 +69,7 @@ then checked against the circuit where it exists.
      - With counters cleared to zero, a reset that does not place the wavefront just ahead of n0 leaves a one-lap offset on some nodes.
      - minor
      - RSTB presets every even node low and every odd node high, so n0 rises first.
-     - ``startup`` bench prints the first tap to rise in each ring.
+     - ``startup`` bench, row ``startup_first_tap``.
    * - 11
      - A gap of 2 us without edges at ff, 1.98 V, 125 C lets a held node leak below its tap-buffer threshold. It is counted twice when edges return, and one lap counter stays a lap ahead until RSTB.
      - degrades the function
@@ -82,3 +85,58 @@ then checked against the circuit where it exists.
      - degrades the function
      - Both edges must arrive at least 1.5 ns after CLK falls, and the later one at least 4.5 ns before CLK rises.
      - The README's timing rule, and the ``start_in_clear`` case of ``make errors`` (VALID low for that frame and the next).
+   * - 14
+     - A ring's phase advance over one stop and restart depended on its held phase: over stop timings spanning a tap interval the lost time spread 1.25 steps peak to peak at tt, because the hvt header turned on 30 to 40 ps after the footer at every restart. Coincident frames read up to 4 codes apart.
+     - blocks offset and resolution
+     - Local gate-enable buffers in each ring with cross-coupled pairs, so that headers and footers switch within a few ps. The spread fell to 0.18 steps at tt, 0.15 at ss_cold and 0.48 at ff_hot on the schematic. Open: the limit is 0.1 steps, and the extracted pair reads 1.09 steps at tt.
+     - ``slip`` bench, row ``slip`` (0.1 steps, every corner), listed in the pending file.
+   * - 15
+     - NMOS inversion loads at 0 V against a flatter fixed node capacitance moved the ring ratio by -0.24 to +0.31 % over corners, and 0.2 % sigma under mismatch.
+     - blocks resolution
+     - Load units that copy the fixed node capacitance (an NMOS and a PMOS gate and the drain junctions of an inverter): -345 to +477 ppm over the nine corner-temperatures on the schematic. Open: 2,720 ppm sigma under mismatch, and +3.0 % on the extracted pair, whose wiring is five times the schematic's estimate.
+     - ``rings`` bench, rows ``rho`` (every corner at -40, 27 and 125 C) and ``rho_mismatch`` (8 samples), the latter listed in the pending file; ``make rings-compare`` checks the light bench against the full matrix.
+   * - 16
+     - Under mismatch ENY - ENX spread 10.2 ps sigma at the stop and 1.8 ps at the start, and REQY - REQX - abs(T) 8.5 to 8.9 ps, set by slow per-ring stages with near-minimum devices.
+     - blocks offset and resolution
+     - Open. A driver that stops each ring at its last stage from shared nets and a NOR and NAND detector met 0.4 to 0.6 ps, but cost 126 uA of supply current, which with the rings' local buffers put the converter at 869.5 uA, so they are not in the tree.
+     - Rows ``enable_start_mismatch``, ``enable_stop_mismatch``, ``edge_order_start_first_mismatch`` and ``edge_order_stop_first_mismatch`` (8 samples, sigma at most 0.6 ps), listed in the pending file.
+   * - 17
+     - A stale top bit goes undetected when ring X advanced one tap after the newest Y tap: VALID 1 and CODE 19 where 17 is right.
+     - degrades the function
+     - Further consistency checks in the decoder, *later*.
+     - The exact frame as a decoder test, *later*.
+   * - 18
+     - ``make errors`` returned 0 whatever it found and judged the extra START against a typed-in step, so at ss_cold a correct code read as a difference.
+     - degrades verification
+     - The step comes from the frames of known interval in the same runs, each case prints its verdict, ``cases_differ`` is printed and the command exits non-zero when a case differs.
+     - ``tests/test_errors.py``; the recorded run of ``make errors`` in the README.
+   * - 19
+     - Measurement code without a failing test: the two's complement of CODE, the wavefront count of the startup figures, the charge-weighted supply current and the generated d_cosim instance lines could be broken with every test passing.
+     - degrades verification
+     - Known-answer tests for each, with unequal values in both orders and garbled input.
+     - ``tests/test_convert_measure.py``, ``tests/test_ring_measure.py`` (startup tables with one and three wavefronts) and ``tests/test_cosim.py`` (the smoke stimulus through the generated d_cosim lines).
+   * - 20
+     - Coverage named without a row: ``stops_before_tap`` and the startup ``first_node`` were cited as covering findings 1 and 10 but gated nothing.
+     - degrades verification
+     - Project rows on both.
+     - Rows ``stop_before_tap_covered`` and ``startup_first_tap``.
+   * - 21
+     - The run-time account blamed the expansion of the PDK's subcircuits, but the parse and operating point take about 11 s and the transient the rest. The whole CI took 332 CPU-minutes.
+     - blocks the CI aim
+     - KLU in every transient; the offset bench runs its eight conversions as one run; the light ring bench stands in for the 81 SAFFs where the ratio allows it.
+     - The transient time that each converter run prints, and the CPU time of the whole CI in the README.
+   * - 22
+     - The offset bench ran two runs of four conversions from one reset and one mismatch draw, so the mean was of four distinct conversions.
+     - degrades verification
+     - One run of one priming frame and eight conversions.
+     - ``offset`` bench, row ``offset``.
+   * - 23
+     - The README's main job printed nothing for 20 minutes and ended in an error, because ``signoff sim`` exits non-zero while the model_agreement row has no figure.
+     - minor
+     - ``make convert`` echoes the bench's progress, prints the codes as a table with the fitted step and exits 0 when every frame converted.
+     - ``tests/test_convert_job.py``; the recorded run of ``make convert``.
+   * - 24
+     - The review table called the 5-bit counter a ripple counter, and the README gave the window as eleven Y taps where the timer measured 10.3.
+     - minor
+     - Text corrected; the window is stated per corner.
+     - The ``driver`` bench prints ``window_ns`` at every corner.

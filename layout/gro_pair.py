@@ -43,6 +43,7 @@ STRAP_GAP = 200
 STRAP = 320
 STRIP_MARGIN = 200
 FINGER_MAX = 4000
+BUFFER_NMOS_FINGER = 1800
 STACK_MAX = 20000
 SPINE = 300
 SPINE_PITCH = 500
@@ -64,6 +65,10 @@ ROLE_ORDER = ["rst", "RSTB", "en", "enb", "VSS", "VDD", "VCTRL", None, "in", Non
 # Stage order along the row. Every hop then spans one or two stage pairs and no wire returns
 # over the whole row.
 FOLD = [0, 8, 1, 7, 2, 6, 3, 5, 4]
+
+# Columns left of the stages, from the left; the others stand right of them. Each ring's
+# buffers lie at its own end of the row, the header path nearer the stages.
+LEFT_COLUMNS = ("reset", "xfoot", "xhead")
 
 # Tracks of the bands above and below the row, nearest first, for the nets that get no track
 # over the columns
@@ -147,7 +152,8 @@ class Stage:
         if len(outputs) != 1 or len(inputs) != 1:
             raise SystemExit(f"stage {ring}{index}: expected one input and one output node")
         self.output, self.input = outputs.pop(), inputs.pop()
-        self.roles = {self.output: "out", self.input: "in", f"EN{ring}": "en", f"EN{ring}B": "enb"}
+        self.roles = {self.output: "out", self.input: "in",
+                      net_name(ring, "en"): "en", net_name(ring, "enb"): "enb"}
         self.ports = set(ports)
 
     def role(self, net):
@@ -306,7 +312,7 @@ def finger_plan(group, net_of):
                 ("c", net_of(bottom, other_terminal(bottom, group.middle)), bottom.w)]
     segments, last = [], None
     for dev in group.devices:
-        fingers = math.ceil(dev.w / FINGER_MAX)
+        fingers = getattr(group, "fingers", None) or math.ceil(dev.w / getattr(group, "finger_max", FINGER_MAX))
         width = int(round(dev.w / fingers / 5)) * 5
         source, drain = net_of(dev, dev.source), net_of(dev, dev.drain)
         if last is not None and last not in (source, drain):
@@ -519,9 +525,6 @@ def build(out_path):
     if "VDD" not in spines:
         spines.append("VDD")
 
-    misc_groups = MiscStage(misc, ports).groups()
-    misc_spines = ["VSS", None, "RSTB", None, "rst", None, "VDD"]
-
     # Widths: spines, gate pads, then the widest strip
     probe = Shapes()
     widths = []
@@ -530,20 +533,57 @@ def build(out_path):
         for group in stage.groups():
             widths.append(draw_strip(probe, column, group, 0, role_of(stage), False))
     strip_width = max(widths) + 600
-    column = Column(probe, 0, 10**6, misc_spines)
-    misc_width = column.device_x + max(draw_strip(probe, column, group, 0, lambda d, n: n, False)
-                                       for group in misc_groups) + 600
-    misc_width = int(math.ceil(misc_width / 10.0)) * 10
 
-    # Column order: reset inverter, left dummy, the folded stage pairs, right dummy
+    # Reset inverter, then the header and footer paths of each ring, every one in a column of its own
+    parts = {name: sorted(MiscStage(devs, ports).groups(), key=buffer_rank) for name, devs in misc_parts(misc)}
+
+    # Draw the NMOS of the enable buffers as short fingers, so that the NMOS strips of a path
+    # fit beside the NMOS slots of a stage without making the row taller
+    for name, groups in parts.items():
+        for group in groups:
+            if name != "reset" and not group.pmos:
+                group.finger_max = BUFFER_NMOS_FINGER
+
+    # Give each footer inverter as many fingers as its header twin. The drain fingers carry
+    # most of an output's own wiring, so the two outputs then differ less.
+    drawn = {group.devices[0].name: group for groups in parts.values() for group in groups
+             if isinstance(group, Row)}
+    for name, group in drawn.items():
+        twin = drawn.get(re.sub(r"^(XM[XY])F", r"\1H", name))
+        if twin is not None and twin is not group:
+            group.fingers = math.ceil(twin.devices[0].w / getattr(twin, "finger_max", FINGER_MAX))
+
+    misc_columns = []
+    for name, groups in parts.items():
+        nets = []
+        for group in groups:
+            for seg in finger_plan(group, lambda dev, net: net):
+                if seg[0] == "c":
+                    nets.append(seg[1])
+                elif seg[0] == "g":
+                    nets.append(seg[1].gate)
+        inner = [net for net in dict.fromkeys(nets) if net not in SUPPLIES]
+        lanes = ["VSS", None]
+        for net in sorted(inner, key=misc_lane_order):
+            lanes += [net, None]
+        lanes.append("VDD")
+        column = Column(probe, 0, 10**6, lanes)
+        width = column.device_x + max(draw_strip(probe, column, group, 0, lambda d, n: n, False)
+                                      for group in groups) + 600
+        misc_columns.append({"name": name, "groups": groups, "spines": lanes,
+                             "width": int(math.ceil(width / 10.0)) * 10})
+    left_width = sum(entry["width"] for entry in misc_columns if entry["name"] in LEFT_COLUMNS)
+    right_width = sum(entry["width"] for entry in misc_columns if entry["name"] not in LEFT_COLUMNS)
+
+    # Stage column order: left dummy, the folded stage pairs, right dummy
     order = [("dummy", "Y")] + [(ring, k) for k in FOLD for ring in "XY"] + [("dummy", "X")]
 
     def row_plan(lanes):
         """Column width, column origins, row width and the ring hops for a lane list."""
         width = Column(probe, 0, 0, lanes).device_x + strip_width
         width = int(math.ceil(width / 10.0)) * 10
-        origins = {entry: misc_width + index * width for index, entry in enumerate(order)}
-        row_width = misc_width + len(order) * width
+        origins = {entry: left_width + index * width for index, entry in enumerate(order)}
+        row_end = left_width + len(order) * width
         routes, count = {}, 0
         for ring in "XY":
             ends = []
@@ -551,9 +591,9 @@ def build(out_path):
                 x_out = Column(probe, origins[(ring, k)], width, lanes).spines["out"]
                 x_in = Column(probe, origins[(ring, (k + 1) % 9)], width, lanes).spines["in"]
                 ends.append((min(x_out, x_in) - 200, max(x_out, x_in) + 200))
-            routes[ring], ring_count = node_routes(ends, misc_width - width, row_width + width)
+            routes[ring], ring_count = node_routes(ends, left_width - width, row_end + width)
             count = max(count, ring_count)
-        return width, origins, row_width, routes, count
+        return width, origins, row_end, routes, count
 
     # Node tracks a ring, from a first plan with a lane for every spine
     track_count = row_plan(spines)[4]
@@ -564,9 +604,6 @@ def build(out_path):
     pmos_keys, nmos_keys = slot_order(stages, slots, spines, middle, TAP_HEIGHT // 2 + node_span // 2)
     _, _, pmos_top, nmos_bottom = slot_bottoms(pmos_keys, nmos_keys, slots, 0, middle + TAP_HEIGHT)
     pmos_area, nmos_area = pmos_top - middle - TAP_HEIGHT, -nmos_bottom
-    misc_pmos = sum(strip_height(group)[0] for group in misc_groups if group.pmos)
-    misc_nmos = sum(strip_height(group)[0] for group in misc_groups if not group.pmos)
-    pmos_area, nmos_area = max(pmos_area, misc_pmos), max(nmos_area, misc_nmos)
     bottom_tap = TAP_HEIGHT // 2
     nmos_top = TAP_HEIGHT + nmos_area
     middle_tap = nmos_top + TAP_HEIGHT // 2
@@ -595,9 +632,10 @@ def build(out_path):
             side = "bottom" if max(ys) < node_middle else "top"
             if sides.setdefault(net, side) != side:
                 sides[net] = "top"
-    for role in misc_spines:
-        if role:
-            sides.setdefault(role, "top")
+    for entry in misc_columns:
+        for role in entry["spines"]:
+            if role:
+                sides.setdefault(role, "top")
 
     # Spines that never overlap share a lane; each runs on to its band
     spans = {}
@@ -605,7 +643,8 @@ def build(out_path):
         side = sides.get(net_name("X", role))
         spans[role] = {"bottom": (-10**9, high), "top": (low, 10**9)}.get(side, (low, high))
     lanes = share_lanes(spines, spans)
-    stage_width, origins, row_width, routes, count = row_plan(lanes)
+    stage_width, origins, row_end, routes, count = row_plan(lanes)
+    row_width = row_end + right_width
     if count != track_count:
         raise SystemExit("the node track count changed with the lanes")
 
@@ -623,17 +662,32 @@ def build(out_path):
         return bottoms[group.key]
 
     def misc_slot_factory():
+        """Strips from the outer tap inwards in each half, stepping over the tap rows."""
+        bands = sorted(y for y, role in taps)
         tops = {True: column_top - TAP_HEIGHT, False: nmos_top}
+        floors = {True: pmos_bottom, False: TAP_HEIGHT}
 
         def slot(group):
             height = strip_height(group)[0]
-            tops[group.pmos] -= height
-            return tops[group.pmos]
+            top = tops[group.pmos]
+            while True:
+                clash = [y for y in bands if y - TAP_HEIGHT // 2 < top and y + TAP_HEIGHT // 2 > top - height]
+                if not clash:
+                    break
+                top = min(clash) - TAP_HEIGHT // 2
+            if top - height < floors[group.pmos]:
+                raise SystemExit("the enable buffer strips do not fit beside the stage slots")
+            tops[group.pmos] = top - height
+            return top - height
         return slot
 
     # Draw the columns
-    misc_column = Column(shapes, 0, misc_width, misc_spines)
-    place(misc_groups, misc_column, misc_slot_factory(), lambda dev, net: net, False)
+    x0 = {True: 0, False: row_end}
+    for entry in misc_columns:
+        left = entry["name"] in LEFT_COLUMNS
+        entry["column"] = Column(shapes, x0[left], entry["width"], entry["spines"])
+        place(entry["groups"], entry["column"], misc_slot_factory(), lambda dev, net: net, False)
+        x0[left] += entry["width"]
     placed = {}
     for entry in order:
         column = Column(shapes, origins[entry], stage_width, lanes)
@@ -651,7 +705,7 @@ def build(out_path):
 
     # Which columns reach each net
     users = {}
-    for entry, column in [(("misc", None), misc_column)] + columns:
+    for entry, column in [(("misc", None), item["column"]) for item in misc_columns] + columns:
         for role, x_spine in column.spines.items():
             if role in ("in", "out") or not column.vias.get(role):
                 continue
@@ -686,6 +740,35 @@ def build(out_path):
             spans[net] = (min(users[net]) - 400, max(users[net]) + 400)
             sides[net] = "inside"
 
+    # Nets of the buffer columns alone get a short track over their own columns, as near the
+    # middle of their vias as the other tracks and the node tracks allow
+    stage_nets = {net_name(entry[0], role) for entry, column in columns if entry[0] in ("X", "Y")
+                  for role in column.vias}
+    node_reach = (left_width - stage_width, row_end + stage_width)
+    for net in sorted(users):
+        if net in ports or net in SUPPLIES or net in tracks or net in stage_nets:
+            continue
+        ys = sorted(y for entry in misc_columns for y in entry["column"].vias.get(net, []))
+        left, right = min(users[net]) - 400, max(users[net]) + 400
+        target = grid(ys[len(ys) // 2])
+
+        def clear(y):
+            if not BAND_TRACK < y < column_top - BAND_TRACK:
+                return False
+            if (left < node_reach[1] and right > node_reach[0]
+                    and node_low - BAND_TRACK < y < node_high + BAND_TRACK):
+                return False
+            return all(abs(y - tracks[other]) >= BAND_TRACK + BAND_GAP // 2 for other in tracks
+                       if spans[other][0] < right + BAND_GAP and spans[other][1] > left - BAND_GAP)
+        step = 0
+        while not (clear(target + step) or clear(target - step)):
+            step += 100
+            if step > column_top:
+                raise SystemExit(f"no room for a track of {net}")
+        tracks[net] = target + step if clear(target + step) else target - step
+        spans[net] = (left, right)
+        sides[net] = "inside"
+
     # Other tracks in bands above and below the columns, supplies outermost
     inside = [tracks[name] for name in tracks]
     top_start = max([column_top + BAND_MARGIN] + [y + BAND_TRACK // 2 + BAND_GAP for y in inside])
@@ -697,7 +780,7 @@ def build(out_path):
         for name in sorted(names, key=lambda name: name in SUPPLIES):
             width = SUPPLY_TRACK if name in SUPPLIES else BAND_TRACK
             tracks[name] = y + step * width // 2
-            spans[name] = (0, row_width) if name in SUPPLIES else (0, max(users.get(name, [0])) + 400)
+            spans[name] = (0, row_width) if name in SUPPLIES else (min(users[name]) - 400, max(users[name]) + 400)
             y += step * (width + BAND_GAP)
     for name, (left, right) in spans.items():
         width = SUPPLY_TRACK if name in SUPPLIES else BAND_TRACK
@@ -713,8 +796,9 @@ def build(out_path):
         if track_y is not None:
             shapes.box("via2", x_spine - 100, track_y - 100, x_spine + 100, track_y + 100)
 
-    for role in misc_column.spines:
-        spine_to(misc_column, role, tracks[role])
+    for entry in misc_columns:
+        for role in entry["column"].spines:
+            spine_to(entry["column"], role, tracks[role])
     for entry, column in columns:
         if entry[0] == "dummy":
             for role in SUPPLIES:
@@ -796,7 +880,7 @@ def share_lanes(spines, spans):
 
 
 def net_name(ring, role):
-    return {"en": f"EN{ring}", "enb": f"EN{ring}B"}.get(role, role)
+    return {"en": f"{ring.lower()}head", "enb": f"{ring.lower()}foot"}.get(role, role)
 
 
 def node_routes(ends, low, high):
@@ -830,6 +914,44 @@ def node_routes(ends, low, high):
         used[choice[0]].append(choice[1:])
         routes[index] = choice
     return routes, len(used)
+
+
+def misc_parts(devices):
+    """Split the devices outside the stages into the reset inverter and, for each ring, the
+    header path and the footer path. A cross-coupled device goes with the path it drives."""
+    parts = {}
+    for dev in devices:
+        match = re.fullmatch(r"XM([XY])[HFC]\d[PN]", dev.name)
+        if not match:
+            parts.setdefault("reset", []).append(dev)
+            continue
+        ring = match.group(1).lower()
+        path = "head" if dev.drain.startswith(ring + "h") else "foot"
+        parts.setdefault(ring + path, []).append(dev)
+    order = ["reset", "xfoot", "xhead", "yhead", "yfoot"]
+    return [(name, parts[name]) for name in order if name in parts]
+
+
+def buffer_rank(group):
+    """Strip order from the outer tap of the PMOS half and from the middle taps of the NMOS
+    half: the output inverter first, then the inverters before it, the cross-coupled devices
+    last. The footer's output NMOS goes to the outer tap instead. The xhead spine must run from
+    the NMOS half to its track above the headers, and this gives the xfoot spine about the same
+    length."""
+    match = re.fullmatch(r"XM[XY]([HFC])(\d)[PN]", group.devices[0].name) if isinstance(group, Row) else None
+    if not match:
+        return 0
+    if match.group(1) == "F" and match.group(2) == "3" and not group.pmos:
+        return 5
+    return 4 if match.group(1) == "C" else 4 - int(match.group(2))
+
+
+def misc_lane_order(net):
+    """Ports first, then the buffer nets in the order of their stages, the outputs last."""
+    stage = re.search(r"(\d)$", net)
+    if net.endswith(("head", "foot")):
+        return (3, net)
+    return (1, net) if stage else (0, net)
 
 
 class MiscStage(Stage):

@@ -7,6 +7,11 @@
 * reset inverter
 XMRP rst RSTB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ten small preset gates
 XMRN rst RSTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as MRP
+Cwrst rst VSS 8f $ to the presets of both rings, about 80 um
+CwENX ENX VSS 10f
+CwENXB ENXB VSS 10f
+CwENY ENY VSS 10f
+CwENYB ENYB VSS 10f
 
 * Port X<p> is tap p, ring node n<2p mod 9>, so stage k drives port <5k mod 9>.
 * Both rings use the same stage and differ only in the number of load units. A load unit is a
@@ -46,6 +51,8 @@ XMXC3P xf2 xh2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 XMXC3N xf2 xh2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as MXC3P
 XMXC4P xh2 xf2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as MXC3P
 XMXC4N xh2 xf2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as MXC3P
+Cwxhead xhead VSS 10f $ to the nine headers, about 60 um
+Cwxfoot xfoot VSS 10f $ to the nine footers, about 60 um
 
 * ring X, four load units a node
 * stage 0
@@ -70,6 +77,7 @@ XMX0C3P VDD X0 VDD VDD sky130_fd_pr__pfet_01v8 w=3.12 l=0.15 ad=0.9048 as=0.9048
 XMX0J3N X0 VSS X0 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ load unit junction
 XMX0J3P X0 VDD X0 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ load unit junction
 XMX0R X0 rst VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ preset low, narrow and long to leak little
+CwX0 X0 VSS 4f $ to the next stage and the tap buffer, about 40 um
 * stage 1
 XMX1PE x1p xhead VDD VDD sky130_fd_pr__pfet_01v8_hvt w=16 l=0.18 ad=1.68 as=4.64 pd=0.21 ps=32.58 $ as MX0PE
 XMX1P X5 X0 x1p VDD sky130_fd_pr__pfet_01v8 w=9.2 l=0.15 ad=2.668 as=0.966 pd=18.98 ps=0.21 $ as MX0P
@@ -92,6 +100,7 @@ XMX1C3P VDD X5 VDD VDD sky130_fd_pr__pfet_01v8 w=3.12 l=0.15 ad=0.9048 as=0.9048
 XMX1J3N X5 VSS X5 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ load unit junction
 XMX1J3P X5 VDD X5 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ load unit junction
 XMX1R X5 RSTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ preset high, as MX0R
+CwX5 X5 VSS 4f
 * stage 2
 XMX2PE x2p xhead VDD VDD sky130_fd_pr__pfet_01v8_hvt w=16 l=0.18 ad=1.68 as=4.64 pd=0.21 ps=32.58 $ as MX0PE
 XMX2P X1 X5 x2p VDD sky130_fd_pr__pfet_01v8 w=9.2 l=0.15 ad=2.668 as=0.966 pd=18.98 ps=0.21 $ as MX0P
@@ -114,6 +123,7 @@ XMX2C3P VDD X1 VDD VDD sky130_fd_pr__pfet_01v8 w=3.12 l=0.15 ad=0.9048 as=0.9048
 XMX2J3N X1 VSS X1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ load unit junction
 XMX2J3P X1 VDD X1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ load unit junction
 XMX2R X1 rst VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as MX0R
+CwX1 X1 VSS 4f
 * stage 3
 XMX3PE x3p xhead VDD VDD sky130_fd_pr__pfet_01v8_hvt w=16 l=0.18 ad=1.68 as=4.64 pd=0.21 ps=32.58 $ as MX0PE
 XMX3P X6 X1 x3p VDD sky130_fd_pr__pfet_01v8 w=9.2 l=0.15 ad=2.668 as=0.966 pd=18.98 ps=0.21 $ as MX0P
@@ -136,6 +146,7 @@ XMX3C3P VDD X6 VDD VDD sky130_fd_pr__pfet_01v8 w=3.12 l=0.15 ad=0.9048 as=0.9048
 XMX3J3N X6 VSS X6 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ load unit junction
 XMX3J3P X6 VDD X6 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ load unit junction
 XMX3R X6 RSTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as MX1R
+CwX6 X6 VSS 4f
 * stage 4
 XMX4PE x4p xhead VDD VDD sky130_fd_pr__pfet_01v8_hvt w=16 l=0.18 ad=1.68 as=4.64 pd=0.21 ps=32.58 $ as MX0PE
 XMX4P X2 X6 x4p VDD sky130_fd_pr__pfet_01v8 w=9.2 l=0.15 ad=2.668 as=0.966 pd=18.98 ps=0.21 $ as MX0P
@@ -158,6 +169,7 @@ XMX4C3P VDD X2 VDD VDD sky130_fd_pr__pfet_01v8 w=3.12 l=0.15 ad=0.9048 as=0.9048
 XMX4J3N X2 VSS X2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ load unit junction
 XMX4J3P X2 VDD X2 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ load unit junction
 XMX4R X2 rst VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as MX0R
+CwX2 X2 VSS 4f
 * stage 5
 XMX5PE x5p xhead VDD VDD sky130_fd_pr__pfet_01v8_hvt w=16 l=0.18 ad=1.68 as=4.64 pd=0.21 ps=32.58 $ as MX0PE
 XMX5P X7 X2 x5p VDD sky130_fd_pr__pfet_01v8 w=9.2 l=0.15 ad=2.668 as=0.966 pd=18.98 ps=0.21 $ as MX0P
@@ -180,6 +192,7 @@ XMX5C3P VDD X7 VDD VDD sky130_fd_pr__pfet_01v8 w=3.12 l=0.15 ad=0.9048 as=0.9048
 XMX5J3N X7 VSS X7 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ load unit junction
 XMX5J3P X7 VDD X7 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ load unit junction
 XMX5R X7 RSTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as MX1R
+CwX7 X7 VSS 4f
 * stage 6
 XMX6PE x6p xhead VDD VDD sky130_fd_pr__pfet_01v8_hvt w=16 l=0.18 ad=1.68 as=4.64 pd=0.21 ps=32.58 $ as MX0PE
 XMX6P X3 X7 x6p VDD sky130_fd_pr__pfet_01v8 w=9.2 l=0.15 ad=2.668 as=0.966 pd=18.98 ps=0.21 $ as MX0P
@@ -202,6 +215,7 @@ XMX6C3P VDD X3 VDD VDD sky130_fd_pr__pfet_01v8 w=3.12 l=0.15 ad=0.9048 as=0.9048
 XMX6J3N X3 VSS X3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ load unit junction
 XMX6J3P X3 VDD X3 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ load unit junction
 XMX6R X3 rst VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as MX0R
+CwX3 X3 VSS 4f
 * stage 7
 XMX7PE x7p xhead VDD VDD sky130_fd_pr__pfet_01v8_hvt w=16 l=0.18 ad=1.68 as=4.64 pd=0.21 ps=32.58 $ as MX0PE
 XMX7P X8 X3 x7p VDD sky130_fd_pr__pfet_01v8 w=9.2 l=0.15 ad=2.668 as=0.966 pd=18.98 ps=0.21 $ as MX0P
@@ -224,6 +238,7 @@ XMX7C3P VDD X8 VDD VDD sky130_fd_pr__pfet_01v8 w=3.12 l=0.15 ad=0.9048 as=0.9048
 XMX7J3N X8 VSS X8 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ load unit junction
 XMX7J3P X8 VDD X8 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ load unit junction
 XMX7R X8 RSTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as MX1R
+CwX8 X8 VSS 4f
 * stage 8
 XMX8PE x8p xhead VDD VDD sky130_fd_pr__pfet_01v8_hvt w=16 l=0.18 ad=1.68 as=4.64 pd=0.21 ps=32.58 $ as MX0PE
 XMX8P X4 X8 x8p VDD sky130_fd_pr__pfet_01v8 w=9.2 l=0.15 ad=2.668 as=0.966 pd=18.98 ps=0.21 $ as MX0P
@@ -246,6 +261,7 @@ XMX8C3P VDD X4 VDD VDD sky130_fd_pr__pfet_01v8 w=3.12 l=0.15 ad=0.9048 as=0.9048
 XMX8J3N X4 VSS X4 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ load unit junction
 XMX8J3P X4 VDD X4 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ load unit junction
 XMX8R X4 rst VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as MX0R
+CwX4 X4 VSS 4f
 
 * ring Y gate enables
 * header path from ENY
@@ -271,6 +287,8 @@ XMYC3P yf2 yh2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 XMYC3N yf2 yh2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as MXC3
 XMYC4P yh2 yf2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as MXC3
 XMYC4N yh2 yf2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as MXC3
+Cwyhead yhead VSS 10f
+Cwyfoot yfoot VSS 10f
 
 * ring Y, three load units a node
 * stage 0
@@ -291,6 +309,7 @@ XMY0C2P VDD Y0 VDD VDD sky130_fd_pr__pfet_01v8 w=3.12 l=0.15 ad=0.9048 as=0.9048
 XMY0J2N Y0 VSS Y0 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ load unit junction
 XMY0J2P Y0 VDD Y0 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ load unit junction
 XMY0R Y0 rst VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as MX0R
+CwY0 Y0 VSS 4f
 * stage 1
 XMY1PE y1p yhead VDD VDD sky130_fd_pr__pfet_01v8_hvt w=16 l=0.18 ad=1.68 as=4.64 pd=0.21 ps=32.58 $ as MX0PE
 XMY1P Y5 Y0 y1p VDD sky130_fd_pr__pfet_01v8 w=9.2 l=0.15 ad=2.668 as=0.966 pd=18.98 ps=0.21 $ as MX0P
@@ -309,6 +328,7 @@ XMY1C2P VDD Y5 VDD VDD sky130_fd_pr__pfet_01v8 w=3.12 l=0.15 ad=0.9048 as=0.9048
 XMY1J2N Y5 VSS Y5 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ load unit junction
 XMY1J2P Y5 VDD Y5 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ load unit junction
 XMY1R Y5 RSTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as MX1R
+CwY5 Y5 VSS 4f
 * stage 2
 XMY2PE y2p yhead VDD VDD sky130_fd_pr__pfet_01v8_hvt w=16 l=0.18 ad=1.68 as=4.64 pd=0.21 ps=32.58 $ as MX0PE
 XMY2P Y1 Y5 y2p VDD sky130_fd_pr__pfet_01v8 w=9.2 l=0.15 ad=2.668 as=0.966 pd=18.98 ps=0.21 $ as MX0P
@@ -327,6 +347,7 @@ XMY2C2P VDD Y1 VDD VDD sky130_fd_pr__pfet_01v8 w=3.12 l=0.15 ad=0.9048 as=0.9048
 XMY2J2N Y1 VSS Y1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ load unit junction
 XMY2J2P Y1 VDD Y1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ load unit junction
 XMY2R Y1 rst VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as MX0R
+CwY1 Y1 VSS 4f
 * stage 3
 XMY3PE y3p yhead VDD VDD sky130_fd_pr__pfet_01v8_hvt w=16 l=0.18 ad=1.68 as=4.64 pd=0.21 ps=32.58 $ as MX0PE
 XMY3P Y6 Y1 y3p VDD sky130_fd_pr__pfet_01v8 w=9.2 l=0.15 ad=2.668 as=0.966 pd=18.98 ps=0.21 $ as MX0P
@@ -345,6 +366,7 @@ XMY3C2P VDD Y6 VDD VDD sky130_fd_pr__pfet_01v8 w=3.12 l=0.15 ad=0.9048 as=0.9048
 XMY3J2N Y6 VSS Y6 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ load unit junction
 XMY3J2P Y6 VDD Y6 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ load unit junction
 XMY3R Y6 RSTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as MX1R
+CwY6 Y6 VSS 4f
 * stage 4
 XMY4PE y4p yhead VDD VDD sky130_fd_pr__pfet_01v8_hvt w=16 l=0.18 ad=1.68 as=4.64 pd=0.21 ps=32.58 $ as MX0PE
 XMY4P Y2 Y6 y4p VDD sky130_fd_pr__pfet_01v8 w=9.2 l=0.15 ad=2.668 as=0.966 pd=18.98 ps=0.21 $ as MX0P
@@ -363,6 +385,7 @@ XMY4C2P VDD Y2 VDD VDD sky130_fd_pr__pfet_01v8 w=3.12 l=0.15 ad=0.9048 as=0.9048
 XMY4J2N Y2 VSS Y2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ load unit junction
 XMY4J2P Y2 VDD Y2 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ load unit junction
 XMY4R Y2 rst VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as MX0R
+CwY2 Y2 VSS 4f
 * stage 5
 XMY5PE y5p yhead VDD VDD sky130_fd_pr__pfet_01v8_hvt w=16 l=0.18 ad=1.68 as=4.64 pd=0.21 ps=32.58 $ as MX0PE
 XMY5P Y7 Y2 y5p VDD sky130_fd_pr__pfet_01v8 w=9.2 l=0.15 ad=2.668 as=0.966 pd=18.98 ps=0.21 $ as MX0P
@@ -381,6 +404,7 @@ XMY5C2P VDD Y7 VDD VDD sky130_fd_pr__pfet_01v8 w=3.12 l=0.15 ad=0.9048 as=0.9048
 XMY5J2N Y7 VSS Y7 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ load unit junction
 XMY5J2P Y7 VDD Y7 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ load unit junction
 XMY5R Y7 RSTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as MX1R
+CwY7 Y7 VSS 4f
 * stage 6
 XMY6PE y6p yhead VDD VDD sky130_fd_pr__pfet_01v8_hvt w=16 l=0.18 ad=1.68 as=4.64 pd=0.21 ps=32.58 $ as MX0PE
 XMY6P Y3 Y7 y6p VDD sky130_fd_pr__pfet_01v8 w=9.2 l=0.15 ad=2.668 as=0.966 pd=18.98 ps=0.21 $ as MX0P
@@ -399,6 +423,7 @@ XMY6C2P VDD Y3 VDD VDD sky130_fd_pr__pfet_01v8 w=3.12 l=0.15 ad=0.9048 as=0.9048
 XMY6J2N Y3 VSS Y3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ load unit junction
 XMY6J2P Y3 VDD Y3 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ load unit junction
 XMY6R Y3 rst VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as MX0R
+CwY3 Y3 VSS 4f
 * stage 7
 XMY7PE y7p yhead VDD VDD sky130_fd_pr__pfet_01v8_hvt w=16 l=0.18 ad=1.68 as=4.64 pd=0.21 ps=32.58 $ as MX0PE
 XMY7P Y8 Y3 y7p VDD sky130_fd_pr__pfet_01v8 w=9.2 l=0.15 ad=2.668 as=0.966 pd=18.98 ps=0.21 $ as MX0P
@@ -417,6 +442,7 @@ XMY7C2P VDD Y8 VDD VDD sky130_fd_pr__pfet_01v8 w=3.12 l=0.15 ad=0.9048 as=0.9048
 XMY7J2N Y8 VSS Y8 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ load unit junction
 XMY7J2P Y8 VDD Y8 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ load unit junction
 XMY7R Y8 RSTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as MX1R
+CwY8 Y8 VSS 4f
 * stage 8
 XMY8PE y8p yhead VDD VDD sky130_fd_pr__pfet_01v8_hvt w=16 l=0.18 ad=1.68 as=4.64 pd=0.21 ps=32.58 $ as MX0PE
 XMY8P Y4 Y8 y8p VDD sky130_fd_pr__pfet_01v8 w=9.2 l=0.15 ad=2.668 as=0.966 pd=18.98 ps=0.21 $ as MX0P
@@ -435,5 +461,6 @@ XMY8C2P VDD Y4 VDD VDD sky130_fd_pr__pfet_01v8 w=3.12 l=0.15 ad=0.9048 as=0.9048
 XMY8J2N Y4 VSS Y4 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ load unit junction
 XMY8J2P Y4 VDD Y4 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ load unit junction
 XMY8R Y4 rst VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as MX0R
+CwY4 Y4 VSS 4f
 
 .ends gro_pair

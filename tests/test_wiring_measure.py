@@ -27,7 +27,7 @@ def netlist(path, nodes_x, nodes_y, enables, extra=""):
     return path
 
 
-ENABLES = {"ENX": 30.0, "ENXB": 30.0, "ENY": 28.0, "ENYB": 28.0}
+ENABLES = {"xhead": 30.0, "xfoot": 30.0, "yhead": 28.0, "yfoot": 28.0}
 
 
 def figures(path):
@@ -35,8 +35,8 @@ def figures(path):
 
 
 def test_spread_and_balance_known_answer(tmp_path):
-    print("one X node 10 % heavier, ENXB 20 % lighter")
-    enables = dict(ENABLES, ENXB=25.0)
+    print("one X node 10 % heavier, xfoot 20 % lighter")
+    enables = dict(ENABLES, xfoot=25.0)
     result = figures(netlist(tmp_path / "pair.spice", [20.0] * 8 + [22.0], [18.0] * 9, enables))
     assert result["node_spread_x_pct"] == pytest.approx(10.0)
     assert result["node_spread_y_pct"] == pytest.approx(0.0)
@@ -62,7 +62,7 @@ def test_worse_ring_picked_in_both_orders(tmp_path, swap):
     assert result["node_spread_pct"] == pytest.approx(8.0)
 
 
-@pytest.mark.parametrize("heavier", ["ENY", "ENYB"])
+@pytest.mark.parametrize("heavier", ["yhead", "yfoot"])
 def test_enable_mismatch_has_no_sign(tmp_path, heavier):
     print(f"{heavier} 10 % heavier than its complement")
     enables = dict(ENABLES, **{heavier: 30.8})
