@@ -36,7 +36,7 @@ def main():
     failures = []
     charges, durations = [], []
     for run, (frames, figures, cpu) in enumerate(outcomes):
-        print(f"run {run}: {cpu:.0f} s of CPU, {figures['analysis_s']:.0f} s in the transient", flush=True)
+        print(f"run {run}: {cpu:.0f} s of CPU, {figures['analysis_s']:.0f} s elapsed in the transient", flush=True)
         print(f"cpu_s_run{run} = {cpu:.1f}")
         charges.append(-figures["idd_charge"])
         window = charge_window_ns(len(frames))

@@ -226,7 +226,7 @@ def run_one(folder, deck):
 
 
 def analysis_seconds(text):
-    """Time of the transient itself, from the 'rusage time' line that follows it in the log."""
+    """Elapsed time of the transient, from the 'rusage time' line that follows it in the log."""
     values = []
     for line in text.splitlines():
         key, _, value = line.partition("=")

@@ -72,7 +72,7 @@ def main():
         matches = verdict(expected, frames, step)
         differ += not matches
         print(f"{name}: {'as specified' if matches else 'DIFFERS'} ({expected}), "
-              f"{cpu:.0f} s of CPU, {figures['analysis_s']:.0f} s in the transient")
+              f"{cpu:.0f} s of CPU, {figures['analysis_s']:.0f} s elapsed in the transient")
         for index, frame in enumerate(frames):
             print(f"  frame {index}: code {frame['code']:+d}, valid {int(frame['valid'])}, "
                   f"ovr {int(frame['ovr'])}, done {int(frame['done'])}, sign {int(frame['sign'])}")

@@ -16,7 +16,7 @@ def main():
     deck = deck_text(intervals, header, netlist, "offset run")
     print(f"running one offset run of {CONVERSIONS} conversions", flush=True)
     (frames, figures, cpu), = run_all([(folder / "run", deck, len(intervals))], 1)
-    print(f"run: {cpu:.0f} s of CPU, {figures['analysis_s']:.0f} s in the transient", flush=True)
+    print(f"run: {cpu:.0f} s of CPU, {figures['analysis_s']:.0f} s elapsed in the transient", flush=True)
     print(f"cpu_s = {cpu:.1f}")
 
     # mean code of the valid conversions
