@@ -22,85 +22,86 @@ pan-vernier is a time-to-digital converter IP for SKY130 at 1.8 V. It turns the 
 
 ## Results
 
-Every figure below comes from the schematic (hand-written netlists with junction areas and estimated wire capacitors), simulated at the corners that each row names: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 125 C). No block was drawn when these were run (the drawn ring pair is under Layout), the model of errors and noise is not built, and the logic has not been through its flow. Rows that are not met, or not measured yet, are listed in `signoff/pending`.
+The converter configuration `signoff/tdc.toml` simulates every block from its schematic: hand-written netlists with junction areas and estimated wire capacitors, the ring pair included, although the drawn pair shows its node wiring to be about five times the schematic's estimate. The ring pair is drawn, and its own configuration `signoff/gro_pair.toml` checks the drawing and simulates its extraction (see Drawn ring pair). The converter does not yet run on the extracted pair, for the reasons given there. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 125 C). Rows that are not met, or not measured yet, are listed in `signoff/pending`.
+
+Every figure in the tables below comes from one clean-clone CI run of this tree (`bash .ci/run`, which calls `signoff run -j 4` on each configuration), recorded under Run time.
 
 | Row | Limit | Figure (worst over the corners run) | Source |
 |---|---|---|---|
 | monotonic_tt | at least 1 code | 9 codes | schematic |
-| linearity_tt | at most 2 LSB | 1.34 LSB | schematic |
+| linearity_tt | at most 2 LSB | 1.08 LSB | schematic |
 | monotonic (tt, ss_cold, ff_hot) | at least 1 code | 5 codes (ss_cold) | schematic |
-| linearity (tt, ss_cold, ff_hot) | at most 2 LSB | 1.40 LSB (ss_cold) | schematic |
-| step (every corner at -40, 27 and 125 C) | 9 to 42 ps | 12.1 ps (ff_hot, -40 C) to 27.5 ps (ss_cold, -40 C), 18.22 ps at tt, 27 C | schematic |
-| supply_current (tt) | at most 800 uA | 673 uA | schematic |
-| offset (tt, 5 mismatch samples) | -2 to +2 LSB | 0.00, -1.25, +0.50, +1.75, +2.00 LSB | schematic |
-| hold_drift (ff_hot) | at most 0.25 LSB | 0.12 LSB | schematic |
-| startup | exactly 1 wavefront | 1 in each ring, tap 0 first | schematic |
+| linearity (tt, ss_cold, ff_hot) | at most 2 LSB | 1.75 LSB (ff_hot) | schematic |
+| step (every corner at -40, 27 and 125 C) | 9 to 42 ps | 11.78 ps (ff_hot, -40 C) to 27.86 ps (ss_cold, -40 C), 18.20 ps at tt, 27 C | schematic |
+| step on the drawn pair alone (`signoff/gro_pair.toml`) | 9 to 42 ps | 15.70 ps (ff_hot) to 29.61 ps (ss_cold), 19.26 ps at tt | extracted |
+| supply_current (tt) | at most 800 uA | 748.3 uA | schematic |
+| offset (tt, 5 mismatch samples) | -2 to +2 LSB | +1.125, -2.000, +0.625, +1.750, +1.750 LSB | schematic |
+| hold_drift (ff_hot) | at most 0.25 LSB | 0.165 LSB | schematic |
+| startup | exactly 1 wavefront | 1 in each ring at every corner | schematic |
 | resolution | at most 8 ps | not measured, the model is not built | |
 | model_agreement | at most 1 LSB rms | not measured, the model is not built | |
 | logic bench, reset test, slack, route | | not measured, not built | |
 
-The project adds rows of its own for the blocks: the SAFF makes no wrong decision at any corner, the edge-order detector's REQY - REQX matches |T| within 0.59 ps (ss_cold) and never gets SIGN wrong, and the enables of the two rings start within 0.01 ps and stop within 0.69 ps (ss_cold) of each other.
+The project adds rows of its own for the blocks.
 
-All of these figures come from one `signoff run -j 4 signoff/tdc.toml` of this tree, which ended `SIGNOFF OPEN` with every failing row listed in `signoff/pending`. The offset of the fifth mismatch sample sits exactly at the limit, so the offset row has no margin yet.
+| Row | Limit | Figure | Source |
+|---|---|---|---|
+| rho (every corner at -40, 27 and 125 C) | within 1,000 ppm | -345 ppm (ff_hot, -40 C) to +477 ppm (ff_hot, 125 C), +122 ppm at tt, 27 C | schematic |
+| rho_mismatch (tt, 8 samples) | sigma at most 1,000 ppm | 2,719 ppm, open | schematic |
+| slip (every corner) | at most 0.1 steps | 0.18 (tt), 0.15 (ss_cold), 0.48 (ff_hot), open | schematic |
+| enable_start_mismatch, enable_stop_mismatch (tt, 8 samples) | sigma at most 0.6 ps | 1.56 ps and 10.10 ps, open | schematic |
+| edge_order_start_first_mismatch, edge_order_stop_first_mismatch (tt, 8 samples) | sigma at most 0.6 ps | 8.55 ps and 8.89 ps, open | schematic |
+| enable_start_skew, enable_stop_skew | within 1 ps | -0.01 ps and 0 ps | schematic |
+| edge_skew, edge_sign | at most 1 ps, no SIGN error | 0.59 ps (ss_cold), none | schematic |
+| saff_decides | no stale decision | none | schematic |
+| startup_first_tap | tap 0 first | tap 0 in each ring at every corner | schematic |
+| stop_before_tap_covered | at least 1 frame | 6 (tt) to 9 frames (ff_hot) | schematic |
+| node_wiring_spread (`signoff/gro_pair.toml`) | at most 10 % | 4.6 % | extracted |
+| enable_wiring_balance (`signoff/gro_pair.toml`) | at most 10 % | 10.56 %, open | extracted |
 
-The twelve intervals of the convert run at tt gave these codes (fitted step 18.21 ps). The fitted step is 27.47 ps at ss_cold and 15.01 ps at ff_hot, and the supply current there is 563 uA and 895 uA.
+The twelve intervals of the convert run at tt gave these codes (fitted step 18.14 ps). The fitted step is 27.85 ps at ss_cold and 14.96 ps at ff_hot, and the supply current there is 604 uA and 947 uA (the specification sets its 800 uA limit at typical only).
 
 | T (ns) | -1.000 | -0.818 | -0.636 | -0.455 | -0.273 | -0.091 | +0.091 | +0.273 | +0.455 | +0.636 | +0.818 | +1.000 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| CODE | -55 | -45 | -35 | -25 | -15 | -5 | +4 | +14 | +24 | +34 | +45 | +56 |
+| CODE | -55 | -45 | -35 | -25 | -15 | -5 | +5 | +15 | +24 | +35 | +45 | +56 |
 
-The ring bench at tt, 27 C also prints tau1 = 164.02 ps, tau2 = 145.79 ps and a ratio error rho of +0.9 ppm. Over the corners and temperatures rho ranges from -0.24 % (ff_hot, -40 C) to +0.31 % (ss_cold, 125 C), above the 0.1 % that the resolution budget allows, so the corner and mismatch work still has to bring it down. The supply current at ff_hot (895 uA) is above the 800 uA that the specification sets at typical.
+The offset is the row with the least margin: the second mismatch sample sits exactly at -2.000 LSB. The codes within each mismatch sample now agree to within one or two LSB, because the rings lose nearly the same phase at every stop, so what is left is a step at zero of each sample's own. Its main parts are the enable skews of the gate driver and the edge-order detector under mismatch (about 10 ps and 9 ps sigma, listed in `signoff/pending`) and the ratio mismatch of the rings.
 
-## Layout
+## Drawn ring pair
 
-The ring pair `gro_pair` is the one block drawn so far. `layout/gro_pair.py` reads each stage's devices from `spice/gro_pair.spice` and draws the pair with klayout.db, so a change of device kind, size or count in the netlist needs no change to the script. `make layout` writes `build/layout/gro_pair.gds` (never committed), and `make plot` draws `doc/gro_pair_layout.png` from it.
+`layout/gro_pair.py` draws the ring pair with klayout.db from `spice/gro_pair.spice`, so a change of device size or count in the netlist needs no change to the script. `make layout` writes `build/layout/gro_pair.gds` and the LVS netlist `build/lvs/gro_pair.spice`, which is the schematic without its estimated wire capacitors. `make plot` draws the picture below. Neither the GDS nor the extraction is committed.
 
 ![Drawn ring pair](doc/gro_pair_layout.png)
 
-Each stage is one column: NMOS in the lower half, PMOS in the upper half, and a tap row at the bottom, in the middle and at the top. Stage k of X stands beside stage k of Y, and the pairs stand in the order 0, 8, 1, 7, 2, 6, 3, 5, 4 along the row, so every ring hop spans one or two pairs and no wire returns over the whole row. A dummy stage closes each end and the reset inverter stands at the left. Every stage is wired identically, and both rings are routed alike:
+Each stage is one column, with NMOS below, PMOS above and tap rows at the bottom, middle and top. Stage k of X stands beside stage k of Y in the order 0, 8, 1, 7, 2, 6, 3, 5, 4, so every ring hop spans one or two stage pairs and no wire returns over the whole row. A dummy stage closes each end. The four devices of a load unit are drawn as four shared rows. The local gate-enable buffers of each ring stand at its own end of the row, X's at the left beside the reset inverter and Y's at the right, one column for the header path and one for the footer path. Ring hops run on metal 3 between the middle taps, and the buffer outputs xhead, xfoot, yhead and yfoot and the resets have their own metal 3 tracks over the stages. ENX, ENXB, ENY, ENYB and VDD run in the band above the row, VCTRL and VSS in the band below.
 
-- The nets of a column run on metal 2 spines at its left. Spines that never overlap share a lane, and the ring node spines lie next to the devices with a free lane between them.
-- The ring hops run on metal 3 between the middle taps, three tracks a ring, the two rings mirrored about the gap between them. The two hops that span one pair (4 to 5 and 8 to 0) are drawn as long as the others.
-- Each enable and the two resets have a metal 3 track over the columns, 1.5 um beyond the gates that they drive, so every enable spine is equally short. VCTRL and VSS run in a band below the row, VDD in a band above.
+The cell is 216.6 um by 87.0 um (18,886 um2). `signoff run signoff/gro_pair.toml` finds no error in Magic's full rules or the kit's KLayout deck, netgen matches the 384 devices and 26 ports, and the planted layout fault (one Y stage drawn with the X load count) is caught by LVS.
 
-The cell is 191.2 um by 60.9 um (11,652 um2). The hop track from stage 4 to stage 5 of ring Y ends 3.6 um beyond the right end of the row, and the one from stage 8 to stage 0 of ring X 0.8 um beyond the left end.
+| Extracted wiring | Capacitance |
+|---|---|
+| ring X nodes | 21.9 to 22.7 fF |
+| ring Y nodes | 21.1 to 22.1 fF |
+| xhead / xfoot | 51.8 / 47.1 fF |
+| yhead / yfoot | 51.0 / 46.1 fF |
+| ENX, ENXB, ENY, ENYB | 8.8 to 9.6 fF |
+| rst / RSTB | 36.8 / 34.1 fF |
+| whole pair | 1,775 fF |
 
-### Extracted wiring
+These come from Magic's capacitance-only extraction. The nodes of a ring lie within 4.6 % of each other (row `node_wiring_spread`, at most 10 %). The header enable of each ring carries 10.0 % (X) and 10.6 % (Y) more wiring than its footer enable, because the header path's last inverter is more than twice as wide; the row `enable_wiring_balance` (at most 10 %) is listed as open.
 
-The wiring below is the capacitance that Magic extracts (capacitance only) on each net of the drawn pair, from `signoff run -j 2 signoff/gro_pair.toml`. The tap p is the port Xp or Yp.
-
-| Tap | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
-|---|---|---|---|---|---|---|---|---|---|
-| X (fF) | 18.1 | 18.0 | 17.6 | 18.4 | 17.7 | 17.6 | 17.7 | 18.4 | 18.4 |
-| Y (fF) | 17.7 | 17.5 | 16.8 | 17.9 | 17.2 | 17.2 | 17.2 | 17.8 | 17.8 |
-
-| Net | ENX | ENXB | ENY | ENYB | rst | RSTB | VCTRL |
-|---|---|---|---|---|---|---|---|
-| Wiring (fF) | 30.4 | 29.3 | 28.3 | 28.5 | 34.8 | 31.6 | 93.2 |
-
-The nodes of a ring lie within 4.5 % (X) and 6.7 % (Y) of each other, and each enable within 3.7 % of its complement. The rows node_wiring_spread and enable_wiring_balance of `signoff/gro_pair.toml` hold both to 10 %. The whole pair carries 1070 fF of wiring. About 13 fF of each node lies in its two stages (spines, drain contacts and load gates), so the node wiring stays well above the 4 fF that the load units were sized for.
-
-### Pair and hold on the extracted rings
-
-| Corner | tau1 (ps) | tau2 (ps) | Step (ps) | rho |
-|---|---|---|---|---|
-| tt | 203.79 | 184.17 | 19.62 | +1.67 % |
-| ss_cold | 313.98 | 284.32 | 29.66 | +1.87 % |
-| ff_hot | 165.57 | 149.44 | 16.13 | +1.54 % |
-
-These come from the pair bench of `signoff/gro_pair.toml` (the extracted pair alone, each tap loaded by a tap buffer's input stage), about 17 s of CPU a corner. The step row (9 to 42 ps) is met at every corner. The ratio error is far outside its 0.1 % budget because the load units were sized against 4 fF of wire, and they must be sized again against this netlist.
-
-The hold bench of `signoff/tdc.toml` at ff_hot, with this extracted pair and the tap buffer's schematic, gives a drift of 0.147 LSB across the 20 ns gated-off interval (limit 0.25 LSB), in about 150 s of CPU.
+On the extracted pair alone (`pair` bench of `signoff/gro_pair.toml`) the step is 19.26 ps at tt, 29.61 ps at ss_cold and 15.70 ps at ff_hot, inside the 9 to 42 ps of the step row. The ratio error there is about +3 %, against -345 to +656 ppm on the schematic, because each node carries five times the 4 fF of wire that the load units were sized for. Load units widened by 1.63 times centre the ratio at tt but give a 47 ps step at ss_cold (`doc/failures/ring_ratio_extracted_step.md`), the slip of one stop and restart reads 1.09 steps at tt on the extracted pair against 0.18 on the schematic, and whole converter runs at tt on extracted pairs gave wrong codes for a reason not yet found (the first-landing rings gave fit errors of 50.7 and 56.2 LSB with their own and with wider load units, and the present rings with the redesigned drivers of `doc/failures/enable_path_mismatch.md` gave invalid frames). The present rings with the present drivers have not been run extracted in the converter. The stages must therefore be resized against the drawn wiring before the converter runs on the extraction; until then `signoff/tdc.toml` keeps the schematic, and the item is listed in `signoff/pending`.
 
 ## Getting started
 
 The project needs ngspice 45 with d_cosim, Verilator, Icarus Verilog, Python 3 with numpy, scipy, matplotlib and pytest, and the sign-off command `signoff`, with the SKY130 PDK under `$PDK_ROOT`. Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off; `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
 
-Convert the twelve test intervals once at typical and print their codes (about 20 minutes, two ngspice runs at a time):
+Convert the twelve test intervals once at typical and print their codes (about 5 minutes: four ngspice runs of about 200 s of CPU each, two at a time):
 
 ```
 make convert
 ```
+
+It echoes each run's progress, prints the codes as a table with the fitted step, and exits 0 when every measured frame reads VALID high. `signoff sim` exits non-zero there while the model_agreement row has no figure; the job prints that output as it is and says so.
 
 Build everything and run every test, then `signoff run` on each configuration in `signoff/`:
 
@@ -108,7 +109,14 @@ Build everything and run every test, then `signoff run` on each configuration in
 make test
 ```
 
-`bash .ci/run` does the same on a fresh machine after installing the packages.
+`bash .ci/run` does the same on a fresh machine after installing the packages. Other targets run sweeps that are too long for CI, and their results are recorded below:
+
+| Target | What it runs |
+|---|---|
+| `make errors` | the bad-input cases at tt |
+| `make crossed` | the shortest bench of each block at the crossed corners |
+| `make rings-compare` | the light ring bench against the one with the 81 SAFFs, at tt and ff_hot |
+| `make layout`, `make plot` | the drawn pair and its picture |
 
 ## Pins
 
@@ -128,41 +136,82 @@ VCTRL is held at 0 V. The MOS load capacitors then turn on as early in the swing
 
 ## Timing
 
-Each CLK period is one frame. The falling edge of CLK starts a clear pulse of about 0.3 ns in the edge-order detector, and the gate driver arms both rings 0.9 ns after CLK falls. The first of START and STOP then starts the slow ring X, the second starts the fast ring Y, and both rings stop together about ten Y taps after Y started. The window from ENY rising to ENY falling is 1.52 ns at tt, 2.30 ns at ss_cold and 1.19 ns at ff_hot (`driver` bench, `window_ns`). The rising edge of CLK reads the matrix, the lap counters, SIGN and DONE, which are static by then, and the code of that frame appears on CODE, VALID and OVR after the decoder's clock-to-output delay.
+Each CLK period is one frame. The falling edge of CLK starts a clear pulse in the edge-order detector, which ends 0.49 ns after CLK falls at tt, and the gate driver arms both rings 0.91 ns after CLK falls. The first of START and STOP then starts the slow ring X, the second starts the fast ring Y, and both rings stop together about ten Y taps after Y started.
+
+| Corner | Clear ends (ns after CLK falls) | Armed (ns after CLK falls) | Window, ENY rising to falling (ns) |
+|---|---|---|---|
+| tt | 0.49 | 0.91 | 1.50 |
+| ss_cold | 0.77 | 1.47 | 2.32 |
+| ff_hot | 0.37 | 0.67 | 1.16 |
+
+These come from the `edge` bench (`clear_ns`) and the `driver` bench (`armed_ns`, `window_ns`) of the CI run. The rising edge of CLK reads the matrix, the lap counters, SIGN and DONE, which are static by then, and the code of that frame appears on CODE, VALID and OVR after the decoder's clock-to-output delay.
 
 Both edges must arrive at least 1.5 ns after CLK falls, and the later edge at least 4.5 ns before CLK rises. The first frame after RSTB only primes the decoder and reads VALID low.
 
 ## Bad input
 
-`make errors` runs each case below from reset as one priming frame, the frame under test and two normal frames (T = +0.5 ns), and checks the response that the design gives.
+`make errors` runs each case below from reset as one priming frame, the frame under test and two normal frames (T = +0.5 ns), and checks the response that the design gives. The step that the extra_start case is judged against comes from the last normal frame of every case (17.86 ps in the run below). The command prints `cases_differ` and exits non-zero when any case differs.
 
 | Case | Frame under test | Response required | Codes of the four frames (VALID) | Result |
 |---|---|---|---|---|
 | missing_stop | START only | VALID low for this frame and the next | 0 (0), 0 (0), 0 (0), +27 (1) | as required |
 | late_stop | START at 2.5 ns, STOP 2 ns before CLK rises | rings forced off, VALID low for this frame and the next | 0 (0), 0 (0), 0 (0), +28 (1) | as required |
 | start_in_clear | START 0.2 ns after CLK falls, STOP at 2.5 ns | START ignored, so an edge is missing | 0 (0), 0 (0), 0 (0), +27 (1) | as required |
-| coincident | START and STOP together | code near zero, within 2 LSB | 0 (0), -1 (1), +26 (1), +28 (1) | as required |
+| coincident | START and STOP together | code near zero, within 2 LSB | 0 (0), 0 (1), +27 (1), +28 (1) | as required |
 | extra_start | START at 2.5 and again at 2.9 ns, STOP at 3.5 ns | the second START ignored, T = 1.0 ns | 0 (0), +55 (1), +27 (1), +28 (1) | as required |
-| over_range | T = +3.0 ns | CODE +127 with OVR | 0 (0), +127 (1, OVR), +26 (1), +28 (1) | as required |
+| over_range | T = +3.0 ns | CODE +127 with OVR | 0 (0), +127 (1, OVR), +27 (1), +28 (1) | as required |
 
-These come from one run of `make errors` at tt on the schematic (six ngspice runs side by side, 620 to 770 s of CPU each). Every frame after a bad one converted again without RSTB.
+These come from one run of `make errors` at tt on the schematic of this tree (six ngspice runs side by side, 168 to 216 s of CPU each). Every frame after a bad one converted again without RSTB.
 
 A gap of many frames without edges at the fast corner can let a held ring node leak past its tap buffer's threshold and leave one lap counter a lap ahead until RSTB. The design does not recover from this by itself yet, so RSTB must be applied after such a gap (listed as open in `signoff/pending`).
 
+## Crossed corners
+
+`make crossed` runs the shortest bench of each block (saff, edge, driver, the light rings bench, slip and startup) on the schematic at eight corners that the specification's ranges allow beyond the three locked ones. The corners are kept in `sweeps/crossed.toml`.
+
+| Corner | Process, supply, temperature, passives |
+|---|---|
+| ss_hot | ss, 1.62 V, 125 C, res and cap high |
+| ss_cold_hv | ss, 1.98 V, -40 C, res and cap high |
+| ff_hot_lv | ff, 1.62 V, 125 C, res and cap low |
+| ff_cold_hv | ff, 1.98 V, -40 C, res and cap low |
+| ss_rc_low | ss, 1.62 V, -40 C, res and cap low |
+| ff_rc_high | ff, 1.98 V, 125 C, res and cap high |
+| sf, fs | skewed process, 1.8 V, 27 C |
+
+One run of it on this tree gave:
+
+| Row | Figure over the eight corners | Result |
+|---|---|---|
+| saff_decides | 0 stale decisions at every corner; resolution 158 ps (ff_cold_hv) to 686 ps (ss_rc_low) | met |
+| edge_skew, edge_sign | 0.29 to 0.75 ps (sf), no SIGN error | met |
+| enable_start_skew, enable_stop_skew | -0.01 to 0 ps | met |
+| step (each corner at -40, 27 and 125 C) | 11.78 ps (ff_cold_hv, -40 C) to 27.86 ps | met |
+| rho | -345 to +656 ppm (ff_hot_lv, 125 C) | met |
+| startup, startup_first_tap | one wavefront in each ring, tap 0 first, at every corner | met |
+| slip | 0.08 (ss_hot) to 0.52 steps (ff_cold_hv), seven of eight corners above 0.1 | missed, as at the locked corners |
+
+Nothing stopped working at a crossed corner. The slip grows with speed as it does at ff_hot, and stays listed in `signoff/pending`; the command exits non-zero while it is missed. The passives corners change nothing here, because these blocks hold no kit resistor or capacitor.
+
+## Light ring bench
+
+The rings bench loads each tap buffer with a kit-MOS gate load and a wire capacitor equal to its matrix line in place of the 81 SAFFs. The deck with the matrix is kept as `benches/rings_matrix.sp`, and `make rings-compare` runs both. On this ring schematic the two gave rho = +121.54 and +121.60 ppm at tt, 27 C and +476.75 and +476.76 ppm at ff_hot, 125 C (within 50 ppm), with the light deck at about 20 s of CPU a run against about 100 s.
+
 ## Run time
 
-Every ngspice run of the whole converter spends about 250 s of CPU expanding the subcircuits of the PDK's transistor models, and about 200 s more in the transient of four frames. The convert bench therefore runs its twelve intervals as four runs of one priming frame and three intervals, side by side, and the offset bench runs its eight conversions as two runs of four.
+The whole clean-clone CI of this tree (`bash .ci/run` with an empty HOME and CI=true, in a fresh clone) passed in 28 minutes 19 seconds of wall time on 8 cores and used 117 minutes of CPU (6,943 s user and 91 s system, from `/usr/bin/time` around the run). The CPU total fits the 120 minutes that CI allows on a two-core machine. `signoff run -j 4` runs at most eight ngspice processes at once, because every converter run takes about 2.3 GB of memory.
 
-| Run | ngspice runs | CPU of each run |
-|---|---|---|
-| convert, one corner | 4 runs of 4 frames, 2 at a time | 510 to 660 s (ss_cold the longest) |
-| offset, one mismatch sample | 2 runs of 5 frames, side by side | 780 to 850 s |
-| errors (`make errors`) | 6 runs of 4 frames, side by side | 620 to 770 s |
-| rings, one corner and temperature | 1 run, 8.5 ns with the matrix loaded | about 435 s |
-| hold (ff_hot) | 1 run of several stop phases | about 400 s |
-| startup, saff, edge, driver | 1 run each | 20 to 85 s |
+A parse and operating point of a whole converter deck take about 11 s of CPU; the rest is the transient. Every transient uses ngspice's KLU solver, which halved it against the default sparse solver with the same codes within one LSB (`doc/failures/transient_cost.md`). Each converter run prints its CPU time and the elapsed time of its transient.
 
-The whole `signoff run -j 4` took 56 minutes of wall time on 8 cores, with at most eight ngspice runs at once. Every converter run takes about 2 GB of memory, so running more at once on a 24 GB machine ends in the kernel's out-of-memory killer. The whole run needs about 250 minutes of CPU, so on a machine with two cores it would not finish within two hours.
+| Run | ngspice runs | CPU of each run | Measured in |
+|---|---|---|---|
+| convert, one corner | 4 runs of 4 frames, 2 at a time | 166 to 205 s | the CI run |
+| offset, one mismatch sample | 1 run of 9 frames | 346 to 398 s | the CI run |
+| errors (`make errors`, not in CI) | 6 runs of 4 frames, side by side | 168 to 216 s | the recorded `make errors` run |
+| rings (light), one corner and temperature | 1 run | about 21 s (187 s for nine) | a `signoff sim` run while designing |
+| hold (ff_hot) | 1 run of several stop phases | 292 s | a `signoff sim` run while designing |
+| slip, one corner | 1 run of eight frames | 72 to 98 s | `signoff sim` runs while designing |
+| startup, saff, edge, driver, one corner | 1 run each | 12 to 21 s | `signoff sim` runs while designing |
 
 ## Files
 
@@ -172,6 +221,8 @@ The whole `signoff run -j 4` took 56 minutes of wall time on 8 cores, with at mo
 | `rtl/` | lap counters, decoder and the d_cosim wrapper in SystemVerilog |
 | `benches/` | ngspice testbenches, the converter benches in Python and their measurement code |
 | `model/` | the reference decode written from the equations of the converter |
-| `signoff/` | the sign-off configuration, the locked limits and the list of open items |
-| `tests/` | pytest suites, logic testbenches and test inputs |
+| `layout/` | the klayout.db script that draws the ring pair, and the script of its picture |
+| `signoff/` | the sign-off configurations of the converter and of the drawn pair, the locked limits and the list of open items |
+| `sweeps/` | the crossed corners, for `make crossed` |
+| `tests/` | pytest suites, logic testbenches, test inputs and the planted faults |
 | `doc/` | the design review table and one note per design failure met so far |

@@ -2,7 +2,7 @@
 
 ## What failed
 
-Eight fixed-seed mismatch samples of the gate driver bench at tt spread ENX - ENY at the stop by 10.2 ps sigma (-17.2 to +12.4 ps) and at the start by 1.8 ps sigma, against 0.6 ps for each. The edge-order detector spread REQY - REQX - |T| at |T| = 0.5 ns by 8.5 ps sigma with START first and 8.9 ps with STOP first. Each of these enters every code as a step at zero.
+Eight fixed-seed mismatch samples of the gate driver bench at tt spread ENX - ENY at the stop by 10.1 ps sigma and at the start by 1.6 ps sigma, against 0.6 ps for each. The edge-order detector spread REQY - REQX - |T| at |T| = 0.5 ns by 8.5 ps sigma with START first and 8.9 ps with STOP first. Each of these enters every code as a step at zero.
 
 ## Cause
 
