@@ -95,7 +95,7 @@ On the extracted pair alone (`pair` bench of `signoff/gro_pair.toml`) the step i
 
 The project needs ngspice 45 with d_cosim, Verilator, Icarus Verilog, Python 3 with numpy, scipy, matplotlib and pytest, and the sign-off command `signoff`, with the SKY130 PDK under `$PDK_ROOT`. Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off; `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
 
-Convert the twelve test intervals once at typical and print their codes (about 5 minutes: four ngspice runs of about 200 s of CPU each, two at a time):
+Convert the twelve test intervals once at typical and print their codes (four ngspice runs of about 200 s of CPU each, two at a time, so about 7 minutes):
 
 ```
 make convert
