@@ -195,7 +195,16 @@ Nothing stopped working at a crossed corner. The slip grows with speed as it doe
 
 ## Light ring bench
 
-The rings bench loads each tap buffer with a kit-MOS gate load and a wire capacitor equal to its matrix line in place of the 81 SAFFs. The deck with the matrix is kept as `benches/rings_matrix.sp`, and `make rings-compare` runs both. On this ring schematic the two gave rho = +121.54 and +121.60 ppm at tt, 27 C and +476.75 and +476.76 ppm at ff_hot, 125 C (within 50 ppm), with the light deck at about 20 s of CPU a run against about 100 s.
+The rings bench loads each tap buffer with a kit-MOS gate load and a wire capacitor equal to its matrix line in place of the 81 SAFFs. The deck with the matrix is kept as `benches/rings_matrix.sp`, and `make rings-compare` runs both. One run of it on this tree gave:
+
+| Corner | rho, light bench (ppm) | rho, with the matrix (ppm) |
+|---|---|---|
+| tt, 27 C | +121.54 | +121.60 |
+| tt, 125 C | +362.91 | +362.93 |
+| ff_hot, 27 C | +93.24 | +93.40 |
+| ff_hot, 125 C | +476.75 | +476.76 |
+
+The two agree within 0.2 ppm, well inside the 50 ppm that lets the light bench stand in for the matrix. The eight runs took 13.7 minutes of CPU in all, most of it in the four with the matrix.
 
 ## Run time
 
