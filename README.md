@@ -204,7 +204,7 @@ The rings bench loads each tap buffer with a kit-MOS gate load and a wire capaci
 | ff_hot, 27 C | +93.24 | +93.40 |
 | ff_hot, 125 C | +476.75 | +476.76 |
 
-The two agree within 0.2 ppm, well inside the 50 ppm that lets the light bench stand in for the matrix. The eight runs took 13.7 minutes of CPU in all, most of it in the four with the matrix.
+The two agree within 0.2 ppm, well inside the 50 ppm that lets the light bench stand in for the matrix. The eight runs took 13.7 minutes of CPU in all.
 
 ## Run time
 
