@@ -89,7 +89,7 @@ The cell is 216.6 um by 87.0 um (18,886 um2). `signoff run signoff/gro_pair.toml
 
 These come from Magic's capacitance-only extraction. The nodes of a ring lie within 4.6 % of each other (row `node_wiring_spread`, at most 10 %). The header enable of each ring carries 10.0 % (X) and 10.6 % (Y) more wiring than its footer enable, because the header path's last inverter is more than twice as wide; the row `enable_wiring_balance` (at most 10 %) is listed as open.
 
-On the extracted pair alone (`pair` bench of `signoff/gro_pair.toml`) the step is 19.26 ps at tt, 29.61 ps at ss_cold and 15.70 ps at ff_hot, inside the 9 to 42 ps of the step row. The ratio error there is about +3 %, against -345 to +656 ppm on the schematic, because each node carries five times the 4 fF of wire that the load units were sized for. Load units widened by 1.63 times centre the ratio at tt but give a 47 ps step at ss_cold (`doc/failures/ring_ratio_extracted_step.md`), the slip of one stop and restart reads 1.09 steps at tt on the extracted pair against 0.18 on the schematic, and whole converter runs at tt on extracted pairs gave wrong codes for a reason not yet found (the first-landing rings gave fit errors of 50.7 and 56.2 LSB with their own and with wider load units, and the present rings with the redesigned drivers of `doc/failures/enable_path_mismatch.md` gave invalid frames). The present rings with the present drivers have not been run extracted in the converter. The stages must therefore be resized against the drawn wiring before the converter runs on the extraction; until then `signoff/tdc.toml` keeps the schematic, and the item is listed in `signoff/pending`.
+On the extracted pair alone (`pair` bench of `signoff/gro_pair.toml`) the step is 19.26 ps at tt, 29.61 ps at ss_cold and 15.70 ps at ff_hot, inside the 9 to 42 ps of the step row. The ratio error there is about +3 %, against -345 to +656 ppm on the schematic, because each node carries five times the 4 fF of wire that the load units were sized for. Load units widened by 1.63 times centre the ratio at tt but give a 47 ps step at ss_cold (`doc/failures/ring_ratio_extracted_step.md`), the slip of one stop and restart reads 1.09 steps at tt on the extracted pair against 0.18 on the schematic, and whole converter runs at tt on extracted pairs gave wrong codes for a reason not yet found (the first-landing rings gave fit errors of 50.7 and 56.2 LSB with their own and with wider load units, and the present rings with the redesigned drivers of `doc/failures/enable_path_mismatch.md` gave invalid frames). The present rings with the present drivers have not been run extracted in the converter. A two-frame probe of the first-landing rings, extracted, showed node Y7 stopped just after it crossed mid-rail, while its Schmitt tap buffer did not switch within that frame, so that matrix row and its lap counter kept the previous frame's values; whether this alone explains the codes is not yet shown. The stages must therefore be resized against the drawn wiring before the converter runs on the extraction; until then `signoff/tdc.toml` keeps the schematic, and the item is listed in `signoff/pending`.
 
 ## Getting started
 
