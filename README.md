@@ -65,7 +65,7 @@ The twelve intervals of the convert run at tt gave these codes (fitted step 18.1
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | CODE | -55 | -45 | -35 | -25 | -15 | -5 | +5 | +15 | +24 | +35 | +45 | +56 |
 
-The offset is the row with the least margin: the second mismatch sample sits exactly at -2.000 LSB. The eight codes of each mismatch sample now span three or four adjacent values (0 to +3 in the first sample, where the first landing's rings gave -2 to +4 on the same draw), because the rings lose nearly the same phase at every stop. What is left is a step at zero of each sample's own. Its main parts are the enable skews of the gate driver and the edge-order detector under mismatch (about 10 ps and 9 ps sigma, listed in `signoff/pending`) and the ratio mismatch of the rings.
+The offset is the row with the least margin: the second mismatch sample sits exactly at -2.000 LSB. The eight codes of each mismatch sample now span three or four adjacent values (0 to +3 in the first sample, where the first landing's rings gave -2 to +4 in their first sample), because the rings lose nearly the same phase at every stop. What is left is a step at zero of each sample's own. Its main parts are the enable skews of the gate driver and the edge-order detector under mismatch (about 10 ps and 9 ps sigma, listed in `signoff/pending`) and the ratio mismatch of the rings.
 
 ## Drawn ring pair
 
