@@ -208,7 +208,7 @@ The two agree within 0.2 ppm, well inside the 50 ppm that lets the light bench s
 
 ## Run time
 
-The whole clean-clone CI of this tree (`bash .ci/run` with an empty HOME and CI=true, in a fresh clone) passed in 28 minutes 19 seconds of wall time on 8 cores and used 117 minutes of CPU (6,943 s user and 91 s system, from `/usr/bin/time` around the run). The CPU total fits the 120 minutes that CI allows on a two-core machine. `signoff run -j 4` runs at most eight ngspice processes at once, because every converter run takes about 2.3 GB of memory.
+The whole clean-clone CI of this tree (`bash .ci/run` with an empty HOME and CI=true, in a fresh clone) passed in 28 minutes 11 seconds of wall time on 8 cores and used 121 minutes of CPU (7,185 s user and 92 s system, from `/usr/bin/time` around the run). On a two-core machine that is about 61 minutes of work, within the 120 minutes that CI allows. `signoff run -j 4` runs at most eight ngspice processes at once, because every converter run takes about 2.3 GB of memory.
 
 A parse and operating point of a whole converter deck take about 11 s of CPU; the rest is the transient. Every transient uses ngspice's KLU solver, which halved it against the default sparse solver with the same codes within one LSB (`doc/failures/transient_cost.md`). Each converter run prints its CPU time and the elapsed time of its transient.
 
