@@ -64,10 +64,18 @@ meas tran thy_off when v(xrings.yhead)=v(header_ref) rise=1
 * average driver current over one 20 ns frame, ring enables included
 meas tran drive_current avg i(vdrv) from=4n to=24n
 
+* take each ring's start at the later and its stop at the earlier of its footers and headers
+let tsx_on = (tfx_on + thx_on + abs(tfx_on - thx_on))/2
+let tsy_on = (tfy_on + thy_on + abs(tfy_on - thy_on))/2
+let tsx_off = (tfx_off + thx_off - abs(tfx_off - thx_off))/2
+let tsy_off = (tfy_off + thy_off - abs(tfy_off - thy_off))/2
+
 * Round to 1 fs: the X and Y paths are alike and a bare difference can print as -1e-12.
 let window_ns = (ty_off - ty_on)*1e9
-let start_skew_ps = floor(((tx_on - 12.525e-9) - (ty_on - 13.025e-9))*1e15 + 0.5)/1000
-let stop_skew_ps = floor((tx_off - ty_off)*1e15 + 0.5)/1000
+let start_skew_ps = floor(((tsx_on - 12.525e-9) - (tsy_on - 13.025e-9))*1e15 + 0.5)/1000
+let stop_skew_ps = floor((tsx_off - tsy_off)*1e15 + 0.5)/1000
+let start_midrail_skew_ps = floor(((tx_on - 12.525e-9) - (ty_on - 13.025e-9))*1e15 + 0.5)/1000
+let stop_midrail_skew_ps = floor((tx_off - ty_off)*1e15 + 0.5)/1000
 let start_footer_skew_ps = floor(((tfx_on - 12.525e-9) - (tfy_on - 13.025e-9))*1e15 + 0.5)/1000
 let start_header_skew_ps = floor(((thx_on - 12.525e-9) - (thy_on - 13.025e-9))*1e15 + 0.5)/1000
 let stop_footer_skew_ps = floor((tfx_off - tfy_off)*1e15 + 0.5)/1000
@@ -82,6 +90,8 @@ let idd_ua = -drive_current*1e6
 echo "window_ns = $&window_ns"
 echo "start_skew_ps = $&start_skew_ps"
 echo "stop_skew_ps = $&stop_skew_ps"
+echo "start_midrail_skew_ps = $&start_midrail_skew_ps"
+echo "stop_midrail_skew_ps = $&stop_midrail_skew_ps"
 echo "start_footer_skew_ps = $&start_footer_skew_ps"
 echo "start_header_skew_ps = $&start_header_skew_ps"
 echo "stop_footer_skew_ps = $&stop_footer_skew_ps"

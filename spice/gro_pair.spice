@@ -25,32 +25,13 @@ CwENYB ENYB VSS 10f
 * charge with a held output through a weakly on input device, which is the main drift.
 
 * ring X gate enables
-* The header path starts from ENX and the footer path from ENXB, and two cross-coupled pairs pull
-* the paths together, so the headers and footers switch within a few ps of each other at both
-* edges. Fast local edges keep the time that a stage spends half gated short.
-* header path from ENX
-XMXH1P xh1 ENX VDD VDD sky130_fd_pr__pfet_01v8 w=3.7 l=0.15 ad=1.073 as=1.073 pd=7.98 ps=7.98 $ small load on ENX; width balances the header path against the footer path
-XMXH1N xh1 ENX VSS VSS sky130_fd_pr__nfet_01v8 w=1.85 l=0.15 ad=0.5365 as=0.5365 pd=4.28 ps=4.28 $ as MXH1P
-XMXH2P xh2 xh1 VDD VDD sky130_fd_pr__pfet_01v8 w=17.5 l=0.15 ad=5.075 as=5.075 pd=35.58 ps=35.58 $ fan-out of about three into MXH3
-XMXH2N xh2 xh1 VSS VSS sky130_fd_pr__nfet_01v8 w=8.75 l=0.15 ad=2.5375 as=2.5375 pd=18.08 ps=18.08 $ as MXH2P
-XMXH3P xhead xh2 VDD VDD sky130_fd_pr__pfet_01v8 w=52 l=0.15 ad=15.08 as=15.08 pd=104.58 ps=104.58 $ drives the nine header gates, about 280 fF with the wire
-XMXH3N xhead xh2 VSS VSS sky130_fd_pr__nfet_01v8 w=26 l=0.15 ad=7.54 as=7.54 pd=52.58 ps=52.58 $ pulls the headers on, sized so that they turn on with the footers
-* footer path from ENXB
-XMXF1P xf1 ENXB VDD VDD sky130_fd_pr__pfet_01v8 w=2.7 l=0.15 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ as MXH1
-XMXF1N xf1 ENXB VSS VSS sky130_fd_pr__nfet_01v8 w=1.35 l=0.15 ad=0.3915 as=0.3915 pd=3.28 ps=3.28 $ as MXH1
-XMXF2P xf2 xf1 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ fan-out of about three into MXF3
-XMXF2N xf2 xf1 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as MXF2P
-XMXF3P xfoot xf2 VDD VDD sky130_fd_pr__pfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58 $ drives the nine footer gates, about 140 fF with the wire
-XMXF3N xfoot xf2 VSS VSS sky130_fd_pr__nfet_01v8 w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ turns the footers off with the headers
-* cross-coupled pairs
-XMXC1P xf1 xh1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak, pulls the first stages together
-XMXC1N xf1 xh1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as MXC1P
-XMXC2P xh1 xf1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as MXC1P
-XMXC2N xh1 xf1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as MXC1P
-XMXC3P xf2 xh2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak, pulls the second stages together
-XMXC3N xf2 xh2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as MXC3P
-XMXC4P xh2 xf2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as MXC3P
-XMXC4N xh2 xf2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as MXC3P
+* One wide inverter a path keeps the per-ring mismatch behind the shared run and halt nets small.
+* The devices keep the output stage numbers of the old three-stage paths, which the layout script
+* places by name.
+XMXH3P xhead ENX VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ turns the headers off at the stop, about 280 fF with the wire
+XMXH3N xhead ENX VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ turns the headers on at the start, wider than half MXH3P to keep up with the footers
+XMXF3P xfoot ENXB VDD VDD sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ turns the footers on at the start, narrow so that they turn on with the headers
+XMXF3N xfoot ENXB VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ turns the footers off at the stop, about 140 fF with the wire
 Cwxhead xhead VSS 10f $ to the nine headers, about 60 um
 Cwxfoot xfoot VSS 10f $ to the nine footers, about 60 um
 
@@ -264,29 +245,10 @@ XMX8R X4 rst VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd
 CwX4 X4 VSS 4f
 
 * ring Y gate enables
-* header path from ENY
-XMYH1P yh1 ENY VDD VDD sky130_fd_pr__pfet_01v8 w=3.7 l=0.15 ad=1.073 as=1.073 pd=7.98 ps=7.98 $ as MXH1
-XMYH1N yh1 ENY VSS VSS sky130_fd_pr__nfet_01v8 w=1.85 l=0.15 ad=0.5365 as=0.5365 pd=4.28 ps=4.28 $ as MXH1
-XMYH2P yh2 yh1 VDD VDD sky130_fd_pr__pfet_01v8 w=17.5 l=0.15 ad=5.075 as=5.075 pd=35.58 ps=35.58 $ as MXH2
-XMYH2N yh2 yh1 VSS VSS sky130_fd_pr__nfet_01v8 w=8.75 l=0.15 ad=2.5375 as=2.5375 pd=18.08 ps=18.08 $ as MXH2
-XMYH3P yhead yh2 VDD VDD sky130_fd_pr__pfet_01v8 w=52 l=0.15 ad=15.08 as=15.08 pd=104.58 ps=104.58 $ as MXH3
-XMYH3N yhead yh2 VSS VSS sky130_fd_pr__nfet_01v8 w=26 l=0.15 ad=7.54 as=7.54 pd=52.58 ps=52.58 $ as MXH3
-* footer path from ENYB
-XMYF1P yf1 ENYB VDD VDD sky130_fd_pr__pfet_01v8 w=2.7 l=0.15 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ as MXF1
-XMYF1N yf1 ENYB VSS VSS sky130_fd_pr__nfet_01v8 w=1.35 l=0.15 ad=0.3915 as=0.3915 pd=3.28 ps=3.28 $ as MXF1
-XMYF2P yf2 yf1 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as MXF2
-XMYF2N yf2 yf1 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as MXF2
-XMYF3P yfoot yf2 VDD VDD sky130_fd_pr__pfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58 $ as MXF3
-XMYF3N yfoot yf2 VSS VSS sky130_fd_pr__nfet_01v8 w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ as MXF3
-* cross-coupled pairs
-XMYC1P yf1 yh1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as MXC1
-XMYC1N yf1 yh1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as MXC1
-XMYC2P yh1 yf1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as MXC1
-XMYC2N yh1 yf1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as MXC1
-XMYC3P yf2 yh2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as MXC3
-XMYC3N yf2 yh2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as MXC3
-XMYC4P yh2 yf2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as MXC3
-XMYC4N yh2 yf2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as MXC3
+XMYH3P yhead ENY VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ as MXH3P
+XMYH3N yhead ENY VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ as MXH3N
+XMYF3P yfoot ENYB VDD VDD sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ as MXF3P
+XMYF3N yfoot ENYB VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ as MXF3N
 Cwyhead yhead VSS 10f
 Cwyfoot yfoot VSS 10f
 
