@@ -36,7 +36,7 @@ vheader header_ref 0 {header_level}
 .option klu
 .control
 set num_threads=1
-save v(enx) v(enxb) v(eny) v(enyb) v(xrings.xfoot) v(xrings.xhead) v(xrings.yfoot) v(xrings.yhead) v(done) v(xdut.armed) v(xdut.clr) v(footer_ref) v(header_ref) i(vdrv)
+save v(enx) v(enxb) v(eny) v(enyb) v(xrings.xfoot) v(xrings.xhead) v(xrings.yfoot) v(xrings.yhead) v(done) v(xdut.armed) v(xdut.clr) v(footer_ref) v(header_ref) i(vdrv) v(y0) v(y4)
 tran 2p 24n
 
 * edges at mid-rail
@@ -60,6 +60,10 @@ meas tran thx_on when v(xrings.xhead)=v(header_ref) fall=1
 meas tran thy_on when v(xrings.yhead)=v(header_ref) fall=1
 meas tran thx_off when v(xrings.xhead)=v(header_ref) rise=1
 meas tran thy_off when v(xrings.yhead)=v(header_ref) rise=1
+
+* first lap of ring Y, from its reset wavefront, for the window in Y taps
+meas tran ty0 when v(y0)=0.9 rise=1 from=13n
+meas tran ty4 when v(y4)=0.9 rise=1 from=13n
 
 * average driver current over one 20 ns frame, ring enables included
 meas tran drive_current avg i(vdrv) from=4n to=24n
@@ -87,7 +91,9 @@ let armed_ns = (tarmed - 10.025e-9)*1e9
 let clear_ns = (tclr_off - tclr_on)*1e9
 let done_to_stop_ps = (ty_off - tdone)*1e12
 let idd_ua = -drive_current*1e6
+let window_taps = 1 + (tsy_off - ty0)*4/(ty4 - ty0)
 echo "window_ns = $&window_ns"
+echo "window_taps = $&window_taps"
 echo "start_skew_ps = $&start_skew_ps"
 echo "stop_skew_ps = $&stop_skew_ps"
 echo "start_midrail_skew_ps = $&start_midrail_skew_ps"

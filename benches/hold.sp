@@ -1,6 +1,6 @@
 * held ring phase across a long gated-off interval
 
-.param stop=5.4n hold=0.2n
+.param stop=5.4n hold=1n
 
 * supplies and load bias
 vdd vdd 0 {vdd}
@@ -107,54 +107,55 @@ echo "buffer_midrail_mv = $&buffer_midrail_mv"
 
 save vdd enx x0 x1 x2 x3 x4 x5 x6 x7 x8 y0 y1 y2 y3 y4 y5 y6 y7 y8
 
-* Every stop runs twice, held 0.2 ns and 20 ns. The four stops are 35 ps apart, about half an
-* inverter of X at ff, so they catch nodes at different points of their edges.
+* Every stop runs twice, held 1 ns and 21 ns, so the two differ by 20 ns of hold and the short
+* hold outlasts the enable buffers of the drawn pair (about 0.3 ns). The four stops are 45 ps
+* apart, about half an inverter of X at ff, so they catch nodes at different points of their edges.
 alterparam stop=5400p
-alterparam hold=0.2n
+alterparam hold=1n
 reset
-tran 5p 8.900n
+tran 5p 10.200n
 wrdata hold_0_short.txt v(vdd) v(enx) v(x0) v(x1) v(x2) v(x3) v(x4) v(x5) v(x6) v(x7) v(x8) v(y0) v(y1) v(y2) v(y3) v(y4) v(y5) v(y6) v(y7) v(y8)
 destroy all
 alterparam stop=5400p
-alterparam hold=20n
+alterparam hold=21n
 reset
-tran 5p 28.700n
+tran 5p 30.200n
 wrdata hold_0_long.txt v(vdd) v(enx) v(x0) v(x1) v(x2) v(x3) v(x4) v(x5) v(x6) v(x7) v(x8) v(y0) v(y1) v(y2) v(y3) v(y4) v(y5) v(y6) v(y7) v(y8)
 destroy all
-alterparam stop=5435p
-alterparam hold=0.2n
+alterparam stop=5445p
+alterparam hold=1n
 reset
-tran 5p 8.935n
+tran 5p 10.245n
 wrdata hold_1_short.txt v(vdd) v(enx) v(x0) v(x1) v(x2) v(x3) v(x4) v(x5) v(x6) v(x7) v(x8) v(y0) v(y1) v(y2) v(y3) v(y4) v(y5) v(y6) v(y7) v(y8)
 destroy all
-alterparam stop=5435p
-alterparam hold=20n
+alterparam stop=5445p
+alterparam hold=21n
 reset
-tran 5p 28.735n
+tran 5p 30.245n
 wrdata hold_1_long.txt v(vdd) v(enx) v(x0) v(x1) v(x2) v(x3) v(x4) v(x5) v(x6) v(x7) v(x8) v(y0) v(y1) v(y2) v(y3) v(y4) v(y5) v(y6) v(y7) v(y8)
 destroy all
-alterparam stop=5470p
-alterparam hold=0.2n
+alterparam stop=5490p
+alterparam hold=1n
 reset
-tran 5p 8.970n
+tran 5p 10.290n
 wrdata hold_2_short.txt v(vdd) v(enx) v(x0) v(x1) v(x2) v(x3) v(x4) v(x5) v(x6) v(x7) v(x8) v(y0) v(y1) v(y2) v(y3) v(y4) v(y5) v(y6) v(y7) v(y8)
 destroy all
-alterparam stop=5470p
-alterparam hold=20n
+alterparam stop=5490p
+alterparam hold=21n
 reset
-tran 5p 28.770n
+tran 5p 30.290n
 wrdata hold_2_long.txt v(vdd) v(enx) v(x0) v(x1) v(x2) v(x3) v(x4) v(x5) v(x6) v(x7) v(x8) v(y0) v(y1) v(y2) v(y3) v(y4) v(y5) v(y6) v(y7) v(y8)
 destroy all
-alterparam stop=5505p
-alterparam hold=0.2n
+alterparam stop=5535p
+alterparam hold=1n
 reset
-tran 5p 9.005n
+tran 5p 10.335n
 wrdata hold_3_short.txt v(vdd) v(enx) v(x0) v(x1) v(x2) v(x3) v(x4) v(x5) v(x6) v(x7) v(x8) v(y0) v(y1) v(y2) v(y3) v(y4) v(y5) v(y6) v(y7) v(y8)
 destroy all
-alterparam stop=5505p
-alterparam hold=20n
+alterparam stop=5535p
+alterparam hold=21n
 reset
-tran 5p 28.805n
+tran 5p 30.335n
 wrdata hold_3_long.txt v(vdd) v(enx) v(x0) v(x1) v(x2) v(x3) v(x4) v(x5) v(x6) v(x7) v(x8) v(y0) v(y1) v(y2) v(y3) v(y4) v(y5) v(y6) v(y7) v(y8)
 destroy all
 .endc

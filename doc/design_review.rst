@@ -140,3 +140,18 @@ Icarus and a sign-off run from a clean clone.
      - minor
      - Text corrected; the window is stated per corner.
      - The ``driver`` bench prints ``window_ns`` at every corner.
+   * - 25
+     - Whole converter runs with the extracted pair gave wrong codes (fit errors of 50.7 and 56.2 LSB at tt). The drawn node wiring slowed both rings, while the window timer, a chain of slow inverters, kept its time, so the window held about 7.5 Y taps and the ninth matrix row kept the previous frame's pattern.
+     - blocks the function
+     - Loads re-centred for the drawn wiring (two units on X and one on Y, each with metal stubs for its share of wiring) and a window timer of 22 inverting stages, about ten Y taps of the drawn ring at ss_cold.
+     - ``convert`` and ``offset`` benches on the extracted pair; the ``driver`` bench prints the window in Y taps of the rings it drives (row ``window_taps``).
+   * - 26
+     - On the extracted pair the hold bench read 1.26 LSB of drift at ff_hot: its short hold of 0.2 ns ended before the rings' enable buffers had turned the headers off, so the reference run never stopped.
+     - degrades verification
+     - The short hold is 1 ns and the long one 21 ns, so the two differ by the 20 ns of the row.
+     - ``hold`` bench, row ``hold_drift``.
+   * - 27
+     - With about 26 fF of wiring on each drawn node, load units made of devices alone moved the ring ratio by 3,700 ppm between ss_cold and ff_hot.
+     - blocks resolution
+     - Metal 2 stubs in each unit for its share of the wiring, units centred at ss_cold, where the resolution is judged. Open: the ratio still rises by about 2,000 to 2,900 ppm from -40 to 125 C, so it spans -1,067 to +2,228 ppm.
+     - ``rings`` bench on the extracted pair, row ``rho``, listed in the pending file.

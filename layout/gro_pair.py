@@ -44,6 +44,8 @@ STRAP = 320
 STRIP_MARGIN = 200
 FINGER_MAX = 4000
 BUFFER_NMOS_FINGER = 1800
+BUFFER_PMOS_FINGER = 3000
+
 STACK_MAX = 20000
 SPINE = 300
 SPINE_PITCH = 500
@@ -56,6 +58,8 @@ NODE_PITCH = 1500
 NODE_GROUP_GAP = 2400
 NODE_END_GAP = 600
 LANE_GAP = 2000
+# Metal 2 stubs a load unit, for its share of the node wiring
+UNIT_LANES = 3
 
 # Spine order in a stage column, each net sharing the first lane that it fits. The resets and
 # the enables have short spines or none in the half where their neighbour lanes run long, and
@@ -489,7 +493,15 @@ def slot_order(stages, slots, spines, middle, node_offset):
     return best[1], best[2]
 
 
-def build(out_path):
+class NoRoom(Exception):
+    """The enable buffer strips of one half do not fit beside the stage slots."""
+
+    def __init__(self, pmos, short):
+        super().__init__(f"{'PMOS' if pmos else 'NMOS'} half short by {short} nm")
+        self.pmos, self.short = pmos, short
+
+
+def build(out_path, pads):
     ports, devices = read_schematic(SCHEMATIC)
     stages, misc = {}, []
     for dev in devices:
@@ -537,12 +549,12 @@ def build(out_path):
     # Reset inverter, then the header and footer paths of each ring, every one in a column of its own
     parts = {name: sorted(MiscStage(devs, ports).groups(), key=buffer_rank) for name, devs in misc_parts(misc)}
 
-    # Draw the NMOS of the enable buffers as short fingers, so that the NMOS strips of a path
-    # fit beside the NMOS slots of a stage without making the row taller
+    # Draw the enable buffers as short fingers, so that the strips of a path fit beside the
+    # slots of a stage without making the row taller
     for name, groups in parts.items():
         for group in groups:
-            if name != "reset" and not group.pmos:
-                group.finger_max = BUFFER_NMOS_FINGER
+            if name != "reset":
+                group.finger_max = BUFFER_PMOS_FINGER if group.pmos else BUFFER_NMOS_FINGER
 
     # Give each footer inverter as many fingers as its header twin. The drain fingers carry
     # most of an output's own wiring, so the two outputs then differ less.
@@ -603,7 +615,7 @@ def build(out_path):
     # Column heights
     pmos_keys, nmos_keys = slot_order(stages, slots, spines, middle, TAP_HEIGHT // 2 + node_span // 2)
     _, _, pmos_top, nmos_bottom = slot_bottoms(pmos_keys, nmos_keys, slots, 0, middle + TAP_HEIGHT)
-    pmos_area, nmos_area = pmos_top - middle - TAP_HEIGHT, -nmos_bottom
+    pmos_area, nmos_area = pmos_top - middle - TAP_HEIGHT + pads[True], -nmos_bottom + pads[False]
     bottom_tap = TAP_HEIGHT // 2
     nmos_top = TAP_HEIGHT + nmos_area
     middle_tap = nmos_top + TAP_HEIGHT // 2
@@ -643,6 +655,11 @@ def build(out_path):
         side = sides.get(net_name("X", role))
         spans[role] = {"bottom": (-10**9, high), "top": (low, 10**9)}.get(side, (low, high))
     lanes = share_lanes(spines, spans)
+
+    # One metal 2 stub a load unit, in lanes right of the output spine
+    units = {key: unit_count(stage) for key, stage in stages.items()}
+    out_lane = next(index for index, lane in enumerate(lanes) if lane and "out" in lane)
+    lanes[out_lane + 1:out_lane + 1] = [[f"unit{index}"] for index in range(UNIT_LANES * max(units.values()))]
     stage_width, origins, row_end, routes, count = row_plan(lanes)
     row_width = row_end + right_width
     if count != track_count:
@@ -676,7 +693,7 @@ def build(out_path):
                     break
                 top = min(clash) - TAP_HEIGHT // 2
             if top - height < floors[group.pmos]:
-                raise SystemExit("the enable buffer strips do not fit beside the stage slots")
+                raise NoRoom(group.pmos, floors[group.pmos] - top + height)
             tops[group.pmos] = top - height
             return top - height
         return slot
@@ -821,6 +838,7 @@ def build(out_path):
             source, target = placed[(ring, k)], placed[(ring, (k + 1) % 9)]
             spine_to(source, "out", track_y)
             spine_to(target, "in", track_y)
+            unit_stubs(shapes, source, units[(ring, k)], column_top)
             shapes.box("met3", left, track_y - 200, right, track_y + 200)
             x_out, x_in = source.spines["out"], target.spines["in"]
             label(shapes, stages[(ring, k)].output, grid((x_out + x_in) / 2), track_y)
@@ -877,6 +895,25 @@ def share_lanes(spines, spans):
             if lane is not None or not (0 < index < len(lanes) - 1
                                         and lanes[index - 1] and lanes[index + 1]
                                         and apart(lanes[index - 1], lanes[index + 1]))]
+
+
+def unit_count(stage):
+    """Load units of a stage, one for each NMOS gate capacitor."""
+    return sum(1 for dev in stage.devices if re.fullmatch(r"XM[XY]\dC\d+N", dev.name))
+
+
+def unit_stubs(shapes, column, count, column_top):
+    """Give each load unit its share of the node's wiring: metal 2 stubs the height of the
+    column beside the output spine, joined to it at the spine's lower end."""
+    if not count:
+        return
+    x_out = column.spines["out"]
+    bottom = min(column.vias["out"]) - 200
+    right = column.spines[f"unit{UNIT_LANES * count - 1}"]
+    shapes.box("met2", x_out - SPINE // 2, bottom, right + SPINE // 2, bottom + SPINE)
+    for index in range(UNIT_LANES * count):
+        x = column.spines[f"unit{index}"]
+        shapes.box("met2", x - SPINE // 2, TAP_HEIGHT, x + SPINE // 2, column_top - TAP_HEIGHT)
 
 
 def net_name(ring, role):
@@ -996,4 +1033,14 @@ def write(shapes, out_path):
 if __name__ == "__main__":
     if len(sys.argv) != 2:
         raise SystemExit("usage: gro_pair.py OUT.gds")
-    build(sys.argv[1])
+
+    # Make the row taller, outside the stage slots, until the enable buffers fit
+    pads = {True: 0, False: 0}
+    while True:
+        try:
+            build(sys.argv[1], pads)
+            break
+        except NoRoom as short:
+            if sum(pads.values()) > 100000:
+                raise SystemExit(f"the enable buffer strips do not fit: {short}")
+            pads[short.pmos] += grid(short.short + 100)
