@@ -63,7 +63,8 @@ XMN36 k2 clrb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd
 
 * decide which edge came first, cross-coupled NAND pair
 * gs falls when START wins and gp when STOP wins. Both are high after the clear. The arbiter sets
-* only SIGN, so it stays out of the timing path.
+* only SIGN, so it stays out of the timing path. A small extra load on gp settles exactly coincident
+* edges as START first within 1 ns at ss_cold, where the balanced pair stayed metastable for 1.5 ns.
 XMP50 gs qsa VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum, the arbiter only sets SIGN
 XMP51 gs gp VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as XMP50
 XMN50 gs qsa a1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as XMP50
@@ -135,7 +136,21 @@ XMP77 y8 qp VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 XMP78 REQY reqyb VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as XMP68
 XMN78 REQY reqyb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMN68
 
+* precharge the middle node of every stack during the clear
+* A middle node left floating takes its charge from reqyb when the first record opens the top device,
+* and reqyb then recovers for about a nanosecond, so REQY - REQX would depend on |T| and on the frame
+* before. Nodes held low by an always-on device get an off dummy instead.
+XMP80 x1 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ off dummy, copies the precharge load of REQY
+XMP81 x2 clrb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, a few fF within the clear
+XMP82 x3 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as XMP80
+XMP83 x4 clrb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as XMP81
+XMP84 y1 clrb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as XMP81
+XMP85 y2 clrb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as XMP81
+XMP86 y3 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as XMP80
+XMP87 y4 clrb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as XMP81
+
 * latch SIGN while DONE is high, clear it with clr
+* m follows gp (low when STOP came first) while DONE is low, and holds through the loop while DONE is high.
 XMN90 m doneb selb VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static latch
 XMP90 m dn selb VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as XMN90
 XMN91 m dn fb VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as XMN90

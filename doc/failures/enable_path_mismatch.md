@@ -14,7 +14,7 @@ A driver that stops each ring at its last stage (a strong shared halt net pulls 
 
 They are not in this tree because of the supply current. The two blocks drew 143 and 89 uA on their block benches against 85 and 22 uA before, and with the ring pair's local gate-enable buffers the whole converter read 869.5 uA at tt (convert bench on the schematic, limit 800 uA). The detector also read about 14 ps of REQY - REQX at exactly coincident edges, where the multiplexers give 0 ps, and its symmetric arbiter needed a 0.5 fF tie-break capacitor to settle SIGN in time at ss_cold. A cheaper detector (81 uA) missed 0.6 ps and the edge_skew row at ss_cold.
 
-The mismatch rows therefore stay open with the first-landing driver and detector. Meeting them needs the matching of the redesign at about the present current, for example by sharing the stop as the redesign does while keeping the input stages small, or by saving current elsewhere in the converter.
+The mismatch rows therefore stay open with the first-landing driver and detector. Meeting them needs the matching of the redesign at about the present current, for example by sharing the stop as the redesign does while keeping the input stages small, or by saving current elsewhere in the converter. The detector has since been redesigned at 36.6 uA and meets its two rows (see the note on the edge-order detector spread under mismatch).
 
 ## Run that showed it
 

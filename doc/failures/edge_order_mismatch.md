@@ -1,0 +1,51 @@
+# Edge-order detector spread under mismatch
+
+## What failed
+
+With the first-landing detector, eight fixed-seed mismatch samples at tt spread REQY - REQX - |T| at |T| = 0.5 ns by 8.55 ps sigma with START first and 8.89 ps with STOP first, against 0.6 ps. The detector drew 21.6 uA on the edge bench.
+
+## Cause
+
+Every stage between a pin and REQX or REQY lay in only one of the two paths, so its mismatch went straight into the interval. There were about fifteen such stages in each path (input buffers, flip-flop, the eight-stage delay that waits for the select, the transmission gate and two output inverters), most of them near minimum size with slow edges.
+
+## Fix
+
+The detector in the tree has no select path. Each pin clocks its own flip-flop directly, a wide inverter turns the record into a fast rising edge (qs, qp), reqxb is the NOR of the two and reqyb the NAND, and one wide inverter drives each of REQX and REQY. Each path holds four stages, so each can be sized by the kit's Vt coefficients (3.36 mV um for the nfet and 5.86 mV um for the pfet) at a small current. The arbiter now sets only SIGN.
+
+A NOR and a NAND answer the first and the second edge with different devices, which would leave a systematic error that moves with the corner. Both gates are therefore built from the same nfet stacks of two. The record sits at the top of one stack and at the bottom of the other, an always-on nfet stands in for the other record in the NOR, and off dummies copy the branches of the other gate. The first edge of REQX then meets the devices and node states that the second edge of REQY meets. One minimum MOS load on REQX centres the remaining error of about 0.35 ps over the three corners.
+
+A sensitivity run shifted the Vt of each device by 10 mV in turn. It showed that a Vt error moves each stage mostly through the slope of its input, and that the inverter after each record and the output inverters took the largest shares. These were widened until the predicted sigma was near 0.3 ps.
+
+## Problems met on the way
+
+| Problem | Cause | Fix |
+|---|---|---|
+| REQX and REQY stayed high from the second frame on | the 16 um qs inverter switched only above 1.1 V, and the 1.68 um reset pfet brought qbs to 0.95 V within the clear | reset pfet 3 um, qs nfet 1 um |
+| error of -1.8 ps at T = -1 ns at ss_cold | ys was still precharging 0.73 ns after the clear when STOP came 1.5 ns after CLK fell, so the record pull-down was weak | precharge pfets of 2 um, series record device of 4 um |
+| SIGN wrong at coincident edges at ss_cold | the balanced arbiter stayed metastable for 1.5 ns | minimum MOS load on gp as a tie-break |
+| error from -0.3 to +1.9 ps that grew with \|T\| at ss_cold | the gate pull-ups of 0.84 um recovered slowly after the first record disturbed reqyb | gate pfets of 2 um |
+| first frame 0.85 ps off the others, and a bump at \|T\| = 50 ps | the middle node of a stack floated until the first record connected it to reqyb, and took its charge from there | middle nodes precharged during the clear |
+
+## Design points
+
+Figures are from the edge bench at tt with 8 samples where a sigma is given. Points marked scratch were run on a shortened copy of the bench deck (four to six frames, the same seeds 1 to 8), and their current is taken over a different frame from that of the bench.
+
+| Design | Sigma, START first | Sigma, STOP first | Current | edge_skew tt, ss_cold, ff_hot |
+|---|---|---|---|---|
+| first landing, delay line and multiplexers | 8.55 ps | 8.89 ps | 21.6 uA | 0.37 ps at tt |
+| NOR and NAND of the records, small devices (scratch) | 0.90 ps | 0.94 ps | 21.3 uA | 2.2 ps at tt (scratch) |
+| as above with wide clock, inverter and output devices (scratch) | 0.31 ps | 0.40 ps | 32.9 uA | 2.2 ps at ss_cold with a SIGN error, 0.51 ps at ff_hot |
+| stronger pull-ups, tie-break and REQX load | 0.49 ps | 0.40 ps | 32.2 uA | 0.83, 0.87 (scratch), 0.67 ps (scratch) |
+| middle nodes precharged (in the tree) | 0.49 ps | 0.40 ps | 36.6 uA | 0.25, 0.67, 0.57 ps |
+
+The design in the tree meets all four rows at 15.0 uA above the first landing, within the 25 uA allowed. It draws 30.9 uA at ss_cold and 50.4 uA at ff_hot.
+
+## Coincident edges
+
+The NOR speeds up and the NAND slows down when both records rise together, so REQY - REQX does not fall to zero with |T|. At tt it reads 19.2 ps at T = 0, 14.9 ps more than |T| at 5 ps, 11.5 ps at 10 ps, 6.1 ps at 20 ps, 2.3 ps at 30 ps and 0.4 ps at 50 ps (25 ps at T = 0 at ss_cold, 16 ps at ff_hot). REQX and REQY still rise once each, and REQY - REQX still rises with |T|. The first-landing multiplexers gave 0 ps at T = 0. Intervals within about 20 ps of zero therefore read about one step away from zero, with the sign that the arbiter settles on. Note that this can move the zero-interval offset of the converter by about one step, while the 9 ps sigma that the first landing added to each sample's offset is gone. The convert and offset benches have not been run with this detector.
+
+A variant that shares the always-on device between the two records in the NOR halved the error at T = 0 (10.6 ps) but left -1.5 ps at |T| = 50 ps and -1.0 ps at 100 ps at tt, because the first record then disturbs reqyb for longer. It is not in the tree.
+
+## Runs that showed it
+
+`signoff sim signoff/tdc.toml edge --corner tt --samples 8` before and after, `signoff sim signoff/tdc.toml edge --corner ss_cold --samples 0` and the same at ff_hot for each design point, and the deck that `signoff sim` wrote for each corner, rerun with ngspice on candidate netlists, including one run per device with its gate offset by 10 mV.
