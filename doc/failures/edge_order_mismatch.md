@@ -46,6 +46,10 @@ The NOR speeds up and the NAND slows down when both records rise together, so RE
 
 A variant that shares the always-on device between the two records in the NOR halved the error at T = 0 (10.6 ps) but left -1.5 ps at |T| = 50 ps and -1.0 ps at 100 ps at tt, because the first record then disturbs reqyb for longer. It is not in the tree.
 
+## Crossed corners
+
+The edge bench at the eight corners of `make crossed` met edge_skew at seven of them (0.20 to 0.67 ps) with no SIGN error. At ss_hot (ss, 1.62 V, 125 C) it read 1.51 ps, at T = -0.05 and +0.05 ns, against the row's 1 ps. This is the tail of the coincident-edge error above, which reaches 50 ps where the edges are slowest. The first landing read 0.29 to 0.75 ps over the eight corners. Faster qs edges (a 24 um inverter pfet) were tried once, and at ss_hot they made REQY - REQX move by up to 3 ps with |T|, so they are not in the tree.
+
 ## Runs that showed it
 
-`signoff sim signoff/tdc.toml edge --corner tt --samples 8` before and after, `signoff sim signoff/tdc.toml edge --corner ss_cold --samples 0` and the same at ff_hot for each design point, and the deck that `signoff sim` wrote for each corner, rerun with ngspice on candidate netlists, including one run per device with its gate offset by 10 mV.
+`signoff sim signoff/tdc.toml edge --corner tt --samples 8` before and after, `signoff sim signoff/tdc.toml edge --corner ss_cold --samples 0` and the same at ff_hot for each design point, `signoff sim sweeps/crossed.toml edge` at each crossed corner, and the deck that `signoff sim` wrote for each corner, rerun with ngspice on candidate netlists, including one run per device with its gate offset by 10 mV.
