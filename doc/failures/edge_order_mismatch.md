@@ -20,11 +20,11 @@ A sensitivity run shifted the Vt of each device by 10 mV in turn. It showed that
 
 | Problem | Cause | Fix |
 |---|---|---|
-| REQX and REQY stayed high from the second frame on | the 16 um qs inverter switched only above 1.1 V, and the 1.68 um reset pfet brought qbs to 0.95 V within the clear | reset pfet 3 um, qs nfet 1 um |
+| REQX and REQY stayed high from the second frame on | the 16 um qs inverter switched only near 1 V, and the 1.68 um reset pfet brought qbs to 0.95 V within the clear | reset pfet 3 um, qs nfet 1 um |
 | error of -1.8 ps at T = -1 ns at ss_cold | ys was still precharging 0.73 ns after the clear when STOP came 1.5 ns after CLK fell, so the record pull-down was weak | precharge pfets of 2 um, series record device of 4 um |
 | SIGN wrong at coincident edges at ss_cold | the balanced arbiter stayed metastable for 1.5 ns | minimum MOS load on gp as a tie-break |
 | error from -0.3 to +1.9 ps that grew with \|T\| at ss_cold | the gate pull-ups of 0.84 um recovered slowly after the first record disturbed reqyb | gate pfets of 2 um |
-| first frame 0.85 ps off the others, and a bump at \|T\| = 50 ps | the middle node of a stack floated until the first record connected it to reqyb, and took its charge from there | middle nodes precharged during the clear |
+| first frame 0.85 ps off the others | the middle node of a stack floated until the first record connected it to reqyb, and took its charge from there | middle nodes precharged during the clear |
 
 ## Design points
 
@@ -42,7 +42,7 @@ The design in the tree meets all four rows at 15.0 uA above the first landing, w
 
 ## Coincident edges
 
-The NOR speeds up and the NAND slows down when both records rise together, so REQY - REQX does not fall to zero with |T|. At tt it reads 19.2 ps at T = 0, 14.9 ps more than |T| at 5 ps, 11.5 ps at 10 ps, 6.1 ps at 20 ps, 2.3 ps at 30 ps and 0.4 ps at 50 ps (25 ps at T = 0 at ss_cold, 16 ps at ff_hot). REQX and REQY still rise once each, and REQY - REQX still rises with |T|. The first-landing multiplexers gave 0 ps at T = 0. Intervals within about 20 ps of zero therefore read about one step away from zero, with the sign that the arbiter settles on. Note that this can move the zero-interval offset of the converter by about one step, while the 9 ps sigma that the first landing added to each sample's offset is gone. The convert and offset benches have not been run with this detector.
+The NOR speeds up and the NAND slows down when both records rise together, so REQY - REQX does not fall to zero with |T|. At tt it reads 19.2 ps at T = 0, 14.9 ps more than |T| at 5 ps, 11.5 ps at 10 ps, 6.1 ps at 20 ps, 2.3 ps at 30 ps and 0.4 ps at 50 ps (25 ps at T = 0 at ss_cold, 16 ps at ff_hot). REQX and REQY still rise once each, and REQY - REQX still rises with |T|. The first-landing multiplexers gave 0 ps at T = 0. Intervals within about 20 ps of zero therefore read about one step away from zero, with the sign that the arbiter settles on. This moves the zero-interval offset of the converter by about one step, while the 9 ps sigma that the first landing added to each sample's offset is gone. The offset bench at tt read +1.125 LSB without mismatch (SIGN low, as the tie-break sets it) and +0.625, +1.625, -1.500, +1.000 and +1.875 LSB on its five mismatch samples, against +1.125, -2.000, +0.625, +1.750 and +1.750 LSB with the first-landing detector. The row still holds, with 0.125 LSB to spare. The convert bench has not been run with this detector.
 
 A variant that shares the always-on device between the two records in the NOR halved the error at T = 0 (10.6 ps) but left -1.5 ps at |T| = 50 ps and -1.0 ps at 100 ps at tt, because the first record then disturbs reqyb for longer. It is not in the tree.
 
@@ -52,4 +52,4 @@ The edge bench at the eight corners of `make crossed` met edge_skew at seven of 
 
 ## Runs that showed it
 
-`signoff sim signoff/tdc.toml edge --corner tt --samples 8` before and after, `signoff sim signoff/tdc.toml edge --corner ss_cold --samples 0` and the same at ff_hot for each design point, `signoff sim sweeps/crossed.toml edge` at each crossed corner, and the deck that `signoff sim` wrote for each corner, rerun with ngspice on candidate netlists, including one run per device with its gate offset by 10 mV.
+`signoff sim signoff/tdc.toml edge --corner tt --samples 8` before and after, `signoff sim signoff/tdc.toml edge --corner ss_cold --samples 0` and the same at ff_hot for each design point, `signoff sim sweeps/crossed.toml edge` at each crossed corner, `signoff sim signoff/tdc.toml offset --corner tt` with 0 and with 5 samples, and the deck that `signoff sim` wrote for each corner, rerun with ngspice on candidate netlists, including one run per device with its gate offset by 10 mV.
