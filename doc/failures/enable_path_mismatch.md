@@ -36,7 +36,7 @@ Note that the first stage after REQX is now 18 um of gate against 3.4 um before.
 
 ## Detector
 
-A detector that forms REQX as the NOR and REQY as the NAND of the two records, with crossed stacks and 32/16 um input buffers, gave 0.51 and 0.58 ps on its block bench but drew 89 uA against 22 uA. It also read about 14 ps of REQY - REQX at exactly coincident edges, where the multiplexers give 0 ps, and its symmetric arbiter needed a 0.5 fF tie-break capacitor to settle SIGN in time at ss_cold. A cheaper detector (81 uA) missed 0.6 ps and the edge_skew row at ss_cold. The detector rows stay open.
+A detector that forms REQX as the NOR and REQY as the NAND of the two records, with crossed stacks and 32/16 um input buffers, gave 0.51 and 0.58 ps on its block bench but drew 89 uA against 22 uA. It also read about 14 ps of REQY - REQX at exactly coincident edges, where the multiplexers give 0 ps, and its symmetric arbiter needed a 0.5 fF tie-break capacitor to settle SIGN in time at ss_cold. A cheaper detector (81 uA) missed 0.6 ps and the edge_skew row at ss_cold. The detector has since been redesigned at 36.6 uA and meets its two rows (see the note on the edge-order detector spread under mismatch).
 
 ## Runs that showed it
 
