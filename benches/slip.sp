@@ -13,10 +13,9 @@ vrst rstb_source 0 pwl(0 0 1n 0 1.05n {vdd})
 rrst rstb_source rstb 50
 
 * requests, eight frames
-* DONE stops ring X, which starts 40 ps earlier in every frame. Ring Y runs the whole window in
-* even frames, which gives its tap interval, and in odd frames REQY falls before DONE and stops it
-* 50 ps earlier each time. The residue carries from frame to frame, so the held phases of both
-* rings step through the tap interval in uneven steps.
+* DONE stops both rings, as in the converter, and ring X starts 40 ps earlier in every frame.
+* Ring Y runs the window, which is not a whole number of its taps. The residue carries from frame
+* to frame, so the held phases of both rings step through the tap interval in uneven steps.
 vrx rxs 0 pwl(
 + 0 0 12.50n 0 12.55n {vdd} 19.90n {vdd}
 + 19.95n 0 32.46n 0 32.51n {vdd} 39.90n {vdd}
@@ -31,14 +30,14 @@ vrx rxs 0 pwl(
 rrx rxs reqx 50
 vry rys 0 pwl(
 + 0 0 12.50n 0 12.55n {vdd} 19.90n {vdd}
-+ 19.95n 0 32.50n 0 32.55n {vdd} 33.30n {vdd}
-+ 33.35n 0 52.50n 0 52.55n {vdd} 59.90n {vdd}
-+ 59.95n 0 72.50n 0 72.55n {vdd} 73.25n {vdd}
-+ 73.30n 0 92.50n 0 92.55n {vdd} 99.90n {vdd}
-+ 99.95n 0 112.50n 0 112.55n {vdd} 113.20n {vdd}
-+ 113.25n 0 132.50n 0 132.55n {vdd} 139.90n {vdd}
-+ 139.95n 0 152.50n 0 152.55n {vdd} 153.15n {vdd}
-+ 153.20n 0
++ 19.95n 0 32.50n 0 32.55n {vdd} 39.90n {vdd}
++ 39.95n 0 52.50n 0 52.55n {vdd} 59.90n {vdd}
++ 59.95n 0 72.50n 0 72.55n {vdd} 79.90n {vdd}
++ 79.95n 0 92.50n 0 92.55n {vdd} 99.90n {vdd}
++ 99.95n 0 112.50n 0 112.55n {vdd} 119.90n {vdd}
++ 119.95n 0 132.50n 0 132.55n {vdd} 139.90n {vdd}
++ 139.95n 0 152.50n 0 152.55n {vdd} 159.90n {vdd}
++ 159.95n 0
 + )
 rry rys reqy 50
 cwreqx reqx 0 4f

@@ -197,6 +197,7 @@ XMYH3P yhead ENY VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=
 XMYH3N yhead ENY VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ as MXH3N
 XMYF3P yfoot ENYB VDD VDD sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ as MXF3P
 XMYF3N yfoot ENYB VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ as MXF3N
+XMYF4N VSS yfoot VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ about 2.4 fF, makes up the shorter drawn yfoot wiring so that both rings' footers turn on together
 Cwyhead yhead VSS 64f
 Cwyfoot yfoot VSS 57f
 
