@@ -955,7 +955,8 @@ def node_routes(ends, low, high):
 
 def misc_parts(devices):
     """Split the devices outside the stages into the reset inverter and, for each ring, the
-    header path and the footer path. A cross-coupled device goes with the path it drives."""
+    header path and the footer path. A device goes with the path whose net it drives, and a
+    load on an enable (drain and source on a supply) with the footer path."""
     parts = {}
     for dev in devices:
         match = re.fullmatch(r"XM([XY])[HFC]\d[PN]", dev.name)
@@ -971,8 +972,8 @@ def misc_parts(devices):
 
 def buffer_rank(group):
     """Strip order from the outer tap of the PMOS half and from the middle taps of the NMOS
-    half: the output inverter first, then the inverters before it, the cross-coupled devices
-    last. The footer's output NMOS goes to the outer tap instead. The xhead spine must run from
+    half: the output inverter first, then any inverters before it, devices named C last. The
+    footer's output NMOS goes to the outer tap instead. The xhead spine must run from
     the NMOS half to its track above the headers, and this gives the xfoot spine about the same
     length."""
     match = re.fullmatch(r"XM[XY]([HFC])(\d)[PN]", group.devices[0].name) if isinstance(group, Row) else None

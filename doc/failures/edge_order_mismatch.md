@@ -50,6 +50,10 @@ A variant that shares the always-on device between the two records in the NOR ha
 
 The edge bench at the eight corners of `make crossed` met edge_skew at seven of them (0.20 to 0.67 ps) with no SIGN error. At ss_hot (ss, 1.62 V, 125 C) it read 1.51 ps, at T = -0.05 and +0.05 ns, against the row's 1 ps. This is the tail of the coincident-edge error above, which reaches 50 ps where the edges are slowest. The first landing read 0.29 to 0.75 ps over the eight corners. Faster qs edges (a 24 um inverter pfet) were tried once, and at ss_hot they made REQY - REQX move by up to 3 ps with |T|, so they are not in the tree.
 
+## Loaded by the gate driver
+
+The bench loaded REQX and REQY with two 1 um inverters while the detector was designed. The rebuilt gate driver takes each request on a 6/12 um inverter, and with that as the bench's load the edge_skew row reads 0.24 ps at tt, 0.47 ps at ff_hot and 1.69 ps at ss_cold, where the frames at T = -0.05 and +0.05 ns carry the tail of the coincident-edge error. Output PMOS twice as wide (24 um) made it 3.36 ps. The spread rows still hold with the real load (0.50 ps with START first and 0.43 ps with STOP first, 8 samples at tt). The edge_skew row is open.
+
 ## Runs that showed it
 
 `signoff sim signoff/tdc.toml edge --corner tt --samples 8` before and after, `signoff sim signoff/tdc.toml edge --corner ss_cold --samples 0` and the same at ff_hot for each design point, `signoff sim sweeps/crossed.toml edge` at each crossed corner, `signoff sim signoff/tdc.toml offset --corner tt` with 0 and with 5 samples, and the deck that `signoff sim` wrote for each corner, rerun with ngspice on candidate netlists, including one run per device with its gate offset by 10 mV.

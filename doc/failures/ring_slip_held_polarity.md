@@ -16,6 +16,10 @@ Three changes did not help. A header path one inverter longer than the footer pa
 
 The held-phase drift over 20 ns at ff_hot rose from 0.12 to 0.16 steps with this change (hold testbench, limit 0.25). The junction shares of the new load units leak only tens of pA at ff, 125 C, so the rise is not theirs, and its cause is not traced yet.
 
+## On the drawn pair
+
+The drawn stacks carry about twice the schematic's diffusion on the node between each gating device and its input device, with its full perimeter, and each ring node carries about 26 fF of wiring. With the rebuilt gate driver (single local inverters from shared halt and run nets) and both rings stopped by DONE, the extracted pair loses 0.62 steps peak to peak at tt, 0.41 at ss_cold and 1.06 at ff_hot. The three-inverter local paths with the first-landing driver gave 0.84, 1.51 and 0.91 steps on the extracted pair, in the former bench that stopped ring Y early by REQY in every other frame. The row stays open.
+
 ## Run that showed it
 
 `signoff sim signoff/tdc.toml slip --corner tt` (and ss_cold, ff_hot), read by `benches/ring_measure.py slip`, and `signoff sim signoff/tdc.toml hold --corner ff_hot` before and after the change.
