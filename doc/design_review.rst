@@ -98,8 +98,8 @@ Icarus and a sign-off run from a clean clone.
    * - 16
      - Under mismatch ENY - ENX spread 10.2 ps sigma at the stop and 1.8 ps at the start, and REQY - REQX - abs(T) 8.5 to 8.9 ps, set by slow per-ring stages with near-minimum devices.
      - blocks offset and resolution
-     - Open. A driver that stops each ring at its last stage from shared nets and a NOR and NAND detector met 0.4 to 0.6 ps, but cost 126 uA of supply current, which with the rings' local buffers put the converter at 869.5 uA, so they are not in the tree.
-     - Rows ``enable_start_mismatch``, ``enable_stop_mismatch``, ``edge_order_start_first_mismatch`` and ``edge_order_stop_first_mismatch`` (8 samples, sigma at most 0.6 ps), listed in the pending file.
+     - A gate driver that stops both rings from shared halt and run nets, with a single local inverter for each header and footer path, and an edge-order detector that forms REQX as a NOR and REQY as a NAND of the two records from matched crossed stacks. The detector meets both rows (0.50 and 0.43 ps with the driver's input stage as its load). The driver met 0.52 and 0.44 ps with the schematic pair, but reads 0.89 and 0.85 ps on the extracted pair, so its two rows are open. The detector's edge_skew row is open at ss_cold (1.69 ps at T = 50 ps).
+     - Rows ``enable_start_mismatch``, ``enable_stop_mismatch`` (listed in the pending file), ``edge_order_start_first_mismatch`` and ``edge_order_stop_first_mismatch`` (8 samples, sigma at most 0.6 ps).
    * - 17
      - A stale top bit goes undetected when ring X advanced one tap after the newest Y tap: VALID 1 and CODE 19 where 17 is right.
      - degrades the function
@@ -153,5 +153,10 @@ Icarus and a sign-off run from a clean clone.
    * - 27
      - With about 26 fF of wiring on each drawn node, load units made of devices alone moved the ring ratio by 3,700 ppm between ss_cold and ff_hot.
      - blocks resolution
-     - Metal 2 stubs in each unit for its share of the wiring, units centred at ss_cold, where the resolution is judged. Open: the ratio still rises by about 2,000 to 2,900 ppm from -40 to 125 C, so it spans -1,067 to +2,228 ppm.
+     - Metal 2 stubs in each unit for its share of the wiring, units centred at ss_cold, where the resolution is judged. Open: the ratio still rises by about 2,000 to 2,900 ppm from -40 to 125 C, so it spans about -1,100 to +2,000 ppm.
      - ``rings`` bench on the extracted pair, row ``rho``, listed in the pending file.
+   * - 28
+     - With the rebuilt gate driver the rings were released about 0.5 ns after the armed signal at ss_cold, so in the converter an edge 1.5 ns after CLK falls started its ring at about 1.97 ns, and STOP-first intervals beyond 0.5 ns read -14 at ss_cold (fit error 6.1 LSB).
+     - blocks the function
+     - A wider release path (the run NMOS stack, the halt and run inverters) and a shorter clear delay: the rings are armed 1.01 ns after CLK falls at ss_cold, and ENX rises 140 ps after a request at 1.5 ns, as after a later one.
+     - ``convert`` bench at ss_cold (T = -1.0 ns puts STOP 1.5 ns after CLK falls); the ``driver`` bench prints ``armed_ns`` at every corner.

@@ -1,6 +1,6 @@
 # pan-vernier
 
-pan-vernier is a time-to-digital converter IP for SKY130 at 1.8 V. It turns the interval T between a rising START edge and a rising STOP edge into a signed 8-bit code with a step of about 18 ps at typical. Two 9-stage gated ring oscillators form a two-dimensional Vernier: the slow ring X runs from the first edge, the fast ring Y from the second, and a 9 by 9 matrix of sense-amplifier flip-flops records, at every rising tap of Y, which taps of X have risen. Both rings are then gated off together and hold their node voltages, so the residue of one conversion carries into the next and the quantization error is first-order shaped. Lap counters and a decoder in SystemVerilog turn the matrix and the counts into the code.
+pan-vernier is a time-to-digital converter IP for SKY130 at 1.8 V. It turns the interval T between a rising START edge and a rising STOP edge into a signed 8-bit code with a step of about 24 ps at typical. Two 9-stage gated ring oscillators form a two-dimensional Vernier: the slow ring X runs from the first edge, the fast ring Y from the second, and a 9 by 9 matrix of sense-amplifier flip-flops records, at every rising tap of Y, which taps of X have risen. Both rings are then gated off together and hold their node voltages, so the residue of one conversion carries into the next and the quantization error is first-order shaped. Lap counters and a decoder in SystemVerilog turn the matrix and the counts into the code.
 
 ```
             +-------------+ REQX  +-------------+ ENX/ENXB +----------------+ X0..X8 +-------------+ XT/XTB
@@ -95,7 +95,7 @@ On the extracted pair alone (`pair` bench of `signoff/gro_pair.toml`) the step i
 
 The project needs ngspice 45 with d_cosim, Verilator, Icarus Verilog, Python 3 with numpy, scipy, matplotlib and pytest, and the sign-off command `signoff`, with the SKY130 PDK under `$PDK_ROOT`. Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off; `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
 
-Convert the twelve test intervals once at typical and print their codes (four ngspice runs of about 200 s of CPU each, two at a time, so about 7 minutes):
+Convert the twelve test intervals once at typical and print their codes (four ngspice runs of about 320 s of CPU each, two at a time, so about 11 minutes):
 
 ```
 make convert
@@ -161,7 +161,7 @@ Both edges must arrive at least 1.5 ns after CLK falls, and the later edge at le
 | extra_start | START at 2.5 and again at 2.9 ns, STOP at 3.5 ns | the second START ignored, T = 1.0 ns | 0 (0), +55 (1), +27 (1), +28 (1) | as required |
 | over_range | T = +3.0 ns | CODE +127 with OVR | 0 (0), +127 (1, OVR), +27 (1), +28 (1) | as required |
 
-These come from one run of `make errors` at tt on the schematic of this tree (six ngspice runs side by side, 168 to 216 s of CPU each). Every frame after a bad one converted again without RSTB.
+These come from one run of `make errors` at tt on an earlier tree, with the ring pair from its schematic and the first gate driver and edge-order detector (six ngspice runs side by side, 168 to 216 s of CPU each). Every frame after a bad one converted again without RSTB. It has not been run on this tree.
 
 A gap of many frames without edges at the fast corner can let a held ring node leak past its tap buffer's threshold and leave one lap counter a lap ahead until RSTB. The design does not recover from this by itself yet, so RSTB must be applied after such a gap (listed as open in `signoff/pending`).
 
