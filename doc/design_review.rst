@@ -156,7 +156,7 @@ Icarus and a sign-off run from a clean clone.
      - Metal 2 stubs in each unit for its share of the wiring, units centred at ss_cold, where the resolution is judged. Open: the ratio still rises by about 2,000 to 2,900 ppm from -40 to 125 C, so it spans about -1,100 to +2,000 ppm.
      - ``rings`` bench on the extracted pair, row ``rho``, listed in the pending file.
    * - 28
-     - With the rebuilt gate driver the rings were released about 0.5 ns after the armed signal at ss_cold, so in the converter an edge 1.5 ns after CLK falls started its ring at about 1.97 ns, and STOP-first intervals beyond 0.5 ns read -14 at ss_cold (fit error 6.1 LSB).
+     - With the rebuilt gate driver the rings are released about 0.5 ns after the armed signal at ss_cold, so in the converter an edge 1.5 ns after CLK falls started its ring at about 1.97 ns, and STOP-first intervals beyond 0.5 ns read -14 at ss_cold (fit error 6.1 LSB).
      - blocks the function
-     - A wider release path (the run NMOS stack, the halt and run inverters) and a shorter clear delay: the rings are armed 1.01 ns after CLK falls at ss_cold, and ENX rises 140 ps after a request at 1.5 ns, as after a later one.
-     - ``convert`` bench at ss_cold (T = -1.0 ns puts STOP 1.5 ns after CLK falls); the ``driver`` bench prints ``armed_ns`` at every corner.
+     - Open. A wider release path and a shorter clear delay armed the rings 1.01 ns after CLK falls at ss_cold, but then the offset read +10 to +16 LSB at tt, likely because the driver was armed before the detector's clear ended, so that change is not in the tree (see the note on the late release).
+     - ``convert`` bench at ss_cold (T = -1.0 ns puts STOP 1.5 ns after CLK falls), rows ``monotonic`` and ``linearity``, which miss there.

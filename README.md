@@ -22,22 +22,22 @@ pan-vernier is a time-to-digital converter IP for SKY130 at 1.8 V. It turns the 
 
 ## Results
 
-The converter configuration `signoff/tdc.toml` simulates every block from its schematic: hand-written netlists with junction areas and estimated wire capacitors, the ring pair included, although the drawn pair shows its node wiring to be about five times the schematic's estimate. The ring pair is drawn, and its own configuration `signoff/gro_pair.toml` checks the drawing and simulates its extraction (see Drawn ring pair). The converter does not yet run on the extracted pair, for the reasons given there. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 125 C). Rows that are not met, or not measured yet, are listed in `signoff/pending`.
+The converter configuration `signoff/tdc.toml` simulates the ring pair from its drawn layout, extracted by Magic with wire capacitance (the layout key of `gro_pair`), and every other block from its schematic: hand-written netlists with junction areas and estimated wire capacitors. The ring pair's own configuration `signoff/gro_pair.toml` checks the drawing (see Drawn ring pair). The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 125 C). Rows that are not met, or not measured yet, are listed in `signoff/pending`.
 
-Every figure in the tables below comes from one clean-clone CI run of this tree (`bash .ci/run`, which calls `signoff run -j 4` on each configuration), recorded under Run time.
+Every figure in the tables below comes from one clean-clone CI run of this tree (`bash .ci/run`, which calls `signoff run -j 4` on each configuration), recorded under Run time. "Extracted pair" means the ring pair from its layout and the other blocks from their schematics.
 
 | Row | Limit | Figure (worst over the corners run) | Source |
 |---|---|---|---|
-| monotonic_tt | at least 1 code | 9 codes | schematic |
-| linearity_tt | at most 2 LSB | 1.08 LSB | schematic |
-| monotonic (tt, ss_cold, ff_hot) | at least 1 code | 5 codes (ss_cold) | schematic |
-| linearity (tt, ss_cold, ff_hot) | at most 2 LSB | 1.75 LSB (ff_hot) | schematic |
-| step (every corner at -40, 27 and 125 C) | 9 to 42 ps | 11.78 ps (ff_hot, -40 C) to 27.86 ps (ss_cold, -40 C), 18.20 ps at tt, 27 C | schematic |
-| step on the drawn pair alone (`signoff/gro_pair.toml`) | 9 to 42 ps | 15.70 ps (ff_hot) to 29.61 ps (ss_cold), 19.26 ps at tt | extracted |
-| supply_current (tt) | at most 800 uA | 748.3 uA | schematic |
-| offset (tt, 5 mismatch samples) | -2 to +2 LSB | +1.125, -2.000, +0.625, +1.750, +1.750 LSB | schematic |
-| hold_drift (ff_hot) | at most 0.25 LSB | 0.165 LSB | schematic |
-| startup | exactly 1 wavefront | 1 in each ring at every corner | schematic |
+| monotonic_tt | at least 1 code | 7 codes | extracted pair |
+| linearity_tt | at most 2 LSB | 0.85 LSB | extracted pair |
+| monotonic (tt, ss_cold, ff_hot) | at least 1 code | **0 codes at ss_cold, missed** (7 at tt, 8 at ff_hot) | extracted pair |
+| linearity (tt, ss_cold, ff_hot) | at most 2 LSB | **6.14 LSB at ss_cold, missed** (0.85 at tt) | extracted pair |
+| step (every corner at -40, 27 and 125 C) | 9 to 42 ps | 15.35 ps (ff_hot, -40 C) to 38.19 ps (ss_cold, -40 C) | extracted pair |
+| step on the drawn pair alone (`signoff/gro_pair.toml`) | 9 to 42 ps | 18.57 ps (ff_hot) to 38.00 ps (ss_cold), from a `signoff run` of the pair while designing | extracted |
+| supply_current (tt) | at most 800 uA | 791.8 uA | extracted pair |
+| offset (tt, 5 mismatch samples) | -2 to +2 LSB | -0.625 to +1.125 LSB over the five samples | extracted pair |
+| hold_drift (ff_hot) | at most 0.25 LSB | 0.104 LSB | extracted pair |
+| startup | exactly 1 wavefront | 1 in each ring at every corner | extracted pair |
 | resolution | at most 8 ps | not measured, the model is not built | |
 | model_agreement | at most 1 LSB rms | not measured, the model is not built | |
 | logic bench, reset test, slack, route | | not measured, not built | |
@@ -46,26 +46,29 @@ The project adds rows of its own for the blocks.
 
 | Row | Limit | Figure | Source |
 |---|---|---|---|
-| rho (every corner at -40, 27 and 125 C) | within 1,000 ppm | -345 ppm (ff_hot, -40 C) to +477 ppm (ff_hot, 125 C), +122 ppm at tt, 27 C | schematic |
-| rho_mismatch (tt, 8 samples) | sigma at most 1,000 ppm | 2,719 ppm, open | schematic |
-| slip (every corner) | at most 0.1 steps | 0.18 (tt), 0.15 (ss_cold), 0.48 (ff_hot), open | schematic |
-| enable_start_mismatch, enable_stop_mismatch (tt, 8 samples) | sigma at most 0.6 ps | 1.56 ps and 10.10 ps, open | schematic |
-| edge_order_start_first_mismatch, edge_order_stop_first_mismatch (tt, 8 samples) | sigma at most 0.6 ps | 8.55 ps and 8.89 ps, open | schematic |
-| enable_start_skew, enable_stop_skew | within 1 ps | -0.01 ps and 0 ps | schematic |
-| edge_skew, edge_sign | at most 1 ps, no SIGN error | 0.59 ps (ss_cold), none | schematic |
+| rho (every corner at -40, 27 and 125 C) | within 1,000 ppm | +145 ppm (ss_cold, -40 C) to +3,485 ppm (tt, 125 C), open | extracted pair |
+| rho_mismatch (tt, 8 samples) | sigma at most 1,000 ppm | 2,370 ppm, open | extracted pair |
+| slip (every corner) | at most 0.1 steps | 0.58 (tt), 0.67 (ss_cold), 1.11 (ff_hot), open | extracted pair |
+| enable_start_mismatch, enable_stop_mismatch (tt, 8 samples) | sigma at most 0.6 ps | 0.66 ps (start, open) and 0.53 ps (stop, met), open | extracted pair |
+| edge_order_start_first_mismatch, edge_order_stop_first_mismatch (tt, 8 samples) | sigma at most 0.6 ps | 0.50 ps and 0.43 ps, met | schematic |
+| enable_start_skew, enable_stop_skew | within 1 ps | -0.32 to +0.45 ps (start), -0.49 to -0.08 ps (stop) | extracted pair |
+| window_taps | at least 10 Y taps | 10.40 (ss_cold) to 10.96 (tt) | extracted pair |
+| edge_skew, edge_sign | at most 1 ps, no SIGN error | 0.24 ps (tt) to 1.69 ps (ss_cold), open; no SIGN error | schematic |
 | saff_decides | no stale decision | none | schematic |
-| startup_first_tap | tap 0 first | tap 0 in each ring at every corner | schematic |
-| stop_before_tap_covered | at least 1 frame | 6 (tt) to 9 frames (ff_hot) | schematic |
-| node_wiring_spread (`signoff/gro_pair.toml`) | at most 10 % | 4.6 % | extracted |
-| enable_wiring_balance (`signoff/gro_pair.toml`) | at most 10 % | 10.56 %, open | extracted |
+| startup_first_tap | tap 0 first | tap 0 in each ring at every corner | extracted pair |
+| stop_before_tap_covered | at least 1 frame | 5 to 11 frames | extracted pair |
+| node_wiring_spread (`signoff/gro_pair.toml`) | at most 10 % | 8.4 % | extracted |
+| enable_wiring_balance (`signoff/gro_pair.toml`) | at most 10 % | 11.9 %, open | extracted |
 
-The twelve intervals of the convert run at tt gave these codes (fitted step 18.14 ps). The fitted step is 27.85 ps at ss_cold and 14.96 ps at ff_hot, and the supply current there is 604 uA and 947 uA (the specification sets its 800 uA limit at typical only).
+The twelve intervals of the convert run at tt gave these codes (fitted step 23.75 ps). The fitted step is not meaningful (the ss_cold run failed, see below) ps at ss_cold and about 18.8 ps at ff_hot, and the supply current there is 638 uA and about 1,030 uA (the specification sets its 800 uA limit at typical only).
 
 | T (ns) | -1.000 | -0.818 | -0.636 | -0.455 | -0.273 | -0.091 | +0.091 | +0.273 | +0.455 | +0.636 | +0.818 | +1.000 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| CODE | -55 | -45 | -35 | -25 | -15 | -5 | +5 | +15 | +24 | +35 | +45 | +56 |
+| CODE | -41 | -34 | -27 | -19 | -12 | -4 | +4 | +12 | +20 | +27 | +34 | +43 |
 
-The offset is the row with the least margin: the second mismatch sample sits exactly at -2.000 LSB. The eight codes of each mismatch sample now span three or four adjacent values (0 to +3 in the first sample, where the first landing's rings gave -2 to +4 in their first sample), because the rings lose nearly the same phase at every stop. What is left is a step at zero of each sample's own. Its main parts are the enable skews of the gate driver and the edge-order detector under mismatch (about 10 ps and 9 ps sigma, listed in `signoff/pending`) and the ratio mismatch of the rings.
+**The CI run failed.** At ss_cold every STOP-first interval beyond about 0.5 ns read -14, because the rebuilt gate driver releases the rings about 0.5 ns after it is armed, so an edge 1.5 ns after CLK falls, which the timing rule allows, starts its ring late (`doc/failures/ring_release_late.md`). A faster release was tried and broke the conversions at tt, so it is not in the tree. The rows monotonic and linearity therefore miss at ss_cold; they are not on the pending list, because they were met before.
+
+The supply current is the row with the least margin. Most of it goes into the rings while they run, so it follows the length of the window, which is cut to about ten and a half Y taps at tt. The offset samples lie within +-1.2 LSB. The edge-order detector reads about 20 ps of REQY - REQX at exactly coincident edges (see `doc/failures/edge_order_mismatch.md`), which moves intervals within about 20 ps of zero by about one step.
 
 ## Drawn ring pair
 
@@ -73,23 +76,24 @@ The offset is the row with the least margin: the second mismatch sample sits exa
 
 ![Drawn ring pair](doc/gro_pair_layout.png)
 
-Each stage is one column, with NMOS below, PMOS above and tap rows at the bottom, middle and top. Stage k of X stands beside stage k of Y in the order 0, 8, 1, 7, 2, 6, 3, 5, 4, so every ring hop spans one or two stage pairs and no wire returns over the whole row. A dummy stage closes each end. The four devices of a load unit are drawn as four shared rows. The local gate-enable buffers of each ring stand at its own end of the row, X's at the left beside the reset inverter and Y's at the right, one column for the header path and one for the footer path. Ring hops run on metal 3 between the middle taps, and the buffer outputs xhead, xfoot, yhead and yfoot and the resets have their own metal 3 tracks over the stages. ENX, ENXB, ENY, ENYB and VDD run in the band above the row, VCTRL and VSS in the band below.
+Each stage is one column, with NMOS below, PMOS above and tap rows at the bottom, middle and top. Stage k of X stands beside stage k of Y in the order 0, 8, 1, 7, 2, 6, 3, 5, 4, so every ring hop spans one or two stage pairs and no wire returns over the whole row. A dummy stage closes each end. The devices of a load unit are drawn as shared rows, and each unit has three metal 2 stubs the height of the column beside the output spine, which give it the node's share of wiring. The local enable inverters of each ring stand at its own end of the row, X's at the left beside the reset inverter and Y's at the right, one column for the header inverter and one for the footer inverter. Ring hops run on metal 3 between the middle taps, and xhead, xfoot, yhead, yfoot and the resets have their own metal 3 tracks over the stages. ENX, ENXB, ENY, ENYB and VDD run in the band above the row, VCTRL and VSS in the band below.
 
-The cell is 216.6 um by 87.0 um (18,886 um2). `signoff run signoff/gro_pair.toml` finds no error in Magic's full rules or the kit's KLayout deck, netgen matches the 384 devices and 26 ports, and the planted layout fault (one Y stage drawn with the X load count) is caught by LVS.
+The cell is 249.1 um by 83.7 um (20,878 um2). `signoff run signoff/gro_pair.toml` finds no error in Magic's full rules or the kit's KLayout deck, netgen matches the 208 devices and 26 ports, and the planted layout fault (one Y stage drawn with the X load count) is caught by LVS.
 
 | Extracted wiring | Capacitance |
 |---|---|
-| ring X nodes | 21.9 to 22.7 fF |
-| ring Y nodes | 21.1 to 22.1 fF |
-| xhead / xfoot | 51.8 / 47.1 fF |
-| yhead / yfoot | 51.0 / 46.1 fF |
-| ENX, ENXB, ENY, ENYB | 8.8 to 9.6 fF |
-| rst / RSTB | 36.8 / 34.1 fF |
-| whole pair | 1,775 fF |
+| ring X nodes, two units each | 36.2 to 38.8 fF |
+| ring Y nodes, one unit each | 30.3 to 32.9 fF |
+| xhead / xfoot | 61.1 / 56.3 fF |
+| yhead / yfoot | 60.9 / 54.5 fF |
+| ENX, ENXB, ENY, ENYB | 11.8 to 13.4 fF |
+| whole pair | about 1,950 fF |
 
-These come from Magic's capacitance-only extraction. The nodes of a ring lie within 4.6 % of each other (row `node_wiring_spread`, at most 10 %). The header enable of each ring carries 10.0 % (X) and 10.6 % (Y) more wiring than its footer enable, because the header path's last inverter is more than twice as wide; the row `enable_wiring_balance` (at most 10 %) is listed as open.
+These come from Magic's capacitance-only extraction. The nodes of a ring lie within 8.4 % of each other (row `node_wiring_spread`, at most 10 %). Each header enable carries more wiring than its footer enable, because the header inverter is wider, and the row `enable_wiring_balance` (at most 10 %) is listed as open; a 2.4 fF load on yfoot keeps the footers of the two rings turning on together, which the enable skew rows check.
 
-On the extracted pair alone (`pair` bench of `signoff/gro_pair.toml`) the step is 19.26 ps at tt, 29.61 ps at ss_cold and 15.70 ps at ff_hot, inside the 9 to 42 ps of the step row. The ratio error there is about +3 %, against -345 to +656 ppm on the schematic, because each node carries five times the 4 fF of wire that the load units were sized for. Load units widened by 1.63 times centre the ratio at tt but give a 47 ps step at ss_cold (`doc/failures/ring_ratio_extracted_step.md`), the slip of one stop and restart reads 1.09 steps at tt on the extracted pair against 0.18 on the schematic, and whole converter runs at tt on extracted pairs gave wrong codes for a reason not yet found (the first-landing rings gave fit errors of 50.7 and 56.2 LSB with their own and with wider load units, and the present rings with the redesigned drivers of `doc/failures/enable_path_mismatch.md` gave invalid frames). The present rings with the present drivers have not been run extracted in the converter. A two-frame probe of the first-landing rings, extracted, showed node Y7 stopped just after it crossed mid-rail, while its Schmitt tap buffer did not switch within that frame, so that matrix row and its lap counter kept the previous frame's values; whether this alone explains the codes is not yet shown. The stages must therefore be resized against the drawn wiring before the converter runs on the extraction; until then `signoff/tdc.toml` keeps the schematic, and the item is listed in `signoff/pending`.
+About a third of each node's wiring is coupling to other ring nodes. With units of devices alone, the ratio of the two rings moved by 3,700 ppm between ss_cold and ff_hot; the stubs take most of that out, but the ratio still rises by about 2,000 to 2,900 ppm from -40 to 125 C at every corner (`doc/failures/ring_ratio_drawn_tracking.md`). The units are centred at ss_cold, where the resolution row is judged. The drawn stacks also carry larger internal nodes than the schematic, which makes the slip of one stop and restart larger on the extracted pair (`doc/failures/ring_slip_held_polarity.md`).
+
+Because the drawn wiring makes both rings slower than their schematic, the window timer of the gate driver was lengthened, and the driver bench now prints the window in Y taps of the rings it drives (row `window_taps`). Before that, whole converter runs on the extracted pair read wrong codes, because the window held fewer than nine fresh matrix rows.
 
 ## Getting started
 
@@ -136,15 +140,15 @@ VCTRL is held at 0 V. The MOS load capacitors then turn on as early in the swing
 
 ## Timing
 
-Each CLK period is one frame. The falling edge of CLK starts a clear pulse in the edge-order detector, which ends 0.49 ns after CLK falls at tt, and the gate driver arms both rings 0.91 ns after CLK falls. The first of START and STOP then starts the slow ring X, the second starts the fast ring Y, and both rings stop together about ten Y taps after Y started.
+Each CLK period is one frame. The falling edge of CLK starts a clear pulse in the edge-order detector and in the gate driver, and the gate driver then arms both rings. The first of START and STOP starts the slow ring X, the second starts the fast ring Y, and both rings stop together about ten and a half Y taps after Y started.
 
-| Corner | Clear ends (ns after CLK falls) | Armed (ns after CLK falls) | Window, ENY rising to falling (ns) |
-|---|---|---|---|
-| tt | 0.49 | 0.91 | 1.50 |
-| ss_cold | 0.77 | 1.47 | 2.32 |
-| ff_hot | 0.37 | 0.67 | 1.16 |
+| Corner | Clear ends in the detector (ns after CLK falls) | Armed (ns after CLK falls) | Window, ENY rising to falling (ns) | Window in Y taps |
+|---|---|---|---|---|
+| tt | 0.52 | 0.91 | 1.94 | 10.96 |
+| ss_cold | 0.81 | 1.47 | 2.95 | 10.40 |
+| ff_hot | 0.39 | 0.67 | 1.49 | 10.71 |
 
-These come from the `edge` bench (`clear_ns`) and the `driver` bench (`armed_ns`, `window_ns`) of the CI run. The rising edge of CLK reads the matrix, the lap counters, SIGN and DONE, which are static by then, and the code of that frame appears on CODE, VALID and OVR after the decoder's clock-to-output delay.
+These come from the `edge` bench (`clear_ns`) and the `driver` bench (`armed_ns`, `window_ns`, `window_taps`), run with `signoff sim` on this tree. At ss_cold the rings are released only about 0.5 ns after they are armed, so the 1.5 ns rule is not met there yet (see Results). The rising edge of CLK reads the matrix, the lap counters, SIGN and DONE, which are static by then, and the code of that frame appears on CODE, VALID and OVR after the decoder's clock-to-output delay.
 
 Both edges must arrive at least 1.5 ns after CLK falls, and the later edge at least 4.5 ns before CLK rises. The first frame after RSTB only primes the decoder and reads VALID low.
 
@@ -167,7 +171,7 @@ A gap of many frames without edges at the fast corner can let a held ring node l
 
 ## Crossed corners
 
-`make crossed` runs the shortest bench of each block (saff, edge, driver, the light rings bench, slip and startup) on the schematic at eight corners that the specification's ranges allow beyond the three locked ones. The corners are kept in `sweeps/crossed.toml`.
+`make crossed` runs the shortest bench of each block (saff, edge, driver, the light rings bench, slip and startup) at eight corners that the specification's ranges allow beyond the three locked ones, with the ring pair extracted. The corners are kept in `sweeps/crossed.toml`.
 
 | Corner | Process, supply, temperature, passives |
 |---|---|
@@ -179,48 +183,50 @@ A gap of many frames without edges at the fast corner can let a held ring node l
 | ff_rc_high | ff, 1.98 V, 125 C, res and cap high |
 | sf, fs | skewed process, 1.8 V, 27 C |
 
-One run of it on this tree gave:
+One run of it on the tree just before the last change of the gate driver (its release path, clear delay and window timer) gave:
 
 | Row | Figure over the eight corners | Result |
 |---|---|---|
 | saff_decides | 0 stale decisions at every corner; resolution 158 ps (ff_cold_hv) to 686 ps (ss_rc_low) | met |
-| edge_skew, edge_sign | 0.29 to 0.75 ps (sf), no SIGN error | met |
-| enable_start_skew, enable_stop_skew | -0.01 to 0 ps | met |
-| step (each corner at -40, 27 and 125 C) | 11.78 ps (ff_cold_hv, -40 C) to 27.86 ps | met |
-| rho | -345 to +656 ppm (ff_hot_lv, 125 C) | met |
+| edge_skew, edge_sign | 0.22 to 4.14 ps (ss_hot), 1.69 ps at ss_rc_low, no SIGN error | edge_skew missed at two corners |
+| enable_start_skew, enable_stop_skew | -0.53 to +0.45 ps | met |
+| window_taps | 9.88 (ff_hot_lv) to 12.25 Y taps | missed at ff_hot_lv |
+| step (each corner at -40, 27 and 125 C) | 15.35 ps (ff_cold_hv, -40 C) to 38.19 ps (ss_hot, -40 C) | met |
+| rho | -307 to +4,138 ppm (fs, 125 C) | missed, as at the locked corners |
 | startup, startup_first_tap | one wavefront in each ring, tap 0 first, at every corner | met |
-| slip | 0.08 (ss_hot) to 0.52 steps (ff_cold_hv), seven of eight corners above 0.1 | missed, as at the locked corners |
+| slip | 0.59 to 1.13 steps; at ff_hot_lv the bench held ring Y at one stage of its tap interval and gave no figure | missed, as at the locked corners |
 
-Nothing stopped working at a crossed corner. The slip grows with speed as it does at ff_hot, and stays listed in `signoff/pending`; the command exits non-zero while it is missed. The passives corners change nothing here, because these blocks hold no kit resistor or capacitor.
+What failed at a crossed corner: the window at ff_hot_lv, where the rings are slow against the timer, the detector's edge_skew at ss_hot and ss_rc_low, the tail of its coincident-edge error, and the ratio and slip rows that are open at the locked corners too. These are listed in `signoff/pending`, and the command exits non-zero while they are missed. The passives corners change nothing here, because these blocks hold no kit resistor or capacitor.
 
 ## Light ring bench
 
-The rings bench loads each tap buffer with a kit-MOS gate load and a wire capacitor equal to its matrix line in place of the 81 SAFFs. The deck with the matrix is kept as `benches/rings_matrix.sp`, and `make rings-compare` runs both. One run of it on this tree gave:
+The rings bench loads each tap buffer with a kit-MOS gate load and a wire capacitor equal to its matrix line in place of the 81 SAFFs. The deck with the matrix is kept as `benches/rings_matrix.sp`, and `make rings-compare` runs both. One run of it on the extracted pair (before the local enable buffers were rebuilt as single inverters, which changed the pair's layout) gave:
 
 | Corner | rho, light bench (ppm) | rho, with the matrix (ppm) |
 |---|---|---|
-| tt, 27 C | +121.54 | +121.60 |
-| tt, 125 C | +362.91 | +362.93 |
-| ff_hot, 27 C | +93.24 | +93.40 |
-| ff_hot, 125 C | +476.75 | +476.76 |
+| tt, 27 C | +813.44 | +813.45 |
+| tt, 125 C | +2,228.0 | +2,228.1 |
+| ff_hot, 27 C | +355.82 | +355.63 |
+| ff_hot, 125 C | +1,626.1 | +1,626.1 |
 
-The two agree within 0.2 ppm, well inside the 50 ppm that lets the light bench stand in for the matrix. The eight runs took 13.7 minutes of CPU in all.
+The two agree within 0.2 ppm, well inside the 50 ppm that lets the light bench stand in for the matrix.
 
 ## Run time
 
-The whole clean-clone CI of this tree (`bash .ci/run` with an empty HOME and CI=true, in a fresh clone) passed in 28 minutes 11 seconds of wall time on 8 cores and used 121 minutes of CPU (7,185 s user and 92 s system, from `/usr/bin/time` around the run). On a two-core machine that is about 61 minutes of work, within the 120 minutes that CI allows. `signoff run -j 4` runs at most eight ngspice processes at once, because every converter run takes about 2.3 GB of memory.
+The whole clean-clone CI of this tree (`bash .ci/run` with an empty HOME and CI=true, in a fresh clone) failed (see Results) after 45 minutes 12 seconds of wall time on 8 cores, with a `make crossed` run beside it, and used 193 minutes of CPU (11,470 s user and 112 s system, from `/usr/bin/time` around the run). On a two-core machine that is about 97 minutes of work, within the 120 minutes that CI allows but with little to spare: the extracted pair and the longer window made every converter run slower. `signoff run -j 4` runs at most eight ngspice processes at once, because every converter run takes about 2.3 GB of memory.
 
 A parse and operating point of a whole converter deck take about 11 s of CPU; the rest is the transient. Every transient uses ngspice's KLU solver, which halved it against the default sparse solver with the same codes within one LSB (`doc/failures/transient_cost.md`). Each converter run prints its CPU time and the elapsed time of its transient.
 
 | Run | ngspice runs | CPU of each run | Measured in |
 |---|---|---|---|
-| convert, one corner | 4 runs of 4 frames, 2 at a time | 166 to 205 s | the CI run |
-| offset, one mismatch sample | 1 run of 9 frames | 346 to 398 s | the CI run |
-| errors (`make errors`, not in CI) | 6 runs of 4 frames, side by side | 168 to 216 s | the recorded `make errors` run |
-| rings (light), one corner and temperature | 1 run | about 21 s (187 s for nine) | a `signoff sim` run while designing |
-| hold (ff_hot) | 1 run of several stop phases | 292 s | a `signoff sim` run while designing |
-| slip, one corner | 1 run of eight frames | 72 to 98 s | `signoff sim` runs while designing |
-| startup, saff, edge, driver, one corner | 1 run each | 12 to 21 s | `signoff sim` runs while designing |
+| convert, one corner | 4 runs of 4 frames, 2 at a time | about 300 to 340 s | the CI run |
+| offset, one mismatch sample | 1 run of 9 frames | about 650 to 680 s | the CI run |
+| errors (`make errors`, not in CI) | 6 runs of 4 frames, side by side | 168 to 216 s | the recorded `make errors` run, on an earlier tree |
+| rings (light), one corner and temperature | 1 run | about 100 s | `signoff sim` runs while designing |
+| hold (ff_hot) | 1 run of eight transients | about 600 s | `signoff sim` runs while designing |
+| slip, one corner | 1 run of eight frames | about 300 s | `signoff sim` runs while designing |
+| driver, one corner or sample | 1 run | 110 to 140 s | `signoff sim` runs while designing |
+| startup, saff, edge, one corner | 1 run each | 12 to 45 s | `signoff sim` runs while designing |
 
 ## Files
 
