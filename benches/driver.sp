@@ -10,15 +10,17 @@ gate driver window and enable skew
 .param footer_level={vdd < 1.7 ? footer_ss : (vdd > 1.9 ? footer_ff : footer_tt)}
 .param header_level={vdd < 1.7 ? header_ss : (vdd > 1.9 ? header_ff : header_tt)}
 
+* CLK falls at 10 ns. REQX comes 1.5 ns later, the earliest that the timing rule allows, so the
+* start skew also shows a release of the rings that is still under way; REQY 0.5 ns after REQX.
 vdd vdd 0 {vdd}
 vdrv vdrv 0 {vdd}
 vclk clks 0 pulse(0 {vdd} 0 50p 50p 9.95n 20n)
 rclk clks clk 50
 vrst rsts 0 pwl(0 0 1n 0 1.05n {vdd})
 rrst rsts rstb 50
-vrx rxs 0 pwl(0 0 12.5n 0 12.55n {vdd} 19.9n {vdd} 19.95n 0)
+vrx rxs 0 pwl(0 0 11.5n 0 11.55n {vdd} 19.9n {vdd} 19.95n 0)
 rrx rxs reqx 50
-vry rys 0 pwl(0 0 13.0n 0 13.05n {vdd} 19.9n {vdd} 19.95n 0)
+vry rys 0 pwl(0 0 12.0n 0 12.05n {vdd} 19.9n {vdd} 19.95n 0)
 rry rys reqy 50
 xdut reqx reqy clk rstb enx enxb eny enyb done vdrv 0 gate_driver
 .include $ROOT/benches/bias.spice
@@ -46,7 +48,7 @@ meas tran tx_off when v(enx)=0.9 fall=1
 meas tran ty_off when v(eny)=0.9 fall=1
 meas tran txb_on when v(enxb)=0.9 fall=1
 meas tran tyb_on when v(enyb)=0.9 fall=1
-meas tran tdone when v(done)=0.9 rise=1
+meas tran tdone when v(done)=0.9 rise=1 from=11n
 meas tran tarmed when v(xdut.armed)=0.9 rise=1
 meas tran tclr_on when v(xdut.clr)=0.9 rise=1 from=9n
 meas tran tclr_off when v(xdut.clr)=0.9 fall=1 from=9n
@@ -62,8 +64,8 @@ meas tran thx_off when v(xrings.xhead)=v(header_ref) rise=1
 meas tran thy_off when v(xrings.yhead)=v(header_ref) rise=1
 
 * first lap of ring Y, from its reset wavefront, for the window in Y taps
-meas tran ty0 when v(y0)=0.9 rise=1 from=13n
-meas tran ty4 when v(y4)=0.9 rise=1 from=13n
+meas tran ty0 when v(y0)=0.9 rise=1 from=12n
+meas tran ty4 when v(y4)=0.9 rise=1 from=12n
 
 * average driver current over one 20 ns frame, ring enables included
 meas tran drive_current avg i(vdrv) from=4n to=24n
@@ -76,12 +78,12 @@ let tsy_off = (tfy_off + thy_off - abs(tfy_off - thy_off))/2
 
 * Round to 1 fs: the X and Y paths are alike and a bare difference can print as -1e-12.
 let window_ns = (ty_off - ty_on)*1e9
-let start_skew_ps = floor(((tsx_on - 12.525e-9) - (tsy_on - 13.025e-9))*1e15 + 0.5)/1000
+let start_skew_ps = floor(((tsx_on - 11.525e-9) - (tsy_on - 12.025e-9))*1e15 + 0.5)/1000
 let stop_skew_ps = floor((tsx_off - tsy_off)*1e15 + 0.5)/1000
-let start_midrail_skew_ps = floor(((tx_on - 12.525e-9) - (ty_on - 13.025e-9))*1e15 + 0.5)/1000
+let start_midrail_skew_ps = floor(((tx_on - 11.525e-9) - (ty_on - 12.025e-9))*1e15 + 0.5)/1000
 let stop_midrail_skew_ps = floor((tx_off - ty_off)*1e15 + 0.5)/1000
-let start_footer_skew_ps = floor(((tfx_on - 12.525e-9) - (tfy_on - 13.025e-9))*1e15 + 0.5)/1000
-let start_header_skew_ps = floor(((thx_on - 12.525e-9) - (thy_on - 13.025e-9))*1e15 + 0.5)/1000
+let start_footer_skew_ps = floor(((tfx_on - 11.525e-9) - (tfy_on - 12.025e-9))*1e15 + 0.5)/1000
+let start_header_skew_ps = floor(((thx_on - 11.525e-9) - (thy_on - 12.025e-9))*1e15 + 0.5)/1000
 let stop_footer_skew_ps = floor((tfx_off - tfy_off)*1e15 + 0.5)/1000
 let stop_header_skew_ps = floor((thx_off - thy_off)*1e15 + 0.5)/1000
 let enb_lag_ps = (tyb_on - ty_on)*1e12

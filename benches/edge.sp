@@ -38,8 +38,9 @@ vstop stop_source 0 pwl(0 0
 + 204.100n 0 204.150n {vdd} 208.100n {vdd} 208.150n 0)
 rstop stop_source stop 50
 
-* DONE 3 ns after the second edge, cleared 0.4 ns after the next clock fall as the gate driver does
-vdone done_source 0 pwl(0 0
+* DONE high at the start as at the end of a frame, then 3 ns after the second edge of each frame,
+* cleared 0.4 ns after the next clock fall as the gate driver does
+vdone done_source 0 pwl(0 {vdd} 2.400n {vdd} 2.450n 0
 + 7.500n 0 7.550n {vdd} 22.400n {vdd} 22.450n 0
 + 27.500n 0 27.550n {vdd} 42.400n {vdd} 42.450n 0
 + 47.500n 0 47.550n {vdd} 62.400n {vdd} 62.450n 0
@@ -71,15 +72,16 @@ XNS sload sign 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.
 .option reltol=1e-5 trtol=1
 .option klu
 
-* start the records armed and SIGN low, ahead of the first clear
-.ic v(xdut.qbs)={vdd} v(xdut.qbp)={vdd} v(xdut.gs)={vdd} v(xdut.gp)={vdd} v(xdut.m)={vdd}
+* start as a frame ends, with both records set and DONE high, so that the first frame begins from
+* the same cleared state as every later one
+.ic v(xdut.qbs)=0 v(xdut.qbp)=0 v(xdut.gs)={vdd} v(xdut.gp)=0 v(xdut.m)={vdd}
 
 .control
 set num_threads=1
-save v(clk) v(start) v(stop) v(done) v(reqx) v(reqy) v(sign) v(xdut.clr) i(vdet)
+save v(clk) v(start) v(stop) v(done) v(reqx) v(reqy) v(sign) v(xdut.rclr) i(vdet)
 tran 5p 222n 0 100p
 * edge_measure.py reads these columns in this order
-wrdata edge_waves.txt v(clk) v(start) v(stop) v(done) v(reqx) v(reqy) v(sign) v(xdut.clr)
+wrdata edge_waves.txt v(clk) v(start) v(stop) v(done) v(reqx) v(reqy) v(sign) v(xdut.rclr)
 
 * average detector current over the frame at T = +0.5 ns
 meas tran detector_current avg i(vdet) from=142n to=162n

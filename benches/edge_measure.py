@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-COLUMNS = ("clk", "start", "stop", "done", "reqx", "reqy", "sign", "clr")
+COLUMNS = ("clk", "start", "stop", "done", "reqx", "reqy", "sign", "rclr")
 WAVES_FILE = "edge_waves.txt"
 SKEW_RANGE_NS = (0.04, 1.05)
 SIGN_SETTLE_NS = 1.0
@@ -78,10 +78,15 @@ def measure(waves, vdd):
 
     frames = []
     for number, (begin, end) in enumerate(zip(frame_starts, frame_ends)):
-        clear_start = first_after(edges["clr"][0], begin, end)
-        clear_end = first_after(edges["clr"][1], begin, end)
-        if clear_start is None or clear_end is None or clear_end < clear_start:
-            raise MeasureError(f"frame {number}: no clear pulse after CLK falls at {begin * 1e9:.3f} ns")
+        # The records are cleared from DONE of the frame before until the clear pulse after CLK
+        # falls has ended, so the clear of a frame may have begun before its CLK fall.
+        clear_end = first_after(edges["rclr"][1], begin, end)
+        rises = edges["rclr"][0]
+        if waves["rclr"][0] >= half:
+            rises = np.insert(rises, 0, time[0])
+        clear_start = float(rises[rises < clear_end][-1]) if clear_end is not None and np.any(rises < clear_end) else None
+        if clear_start is None or clear_end is None:
+            raise MeasureError(f"frame {number}: no clear of the records around CLK falling at {begin * 1e9:.3f} ns")
         start = first_after(edges["start"][0], clear_end, end)
         stop = first_after(edges["stop"][0], clear_end, end)
         if start is None or stop is None:
@@ -98,12 +103,14 @@ def measure(waves, vdd):
             raise MeasureError(f"frame {number}: DONE never rises after the second edge")
         interval = stop - start
 
-        # REQX and REQY must rise once, after their own edge, and stay high until the next clear
+        # REQX and REQY must be low when the clear ends, rise once, after their own edge, and stay
+        # high until DONE, which clears them for the next frame
         order_error = reqx < first or reqy < second
         order_error |= abs(interval) * 1e9 >= SKEW_RANGE_NS[0] and reqy < reqx
         for name, rise in (("reqx", reqx), ("reqy", reqy)):
-            low, _ = level_between(time, waves[name], rise + 0.2e-9, end)
-            order_error |= low < vdd - rail
+            _, standing = level_between(time, waves[name], clear_end, clear_end)
+            low, _ = level_between(time, waves[name], rise + 0.2e-9, done)
+            order_error |= standing > rail or low < vdd - rail
 
         # SIGN is cleared, follows the order before DONE, and stays put from DONE to the next clock fall
         cleared, _ = level_between(time, waves["sign"], clear_end + 0.2e-9, min(first, clear_end + 0.5e-9))

@@ -98,8 +98,8 @@ Icarus and a sign-off run from a clean clone.
    * - 16
      - Under mismatch ENY - ENX spread 10.2 ps sigma at the stop and 1.8 ps at the start, and REQY - REQX - abs(T) 8.5 to 8.9 ps, set by slow per-ring stages with near-minimum devices.
      - blocks offset and resolution
-     - A gate driver that stops both rings from shared halt and run nets, with a single local inverter for each header and footer path, and an edge-order detector that forms REQX as a NOR and REQY as a NAND of the two records from matched crossed stacks. The detector meets both rows (0.50 and 0.43 ps with the driver's input stage as its load). The driver met 0.52 and 0.44 ps with the schematic pair, but reads 0.89 and 0.85 ps on the extracted pair, so its two rows are open. The detector's edge_skew row is open at ss_cold (1.69 ps at T = 50 ps).
-     - Rows ``enable_start_mismatch``, ``enable_stop_mismatch`` (listed in the pending file), ``edge_order_start_first_mismatch`` and ``edge_order_stop_first_mismatch`` (8 samples, sigma at most 0.6 ps).
+     - A gate driver that stops both rings from shared halt and run nets, with a single local inverter for each header and footer path, and an edge-order detector that forms REQX as a NOR and REQY as a NAND of the two records from matched crossed stacks. The detector meets both rows (0.50 and 0.43 ps with the driver's input stage as its load). The driver met 0.52 and 0.44 ps with the schematic pair and reads 0.58 and 0.35 ps on the extracted pair, so both rows are met, the start one with little margin. The detector's edge_skew row is open at ss_cold (1.07 ps at T = 50 ps, the tail of its coincident-edge error).
+     - Rows ``enable_start_mismatch``, ``enable_stop_mismatch``, ``edge_order_start_first_mismatch`` and ``edge_order_stop_first_mismatch`` (8 samples, sigma at most 0.6 ps).
    * - 17
      - A stale top bit goes undetected when ring X advanced one tap after the newest Y tap: VALID 1 and CODE 19 where 17 is right.
      - degrades the function
@@ -158,5 +158,5 @@ Icarus and a sign-off run from a clean clone.
    * - 28
      - With the rebuilt gate driver the rings are released about 0.5 ns after the armed signal at ss_cold, so in the converter an edge 1.5 ns after CLK falls started its ring at about 1.97 ns, and STOP-first intervals beyond 0.5 ns read -14 at ss_cold (fit error 6.1 LSB).
      - blocks the function
-     - Open. A wider release path and a shorter clear delay armed the rings 1.01 ns after CLK falls at ss_cold, but then the offset read +10 to +16 LSB at tt, likely because the driver was armed before the detector's clear ended, so that change is not in the tree (see the note on the late release).
-     - ``convert`` bench at ss_cold (T = -1.0 ns puts STOP 1.5 ns after CLK falls), rows ``monotonic`` and ``linearity``, which miss there.
+     - The detector clears its records from DONE on, so no request of the last frame stands when CLK falls, and the driver is armed as CLK falls and releases the rings once the clear pulse has reset DONE (halt falls 1.12 ns after CLK falls at ss_cold). Its reset sets DONE, so a request that came up with the supply is cleared before the first release. An earlier faster release without these changes ran ring X while the last frame's REQX still stood (+10 to +16 LSB of offset at tt); see the note on the late release.
+     - ``convert`` bench at ss_cold (T = -1.0 ns puts STOP 1.5 ns after CLK falls), rows ``monotonic`` and ``linearity``; the ``driver`` bench places REQX 1.5 ns after CLK falls, rows ``enable_start_skew`` and ``enable_start_mismatch``; the convert bench stops on a ring run of fewer than three taps, which the standing request at power-up caused.

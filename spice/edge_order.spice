@@ -21,16 +21,22 @@ XMN11 cd3 cd2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=
 
 * form the clear pulse after CLK falls, clr = NOR(ck, cd3)
 XMP12 cn1 ck VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ stacked pair, four times the nfet
-XMP13 clrn cd3 cn1 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ as XMP12
-XMN12 clrn ck VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
-XMN13 clrn cd3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
-XMP14 clrb clrn VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ buffer for both flip-flops and the latch
-XMN14 clrb clrn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as XMP14
-XMP15 clr clrb VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ as XMP14
-XMN15 clr clrb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as XMP14
+XMP13 clr cd3 cn1 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ as XMP12
+XMN12 clr ck VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+XMN13 clr cd3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 
-* load clr with its wire to both flip-flops and the SIGN latch, about 25 um
-Cwclr clr VSS 3f
+* clear the records from DONE until the clear pulse ends, rclr = clr | DONE
+* REQX and REQY then fall while the rings are halted, long before the next frame, so the gate driver
+* can release the rings soon after CLK falls without a request of the last frame still standing.
+XMP14 rn1 dn VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ stacked pair, as strong as the 0.84 um inverter it replaced
+XMP16 rclrb clr rn1 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ as XMP14
+XMN14 rclrb clr VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+XMN16 rclrb dn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+XMP15 rclr rclrb VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ buffer for both flip-flops
+XMN15 rclr rclrb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as XMP15
+
+* load the records' clear with its wire to both flip-flops, about 25 um
+Cwclr rclr VSS 3f
 
 * record the first START edge, TSPC flip-flop with D tied high, clocked by the pin
 * With D high the first stage of the flip-flop holds its output low, so the data pull-down of the
@@ -39,27 +45,27 @@ Cwclr clr VSS 3f
 * The keeper of qbs lets go during the clear, because at slow corners XMP23 cannot overcome it.
 * START drives the clock device directly, so an input buffer adds no mismatch to the timing path.
 XMP20 s1 START VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ precharges ys within the armed time at ss_cold
-XMP21 ys clr s1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMP20
-XMN21 ys clr VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ clears ys
+XMP21 ys rclr s1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMP20
+XMN21 ys rclr VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ clears ys
 XMP22 ys qbs VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak keeper of ys while START is high
 XMP23 qbs ys VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ resets qbs and the wide inverter gate during the clear
 XMN23 qbs START s2 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ clock device, Vt sets the delay through the START slope, so wide
 XMN24 s2 ys VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half of XMN23, only a series switch
 XMP25 qbs qs VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak keeper while armed
 XMN25 qbs qs k1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak keeper once the edge is recorded
-XMN26 k1 clrb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ lets go of qbs during the clear
+XMN26 k1 rclrb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ lets go of qbs during the clear
 
 * record the first STOP edge
 XMP30 p1 STOP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMP20
-XMP31 yp clr p1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMP21
-XMN31 yp clr VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as XMN21
+XMP31 yp rclr p1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMP21
+XMN31 yp rclr VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as XMN21
 XMP32 yp qbp VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as XMP22
 XMP33 qbp yp VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as XMP23
 XMN33 qbp STOP p2 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as XMN23
 XMN34 p2 yp VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XMN24
 XMP35 qbp qp VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as XMP25
 XMN35 qbp qp k2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as XMN25
-XMN36 k2 clrb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as XMN26
+XMN36 k2 rclrb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as XMN26
 
 * decide which edge came first, cross-coupled NAND pair
 * gs falls when START wins and gp when STOP wins. Both are high after the clear. The arbiter sets
@@ -114,7 +120,7 @@ XMP66 reqxb VSS x8 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 XMP67 x8 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMP64
 XMP68 REQX reqxb VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ wide for matching, drives the gate driver input and its wire
 XMN68 REQX reqxb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clears REQX only, small for little fight
-XMN69 VSS REQX VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ MOS load that centres REQY - REQX over the corners
+XMN69 VSS REQX VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ MOS load that centres REQY - REQX over the corners, 1.26 um brings the coincident-edge tail at ss_cold to 1.07 ps
 
 * raise REQY on the second record, reqyb = NAND(qs, qp), the same crossed stacks
 XMN70 y1 qs VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as XMN61
@@ -136,18 +142,10 @@ XMP77 y8 qp VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 XMP78 REQY reqyb VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as XMP68
 XMN78 REQY reqyb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMN68
 
-* precharge the middle node of every stack during the clear
-* A middle node left floating takes its charge from reqyb when the first record opens the top device,
-* and reqyb then recovers for about a nanosecond, so REQY - REQX would depend on |T| and on the frame
-* before. Nodes held low by an always-on device get an off dummy instead.
-XMP80 x1 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ off dummy, copies the precharge load of REQY
-XMP81 x2 clrb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, a few fF within the clear
-XMP82 x3 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as XMP80
-XMP83 x4 clrb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as XMP81
-XMP84 y1 clrb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as XMP81
-XMP85 y2 clrb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as XMP81
-XMP86 y3 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as XMP80
-XMP87 y4 clrb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as XMP81
+* The middle nodes of the stacks are not precharged. At DONE both records are high, so a node
+* behind a record is held at 0 V and a node behind an always-on device at VDD - Vt from reqxb or
+* reqyb, and both records clear together, so every frame starts from the same levels. A precharge to
+* VDD during the clear lengthened the coincident-edge tail to 3.2 ps at T = 50 ps at tt.
 
 * latch SIGN while DONE is high, clear it with clr
 * m follows gp (low when STOP came first) while DONE is low, and holds through the loop while DONE is high.

@@ -30,17 +30,20 @@ class Signal:
         return np.interp(times, known[:, 0], known[:, 1])
 
 
-def build(frames):
-    """Waveforms of the edge bench for frames given as dicts, with all edges crossing mid-ramp."""
+def build(frames, clear_from_done=False):
+    """Waveforms of the edge bench for frames given as dicts, with all edges crossing mid-ramp.
+
+    With clear_from_done the records' clear rises with DONE and lasts until the clear pulse of
+    the next frame ends, as in the detector; otherwise it is a pulse after each CLK fall.
+    """
     names = edge_measure.COLUMNS
-    signals = {name: Signal(name == "clk") for name in names}
+    signals = {name: Signal(name == "clk" or (clear_from_done and name == "rclr")) for name in names}
     for number, frame in enumerate(frames):
         fall = FIRST_FALL + number * FRAME
         signals["clk"].to(fall, False)
-        signals["clr"].to(fall + 0.2e-9, True)
-        signals["clr"].to(fall + frame.get("clear", 0.45e-9), False)
-        for name in ("reqx", "reqy", "done"):
-            signals[name].to(fall + 0.3e-9, False)
+        signals["rclr"].to(fall + 0.2e-9, True)
+        signals["rclr"].to(fall + frame.get("clear", 0.45e-9), False)
+        signals["done"].to(fall + 0.3e-9, False)
         signals["sign"].to(fall + 0.3e-9, False)
         start = fall + 2.5e-9
         stop = start + frame["interval"]
@@ -57,6 +60,10 @@ def build(frames):
             signals[name].to(rise, True)
         signals["sign"].to(first + 0.3e-9, frame.get("sign", frame["interval"] < 0))
         signals["done"].to(second + 3e-9, True)
+        if clear_from_done:
+            signals["rclr"].to(second + 3e-9, True)
+        for name in ("reqx", "reqy"):
+            signals[name].to(second + 3e-9 + frame.get("request_clear", 0.5e-9), False)
         signals["clk"].to(fall + 10e-9, True)
     end = FIRST_FALL + len(frames) * FRAME
     breaks = {0.0, end, *(time for signal in signals.values() for time, _ in signal.points if time < end)}
@@ -97,6 +104,14 @@ def test_known_times_per_frame():
     assert figures["zero_skew_ps"] == pytest.approx(0.0, abs=0.01)
 
 
+def test_clear_that_begins_at_done_of_the_frame_before():
+    rows, figures = edge_measure.measure(build(frames([-1.0, 0.0, 0.5, -0.5], [0.0, 0.0, 2.0, 0.0]), True), VDD)
+    assert [round(row["interval"] * 1e9, 6) for row in rows] == [-1.0, 0.0, 0.5, -0.5]
+    assert rows[2]["skew"] * 1e12 == pytest.approx(2.0, abs=0.01)
+    assert figures["clear_ns"] == pytest.approx(0.45, abs=0.001)
+    assert figures["order_errors"] == 0 and figures["sign_errors"] == 0
+
+
 def test_swapped_requests_are_caught():
     cases = frames([-0.5, 0.3, 1.0, 0.5])
     cases[1]["swap"] = True
@@ -135,6 +150,20 @@ def test_edge_during_clear_is_skipped_and_early_request_counted():
     early = (waves["time"] > fall + 0.6e-9) & (waves["time"] < fall + 1.0e-9)
     waves["reqx"][early] = VDD
     _, figures = edge_measure.measure(waves, VDD)
+    assert figures["order_errors"] == 1
+
+
+def test_request_cleared_before_done_is_counted():
+    cases = frames([-0.5, 0.3, 1.0, 0.5])
+    cases[2]["request_clear"] = -1.0e-9
+    _, figures = edge_measure.measure(build(cases), VDD)
+    assert figures["order_errors"] == 1
+
+
+def test_request_standing_at_the_end_of_the_clear_is_counted():
+    cases = frames([-0.5, 0.3, 1.0, 0.5])
+    cases[1]["request_clear"] = 15.0e-9
+    _, figures = edge_measure.measure(build(cases), VDD)
     assert figures["order_errors"] == 1
 
 

@@ -57,3 +57,31 @@ The bench loaded REQX and REQY with two 1 um inverters while the detector was de
 ## Runs that showed it
 
 `signoff sim signoff/tdc.toml edge --corner tt --samples 8` before and after, `signoff sim signoff/tdc.toml edge --corner ss_cold --samples 0` and the same at ff_hot for each design point, `signoff sim sweeps/crossed.toml edge` at each crossed corner, `signoff sim signoff/tdc.toml offset --corner tt` with 0 and with 5 samples, and the deck that `signoff sim` wrote for each corner, rerun with ngspice on candidate netlists, including one run per device with its gate offset by 10 mV.
+
+## Records cleared at DONE
+
+The records are now cleared from DONE until the clear pulse after CLK falls has ended, so that the gate driver can release the rings soon after CLK falls (see the note on the late release). The precharge devices on the middle nodes of the stacks had lost to the records during the short clear pulse: at the edges of each frame the nodes behind a record sat at -0.28 V and those behind an always-on device at VDD - Vt (1.16 V at tt), read from the edge bench's waveforms. With the longer clear they reached VDD, and the coincident-edge tail at T = 50 ps grew from 0.24 to 3.24 ps at tt and from 1.69 to 7.13 ps at ss_cold, with 28 ps at T = 0. The devices are gone; at DONE both records are high, so every frame starts from the levels above.
+
+| Variant (edge bench, one run each, no mismatch) | edge_skew tt | ss_cold | ff_hot |
+|---|---|---|---|
+| landed detector, clear pulse only | 0.24 ps | 1.69 ps | 0.47 ps |
+| clear at DONE, PMOS precharge to VDD | 3.24 ps | 7.13 ps | no figure (bench window) |
+| clear at DONE, precharge only in the pulse | 3.20 ps | 7.06 ps | not run |
+| clear at DONE, NMOS precharge to VDD - Vt | 2.70 ps | 5.31 ps | not run |
+| clear at DONE, no precharge | 0.32 ps | 1.67 ps | 0.49 ps |
+| as above, REQX centring load 0.84 um | 0.57 ps | 1.37 ps | 0.65 ps |
+| as above, REQX centring load 1.26 um (in the tree) | 0.83 ps | 1.07 ps | 0.90 ps |
+
+The last three rows were run after the edge bench began as a frame ends (both records set and DONE high at the start), so that its first frame starts from the same state as the others; before that change the first frame read -0.90 ps at ss_cold. The centring load on REQX moves REQY - REQX down at every |T|, while the tail at T = 50 ps falls only 0.3 ps for each 0.42 um, so the largest figure at tt and ff_hot rises as that at ss_cold falls, and no width brings all three within 1 ps. These are the three recorded attempts on the edge_skew row at ss_cold since the driver's input stage became its load: a 24 um output PMOS (3.36 ps), and the centring load at 0.84 and at 1.26 um.
+
+## Spread drawn anew
+
+With the records cleared at DONE the START-first row read 0.89 ps over its 8 samples at tt (STOP first 0.54 ps), against 0.50 and 0.43 ps before. The samples draw each device's mismatch in the order in which the devices are listed, and the change removed eight devices and added two, so every later device drew new values. Runs of 24 samples at tt:
+
+| Detector | START first | STOP first |
+|---|---|---|
+| landed detector | 0.46 ps | 0.59 ps |
+| records cleared at DONE, devices in the earlier order (scratch copy: the two new devices listed last, eight off dummies in place of the precharge devices) | 0.45 ps | 0.59 ps |
+| records cleared at DONE, as in the tree | 0.69 ps | 0.49 ps |
+
+So the circuit's spread did not change; the draw did, and the design sits near the 0.6 ps limit in whichever order its draw is worse. One run for each device of the record and request paths with a 10 mV gate offset (edge bench at tt, no mismatch) gives the share of each: the START and STOP clock devices (0.29 ps per 10 mV), the record inverters' PMOS (0.37 ps), the REQX and REQY output PMOS (0.39 ps), the first-switching devices of the NOR and NAND stacks (0.15 to 0.20 ps each) and the series clock switches (0.10 ps). Weighted by the inverse square root of each device's area, no device carries more than about a tenth of the variance, so a spread well below 0.6 ps in both orders needs about twice the gate area of all of them, and with it, estimated from the detector's 38.9 uA, about 15 uA more, where the supply row has 7 uA left. The row is listed in the pending file.
