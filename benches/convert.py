@@ -8,7 +8,7 @@ from converter_deck import charge_window_ns, deck_text, environment, ring_x_lead
 INTERVALS_NS = [-1.000, -0.818, -0.636, -0.455, -0.273, -0.091,
                 0.091, 0.273, 0.455, 0.636, 0.818, 1.000]
 PRIMING_NS = 0.3
-RUNS = 4
+RUNS = 2
 WORKERS = 2
 
 
@@ -20,7 +20,7 @@ def run_plan(run):
 def main():
     header, netlist, folder = environment()
 
-    # write and run the four decks
+    # write and run the decks
     plans = []
     for run in range(RUNS):
         intervals = [PRIMING_NS] + run_plan(run)

@@ -35,11 +35,12 @@ xrings enx enxb eny enyb rstb vctrl x0 x1 x2 x3 x4 x5 x6 x7 x8 y0 y1 y2 y3 y4 y5
 vfooter footer_ref 0 {footer_level}
 vheader header_ref 0 {header_level}
 
-.option klu
+* resolve sub-picosecond skews with tight tolerances, and let the step grow while nothing moves
+.option klu reltol=1e-4 trtol=1
 .control
 set num_threads=1
 save v(enx) v(enxb) v(eny) v(enyb) v(xrings.xfoot) v(xrings.xhead) v(xrings.yfoot) v(xrings.yhead) v(done) v(xdut.armed) v(xdut.clr) v(footer_ref) v(header_ref) i(vdrv) v(y0) v(y4)
-tran 2p 24n
+tran 2p 24n 0 20p
 
 * edges at mid-rail
 meas tran tx_on when v(enx)=0.9 rise=1

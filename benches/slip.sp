@@ -44,7 +44,15 @@ cwreqx reqx 0 4f
 cwreqy reqy 0 4f
 
 * drivers and rings as in the core
-xdriver reqx reqy clk rstb enx enxb eny enyb done vdd 0 gate_driver
+* The driver runs 20 mV low in every other frame, which lengthens the window by 20 ps at tt, about
+* a ninth of a Y tap. Ring Y always runs one window, so without it ring Y would hold at the same phase
+* in every frame wherever the window is close to a whole number of its taps (10.995 at tt).
+vdrv vdrv 0 pwl(0 {vdd}
++ 25n {vdd} 25.05n {vdd-0.02} 45n {vdd-0.02} 45.05n {vdd}
++ 65n {vdd} 65.05n {vdd-0.02} 85n {vdd-0.02} 85.05n {vdd}
++ 105n {vdd} 105.05n {vdd-0.02} 125n {vdd-0.02} 125.05n {vdd}
++ 145n {vdd} 145.05n {vdd-0.02})
+xdriver reqx reqy clk rstb enx enxb eny enyb done vdrv 0 gate_driver
 cwenx enx 0 10f
 cwenxb enxb 0 10f
 cweny eny 0 10f

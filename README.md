@@ -99,7 +99,7 @@ Because the drawn wiring makes both rings slower than their schematic, the windo
 
 The project needs ngspice 45 with d_cosim, Verilator, Icarus Verilog, Python 3 with numpy, scipy, matplotlib and pytest, and the sign-off command `signoff`, with the SKY130 PDK under `$PDK_ROOT`. Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off; `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
 
-Convert the twelve test intervals once at typical and print their codes (four ngspice runs of about 320 s of CPU each, two at a time, so about 11 minutes):
+Convert the twelve test intervals once at typical and print their codes (two ngspice runs of about 470 s of CPU each, side by side, so about 8 minutes):
 
 ```
 make convert
@@ -140,17 +140,15 @@ VCTRL is held at 0 V. The MOS load capacitors then turn on as early in the swing
 
 ## Timing
 
-Each CLK period is one frame. The falling edge of CLK starts a clear pulse in the edge-order detector and in the gate driver, and the gate driver then arms both rings. The first of START and STOP starts the slow ring X, the second starts the fast ring Y, and both rings stop together about ten and a half Y taps after Y started.
+Each CLK period is one frame. The falling edge of CLK starts a clear pulse in the edge-order detector and in the gate driver. The gate driver is armed while CLK is low, and it releases both rings once its clear pulse has reset DONE. The detector clears its records, and with them REQX and REQY, from DONE of the frame before until its clear pulse ends, so no request of the last frame stands when the rings are released. The first of START and STOP starts the slow ring X, the second starts the fast ring Y, and both rings stop together about ten and a half Y taps after Y started. The gate driver's reset sets DONE, so a request that came up with the supply is cleared before the rings are first released.
 
-| Corner | Clear ends in the detector (ns after CLK falls) | Armed (ns after CLK falls) | Window, ENY rising to falling (ns) | Window in Y taps |
+| Corner | Records' clear ends (ns after CLK falls) | Rings released (ns after CLK falls) | Window, ENY rising to falling (ns) | Window in Y taps |
 |---|---|---|---|---|
-| tt | 0.52 | 0.91 | 1.94 | 10.96 |
-| ss_cold | 0.81 | 1.47 | 2.95 | 10.40 |
-| ff_hot | 0.39 | 0.67 | 1.49 | 10.71 |
+WINDOW_TABLE
 
-These come from the `edge` bench (`clear_ns`) and the `driver` bench (`armed_ns`, `window_ns`, `window_taps`), run with `signoff sim` on this tree. At ss_cold the rings are released only about 0.5 ns after they are armed, so the 1.5 ns rule is not met there yet (see Results). The rising edge of CLK reads the matrix, the lap counters, SIGN and DONE, which are static by then, and the code of that frame appears on CODE, VALID and OVR after the decoder's clock-to-output delay.
+The clear and window figures come from the `edge` bench (`clear_ns`) and the `driver` bench (`window_ns`, `window_taps`) of the CI run named under Results. The release time is where the driver's halt net falls through mid-rail, read from a probe deck of the detector, the driver and the extracted pair run with `signoff sim` at tt and ss_cold while designing (not at ff_hot). An edge 1.5 ns after CLK falls then starts its ring as a later edge does; the driver bench places REQX there. The rising edge of CLK reads the matrix, the lap counters, SIGN and DONE, which are static by then, and the code of that frame appears on CODE, VALID and OVR after the decoder's clock-to-output delay.
 
-Both edges must arrive at least 1.5 ns after CLK falls, and the later edge at least 4.5 ns before CLK rises. The first frame after RSTB only primes the decoder and reads VALID low.
+Both edges must arrive at least 1.5 ns after CLK falls, and the later edge at least 4.5 ns before CLK rises. The first frame after RSTB only primes the decoder and reads VALID low. A frame without DONE (an edge missing or too late) leaves its request standing into the next frame, which the rings then see before the detector's clear removes it; that next frame only primes the decoder and reads VALID low, as the specification requires.
 
 ## Bad input
 

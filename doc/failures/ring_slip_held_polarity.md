@@ -20,6 +20,8 @@ The held-phase drift over 20 ns at ff_hot rose from 0.12 to 0.16 steps with this
 
 The drawn stacks carry about twice the schematic's diffusion on the node between each gating device and its input device, with its full perimeter, and each ring node carries about 26 fF of wiring. With the rebuilt gate driver (single local inverters from shared halt and run nets) and both rings stopped by DONE, the extracted pair loses 0.62 steps peak to peak at tt, 0.41 at ss_cold and 1.06 at ff_hot. The three-inverter local paths with the first-landing driver gave 0.84, 1.51 and 0.91 steps on the extracted pair, in the former bench that stopped ring Y early by REQY in every other frame. The row stays open.
 
+With the rings released as CLK falls, the window at tt came to 10.995 Y taps. Ring Y runs exactly one window in every frame, so it held at the same phase in all eight frames, and the slip bench gave no figure at tt in a clean-clone CI run. The bench now runs the gate driver 20 mV low in every other frame, which lengthens the window by 20 ps at tt and moves ring Y's held phase by about a ninth of a tap in those frames. It then read 0.66 steps at tt (ring X; ring Y 0.56). In the converter ring Y holds at nearly the same phase in every frame, so its part of the slip acts mostly as a fixed offset there.
+
 ## Run that showed it
 
 `signoff sim signoff/tdc.toml slip --corner tt` (and ss_cold, ff_hot), read by `benches/ring_measure.py slip`, and `signoff sim signoff/tdc.toml hold --corner ff_hot` before and after the change.

@@ -15,3 +15,9 @@ Every converter transient sets `option klu`. The four convert runs at tt now tak
 ## Run that showed it
 
 `make convert` at tt and `signoff sim signoff/tdc.toml offset --corner tt --samples 2`, on the circuits of the first landing.
+
+## Over budget again with the drawn pair
+
+The clean-clone CI run of the drawn pair with the rings released as CLK falls took 213 CPU-minutes (12,665 s user and 116 s system). The extracted pair and the longer window make every run slower. Summed from the start and end times of each ngspice run in that CI run, the convert bench took 64 minutes, offset 54, rings 28, driver 23, slip 17, hold 9, edge 8 and startup 4.
+
+The driver bench gave its transient a print step of 2 ps and no maximum step, and ngspice then takes the print step as its largest step, so the 20 ns in which nothing moves cost as much as the switching. With a largest step of 20 ps and tighter tolerances (reltol 1e-4, trtol 1, as in the edge bench) a run at tt takes 27 s against 128 s, with the start and stop skews within 0.01 ps and the window within 0.001 Y taps of the run with 2 ps steps. A largest step of 20 ps at the default tolerances moved the stop skew by 0.22 ps, so it was not used. The convert bench now runs its twelve intervals as two runs of one priming frame and six intervals each, side by side, in place of four runs of three.
