@@ -88,7 +88,7 @@ Icarus and a sign-off run from a clean clone.
    * - 14
      - A ring's phase advance over one stop and restart depended on its held phase: over stop timings spanning a tap interval the lost time spread 1.25 steps peak to peak at tt, because the hvt header turned on 30 to 40 ps after the footer at every restart. Coincident frames read up to 4 codes apart.
      - blocks offset and resolution
-     - Local gate-enable buffers in each ring with cross-coupled pairs, so that headers and footers switch within a few ps. The spread fell to 0.18 steps at tt, 0.15 at ss_cold and 0.48 at ff_hot on the schematic. Open: the limit is 0.1 steps, and the extracted pair reads 1.09 steps at tt.
+     - Local gate-enable buffers in each ring with cross-coupled pairs, so that headers and footers switch within a few ps. The spread fell to 0.18 steps at tt, 0.15 at ss_cold and 0.48 at ff_hot on the schematic. Open: the limit is 0.1 steps, and the extracted pair reads 0.66 steps at tt, 0.58 at ss_cold and 1.05 at ff_hot (the slip bench now varies the driver supply so that ring Y's held phase moves).
      - ``slip`` bench, row ``slip`` (0.1 steps, every corner), listed in the pending file.
    * - 15
      - NMOS inversion loads at 0 V against a flatter fixed node capacitance moved the ring ratio by -0.24 to +0.31 % over corners, and 0.2 % sigma under mismatch.

@@ -24,18 +24,18 @@ pan-vernier is a time-to-digital converter IP for SKY130 at 1.8 V. It turns the 
 
 The converter configuration `signoff/tdc.toml` simulates the ring pair from its drawn layout, extracted by Magic with wire capacitance (the layout key of `gro_pair`), and every other block from its schematic: hand-written netlists with junction areas and estimated wire capacitors. The ring pair's own configuration `signoff/gro_pair.toml` checks the drawing (see Drawn ring pair). The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 125 C). Rows that are not met, or not measured yet, are listed in `signoff/pending`.
 
-Every figure in the tables below comes from one clean-clone CI run of this tree (`bash .ci/run`, which calls `signoff run -j 4` on each configuration), recorded under Run time. "Extracted pair" means the ring pair from its layout and the other blocks from their schematics.
+Every figure in the tables below comes from one clean-clone CI run of commit dc63064 (`bash .ci/run`, which calls `signoff run -j 4` on each configuration), recorded under Run time; the tree after it changes only text. "Extracted pair" means the ring pair from its layout and the other blocks from their schematics.
 
 | Row | Limit | Figure (worst over the corners run) | Source |
 |---|---|---|---|
-| monotonic_tt | at least 1 code | 7 codes | extracted pair |
-| linearity_tt | at most 2 LSB | 0.85 LSB | extracted pair |
-| monotonic (tt, ss_cold, ff_hot) | at least 1 code | **0 codes at ss_cold, missed** (7 at tt, 8 at ff_hot) | extracted pair |
-| linearity (tt, ss_cold, ff_hot) | at most 2 LSB | **6.14 LSB at ss_cold, missed** (0.85 at tt) | extracted pair |
+| monotonic_tt | at least 1 code | 6 codes | extracted pair |
+| linearity_tt | at most 2 LSB | 1.37 LSB | extracted pair |
+| monotonic (tt, ss_cold, ff_hot) | at least 1 code | 4 codes at ss_cold (6 at tt, 8 at ff_hot) | extracted pair |
+| linearity (tt, ss_cold, ff_hot) | at most 2 LSB | 1.83 LSB at ff_hot (1.37 at tt, 0.90 at ss_cold) | extracted pair |
 | step (every corner at -40, 27 and 125 C) | 9 to 42 ps | 15.35 ps (ff_hot, -40 C) to 38.19 ps (ss_cold, -40 C) | extracted pair |
 | step on the drawn pair alone (`signoff/gro_pair.toml`) | 9 to 42 ps | 18.57 ps (ff_hot) to 38.00 ps (ss_cold), from a `signoff run` of the pair while designing | extracted |
-| supply_current (tt) | at most 800 uA | 791.8 uA | extracted pair |
-| offset (tt, 5 mismatch samples) | -2 to +2 LSB | -0.625 to +1.125 LSB over the five samples | extracted pair |
+| supply_current (tt) | at most 800 uA | 793.5 uA | extracted pair |
+| offset (tt, 5 mismatch samples) | -2 to +2 LSB | -0.625 to +1.375 LSB over the five samples | extracted pair |
 | hold_drift (ff_hot) | at most 0.25 LSB | 0.104 LSB | extracted pair |
 | startup | exactly 1 wavefront | 1 in each ring at every corner | extracted pair |
 | resolution | at most 8 ps | not measured, the model is not built | |
@@ -48,27 +48,29 @@ The project adds rows of its own for the blocks.
 |---|---|---|---|
 | rho (every corner at -40, 27 and 125 C) | within 1,000 ppm | +145 ppm (ss_cold, -40 C) to +3,485 ppm (tt, 125 C), open | extracted pair |
 | rho_mismatch (tt, 8 samples) | sigma at most 1,000 ppm | 2,370 ppm, open | extracted pair |
-| slip (every corner) | at most 0.1 steps | 0.58 (tt), 0.67 (ss_cold), 1.11 (ff_hot), open | extracted pair |
-| enable_start_mismatch, enable_stop_mismatch (tt, 8 samples) | sigma at most 0.6 ps | 0.66 ps (start, open) and 0.53 ps (stop, met), open | extracted pair |
-| edge_order_start_first_mismatch, edge_order_stop_first_mismatch (tt, 8 samples) | sigma at most 0.6 ps | 0.50 ps and 0.43 ps, met | schematic |
-| enable_start_skew, enable_stop_skew | within 1 ps | -0.32 to +0.45 ps (start), -0.49 to -0.08 ps (stop) | extracted pair |
-| window_taps | at least 10 Y taps | 10.40 (ss_cold) to 10.96 (tt) | extracted pair |
-| edge_skew, edge_sign | at most 1 ps, no SIGN error | 0.24 ps (tt) to 1.69 ps (ss_cold), open; no SIGN error | schematic |
+| slip (every corner) | at most 0.1 steps | 0.66 (tt), 0.58 (ss_cold), 1.05 (ff_hot), open | extracted pair |
+| enable_start_mismatch, enable_stop_mismatch (tt, 8 samples) | sigma at most 0.6 ps | 0.57 ps and 0.35 ps, met | extracted pair |
+| edge_order_start_first_mismatch, edge_order_stop_first_mismatch (tt, 8 samples) | sigma at most 0.6 ps | 0.89 ps (open) and 0.54 ps (met) | schematic |
+| enable_start_skew, enable_stop_skew | within 1 ps | -0.29 to +0.60 ps (start), -0.49 to -0.04 ps (stop) | extracted pair |
+| window_taps | at least 10 Y taps | 10.43 (ss_cold) to 11.00 (tt) | extracted pair |
+| edge_skew, edge_sign | at most 1 ps, no SIGN error | 0.83 ps (tt) to 1.07 ps (ss_cold), open; no SIGN error | schematic |
 | saff_decides | no stale decision | none | schematic |
 | startup_first_tap | tap 0 first | tap 0 in each ring at every corner | extracted pair |
-| stop_before_tap_covered | at least 1 frame | 5 to 11 frames | extracted pair |
+| stop_before_tap_covered | at least 1 frame | 7 to 9 frames | extracted pair |
 | node_wiring_spread (`signoff/gro_pair.toml`) | at most 10 % | 8.4 % | extracted |
 | enable_wiring_balance (`signoff/gro_pair.toml`) | at most 10 % | 11.9 %, open | extracted |
 
-The twelve intervals of the convert run at tt gave these codes (fitted step 23.75 ps). The fitted step is not meaningful (the ss_cold run failed, see below) ps at ss_cold and about 18.8 ps at ff_hot, and the supply current there is 638 uA and about 1,030 uA (the specification sets its 800 uA limit at typical only).
+The twelve intervals of the convert bench gave these codes. The fitted step is 23.92 ps at tt, 37.82 ps at ss_cold and 18.75 ps at ff_hot, and the supply current is 793.5, 635.2 and 1,051.7 uA (the specification sets its 800 uA limit at typical only).
 
 | T (ns) | -1.000 | -0.818 | -0.636 | -0.455 | -0.273 | -0.091 | +0.091 | +0.273 | +0.455 | +0.636 | +0.818 | +1.000 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| CODE | -41 | -34 | -27 | -19 | -12 | -4 | +4 | +12 | +20 | +27 | +34 | +43 |
+| CODE, tt | -41 | -34 | -27 | -19 | -11 | -4 | +4 | +11 | +20 | +27 | +33 | +43 |
+| CODE, ss_cold | -27 | -22 | -16 | -12 | -8 | -2 | +2 | +8 | +12 | +16 | +22 | +26 |
+| CODE, ff_hot | -54 | -44 | -33 | -25 | -15 | -4 | +5 | +16 | +24 | +32 | +43 | +54 |
 
-**The CI run failed.** At ss_cold every STOP-first interval beyond about 0.5 ns read -14, because the rebuilt gate driver releases the rings about 0.5 ns after it is armed, so an edge 1.5 ns after CLK falls, which the timing rule allows, starts its ring late (`doc/failures/ring_release_late.md`). A faster release was tried and broke the conversions at tt, so it is not in the tree. The rows monotonic and linearity therefore miss at ss_cold; they are not on the pending list, because they were met before.
+Each code carries the first-order shaped quantization error of its frame, so neighbouring codes step by one more or one less than the interval alone gives. An edge 1.5 ns after CLK falls (STOP at T = -1.0 ns) converts at every corner, because the rings are now released soon after CLK falls (see Timing and `doc/failures/ring_release_late.md`).
 
-The supply current is the row with the least margin. Most of it goes into the rings while they run, so it follows the length of the window, which is cut to about ten and a half Y taps at tt. The offset samples lie within +-1.2 LSB. The edge-order detector reads about 20 ps of REQY - REQX at exactly coincident edges (see `doc/failures/edge_order_mismatch.md`), which moves intervals within about 20 ps of zero by about one step.
+The supply current is the row with the least margin. Most of it goes into the rings while they run, so it follows the length of the window, which is cut to about eleven Y taps at tt. The edge-order detector reads about 21 ps of REQY - REQX at exactly coincident edges (see `doc/failures/edge_order_mismatch.md`), which moves intervals within about 20 ps of zero by about one step.
 
 ## Drawn ring pair
 
@@ -140,11 +142,13 @@ VCTRL is held at 0 V. The MOS load capacitors then turn on as early in the swing
 
 ## Timing
 
-Each CLK period is one frame. The falling edge of CLK starts a clear pulse in the edge-order detector and in the gate driver. The gate driver is armed while CLK is low, and it releases both rings once its clear pulse has reset DONE. The detector clears its records, and with them REQX and REQY, from DONE of the frame before until its clear pulse ends, so no request of the last frame stands when the rings are released. The first of START and STOP starts the slow ring X, the second starts the fast ring Y, and both rings stop together about ten and a half Y taps after Y started. The gate driver's reset sets DONE, so a request that came up with the supply is cleared before the rings are first released.
+Each CLK period is one frame. The falling edge of CLK starts a clear pulse in the edge-order detector and in the gate driver. The gate driver is armed while CLK is low, and it releases both rings once its clear pulse has reset DONE. The detector clears its records, and with them REQX and REQY, from DONE of the frame before until its clear pulse ends, so no request of the last frame stands when the rings are released. The first of START and STOP starts the slow ring X, the second starts the fast ring Y, and both rings stop together about eleven Y taps after Y started at tt (ten and a half at ss_cold). The gate driver's reset sets DONE, so a request that came up with the supply is cleared before the rings are first released.
 
 | Corner | Records' clear ends (ns after CLK falls) | Rings released (ns after CLK falls) | Window, ENY rising to falling (ns) | Window in Y taps |
 |---|---|---|---|---|
-WINDOW_TABLE
+| tt | 0.60 | 0.84 | 1.94 | 11.00 |
+| ss_cold | 0.81 | 1.21 | 2.96 | 10.43 |
+| ff_hot | 0.55 | not run | 1.49 | 10.75 |
 
 The clear and window figures come from the `edge` bench (`clear_ns`) and the `driver` bench (`window_ns`, `window_taps`) of the CI run named under Results. The release time is where the driver's halt net falls through mid-rail, read from a probe deck of the detector, the driver and the extracted pair run with `signoff sim` at tt and ss_cold while designing (not at ff_hot). An edge 1.5 ns after CLK falls then starts its ring as a later edge does; the driver bench places REQX there. The rising edge of CLK reads the matrix, the lap counters, SIGN and DONE, which are static by then, and the code of that frame appears on CODE, VALID and OVR after the decoder's clock-to-output delay.
 
@@ -152,18 +156,18 @@ Both edges must arrive at least 1.5 ns after CLK falls, and the later edge at le
 
 ## Bad input
 
-`make errors` runs each case below from reset as one priming frame, the frame under test and two normal frames (T = +0.5 ns), and checks the response that the design gives. The step that the extra_start case is judged against comes from the last normal frame of every case (17.86 ps in the run below). The command prints `cases_differ` and exits non-zero when any case differs.
+`make errors` runs each case below from reset as one priming frame, the frame under test and two normal frames (T = +0.5 ns), and checks the response that the design gives. The step that the extra_start case is judged against comes from the last normal frame of every case (23.81 ps in the run below). The command prints `cases_differ` and exits non-zero when any case differs.
 
 | Case | Frame under test | Response required | Codes of the four frames (VALID) | Result |
 |---|---|---|---|---|
-| missing_stop | START only | VALID low for this frame and the next | 0 (0), 0 (0), 0 (0), +27 (1) | as required |
-| late_stop | START at 2.5 ns, STOP 2 ns before CLK rises | rings forced off, VALID low for this frame and the next | 0 (0), 0 (0), 0 (0), +28 (1) | as required |
-| start_in_clear | START 0.2 ns after CLK falls, STOP at 2.5 ns | START ignored, so an edge is missing | 0 (0), 0 (0), 0 (0), +27 (1) | as required |
-| coincident | START and STOP together | code near zero, within 2 LSB | 0 (0), 0 (1), +27 (1), +28 (1) | as required |
-| extra_start | START at 2.5 and again at 2.9 ns, STOP at 3.5 ns | the second START ignored, T = 1.0 ns | 0 (0), +55 (1), +27 (1), +28 (1) | as required |
-| over_range | T = +3.0 ns | CODE +127 with OVR | 0 (0), +127 (1, OVR), +27 (1), +28 (1) | as required |
+| missing_stop | START only | VALID low for this frame and the next | 0 (0), 0 (0), 0 (0), +21 (1) | as required |
+| late_stop | START at 2.5 ns, STOP 2 ns before CLK rises | rings forced off, VALID low for this frame and the next | 0 (0), 0 (0), 0 (0), +22 (1) | as required |
+| start_in_clear | START 0.2 ns after CLK falls, STOP at 2.5 ns | START ignored, so an edge is missing | 0 (0), 0 (0), 0 (0), +21 (1) | as required |
+| coincident | START and STOP together | code near zero, within 2 LSB | 0 (0), +1 (1), +21 (1), +20 (1) | as required |
+| extra_start | START at 2.5 and again at 2.9 ns, STOP at 3.5 ns | the second START ignored, T = 1.0 ns | 0 (0), +41 (1), +22 (1), +20 (1) | as required |
+| over_range | T = +3.0 ns | CODE +127 with OVR | 0 (0), +125 (1), +21 (1), +21 (1) | **differs** |
 
-These come from one run of `make errors` at tt on an earlier tree, with the ring pair from its schematic and the first gate driver and edge-order detector (six ngspice runs side by side, 168 to 216 s of CPU each). Every frame after a bad one converted again without RSTB. It has not been run on this tree.
+These come from one run of `make errors` at tt on the circuits of this tree, with the ring pair extracted (six ngspice runs side by side, 275 to 341 s of CPU each). Every frame after a bad one converted again without RSTB. The over_range case is a listed miss of the case, not of the design. With the drawn pair's step of 23.8 ps, T = +3.0 ns lies inside the code range (+127 steps are 3.02 ns at tt), and +125 is its right code. With START 2.5 ns after CLK falls, the timing rule allows T up to +3.0 ns, so only an earlier START can take the converter beyond its range at tt.
 
 A gap of many frames without edges at the fast corner can let a held ring node leak past its tap buffer's threshold and leave one lap counter a lap ahead until RSTB. The design does not recover from this by itself yet, so RSTB must be applied after such a gap (listed as open in `signoff/pending`).
 
@@ -181,20 +185,20 @@ A gap of many frames without edges at the fast corner can let a held ring node l
 | ff_rc_high | ff, 1.98 V, 125 C, res and cap high |
 | sf, fs | skewed process, 1.8 V, 27 C |
 
-One run of it on the tree just before the last change of the gate driver (its release path, clear delay and window timer) gave:
+One run of it on the circuits and benches of this tree gave:
 
 | Row | Figure over the eight corners | Result |
 |---|---|---|
 | saff_decides | 0 stale decisions at every corner; resolution 158 ps (ff_cold_hv) to 686 ps (ss_rc_low) | met |
-| edge_skew, edge_sign | 0.22 to 4.14 ps (ss_hot), 1.69 ps at ss_rc_low, no SIGN error | edge_skew missed at two corners |
-| enable_start_skew, enable_stop_skew | -0.53 to +0.45 ps | met |
-| window_taps | 9.88 (ff_hot_lv) to 12.25 Y taps | missed at ff_hot_lv |
+| edge_skew, edge_sign | 0.45 to 3.72 ps (ss_hot), 1.14 ps at ff_hot_lv and 1.07 ps at ss_rc_low, no SIGN error | edge_skew missed at three corners |
+| enable_start_skew, enable_stop_skew | -0.43 to +0.60 ps (start), -0.65 to +0.28 ps (stop), with REQX 1.5 ns after CLK falls | met |
+| window_taps | 9.92 (ff_hot_lv) to 12.29 Y taps | missed at ff_hot_lv |
 | step (each corner at -40, 27 and 125 C) | 15.35 ps (ff_cold_hv, -40 C) to 38.19 ps (ss_hot, -40 C) | met |
 | rho | -307 to +4,138 ppm (fs, 125 C) | missed, as at the locked corners |
 | startup, startup_first_tap | one wavefront in each ring, tap 0 first, at every corner | met |
-| slip | 0.59 to 1.13 steps; at ff_hot_lv the bench held ring Y at one stage of its tap interval and gave no figure | missed, as at the locked corners |
+| slip | 0.42 to 1.05 steps at seven corners, 3.81 steps at ff_cold_hv | missed, as at the locked corners |
 
-What failed at a crossed corner: the window at ff_hot_lv, where the rings are slow against the timer, the detector's edge_skew at ss_hot and ss_rc_low, the tail of its coincident-edge error, and the ratio and slip rows that are open at the locked corners too. These are listed in `signoff/pending`, and the command exits non-zero while they are missed. The passives corners change nothing here, because these blocks hold no kit resistor or capacitor.
+What failed at a crossed corner: the window at ff_hot_lv, where the rings are slow against the timer, the detector's edge_skew at ss_hot, ff_hot_lv and ss_rc_low, the tail of its coincident-edge error, and the ratio and slip rows that are open at the locked corners too. At ff_cold_hv one stop of ring X read 42 ps gained where its six other stops read 10 to 16 ps lost, which sets the 3.81 steps there; its cause is not traced. These are listed in `signoff/pending`, and the command exits non-zero while they are missed. The passives corners change nothing here, because these blocks hold no kit resistor or capacitor.
 
 ## Light ring bench
 
@@ -211,20 +215,22 @@ The two agree within 0.2 ppm, well inside the 50 ppm that lets the light bench s
 
 ## Run time
 
-The whole clean-clone CI of this tree (`bash .ci/run` with an empty HOME and CI=true, in a fresh clone) failed (see Results) after 45 minutes 12 seconds of wall time on 8 cores, with a `make crossed` run beside it, and used 193 minutes of CPU (11,470 s user and 112 s system, from `/usr/bin/time` around the run). On a two-core machine that is about 97 minutes of work, within the 120 minutes that CI allows but with little to spare: the extracted pair and the longer window made every converter run slower. `signoff run -j 4` runs at most eight ngspice processes at once, because every converter run takes about 2.3 GB of memory.
+The whole clean-clone CI of commit dc63064 (`bash .ci/run` with an empty HOME and CI=true, in a fresh clone) took 37 minutes 46 seconds of wall time on 8 cores and 162 minutes of CPU (9,656 s user and 87 s system, from `/usr/bin/time` around the run). On a two-core machine that is about 81 minutes of work, within the 120 minutes that CI allows. `signoff run -j 4` runs at most eight ngspice processes at once, because every converter run takes about 2.3 GB of memory.
 
-A parse and operating point of a whole converter deck take about 11 s of CPU; the rest is the transient. Every transient uses ngspice's KLU solver, which halved it against the default sparse solver with the same codes within one LSB (`doc/failures/transient_cost.md`). Each converter run prints its CPU time and the elapsed time of its transient.
+A parse and operating point of a whole converter deck take about 11 s of CPU; the rest is the transient. Every transient uses ngspice's KLU solver, which halved it against the default sparse solver with the same codes within one LSB (`doc/failures/transient_cost.md`). The CI run before this one took 213 CPU-minutes; the driver bench then let ngspice take its 2 ps print step as its largest step through 20 ns in which nothing moves, and the convert bench ran four decks of three intervals. Each converter run prints its CPU time and the elapsed time of its transient.
 
-| Run | ngspice runs | CPU of each run | Measured in |
+| Run | ngspice runs | Time of each run | Measured in |
 |---|---|---|---|
-| convert, one corner | 4 runs of 4 frames, 2 at a time | about 300 to 340 s | the CI run |
-| offset, one mismatch sample | 1 run of 9 frames | about 650 to 680 s | the CI run |
-| errors (`make errors`, not in CI) | 6 runs of 4 frames, side by side | 168 to 216 s | the recorded `make errors` run, on an earlier tree |
-| rings (light), one corner and temperature | 1 run | about 100 s | `signoff sim` runs while designing |
-| hold (ff_hot) | 1 run of eight transients | about 600 s | `signoff sim` runs while designing |
-| slip, one corner | 1 run of eight frames | about 300 s | `signoff sim` runs while designing |
-| driver, one corner or sample | 1 run | 110 to 140 s | `signoff sim` runs while designing |
-| startup, saff, edge, one corner | 1 run each | 12 to 45 s | `signoff sim` runs while designing |
+| convert, one corner | 2 runs of 7 frames, side by side | 413 to 513 s of CPU | the CI run, as each run prints it |
+| offset, one mismatch sample | 1 run of 9 frames | 544 to 605 s of CPU | as above |
+| errors (`make errors`, not in CI) | 6 runs of 4 frames, side by side | 275 to 341 s of CPU | the recorded `make errors` run |
+| rings (light), one corner, temperature or sample | 1 run | 65 to 91 s elapsed | the CI run, from the start and end of each run (one thread each) |
+| hold (ff_hot) | 1 run of eight transients | 472 s elapsed | as above |
+| slip, one corner | 1 run of eight frames | 267 to 291 s elapsed | as above |
+| driver, one corner or sample | 1 run | 25 to 29 s elapsed | as above |
+| startup, one corner | 1 run | 76 to 88 s elapsed | as above |
+| edge, one corner or sample | 1 run | 31 to 41 s elapsed | as above |
+| saff, one corner | 1 run | 21 to 22 s elapsed | as above |
 
 ## Files
 
