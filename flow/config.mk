@@ -1,0 +1,31 @@
+# Converter logic on sky130hd
+
+export DESIGN_NAME     = tdc_logic
+export DESIGN_NICKNAME = tdc_logic
+export PLATFORM        = sky130hd
+
+export VERILOG_FILES = $(PROJECT_ROOT)/rtl/lap_counter.sv \
+                       $(PROJECT_ROOT)/rtl/decoder.sv \
+                       $(PROJECT_ROOT)/rtl/tdc_logic.sv
+export SDC_FILE      = $(PROJECT_ROOT)/flow/constraint.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# Repair at both library extremes
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+export CORE_UTILIZATION  = 40
+export PLACE_DENSITY     = 0.60
+export HOLD_SLACK_MARGIN = 0.1
+export TNS_END_PERCENT   = 5
+export SKIP_LAST_GASP    = 1
+
+# Repair timing once, after the clock tree, with a bounded setup effort
+export REMOVE_ABC_BUFFERS     = 1
+export SKIP_CTS_REPAIR_TIMING = 1
+export SKIP_INCREMENTAL_REPAIR = 1
+export POST_CTS_TCL           = $(PROJECT_ROOT)/flow/post_cts.tcl
+
+# Stay within two cores
+export NUM_CORES = 2

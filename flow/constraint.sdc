@@ -1,0 +1,67 @@
+# Converter logic constraints
+
+current_design tdc_logic
+
+# Frame clock, read on the rising edge
+set period 20.0
+create_clock -name clk -period $period -waveform [list 0 [expr {$period / 2}]] [get_ports clk]
+
+# Tap clocks
+# The fastest lap is ring Y at ff_hot and -40 C, nine tap intervals of 123.18 ps
+# (1.109 ns) from the rings testbench on the extracted pair. The tap clocks run about
+# 10 % faster than that.
+set lap 1.0
+create_clock -name x_tap -period $lap [get_ports {xt[*]}]
+create_clock -name y_tap -period $lap [get_ports {yt[*]}]
+
+# Octet clocks
+# The last Johnson flop of every counter clocks its octet count once in eight laps.
+foreach ring {x y} {
+  for {set p 0} {$p < 9} {incr p} {
+    set flop [get_cells -quiet "g_tap?${p}?.${ring}_counter.johnson?3?*"]
+    if {[llength $flop] != 1} {
+      error "expected one Johnson flop 3 in the ${ring} counter of tap $p, found [llength $flop]"
+    }
+    create_generated_clock -name ${ring}_octet$p -source [get_ports "${ring}t\[$p\]"] \
+      -divide_by 8 [get_pins -of_objects $flop -filter "direction == output"]
+  }
+}
+
+set_clock_uncertainty 0.1 [get_clocks clk]
+set_clock_uncertainty 0.05 [get_clocks {x_tap y_tap *_octet*}]
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# Port drive and load
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
+set_load 0.01 [all_outputs]
+
+# Read timing
+# The later edge comes at least 4.5 ns before CLK rises. At ss_cold it reaches REQY in
+# 0.15 ns (edge testbench) and DONE 3.14 ns after REQY (driver testbench, worst of its
+# mismatch samples). The 3.6 ns used here keeps 0.3 ns of margin. Matrix, SIGN and the
+# counts are static from DONE until CLK falls and the clear pulse starts the next frame.
+set edge_latest [expr {$period - 4.5}]
+set edge_to_done 3.60
+set read_max [expr {$edge_latest + $edge_to_done}]
+set read_min [expr {$period / 2}]
+set matrix [get_ports {sign done q[*]}]
+set_input_delay -clock clk -max $read_max $matrix
+set_input_delay -clock clk -min $read_min $matrix
+
+# Count the last tap before DONE like the matrix
+# The taps stop with DONE and start again only after CLK falls, so the crossing into clk
+# has the same bound as the matrix and no hold check.
+set_max_delay [expr {$period - $read_max}] \
+  -from [get_clocks {x_tap y_tap *_octet*}] -to [get_clocks clk]
+set_false_path -hold -from [get_clocks {x_tap y_tap *_octet*}] -to [get_clocks clk]
+
+# Reset
+# RSTB presets both rings too, so no tap rises near its release.
+set_input_delay -clock clk -max 4.0 [get_ports rstb]
+set_input_delay -clock clk -min 0.0 [get_ports rstb]
+set_false_path -from [get_ports rstb] -to [get_clocks {x_tap y_tap *_octet*}]
+
+# Outputs to the clock-network logic
+set_output_delay -clock clk -max 4.0 [all_outputs]
+set_output_delay -clock clk -min 0.0 [all_outputs]
