@@ -26,6 +26,7 @@ export REMOVE_ABC_BUFFERS     = 1
 export SKIP_CTS_REPAIR_TIMING = 1
 export SKIP_INCREMENTAL_REPAIR = 1
 export POST_CTS_TCL           = $(PROJECT_ROOT)/flow/post_cts.tcl
+export FLOW_CONSTRAINT        = $(SDC_FILE)
 
 # Stay within two cores
 export NUM_CORES = 2

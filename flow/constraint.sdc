@@ -14,21 +14,8 @@ set lap 1.0
 create_clock -name x_tap -period $lap [get_ports {xt[*]}]
 create_clock -name y_tap -period $lap [get_ports {yt[*]}]
 
-# Octet clocks
-# The last Johnson flop of every counter clocks its octet count once in eight laps.
-foreach ring {x y} {
-  for {set p 0} {$p < 9} {incr p} {
-    set flop [get_cells -quiet "g_tap?${p}?.${ring}_counter.johnson?3?*"]
-    if {[llength $flop] != 1} {
-      error "expected one Johnson flop 3 in the ${ring} counter of tap $p, found [llength $flop]"
-    }
-    create_generated_clock -name ${ring}_octet$p -source [get_ports "${ring}t\[$p\]"] \
-      -divide_by 8 [get_pins -of_objects $flop -filter "direction == output"]
-  }
-}
-
 set_clock_uncertainty 0.1 [get_clocks clk]
-set_clock_uncertainty 0.05 [get_clocks {x_tap y_tap *_octet*}]
+set_clock_uncertainty 0.05 [get_clocks {x_tap y_tap}]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
@@ -53,15 +40,48 @@ set_input_delay -clock clk -min $read_min $matrix
 # The taps stop with DONE and start again only after CLK falls, so the crossing into clk
 # has the same bound as the matrix and no hold check.
 set_max_delay [expr {$period - $read_max}] \
-  -from [get_clocks {x_tap y_tap *_octet*}] -to [get_clocks clk]
-set_false_path -hold -from [get_clocks {x_tap y_tap *_octet*}] -to [get_clocks clk]
+  -from [get_clocks {x_tap y_tap}] -to [get_clocks clk]
+set_false_path -hold -from [get_clocks {x_tap y_tap}] -to [get_clocks clk]
 
 # Reset
 # RSTB presets both rings too, so no tap rises near its release.
 set_input_delay -clock clk -max 4.0 [get_ports rstb]
 set_input_delay -clock clk -min 0.0 [get_ports rstb]
-set_false_path -from [get_ports rstb] -to [get_clocks {x_tap y_tap *_octet*}]
+set_false_path -from [get_ports rstb] -to [get_clocks {x_tap y_tap}]
 
 # Outputs to the clock-network logic
 set_output_delay -clock clk -max 4.0 [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]
+
+# Octet clocks, once the tree is built
+# The last Johnson flop of every counter clocks its octet count once in eight laps. Its
+# output also feeds the decoder as data, and the tree builder stalls walking that cone,
+# so these clocks are created on the octet flops' clock pins after the tree is built.
+if {[info exists ::clock_tree_built] && $::clock_tree_built} {
+  # Create one clock per counter
+  foreach ring {x y} {
+    for {set p 0} {$p < 9} {incr p} {
+      set flops [get_cells -quiet "g_tap?${p}?.${ring}_counter.octets?*"]
+      set pins {}
+      foreach flop $flops {
+        lappend pins {*}[get_pins -quiet "[get_full_name $flop]/CLK"]
+      }
+      if {[llength $pins] != 5} {
+        error "expected 5 octet clock pins in the ${ring} counter of tap $p, found [llength $pins]"
+      }
+      create_generated_clock -name ${ring}_octet$p -source [get_ports "${ring}t\[$p\]"] \
+        -divide_by 8 $pins
+    }
+  }
+
+  set octets [get_clocks *_octet*]
+  set_propagated_clock $octets
+  set_clock_uncertainty 0.05 $octets
+
+  # Bound the octet counts into clk like the taps
+  # The octet counts stop with the taps at DONE, so they share the read bound of the
+  # constraint and have no hold check into clk.
+  set_max_delay [expr {$period - $read_max}] -from $octets -to [get_clocks clk]
+  set_false_path -hold -from $octets -to [get_clocks clk]
+  set_false_path -from [get_ports rstb] -to $octets
+}

@@ -1,5 +1,11 @@
 # Timing repair after the clock tree
 
+# Add the octet clocks
+set ::clock_tree_built 1
+read_sdc $::env(FLOW_CONSTRAINT)
+set_propagated_clock [all_clocks]
+estimate_parasitics -placement
+
 # Bound the setup repair
 # The decoder misses the read window by far more than sizing can recover, so an
 # unbounded repair runs for tens of minutes with little gain.
@@ -12,4 +18,3 @@ log_cmd repair_timing -hold -hold_margin $::env(HOLD_SLACK_MARGIN) -match_cell_f
 # Legalize the new buffers
 detailed_placement
 check_placement -verbose
-report_metrics 4 "cts repaired"
