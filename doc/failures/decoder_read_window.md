@@ -2,7 +2,7 @@
 
 ## What failed
 
-The routed logic misses setup by tens of nanoseconds at the slow library corner (sky130_fd_sc_hd ss, 1.60 V, 100 C) with a 5 % derate. The worst paths run from the matrix, SIGN, DONE and the lap counters through the decoder into the CODE, VALID, OVR and M registers. The `flow` bench prints the figure.
+The routed logic misses setup by tens of nanoseconds at the slow library corner (sky130_fd_sc_hd ss, 1.60 V, 100 C) with a 5 % derate. The worst paths run from the matrix, SIGN, DONE and the lap counters through the decoder into the CODE, VALID, OVR and M registers. After global routing the worst setup slack was -45.54 ns and the worst hold slack +0.118 ns. The run was stopped by the bench's 20-minute limit during detailed routing, so no routed figure exists yet.
 
 ## Cause
 
