@@ -56,21 +56,19 @@ set_output_delay -clock clk -min 0.0 [all_outputs]
 # Octet clocks, once the tree is built
 # The last Johnson flop of every counter clocks its octet count once in eight laps. Its
 # output also feeds the decoder as data, and the tree builder stalls walking that cone,
-# so these clocks are created on the octet flops' clock pins after the tree is built.
+# so these clocks are created after the tree is built. They sit on the flop's output
+# rather than on the octet clock pins, because with both corners loaded the flow then
+# times the octet capture path at the slow corner's latency and repairs false hold misses.
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
   # Create one clock per counter
   foreach ring {x y} {
     for {set p 0} {$p < 9} {incr p} {
-      set flops [get_cells -quiet "g_tap?${p}?.${ring}_counter.octets?*"]
-      set pins {}
-      foreach flop $flops {
-        lappend pins {*}[get_pins -quiet "[get_full_name $flop]/CLK"]
-      }
-      if {[llength $pins] != 5} {
-        error "expected 5 octet clock pins in the ${ring} counter of tap $p, found [llength $pins]"
+      set divider [get_pins -quiet "g_tap?${p}?.${ring}_counter.johnson?3?*/Q"]
+      if {[llength $divider] != 1} {
+        error "expected one octet clock source in the ${ring} counter of tap $p, found [llength $divider]"
       }
       create_generated_clock -name ${ring}_octet$p -source [get_ports "${ring}t\[$p\]"] \
-        -divide_by 8 $pins
+        -divide_by 8 $divider
     }
   }
 

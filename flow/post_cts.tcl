@@ -7,9 +7,10 @@ set_propagated_clock [all_clocks]
 estimate_parasitics -placement
 
 # Bound the setup repair
-# The decoder misses the read window by far more than sizing can recover, so an
-# unbounded repair runs for tens of minutes with little gain.
-log_cmd repair_timing -setup -repair_tns $::env(TNS_END_PERCENT) -max_iterations 60 \
+# The Johnson loops of the lap counters can't meet the tap period at the slow
+# library with any flop of the library, so an unbounded repair runs for tens of
+# minutes with little gain.
+log_cmd repair_timing -setup -repair_tns $::env(TNS_END_PERCENT) -max_iterations 40 \
   -skip_last_gasp -match_cell_footprint -verbose
 
 # Repair hold with margin

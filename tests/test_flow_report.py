@@ -75,3 +75,69 @@ def test_missing_report_file_fails(tmp_path):
     print("missing report file")
     with pytest.raises(run_flow.ReportError):
         run_flow.read(tmp_path / "6_finish.rpt")
+
+
+CONFIG = """
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(PDK_ROOT)/lib/ss_100C_1v60.lib
+export FAST_LIB_FILES = $(PDK_ROOT)/lib/ff_n40C_1v95.lib
+"""
+
+TIMING = """
+[INFO ODB-0227] LEF file: sky130_fd_sc_hd.tlef
+timing {corner} setup {setup}
+timing {corner} hold {hold}
+timing {corner} tap_setup {tap}
+Startpoint: g_tap[2].x_counter.johnson[3]
+"""
+
+
+def test_corner_libraries_known_answer():
+    print("Liberty files of both corners")
+    libraries = run_flow.corner_libraries(CONFIG, "/pdk")
+    assert libraries == {"slow": "/pdk/lib/ss_100C_1v60.lib", "fast": "/pdk/lib/ff_n40C_1v95.lib"}
+
+
+@pytest.mark.parametrize("text", ["", CONFIG.replace("FAST_LIB_FILES", "FAST_LIBS")])
+def test_missing_corner_library_fails(text):
+    print("flow configuration without a corner")
+    with pytest.raises(run_flow.ReportError):
+        run_flow.corner_libraries(text, "/pdk")
+
+
+def test_corner_slacks_known_answer():
+    print("slacks printed by the timing script")
+    slacks = run_flow.corner_slacks(TIMING.format(corner="slow", setup="-0.85", hold="0.25", tap="-0.5"),
+                                    "slow")
+    assert slacks == {"setup": pytest.approx(-0.85), "hold": pytest.approx(0.25),
+                      "tap_setup": pytest.approx(-0.5)}
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    TIMING.format(corner="slow", setup="-0.85", hold="0.25", tap="-0.5").replace("timing slow hold 0.25\n", ""),
+    TIMING.format(corner="slow", setup="-0.85", hold="INF", tap="-0.5"),
+    TIMING.format(corner="slow", setup="-0.85x", hold="0.25", tap="-0.5"),
+    TIMING.format(corner="slow", setup="1e30", hold="0.25", tap="-0.5"),
+    TIMING.format(corner="fast", setup="-0.85", hold="0.25", tap="-0.5"),
+])
+def test_missing_or_garbled_corner_slack_fails(text):
+    print("garbled timing script output")
+    with pytest.raises(run_flow.ReportError):
+        run_flow.corner_slacks(text, "slow")
+
+
+@pytest.mark.parametrize("slow_first", [True, False])
+def test_worst_over_corners_in_both_orders(slow_first):
+    print(f"worst slack over corners, slow corner worse in setup: {slow_first}")
+    worse = {"setup": -0.9, "hold": 0.4, "tap_setup": -0.2}
+    better = {"setup": 0.3, "hold": 0.05, "tap_setup": 0.1}
+    per_corner = {"slow": worse, "fast": better} if slow_first else {"slow": better, "fast": worse}
+    assert run_flow.worst_over_corners(per_corner) == {
+        "setup": pytest.approx(-0.9), "hold": pytest.approx(0.05), "tap_setup": pytest.approx(-0.2)}
+
+
+def test_missing_corner_timing_fails():
+    print("one corner not timed")
+    with pytest.raises(run_flow.ReportError):
+        run_flow.worst_over_corners({"slow": {"setup": 1.0, "hold": 1.0, "tap_setup": 1.0}})
