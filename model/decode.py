@@ -10,6 +10,7 @@ LAPS = 256
 SPAN = TAPS * LAPS
 CODE_LIMIT = 127
 HIGH_TAPS = 4.5
+RUN_LENGTHS = (4, 5)
 
 
 @dataclass
@@ -45,6 +46,7 @@ class Output:
 class Decoded:
     m: int
     agrees: bool
+    consistent: bool = True
     j_new: int = field(repr=False, default=0)
     i_new: int = field(repr=False, default=0)
 
@@ -128,7 +130,23 @@ def decode_frame(frame):
     q_max = _newest(x_laps)
     j_max = TAPS * (x_laps[q_max] - 1) + q_max
     agrees = (j_max - j_new) % SPAN in (0, 1)
-    return Decoded(m=m, agrees=agrees, j_new=j_new % SPAN, i_new=i_new % SPAN)
+    consistent = rows_consistent(frame.rows.tolist(), tops, p_new)
+    return Decoded(m=m, agrees=agrees, consistent=consistent, j_new=j_new % SPAN,
+                   i_new=i_new % SPAN)
+
+
+def rows_consistent(rows, tops, p_new):
+    """Vernier checks of the nine rows, oldest (p_new + 1) to newest (p_new).
+
+    A node is high for 4 to 5 tap intervals, so every row holds a run of 4 or
+    5 ones. Ring X gains 8/9 of a tap at each Y tap, so from one row to the
+    next the top steps 0 or 1 tap forward, and stays put at most once.
+    """
+    if any(sum(row) not in RUN_LENGTHS for row in rows):
+        return False
+    steps = [(tops[(p_new + k + 1) % TAPS] - tops[(p_new + k) % TAPS]) % TAPS
+             for k in range(1, TAPS)]
+    return all(step in (0, 1) for step in steps) and steps.count(0) <= 1
 
 
 def code_of(m, m_previous, sign):
@@ -151,7 +169,7 @@ def decode_sequence(frames):
     primed = False
     for frame in frames:
         decoded = decode_frame(frame)
-        good = bool(frame.done) and decoded.agrees
+        good = bool(frame.done) and decoded.agrees and decoded.consistent
         if good and primed:
             code, ovr = code_of(decoded.m, m_previous, frame.sign)
             outputs.append(Output(code=code, valid=1, ovr=ovr, m=decoded.m))

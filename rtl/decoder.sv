@@ -36,6 +36,12 @@ module decoder (
       if (bits[c]) index_of = 4'(c);
   endfunction
 
+  function automatic logic [3:0] ones(input logic [8:0] bits);
+    ones = 4'd0;
+    for (int c = 0; c < 9; c++)
+      ones = ones + {3'd0, bits[c]};
+  endfunction
+
   function automatic logic one_hot(input logic [8:0] bits);
     one_hot = bits != 9'd0 && (bits & (bits - 9'd1)) == 9'd0;
   endfunction
@@ -48,7 +54,7 @@ module decoder (
   logic [8:0]        x_level, x_behind, y_level, y_behind;
   logic [3:0]        x_newest, y_newest;
   logic [8:0][3:0]   tops;
-  logic [8:0]        single;
+  logic [8:0]        single, run_fits, stays, leaps;
   logic [3:0]        top_newest;
   logic signed [8:0] best;
   logic [7:0]        x_count, j_low, lap_gap;
@@ -73,10 +79,22 @@ module decoder (
   // Find the top X tap of every row, the last 1 of its run
   for (genvar r = 0; r < 9; r++) begin : g_row
     logic [8:0] row, ends;
-    assign row       = q[9*r +: 9];
-    assign ends      = row & ~{row[0], row[8:1]};
-    assign tops[r]   = index_of(ends);
-    assign single[r] = one_hot(ends);
+    assign row         = q[9*r +: 9];
+    assign ends        = row & ~{row[0], row[8:1]};
+    assign tops[r]     = index_of(ends);
+    assign single[r]   = one_hot(ends);
+    assign run_fits[r] = ones(row) == 4'd4 || ones(row) == 4'd5;
+  end
+
+  // Check the step of the top between rows
+  // Ring X gains 8/9 of a tap at every Y tap, so the top moves 0 or 1 tap and
+  // stays put at most once. The step from the newest row to the oldest spans
+  // the lap of ring Y and is left out.
+  for (genvar r = 0; r < 9; r++) begin : g_step
+    logic [3:0] advance;
+    assign advance  = taps_between(tops[(r + 1) % 9], tops[r]);
+    assign stays[r] = y_newest != 4'(r) && advance == 4'd0;
+    assign leaps[r] = y_newest != 4'(r) && advance > 4'd1;
   end
 
   assign top_newest = tops[y_newest];
@@ -111,7 +129,8 @@ module decoder (
   assign gap = 14'sd9 * $signed({6'd0, lap_gap}) + $signed({10'd0, x_newest})
              - $signed({10'd0, top_newest});
   assign agree = gap == 14'sd0 || gap == 14'sd1;
-  assign good = done && agree && &single
+  assign good = done && agree && &single && &run_fits
+              && leaps == 9'd0 && (stays & (stays - 9'd1)) == 9'd0
               && staircase(x_level, x_behind) && staircase(y_level, y_behind);
 
   // Difference against the previous frame, signed and saturated

@@ -12,6 +12,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
 from model.decode import (  # noqa: E402
     SPAN,
@@ -25,6 +26,18 @@ from model.decode import (  # noqa: E402
     ideal_frame,
     newest_tap,
     row_top,
+)
+from logic_frames import (  # noqa: E402
+    DIRECTED,
+    Expected,
+    frame_with_m,
+    j_max_of,
+    random_expected,
+    random_sequence,
+    ring_frames,
+    stale_candidate,
+    tap_edge_lines,
+    with_stale_top,
 )
 
 RTL = ROOT / "rtl"
@@ -111,75 +124,6 @@ def run_bench(binary, frame_file=None):
         raise RuntimeError(f"bench {binary.name} did not finish:\n{log[-3000:]}")
     name, count, _, failures, unknown = found[0]
     return (name, int(count), int(failures), int(unknown)), log
-
-
-# Frame files
-
-def packed(values, width):
-    return sum(int(v) << (width * k) for k, v in enumerate(values))
-
-
-def frame_line(frame, output, check_m=True, x_field=None, y_field=None):
-    x_field = frame.x_laps if x_field is None else x_field
-    y_field = frame.y_laps if y_field is None else y_field
-    return (f"F {frame.sign:x} {frame.done:x} {packed(frame.q, 1):021x} "
-            f"{packed(x_field, 8):018x} {packed(y_field, 8):018x} "
-            f"{output.valid:x} {output.ovr:x} {output.code & 0xff:02x} {output.m:03x} "
-            f"{int(check_m)}")
-
-
-class Expected:
-    """Outputs for events, with garbled frames handled as the decoder does."""
-
-    def __init__(self):
-        self.lines = []
-        self.outputs = []
-        self.frames = 0
-
-    def reset(self):
-        self.lines.append("R")
-
-    def add(self, frames, garbled=()):
-        # decode runs of clean frames with the reference and garbled ones by hand
-        segment_start = 0
-        for k in sorted(set(garbled)) + [len(frames)]:
-            if k > segment_start:
-                clean = frames[segment_start:k]
-                outputs = decode_sequence(clean)
-                for frame, output in zip(clean, outputs):
-                    self.lines.append(frame_line(frame, output))
-                    self.outputs.append(output)
-            if k < len(frames):
-                output = Output(code=0, valid=0, ovr=0, m=0)
-                self.lines.append(frame_line(frames[k], output, check_m=False))
-                self.outputs.append(output)
-            segment_start = k + 1
-        self.frames += len(frames)
-
-    def write(self, path):
-        path.write_text("\n".join(self.lines) + "\n")
-        return path
-
-
-def ring_frames(rings, intervals, windows=None, done=None):
-    frames = []
-    for n, interval in enumerate(intervals):
-        window = None if windows is None else windows[n]
-        flag = 1 if done is None else done[n]
-        frames.append(rings.convert(interval, window=window, done=flag))
-    return frames
-
-
-def frame_with_m(target, sign=0, fraction=0.4, laps=2000):
-    """Ideal frame (delta 1) whose M is target modulo 2304."""
-    phi_x = -9.0 * laps - 0.25
-    phi_y = phi_x + target + 4 * SPAN + fraction
-    return ideal_frame(phi_x, phi_y, 50.0, 9.0, 8.0, sign=sign)
-
-
-def j_max_of(frame):
-    q_max = newest_tap(frame.x_laps)
-    return TAPS * (int(frame.x_laps[q_max]) - 1) + q_max
 
 
 # Reference decode
@@ -273,25 +217,51 @@ def test_reference_rejects_garbled_frames():
 
 
 def test_reference_flags_stale_top_bit():
-    frame, p_new, q_new = stale_candidate()
+    frame = stale_candidate()
     assert decode_frame(frame).agrees
-    rows = frame.rows.copy()
-    rows[p_new, (q_new + 1) % TAPS] = 1
-    stale = Frame(rows=rows, x_laps=frame.x_laps, y_laps=frame.y_laps)
-    assert not decode_frame(stale).agrees
+    assert not decode_frame(with_stale_top(frame)).agrees
 
 
-def stale_candidate(seed=5):
-    """An ideal frame whose X ring did not advance after the newest Y tap."""
-    rng = np.random.default_rng(seed)
-    rings = IdealRings(delta=1.0)
-    for _ in range(200):
-        frame = rings.convert(rng.uniform(-60.0, 60.0), window=rng.uniform(9.0, 11.0))
+def test_reference_flags_stale_top_bit_after_an_advance():
+    # X tap 7 rose after the newest Y tap, so its counter agrees with the stale 1
+    frame = frame_with_m(3)
+    p_new = newest_tap(frame.y_laps)
+    assert (p_new, row_top(frame.rows[p_new])) == (5, 6)
+    assert (j_max_of(frame) - decode_frame(frame).j_new) % SPAN == 1
+    stale = with_stale_top(frame)
+    assert stale.rows[5].tolist() == [0, 0, 0, 1, 1, 1, 1, 1, 0]
+    decoded = decode_frame(stale)
+    assert decoded.agrees and not decoded.consistent
+    outputs = decode_sequence([frame_with_m(2290), stale])
+    assert (outputs[1].valid, outputs[1].code) == (0, 0)
+    outputs = decode_sequence([frame_with_m(2290), frame])
+    assert (outputs[1].valid, outputs[1].code, outputs[1].m) == (1, 17, 3)
+
+
+def test_reference_stale_top_bits_left_blind():
+    """Stale 1s that pass every check read M exactly one step high."""
+    progress("reference: stale 1 on every frame of 20000 whose X ring advanced one tap")
+    frames = [f for segment in random_sequence(20_000, seed=2304) for f in segment]
+    advanced = blind = 0
+    for frame in frames:
         decoded = decode_frame(frame)
-        if (j_max_of(frame) - decoded.j_new) % SPAN == 0:
-            p_new = newest_tap(frame.y_laps)
-            return frame, p_new, row_top(frame.rows[p_new])
-    raise AssertionError("no frame with the X ring idle after the newest Y tap")
+        assert decoded.consistent
+        if (j_max_of(frame) - decoded.j_new) % SPAN != 1:
+            continue
+        advanced += 1
+        stale = decode_frame(with_stale_top(frame))
+        if stale.agrees and stale.consistent:
+            blind += 1
+            assert (stale.m - decoded.m) % SPAN == 1
+    progress(f"{advanced} advanced one tap, {blind} stale 1s undetected "
+             f"({100 * blind / len(frames):.1f} % of all frames)")
+    assert 0.40 < advanced / len(frames) < 0.50
+    assert 0.08 < blind / len(frames) < 0.12
+
+
+def test_reference_flags_rows_out_of_step():
+    expected = DIRECTED["long_run"]()
+    assert [o.valid for o in expected.outputs] == [0, 1, 0, 0, 1, 0, 0, 1]
 
 
 # Lap counter
@@ -317,10 +287,7 @@ def check_decoder(benches, expected, label):
 @pytest.mark.parametrize("sign", [0, 1])
 def test_decoder_wrap_of_m(benches, sign):
     targets = [2290, 2303, 0, 3, 2303, 5, 0]
-    frames = [frame_with_m(t, sign=sign) for t in targets]
-    expected = Expected()
-    expected.reset()
-    expected.add(frames)
+    expected = DIRECTED[f"wrap_sign{sign}"]()
     assert [o.m for o in expected.outputs] == targets
     steps = [(b - a) % SPAN for a, b in zip(targets, targets[1:])]
     steps = [s - SPAN if s >= SPAN // 2 else s for s in steps]
@@ -329,12 +296,7 @@ def test_decoder_wrap_of_m(benches, sign):
 
 
 def test_decoder_both_signs(benches):
-    rings = IdealRings(delta=1.0)
-    intervals = [0.2, 5, -5, 0, 31, -64, 1, -1, 100, -100, 17.5, -17.5]
-    frames = ring_frames(rings, intervals)
-    expected = Expected()
-    expected.reset()
-    expected.add(frames)
+    expected = DIRECTED["both_signs"]()
     codes = [o.code for o in expected.outputs[1:]]
     assert codes[:9] == [5, -5, 0, 31, -64, 1, -1, 100, -100]
     assert codes[9] in (17, 18) and codes[10] in (-17, -18)
@@ -342,73 +304,47 @@ def test_decoder_both_signs(benches):
 
 
 def test_decoder_saturation(benches):
-    rings = IdealRings(delta=1.0)
-    intervals = [0.5, 127, 128, -127, -128, 300, -300, 0]
-    frames = ring_frames(rings, intervals)
-    expected = Expected()
-    expected.reset()
-    expected.add(frames)
+    expected = DIRECTED["saturation"]()
     got = [(o.code, o.ovr) for o in expected.outputs[1:]]
     assert got == [(127, 0), (127, 1), (-127, 0), (-127, 1), (127, 1), (-127, 1), (0, 0)]
     check_decoder(benches, expected, "saturation")
 
 
 def test_decoder_stale_top_bit(benches):
-    frame, p_new, q_new = stale_candidate()
-    rows = frame.rows.copy()
-    rows[p_new, (q_new + 1) % TAPS] = 1
-    stale = Frame(rows=rows, x_laps=frame.x_laps, y_laps=frame.y_laps, sign=frame.sign)
-
-    rings = IdealRings(delta=1.0, lead_x=0.2, lead_y=0.6)
-    frames = ring_frames(rings, [1, 2, 3])
-    after = IdealRings(delta=1.0, lead_x=0.7, lead_y=0.1)
-    sequence = frames + [stale] + ring_frames(after, [4, 5, 6])
-    expected = Expected()
-    expected.reset()
-    expected.add(sequence)
+    expected = DIRECTED["stale_idle"]()
     assert [o.valid for o in expected.outputs] == [0, 1, 1, 0, 0, 1, 1]
     check_decoder(benches, expected, "stale_top_bit")
 
 
+def test_decoder_stale_top_bit_after_an_advance(benches):
+    expected = DIRECTED["stale_advanced"]()
+    assert [(o.valid, o.m) for o in expected.outputs] == [(0, 2290), (0, 5), (0, 5), (1, 20)]
+    assert expected.outputs[3].code == 15
+    check_decoder(benches, expected, "stale_advanced")
+
+
+def test_decoder_rows_out_of_step(benches):
+    expected = DIRECTED["long_run"]()
+    assert [o.valid for o in expected.outputs] == [0, 1, 0, 0, 1, 0, 0, 1]
+    check_decoder(benches, expected, "long_run")
+
+
 def test_decoder_frame_without_done(benches):
-    rings = IdealRings(delta=1.0)
-    intervals = [0.5, 10, 20, 30, 40, 50, 60]
-    done = [1, 1, 1, 0, 1, 1, 1]
-    frames = ring_frames(rings, intervals, done=done)
-    expected = Expected()
-    expected.reset()
-    expected.add(frames)
+    expected = DIRECTED["without_done"]()
     assert [o.valid for o in expected.outputs] == [0, 1, 1, 0, 0, 1, 1]
     assert [o.code for o in expected.outputs] == [0, 10, 20, 0, 0, 50, 60]
     check_decoder(benches, expected, "without_done")
 
 
 def test_decoder_first_frame_after_reset(benches):
-    expected = Expected()
-    expected.reset()
-    expected.add(ring_frames(IdealRings(delta=1.0), [0.5, 12, -7]))
-    expected.reset()
-    expected.add(ring_frames(IdealRings(delta=1.0, lead_x=0.8, lead_y=0.4), [3, 9, -2]))
+    expected = DIRECTED["after_reset"]()
     assert [o.valid for o in expected.outputs] == [0, 1, 1, 0, 1, 1]
     assert [o.code for o in expected.outputs] == [0, 12, -7, 0, 9, -2]
     check_decoder(benches, expected, "after_reset")
 
 
 def test_decoder_garbled_rows_and_counts(benches):
-    rings = IdealRings(delta=1.0)
-    frames = ring_frames(rings, [0.5, 8, 9, 10, 11, 12, 13, 14])
-
-    # split the run of row 2 in two, and skew one Y count
-    rows = frames[3].rows.copy()
-    rows[2] = [1, 0, 1, 0, 1, 0, 0, 0, 0]
-    frames[3] = Frame(rows=rows, x_laps=frames[3].x_laps, y_laps=frames[3].y_laps)
-    laps = frames[6].y_laps.copy()
-    laps[5] = (laps[5] + 2) % 256
-    frames[6] = Frame(rows=frames[6].rows, x_laps=frames[6].x_laps, y_laps=laps)
-
-    expected = Expected()
-    expected.reset()
-    expected.add(frames, garbled=[3, 6])
+    expected = DIRECTED["garbled"]()
     assert [o.valid for o in expected.outputs] == [0, 1, 1, 0, 0, 1, 0, 0]
     check_decoder(benches, expected, "garbled")
 
@@ -427,8 +363,10 @@ def test_decoder_bench_counts_unknown_outputs(benches):
     expected = Expected()
     expected.reset()
     expected.add(ring_frames(IdealRings(delta=1.0), [0.5, 12]))
+    # Drive SIGN unknown, because Icarus resolves an unknown matrix to a known
+    # VALID low through the if statements of the top search.
     fields = expected.lines[2].split()
-    fields[3] = "x" * 21
+    fields[1] = "x"
     expected.lines[2] = " ".join(fields)
     path = expected.write(benches["folder"] / "unknown.frames")
     (name, frames, failures, unknown), log = run_bench(benches["decoder"], path)
@@ -444,40 +382,10 @@ def test_decoder_bench_rejects_a_short_line(benches):
 
 # Random frames
 
-def random_sequence(count, seed, delta=18e-12):
-    """Frames of ideal rings with random intervals, windows, missed DONEs and resets."""
-    rng = np.random.default_rng(seed)
-    events = []
-    rings = None
-    segment = []
-    for n in range(count):
-        if rings is None or rng.random() < 2e-4:
-            if segment:
-                events.append(segment)
-            segment = []
-            rings = IdealRings(delta=delta, lead_x=rng.uniform(0.01, 0.99),
-                               lead_y=rng.uniform(0.01, 0.99))
-        choice = rng.random()
-        if choice < 0.85:
-            interval = rng.uniform(-1e-9, 1e-9)
-        elif choice < 0.95:
-            interval = rng.uniform(-3e-9, 3e-9)
-        else:
-            interval = rng.uniform(-3 * delta, 3 * delta)
-        window = rng.uniform(9.05, 11.0)
-        done = 0 if rng.random() < 0.01 else 1
-        segment.append(rings.convert(interval, window=window, done=done))
-    events.append(segment)
-    return events
-
-
 def test_decoder_random_frames(benches, verilated_decoder):
     progress(f"generating {RANDOM_FRAMES} random frames of ideal rings")
     started = time.perf_counter()
-    expected = Expected()
-    for segment in random_sequence(RANDOM_FRAMES, seed=2304):
-        expected.reset()
-        expected.add(segment)
+    expected = random_expected(RANDOM_FRAMES, seed=2304)
     progress(f"frames and reference decode took {time.perf_counter() - started:.1f} s")
 
     outputs = expected.outputs
@@ -522,20 +430,7 @@ def test_decoder_random_frames(benches, verilated_decoder):
 
 def test_tdc_logic_from_tap_edges(benches):
     progress(f"converter logic: {LOGIC_FRAMES} frames driven by tap edges")
-    expected = Expected()
-    lines = []
-    for segment in random_sequence(LOGIC_FRAMES, seed=81):
-        expected.reset()
-        lines.append("R")
-        start = len(expected.outputs)
-        expected.add(segment)
-        x_before = np.zeros(TAPS, dtype=np.int64)
-        y_before = np.zeros(TAPS, dtype=np.int64)
-        for frame, output in zip(segment, expected.outputs[start:]):
-            x_pulses = (frame.x_laps - x_before) % 256
-            y_pulses = (frame.y_laps - y_before) % 256
-            lines.append(frame_line(frame, output, x_field=x_pulses, y_field=y_pulses))
-            x_before, y_before = frame.x_laps, frame.y_laps
+    lines, expected = tap_edge_lines(LOGIC_FRAMES, seed=81)
     assert len(lines) == len(expected.lines)
     path = benches["folder"] / "logic.frames"
     path.write_text("\n".join(lines) + "\n")

@@ -42,9 +42,14 @@ task automatic read_frame();
   if (fields != 10) $fatal(1, "line %0d: %0d fields read, 10 expected", line_number, fields);
 endtask
 
+int              notes = 0;
+bit              wrong;
+
+// Print the first differences, and count each frame once in failures
 task automatic fail(input string what);
-  failures++;
-  if (failures <= 20) $display("line %0d: %s", line_number, what);
+  wrong = 1'b1;
+  notes++;
+  if (notes <= 20) $display("line %0d: %s", line_number, what);
 endtask
 
 // Clear the logic and check that every output is known and zero
@@ -56,6 +61,7 @@ task automatic apply_reset();
     $display("line %0d: unknown output after RSTB", line_number);
   end else if (observed != '0) begin
     fail("output not cleared by RSTB");
+    failures++;
   end
   #1 rstb = 1'b1;
   #1;
@@ -70,6 +76,7 @@ task automatic clock_frame();
     unknowns++;
     $display("line %0d: unknown output %b", line_number, observed);
   end else begin
+    wrong = 1'b0;
     if (valid !== want_valid)
       fail($sformatf("VALID %0d, expected %0d", valid, want_valid));
     if (code !== want_code)
@@ -78,6 +85,7 @@ task automatic clock_frame();
       fail($sformatf("OVR %0d, expected %0d", ovr, want_ovr));
     if (check_m && m !== want_m)
       fail($sformatf("M %0d, expected %0d", m, want_m));
+    if (wrong) failures++;
   end
   #1 clk = 1'b0;
 endtask

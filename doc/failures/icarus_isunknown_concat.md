@@ -10,7 +10,7 @@ Icarus Verilog 13 misjudges `$isunknown` applied to a concatenation (`$isunknown
 
 ## Fix
 
-The testbench gathers the outputs into one vector (`observed`) with a continuous assignment and applies `$isunknown` to that vector. A test feeds a frame with unknown matrix bits and checks that the bench counts exactly one unknown output, so the check cannot silently pass.
+The testbench gathers the outputs into one vector (`observed`) with a continuous assignment and applies `$isunknown` to that vector. A test feeds a frame with an unknown SIGN and checks that the bench counts exactly one unknown output, so the check cannot silently pass.
 
 ## Run that showed it
 
