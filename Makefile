@@ -51,7 +51,7 @@ convert: cosim
 	python3 benches/convert_job.py tt
 
 test-logic:
-	$(PYTEST) tests/test_decoder.py
+	$(PYTEST) tests/test_decoder.py tests/test_logic_bench.py
 
 test-cosim: cosim
 	$(PYTEST) tests/test_cosim.py

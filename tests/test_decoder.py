@@ -358,6 +358,15 @@ def test_decoder_bench_catches_a_wrong_code(benches):
     (name, frames, failures, unknown), log = run_bench(benches["decoder"], path)
     assert (frames, failures) == (3, 1), log
 
+    # count a frame wrong in VALID and CODE once
+    fields = expected.lines[2].split()
+    fields[6] = "0"
+    expected.lines[2] = " ".join(fields)
+    path = expected.write(benches["folder"] / "wrong_twice.frames")
+    (name, frames, failures, unknown), log = run_bench(benches["decoder"], path)
+    assert "VALID 1, expected 0" in log and "CODE 12, expected 13" in log, log
+    assert (frames, failures) == (3, 1), log
+
 
 def test_decoder_bench_counts_unknown_outputs(benches):
     expected = Expected()
