@@ -103,8 +103,8 @@ Icarus and a sign-off run from a clean clone.
    * - 17
      - A stale top bit goes undetected when ring X advanced one tap after the newest Y tap: VALID 1 and CODE 19 where 17 is right.
      - degrades the function
-     - Further consistency checks in the decoder, *later*.
-     - The exact frame as a decoder test, *later*.
+     - The decoder and the reference decode drop VALID unless every row holds a run of 4 or 5 ones and each row's top steps 0 or 1 tap from the row before, with at most one step of 0. The frame of the review now reads VALID low. Over 20,000 random frames a stale bit is still missed in 10.3 % of them (23 % of the frames with the one-tap gap): the row before the newest was the catch-up, so the frame equals a real one whose tap rose less than one step earlier. The error there is one step, which enters two successive codes with opposite signs.
+     - ``test_decoder_stale_top_bit_after_an_advance`` and ``test_reference_stale_top_bits_left_blind`` in ``tests/test_decoder.py``; the ``logic`` bench (row ``logic_bench``) runs the frame as a directed case.
    * - 18
      - ``make errors`` returned 0 whatever it found and judged the extra START against a typed-in step, so at ss_cold a correct code read as a difference.
      - degrades verification

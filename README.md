@@ -40,7 +40,9 @@ Every figure in the tables below comes from one clean-clone CI run of commit dc6
 | startup | exactly 1 wavefront | 1 in each ring at every corner | extracted pair |
 | resolution | at most 8 ps | not measured, the model is not built | |
 | model_agreement | at most 1 LSB rms | not measured, the model is not built | |
-| logic bench, reset test, slack, route | | not measured, not built | |
+| logic_bench | no failure | 0 frames differ from the reference decode (20,000 random, 3,000 through the lap counters, 74 directed), from `signoff sim signoff/tdc.toml logic` on this tree, not yet from a CI run | RTL in Icarus |
+| logic_reset | no unknown output | 0 of 22 output bits unknown after reset, from the same run | RTL in Icarus |
+| setup_slack, hold_slack, route_violations | | not measured, the OpenROAD flow is not built | |
 
 The project adds rows of its own for the blocks.
 
