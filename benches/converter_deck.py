@@ -21,6 +21,7 @@ READ_DELAY_NS = 3.0
 EDGE_PS = 50
 SOURCE_OHMS = 50
 PULSE_NS = 4.0
+LATENCY_FRAMES = 1
 LOG_FAILURES = ["error", "cannot open", "failed", "mismatched", "timestep too small",
                 "aborted", "no such vector"]
 
@@ -31,6 +32,16 @@ def clock_fall_ns(frame):
 
 def read_time_ns(frame):
     return clock_fall_ns(frame) + PERIOD_NS / 2 + READ_DELAY_NS
+
+
+def output_time_ns(frame):
+    """The logic registers a frame's CODE, VALID, OVR and M at the CLK after the one that reads it."""
+    return read_time_ns(frame + LATENCY_FRAMES)
+
+
+def end_time_ns(frames):
+    """The run ends once the outputs of the last frame are read, in a frame without edges."""
+    return output_time_ns(frames - 1) + 0.5
 
 
 def charge_window_ns(frames):
@@ -71,7 +82,7 @@ def edges_deck_text(frame_edges, header, netlist, title):
     frames = len(frame_edges)
     start_times = [clock_fall_ns(n) + t for n, edges in enumerate(frame_edges) for t in edges["start"]]
     stop_times = [clock_fall_ns(n) + t for n, edges in enumerate(frame_edges) for t in edges["stop"]]
-    end_ns = clock_fall_ns(frames) + 1.0
+    end_ns = end_time_ns(frames)
     charge_from_ns, charge_to_ns = charge_window_ns(frames)
 
     lines = [f"* {title}",
@@ -115,12 +126,11 @@ def edges_deck_text(frame_edges, header, netlist, title):
               "wrdata ring_x.txt v(xcore.enx) " + " ".join(f"v(xcore.xn{node})" for node in range(9)),
               f"meas tran idd_charge integ i(vdda) from={charge_from_ns:.3f}n to={charge_to_ns:.3f}n"]
     for frame in range(frames):
-        at = f"{read_time_ns(frame):.3f}n"
-        signals = ([f"code{bit}" for bit in range(8)] + ["valid", "ovr", "done", "sign"]
-                   + [f"m{bit}" for bit in range(12)])
-        for signal in signals:
-            name = f"f{frame}_{signal}"
-            lines.append(f"meas tran {name} find v({signal}) at={at}")
+        outputs = [f"code{bit}" for bit in range(8)] + ["valid", "ovr"] + [f"m{bit}" for bit in range(12)]
+        for signal in outputs:
+            lines.append(f"meas tran f{frame}_{signal} find v({signal}) at={output_time_ns(frame):.3f}n")
+        for signal in ["done", "sign"]:
+            lines.append(f"meas tran f{frame}_{signal} find v({signal}) at={read_time_ns(frame):.3f}n")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 

@@ -53,7 +53,7 @@ class Expected:
                 clean = frames[segment_start:k]
                 outputs = decode_sequence(clean)
                 for frame, output in zip(clean, outputs):
-                    self.lines.append(frame_line(frame, output))
+                    self.lines.append(frame_line(frame, output, check_m=bool(output.good)))
                     self.outputs.append(output)
             if k < len(frames):
                 output = Output(code=0, valid=0, ovr=0, m=0)
@@ -286,6 +286,7 @@ def tap_edge_lines(count, seed):
         for frame, output in zip(segment, expected.outputs[start:]):
             x_pulses = (frame.x_laps - x_before) % 256
             y_pulses = (frame.y_laps - y_before) % 256
-            lines.append(frame_line(frame, output, x_field=x_pulses, y_field=y_pulses))
+            lines.append(frame_line(frame, output, check_m=bool(output.good), x_field=x_pulses,
+                                    y_field=y_pulses))
             x_before, y_before = frame.x_laps, frame.y_laps
     return lines, expected

@@ -40,6 +40,7 @@ class Output:
     valid: int
     ovr: int
     m: int
+    good: int = 0
 
 
 @dataclass
@@ -163,7 +164,11 @@ def code_of(m, m_previous, sign):
 
 
 def decode_sequence(frames):
-    """Registered outputs of the decoder for frames read after one RSTB."""
+    """Outputs of the decoder for frames read after one RSTB, in frame order.
+
+    M is defined only for a frame that passes every check (good), because the
+    decoder never takes a code from the M of any other frame.
+    """
     outputs = []
     m_previous = 0
     primed = False
@@ -172,9 +177,9 @@ def decode_sequence(frames):
         good = bool(frame.done) and decoded.agrees and decoded.consistent
         if good and primed:
             code, ovr = code_of(decoded.m, m_previous, frame.sign)
-            outputs.append(Output(code=code, valid=1, ovr=ovr, m=decoded.m))
+            outputs.append(Output(code=code, valid=1, ovr=ovr, m=decoded.m, good=1))
         else:
-            outputs.append(Output(code=0, valid=0, ovr=0, m=decoded.m))
+            outputs.append(Output(code=0, valid=0, ovr=0, m=decoded.m, good=int(good)))
         m_previous = decoded.m
         primed = good
     return outputs

@@ -14,15 +14,11 @@ module decoder (
     output logic [11:0]     m
 );
 
-  localparam logic signed [13:0] Span = 14'sd2304;
-  localparam logic signed [13:0] Half = 14'sd1152;
-  localparam logic signed [13:0] Limit = 14'sd127;
+  localparam logic [7:0] Limit = 8'd127;
 
-  // Last tap whose lap count equals that of tap 0
-  function automatic logic [3:0] newest(input logic [8:0] level);
-    newest = 4'd0;
-    for (int p = 1; p < 9; p++)
-      if (level[p]) newest = 4'(p);
+  // Rotate a tap vector so that bit c moves to bit c - 1
+  function automatic logic [8:0] down(input logic [8:0] bits);
+    down = {bits[0], bits[8:1]};
   endfunction
 
   // Check that the counts form one staircase, one lap down after the newest tap
@@ -30,60 +26,91 @@ module decoder (
     staircase = ((level + 9'd1) & level) == 9'd0 && (level | behind) == 9'h1ff;
   endfunction
 
-  function automatic logic [3:0] index_of(input logic [8:0] bits);
-    index_of = 4'd0;
-    for (int c = 0; c < 9; c++)
-      if (bits[c]) index_of = 4'(c);
-  endfunction
-
-  function automatic logic [3:0] ones(input logic [8:0] bits);
-    ones = 4'd0;
-    for (int c = 0; c < 9; c++)
-      ones = ones + {3'd0, bits[c]};
-  endfunction
-
   function automatic logic one_hot(input logic [8:0] bits);
     one_hot = bits != 9'd0 && (bits & (bits - 9'd1)) == 9'd0;
   endfunction
 
-  // Distance from tap back to tap ahead, modulo 9
-  function automatic logic [3:0] taps_between(input logic [3:0] ahead, input logic [3:0] back);
-    taps_between = ahead >= back ? ahead - back : ahead + 4'd9 - back;
+  // Encode a one-hot tap vector as its index
+  function automatic logic [3:0] index_of(input logic [8:0] bits);
+    index_of = {|(bits & 9'h100), |(bits & 9'h0f0), |(bits & 9'h0cc), |(bits & 9'h0aa)};
   endfunction
 
-  logic [8:0]        x_level, x_behind, y_level, y_behind;
-  logic [3:0]        x_newest, y_newest;
-  logic [8:0][3:0]   tops;
-  logic [8:0]        single, run_fits, stays, leaps;
-  logic [3:0]        top_newest;
-  logic signed [8:0] best;
-  logic [7:0]        x_count, j_low, lap_gap;
-  logic [4:0]        i_lap;
-  logic [8:0]        i_low;
-  logic signed [13:0] base, wrapped, sum, m_now, gap, step, value;
-  logic              agree, good, primed;
-  logic [7:0]        code_next;
-  logic              ovr_next;
+  function automatic logic signed [13:0] weighted(input logic [8:0] bits,
+                                                  input logic signed [13:0] weight);
+    weighted = weight * $signed({10'd0, index_of(bits)});
+  endfunction
+
+  // Tabulate the residues modulo 9 of 6-bit signed quotients
+  function automatic logic [255:0] residues();
+    for (int v = -32; v < 32; v++)
+      residues[4 * (v & 63) +: 4] = 4'((v % 9 + 9) % 9);
+  endfunction
+
+  // Tabulate the rows whose count of ones is 4 or 5
+  function automatic logic [511:0] fitting_runs();
+    for (int bits = 0; bits < 512; bits++)
+      fitting_runs[bits] = $countones(bits) == 4 || $countones(bits) == 5;
+  endfunction
+
+  localparam logic [255:0] Residues = residues();
+  localparam logic [511:0] FittingRuns = fitting_runs();
+
+  // Capture the frame at the rising CLK
+  // Only these flops see the read window after DONE. The decode below has the
+  // whole next frame, so its outputs appear one CLK later.
+  logic [80:0]     q_held;
+  logic [8:0][7:0] x_held, y_held;
+  logic            sign_held, done_held, loaded;
+
+  always_ff @(posedge clk or negedge rstb)
+    if (!rstb) begin
+      q_held    <= '0;
+      x_held    <= '0;
+      y_held    <= '0;
+      sign_held <= 1'b0;
+      done_held <= 1'b0;
+      loaded    <= 1'b0;
+    end else begin
+      q_held    <= q;
+      x_held    <= x_laps;
+      y_held    <= y_laps;
+      sign_held <= sign;
+      done_held <= done;
+      loaded    <= 1'b1;
+    end
+
+  logic [8:0]      x_level, x_behind, y_level, y_behind;
+  logic [8:0]      x_even, y_even, x_newest, y_newest, top_newest;
+  logic [8:0][8:0] rows, tops;
+  logic [8:0]      single, run_fits, stays, leaps;
+  logic [7:0]      best, best_negated;
+  logic            lag, agree, good, primed;
 
   // Compare every lap count with that of tap 0
   for (genvar p = 0; p < 9; p++) begin : g_tap
-    assign x_level[p]  = x_laps[p] == x_laps[0];
-    assign x_behind[p] = x_laps[p] == x_laps[0] - 8'd1;
-    assign y_level[p]  = y_laps[p] == y_laps[0];
-    assign y_behind[p] = y_laps[p] == y_laps[0] - 8'd1;
+    assign x_level[p]  = x_held[p] == x_held[0];
+    assign x_behind[p] = x_held[p] == x_held[0] - 8'd1;
+    assign y_level[p]  = y_held[p] == y_held[0];
+    assign y_behind[p] = y_held[p] == y_held[0] - 8'd1;
   end
 
-  assign x_newest = newest(x_level);
-  assign y_newest = newest(y_level);
+  // Mark the last tap whose count equals that of tap 0
+  // In a staircase the two counts differ by one, so their lowest bits tell
+  // them apart and the full compare is left to the checks.
+  for (genvar p = 0; p < 9; p++) begin : g_parity
+    assign x_even[p] = x_held[p][0] == x_held[0][0];
+    assign y_even[p] = y_held[p][0] == y_held[0][0];
+  end
 
-  // Find the top X tap of every row, the last 1 of its run
+  assign x_newest = x_even & ~{1'b0, x_even[8:1]};
+  assign y_newest = y_even & ~{1'b0, y_even[8:1]};
+
+  // Mark the top X tap of every row, the last 1 of its run
   for (genvar r = 0; r < 9; r++) begin : g_row
-    logic [8:0] row, ends;
-    assign row         = q[9*r +: 9];
-    assign ends        = row & ~{row[0], row[8:1]};
-    assign tops[r]     = index_of(ends);
-    assign single[r]   = one_hot(ends);
-    assign run_fits[r] = ones(row) == 4'd4 || ones(row) == 4'd5;
+    assign rows[r]     = q_held[9*r +: 9];
+    assign tops[r]     = rows[r] & ~down(rows[r]);
+    assign single[r]   = one_hot(tops[r]);
+    assign run_fits[r] = FittingRuns[rows[r]];
   end
 
   // Check the step of the top between rows
@@ -91,67 +118,112 @@ module decoder (
   // stays put at most once. The step from the newest row to the oldest spans
   // the lap of ring Y and is left out.
   for (genvar r = 0; r < 9; r++) begin : g_step
-    logic [3:0] advance;
-    assign advance  = taps_between(tops[(r + 1) % 9], tops[r]);
-    assign stays[r] = y_newest != 4'(r) && advance == 4'd0;
-    assign leaps[r] = y_newest != 4'(r) && advance > 4'd1;
+    logic [8:0] next;
+    assign next     = tops[(r + 1) % 9];
+    assign stays[r] = !y_newest[r] && (next & tops[r]) != 9'd0;
+    assign leaps[r] = !y_newest[r] && (next & tops[r]) == 9'd0 && (down(next) & tops[r]) == 9'd0;
   end
 
-  assign top_newest = tops[y_newest];
-
-  // Take the best row as an offset from the newest row
-  // Offsets lie within -72 to +64 and the newest row gives 0, so the best
-  // offset is never negative and the maximum never straddles the wrap.
+  // Take the offset 8a - 9 dx of the row a taps back from the newest row, and
+  // pick the best row by comparing every pair at once
+  // Row a beats row b when 9 (dx_b - dx_a) > 8 (b - a). The right side is
+  // never a multiple of 9, so no two rows tie and exactly one row is picked.
   always_comb begin
-    logic signed [8:0] offset;
-    best = -9'sd128;
-    for (int r = 0; r < 9; r++) begin
-      offset = 9'sd8 * $signed({5'd0, taps_between(y_newest, 4'(r))})
-             - 9'sd9 * $signed({5'd0, taps_between(top_newest, tops[r])});
-      if (offset > best) best = offset;
+    logic [3:0] top_index [9];
+    logic [3:0] back_taps [9];
+    logic [7:0] offsets [9];
+    logic [3:0] newest_row, back, ahead;
+    logic       wins;
+
+    newest_row = index_of(y_newest);
+    for (int r = 0; r < 9; r++)
+      top_index[r] = index_of(tops[r]);
+    top_newest = '0;
+    for (int r = 0; r < 9; r++)
+      if (y_newest[r]) top_newest = top_newest | tops[r];
+    ahead = index_of(top_newest);
+
+    for (int a = 0; a < 9; a++) begin
+      back = top_index[newest_row >= 4'(a) ? newest_row - 4'(a) : newest_row + 4'(9 - a)];
+      back_taps[a] = ahead >= back ? ahead - back : ahead + 4'd9 - back;
+      offsets[a] = 8'(8 * a) - 8'd9 * {4'd0, back_taps[a]};
+    end
+
+    best = '0;
+    best_negated = '0;
+    for (int a = 0; a < 9; a++) begin
+      wins = 1'b1;
+      for (int b = 0; b < 9; b++)
+        if (a != b)
+          wins = wins && $signed({1'b0, back_taps[b]}) - $signed({1'b0, back_taps[a]})
+                         >= $signed(5'((8 * (b - a) + 72) / 9 - 7));
+      if (wins) begin
+        best = best | offsets[a];
+        best_negated = best_negated | -offsets[a];
+      end
     end
   end
 
-  // Form M modulo 2304
-  // 9J mod 2304 needs only J mod 256, and 8I mod 2304 only I mod 288.
-  assign x_count = x_laps[top_newest];
-  assign j_low   = 8'd9 * x_count + {4'd0, top_newest} - 8'd9;
-  assign i_lap   = y_laps[0][4:0] - 5'd1;
-  assign i_low   = 9'd9 * {4'd0, i_lap} + {5'd0, y_newest};
-  assign base    = 14'sd9 * $signed({6'd0, j_low}) - 14'sd8 * $signed({5'd0, i_low});
-  assign wrapped = base < 0 ? base + Span : base;
-  assign sum     = wrapped + 14'(best);
-  assign m_now   = sum >= Span ? sum - Span : sum;
+  // Form 9J - 8I of the newest row as a plain sum
+  // J is read from the newest X counter, one tap less when the newest row's top
+  // is behind it, so no count is selected by the matrix. Modulo 2304 the X
+  // count enters as 288 h + 81 l with h its top 3 bits, and the Y count as its
+  // low 5 bits, so the sum stays within 14 bits.
+  logic signed [13:0] newest_sum, step_base, x_part, y_part, constant;
+
+  assign lag        = (x_newest & top_newest) == 9'd0;
+  assign x_part     = 14'sd288 * $signed({11'd0, x_held[0][7:5]})
+                    + 14'sd81 * $signed({9'd0, x_held[0][4:0]});
+  assign y_part     = 14'sd72 * $signed({9'd0, y_held[0][4:0]});
+  assign constant   = weighted(x_newest, 9) - weighted(y_newest, 8) - 14'sd9
+                    - (lag ? 14'sd9 : 14'sd0);
+  assign newest_sum = x_part - y_part + constant;
+  assign step_base  = newest_sum - $signed({2'd0, m});
+
+  // Add the best offset to the low bytes only
+  // M is kept as 256 k + low with k below 9, so a sum modulo 2304 is its low
+  // byte and its quotient by 256 modulo 9. The quotient is reduced for each
+  // carry of the low byte ahead of the best offset, which arrives last.
+  logic signed [9:0] m_low, step_low;
+  logic [3:0]        k_now, k_code;
+  logic [7:0]        low, low_negated;
+
+  function automatic logic [3:0] carried(input logic signed [5:0] high, input logic [1:0] carry);
+    logic [5:0] below, level, above;
+    below   = 6'(high - 6'sd1);
+    level   = 6'(high);
+    above   = 6'(high + 6'sd1);
+    carried = carry == 2'b01 ? Residues[4 * above +: 4]
+            : carry == 2'b11 ? Residues[4 * below +: 4] : Residues[4 * level +: 4];
+  endfunction
+
+  assign m_low       = $signed({2'd0, newest_sum[7:0]}) + $signed({{2{best[7]}}, best});
+  assign step_low    = $signed({2'd0, step_base[7:0]}) + $signed({{2{best[7]}}, best});
+  assign k_now       = carried(newest_sum[13:8], m_low[9:8]);
+  assign k_code      = carried(step_base[13:8], step_low[9:8]);
+  assign low         = step_low[7:0];
+  assign low_negated = -step_base[7:0] + best_negated;
+
+  // Saturate the step and apply SIGN
+  // The step modulo 2304 is 256 k_code + low. It is a code within the limit
+  // when k_code is 0 and low below 128, or k_code is 8 and low above 128.
+  logic [7:0] code_next;
+  logic       in_range, positive;
+
+  assign in_range  = (k_code == 4'd0 && !low[7]) || (k_code == 4'd8 && low > 8'd128);
+  assign positive  = k_code < 4'd4 || (k_code == 4'd4 && !low[7]);
+  assign code_next = in_range ? (sign_held ? low_negated : low)
+                   : positive != sign_held ? Limit : -Limit;
 
   // Check the newest row against the X counters
-  // A stale top bit puts the newest row 8 taps behind the counters.
-  assign lap_gap = x_laps[0] - x_count;
-  assign gap = 14'sd9 * $signed({6'd0, lap_gap}) + $signed({10'd0, x_newest})
-             - $signed({10'd0, top_newest});
-  assign agree = gap == 14'sd0 || gap == 14'sd1;
-  assign good = done && agree && &single && &run_fits
+  // The newest row's top must be the newest X tap or the one before it. A
+  // stale top bit puts it 8 taps behind.
+  assign agree = (top_newest & (x_newest | down(x_newest))) != 9'd0;
+  assign good = done_held && agree && &single && &run_fits
               && leaps == 9'd0 && (stays & (stays - 9'd1)) == 9'd0
               && staircase(x_level, x_behind) && staircase(y_level, y_behind);
 
-  // Difference against the previous frame, signed and saturated
-  always_comb begin
-    step = m_now - $signed({2'd0, m});
-    if (step >= Half) step = step - Span;
-    else if (step < -Half) step = step + Span;
-    value = sign ? -step : step;
-    ovr_next = 1'b0;
-    if (value > Limit) begin
-      value = Limit;
-      ovr_next = 1'b1;
-    end else if (value < -Limit) begin
-      value = -Limit;
-      ovr_next = 1'b1;
-    end
-  end
-
-  assign code_next = value[7:0];
-
-  // Register the frame
+  // Register the decoded frame
   always_ff @(posedge clk or negedge rstb)
     if (!rstb) begin
       m      <= '0;
@@ -159,12 +231,12 @@ module decoder (
       valid  <= 1'b0;
       code   <= '0;
       ovr    <= 1'b0;
-    end else begin
-      m      <= m_now[11:0];
+    end else if (loaded) begin
+      m      <= {k_now, m_low[7:0]};
       primed <= good;
       valid  <= good && primed;
       code   <= good && primed ? code_next : 8'd0;
-      ovr    <= good && primed && ovr_next;
+      ovr    <= good && primed && !in_range;
     end
 
 endmodule

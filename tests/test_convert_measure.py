@@ -214,3 +214,41 @@ def test_analysis_seconds():
         analysis_seconds("Total analysis time (seconds) = soon\n")
     with pytest.raises(MeasureError):
         analysis_seconds(log + log)
+
+
+def _measure_times(deck):
+    """Times of the 'meas tran NAME find v(SIGNAL) at=T' lines of a deck, in ns."""
+    times = {}
+    for line in deck.splitlines():
+        words = line.split()
+        if words[:2] == ["meas", "tran"] and words[-1].startswith("at="):
+            times[words[2]] = float(words[-1][3:].rstrip("n"))
+    return times
+
+
+def test_deck_reads_outputs_one_frame_after_the_frame():
+    from converter_deck import PERIOD_NS, deck_text, read_time_ns
+
+    deck = deck_text([0.3, 0.5, -0.5], "header.spice", "netlist.spice", "latency")
+    times = _measure_times(deck)
+    for frame in range(3):
+        assert times[f"f{frame}_done"] == pytest.approx(read_time_ns(frame))
+        assert times[f"f{frame}_sign"] == pytest.approx(read_time_ns(frame))
+        for signal in ("code0", "code7", "valid", "ovr", "m0", "m11"):
+            assert times[f"f{frame}_{signal}"] == pytest.approx(read_time_ns(frame) + PERIOD_NS)
+
+    # the run lasts past the outputs of the last frame, and no longer than a frame more
+    stop = [float(line.split()[2].rstrip("n")) for line in deck.splitlines() if line.startswith("tran ")]
+    assert len(stop) == 1
+    assert read_time_ns(3) < stop[0] < read_time_ns(3) + 1.0
+
+
+def test_deck_puts_no_edge_in_the_frame_that_reads_out():
+    from converter_deck import clock_fall_ns, deck_text
+
+    deck = deck_text([0.3, 0.5, -0.5], "header.spice", "netlist.spice", "latency")
+    for source in ("vstart", "vstop"):
+        line = next(line for line in deck.splitlines() if line.startswith(source + " "))
+        points = line[line.index("pwl(") + 4:line.rindex(")")].split()
+        rises = [float(t.rstrip("n")) for t, v in zip(points[::2], points[1::2]) if v == "{vdd}"]
+        assert max(rises) < clock_fall_ns(3)

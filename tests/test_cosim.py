@@ -20,7 +20,7 @@ from model.decode import Frame, decode_sequence  # noqa: E402
 DECK = ROOT / "tests" / "cases" / "cosim_smoke.sp"
 LIBRARY = ROOT / "build" / "cosim" / "tdc_cosim.so"
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$", re.M)
-FIGURES = ("valid_0", "m_0", "valid_1", "code_1", "ovr_1", "m_1",
+FIGURES = ("valid_0", "m_0", "valid_first", "m_first", "valid_1", "code_1", "ovr_1", "m_1",
            "valid_2", "code_2", "ovr_2", "m_2")
 
 
@@ -93,6 +93,7 @@ def test_cosim_smoke(library, tmp_path):
     for name in FIGURES:
         progress(f"{name} = {figures[name]:g}")
     assert figures["valid_0"] == 0 and figures["m_0"] == 0
+    assert figures["valid_first"] == 0 and figures["m_first"] == 0
     assert (figures["valid_1"], figures["code_1"], figures["ovr_1"]) == (0, 0, 0)
     assert figures["m_1"] == pytest.approx(6, abs=1e-6)
     assert (figures["valid_2"], figures["ovr_2"]) == (1, 0)
@@ -143,7 +144,7 @@ def test_generated_lines_list_the_wrapper_order():
 def test_generated_lines_convert(library, tmp_path):
     progress("running the smoke stimulus through the generated d_cosim lines")
     figures = run_deck(generated_deck(), tmp_path / "generated")
-    assert figures["valid_0"] == 0
+    assert figures["valid_0"] == 0 and figures["m_first"] == 0
     assert figures["m_1"] == pytest.approx(6, abs=1e-6)
     assert (figures["valid_2"], figures["ovr_2"]) == (1, 0)
     assert figures["code_2"] == pytest.approx(-9, abs=1e-6)

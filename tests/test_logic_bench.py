@@ -93,9 +93,9 @@ def test_counts_each_saturated_frame(tmp_path):
         expected.extend(case())
     expected.extend(random_expected(RANDOM_FRAMES, logic.RANDOM_SEED))
     expected.extend(tap_edge_lines(TAP_EDGE_FRAMES, logic.TAP_EDGE_SEED)[1])
-    saturated = sum(1 for o in expected.outputs if o.valid and abs(o.code) == 127)
+    saturated = sum(1 for o in expected.outputs if o.valid and o.ovr)
     assert saturated > 10
-    failures, unknown = run_copy(tmp_path, [("Limit = 14'sd127", "Limit = 14'sd126")])
+    failures, unknown = run_copy(tmp_path, [("Limit = 8'd127", "Limit = 8'd126")])
     assert (failures, unknown) == (saturated, 0)
 
 

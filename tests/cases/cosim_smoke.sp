@@ -60,7 +60,7 @@ set num_threads=1
 save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
 + v(valid) v(ovr) v(m0) v(m1) v(m2) v(m3) v(m4) v(m5) v(m6) v(m7) v(m8) v(m9)
 + v(m10) v(m11)
-tran 10p 40n
+tran 10p 60n
 
 * Weigh the output bits
 let code = (v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3) + 16*v(code4)
@@ -71,16 +71,20 @@ let flag_valid = v(valid) / high
 let flag_ovr = v(ovr) / high
 
 * Sample after RSTB and 5 ns after each rising CLK
+* The outputs of a frame appear at the CLK after the one that reads it, so
+* the first CLK registers nothing yet.
 meas tran valid_0 find flag_valid at=5n
 meas tran m_0 find m at=5n
-meas tran valid_1 find flag_valid at=15n
-meas tran code_1 find code at=15n
-meas tran ovr_1 find flag_ovr at=15n
-meas tran m_1 find m at=15n
-meas tran valid_2 find flag_valid at=35n
-meas tran code_2 find code at=35n
-meas tran ovr_2 find flag_ovr at=35n
-meas tran m_2 find m at=35n
+meas tran valid_first find flag_valid at=15n
+meas tran m_first find m at=15n
+meas tran valid_1 find flag_valid at=35n
+meas tran code_1 find code at=35n
+meas tran ovr_1 find flag_ovr at=35n
+meas tran m_1 find m at=35n
+meas tran valid_2 find flag_valid at=55n
+meas tran code_2 find code at=55n
+meas tran ovr_2 find flag_ovr at=55n
+meas tran m_2 find m at=55n
 
 .endc
 

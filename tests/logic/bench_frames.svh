@@ -3,7 +3,8 @@
 // A frame file holds one line per event:
 //   R                                   pulse RSTB
 //   F sign done q x y valid ovr code m check_m
-// with every field in hexadecimal and x, y packed as [8:0][7:0].
+// with every field in hexadecimal and x, y packed as [8:0][7:0]. The outputs
+// of a frame are expected one CLK after the frame is read.
 
 string           kind;
 int              file;
@@ -45,51 +46,80 @@ endtask
 int              notes = 0;
 bit              wrong;
 
+// Expected outputs of the frame read at the last CLK, which appear at the next
+bit              pending = 1'b0;
+int              pending_line;
+logic            pending_valid, pending_ovr, pending_check_m;
+logic [7:0]      pending_code;
+logic [11:0]     pending_m;
+
 // Print the first differences, and count each frame once in failures
 task automatic fail(input string what);
   wrong = 1'b1;
   notes++;
-  if (notes <= 20) $display("line %0d: %s", line_number, what);
+  if (notes <= 20) $display("line %0d: %s", pending_line, what);
+endtask
+
+// Compare the registered outputs with those expected of the pending frame
+task automatic check_pending();
+  frames++;
+  if ($isunknown(observed)) begin
+    unknowns++;
+    $display("line %0d: unknown output %b", pending_line, observed);
+  end else begin
+    wrong = 1'b0;
+    if (valid !== pending_valid)
+      fail($sformatf("VALID %0d, expected %0d", valid, pending_valid));
+    if (code !== pending_code)
+      fail($sformatf("CODE %0d, expected %0d", $signed(code), $signed(pending_code)));
+    if (ovr !== pending_ovr)
+      fail($sformatf("OVR %0d, expected %0d", ovr, pending_ovr));
+    if (pending_check_m && m !== pending_m)
+      fail($sformatf("M %0d, expected %0d", m, pending_m));
+    if (wrong) failures++;
+  end
+  pending = 1'b0;
+endtask
+
+// Read the frame on the rising CLK and check the frame read one CLK earlier
+task automatic clock_frame();
+  #1 clk = 1'b1;
+  #1;
+  if (pending) check_pending();
+  pending = 1'b1;
+  pending_line = line_number;
+  {pending_valid, pending_ovr, pending_code, pending_m, pending_check_m} =
+      {want_valid, want_ovr, want_code, want_m, check_m};
+  #1 clk = 1'b0;
+endtask
+
+// Clock once more with the inputs unchanged to bring out the last frame
+task automatic flush();
+  if (pending) begin
+    #1 clk = 1'b1;
+    #1 check_pending();
+    #1 clk = 1'b0;
+  end
 endtask
 
 // Clear the logic and check that every output is known and zero
 task automatic apply_reset();
+  flush();
   #1 rstb = 1'b0;
   #1;
   if ($isunknown(observed)) begin
     unknowns++;
     $display("line %0d: unknown output after RSTB", line_number);
   end else if (observed != '0) begin
-    fail("output not cleared by RSTB");
+    notes++;
+    if (notes <= 20) $display("line %0d: output not cleared by RSTB", line_number);
     failures++;
   end
   #1 rstb = 1'b1;
   #1;
 endtask
 
-// Read the frame on the rising CLK and compare the registered outputs
-task automatic clock_frame();
-  #1 clk = 1'b1;
-  #1;
-  frames++;
-  if ($isunknown(observed)) begin
-    unknowns++;
-    $display("line %0d: unknown output %b", line_number, observed);
-  end else begin
-    wrong = 1'b0;
-    if (valid !== want_valid)
-      fail($sformatf("VALID %0d, expected %0d", valid, want_valid));
-    if (code !== want_code)
-      fail($sformatf("CODE %0d, expected %0d", $signed(code), $signed(want_code)));
-    if (ovr !== want_ovr)
-      fail($sformatf("OVR %0d, expected %0d", ovr, want_ovr));
-    if (check_m && m !== want_m)
-      fail($sformatf("M %0d, expected %0d", m, want_m));
-    if (wrong) failures++;
-  end
-  #1 clk = 1'b0;
-endtask
-
 task automatic report(input string name);
+  flush();
   $display("%s: %0d frames, %0d failures, %0d unknown", name, frames, failures, unknowns);
 endtask
