@@ -1,7 +1,9 @@
 """Twelve fixed intervals through the whole converter."""
 
+import os
 import sys
 
+import convert_model
 from convert_measure import MeasureError, average_current, fit_error, fitted_step_ps, min_step
 from converter_deck import charge_window_ns, deck_text, environment, ring_x_leads, run_all
 
@@ -81,6 +83,10 @@ def main():
     in_steps = [lead * 1e12 / step for lead in leads]
     print("stop lead over the next X tap, in steps: " + " ".join(f"{lead:.1f}" for lead in in_steps))
     print(f"stops_before_tap = {sum(1 for lead in in_steps if 1 <= lead <= 7)}")
+
+    # model codes of the same runs, from this corner's block runs
+    convert_model.agreement(folder, header, netlist, float(os.environ["SIGNOFF_VDD"]),
+                            [[PRIMING_NS] + run_plan(run) for run in range(RUNS)])
     return 0
 
 

@@ -12,7 +12,8 @@ EVENTS = 2 * TAPS
 RING_FIELDS = ("x_rise", "x_fall", "y_rise", "y_fall")
 SLIP_FIELDS = ("slip_x", "slip_y")
 SCALAR_FIELDS = ("start_skew", "stop_skew", "droop_x", "droop_y",
-                 "jitter_estimate", "rho", "sign_offset", "window_taps")
+                 "jitter_estimate", "rho", "sign_offset", "window_taps",
+                 "edge_start_first", "edge_stop_first")
 
 
 class ModelError(ValueError):
@@ -27,7 +28,8 @@ class BlockParameters:
     The jitter is an estimate from .noise on one ring stage, given as the rms error of
     the measured interval per conversion and shared equally by the two rings.
     rho scales every Y stage on top of the delays given, so that a mismatch draw or a
-    fault can set the ratio error alone.
+    fault can set the ratio error alone. The edge skews are REQY - REQX - |T| of the
+    edge-order detector with START first and with STOP first.
     """
 
     x_rise: np.ndarray
@@ -44,6 +46,8 @@ class BlockParameters:
     rho: float
     sign_offset: float = 0.0
     window_taps: float = 10.0
+    edge_start_first: float = 0.0
+    edge_stop_first: float = 0.0
 
     def __post_init__(self):
         for name in RING_FIELDS:
@@ -191,7 +195,9 @@ class Converter:
         # enable and gate times, window timed from ENY
         jitter = p.jitter_estimate / math.sqrt(2)
         x_go = x.restart_loss() + jitter * self.random.standard_normal()
-        y_go = magnitude + p.start_skew + y.restart_loss() + jitter * self.random.standard_normal()
+        edge = p.edge_stop_first if sign else p.edge_start_first
+        y_go = (magnitude + edge + p.start_skew + y.restart_loss()
+                + jitter * self.random.standard_normal())
         x_stop = magnitude + self.window
         y_stop = x_stop + p.stop_skew
         if x_go >= x_stop or y_go >= y_stop:

@@ -229,3 +229,15 @@ def test_unknown_parameter_fails():
     progress("parameters: an unknown name")
     with pytest.raises(ModelError, match="unknown"):
         BlockParameters.from_dict(figures(ratio=0.001))
+
+
+def test_edge_skews_by_order():
+    for start_first, stop_first, expected in ((0.2, 0.2, (0.2, -0.2)), (0.3, -0.1, (0.3, 0.1))):
+        changed = parameters(edge_start_first=start_first * DELTA, edge_stop_first=stop_first * DELTA)
+        codes, _ = convert_sequence(changed, [50e-12] * 100 + [-50e-12] * 100)
+        positive = codes[:100].mean() - 50e-12 / DELTA
+        negative = codes[100:].mean() + 50e-12 / DELTA
+        progress(f"edge skews {start_first:+.1f} and {stop_first:+.1f} step: {positive:+.3f} and "
+                 f"{negative:+.3f}, expected {expected[0]:+.1f} and {expected[1]:+.1f}")
+        assert positive == pytest.approx(expected[0], abs=0.02)
+        assert negative == pytest.approx(expected[1], abs=0.02)
