@@ -1,5 +1,6 @@
 """Equivalent resolution from the model"""
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -15,7 +16,7 @@ from model.resolution import AMPLITUDE, resolution, worst  # noqa: E402
 
 DRAWS = range(1, 9)
 WORKERS = 2
-MEAN_SINE_INTERVAL = 2 * AMPLITUDE / 3.141592653589793
+MEAN_SINE_INTERVAL = 2 * AMPLITUDE / math.pi
 
 
 def environment():
