@@ -5,7 +5,10 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+ROOT = Path(__file__).resolve().parents[1]
+CONVERTER_FRAMES = ROOT / "tests" / "cases" / "converter_frames.txt"
+
+sys.path.insert(0, str(ROOT))
 
 from model.decode import (  # noqa: E402
     SPAN,
@@ -221,6 +224,36 @@ def long_run_case():
     return expected
 
 
+def read_converter_frames(path=CONVERTER_FRAMES):
+    """Frames of a transistor-level converter run, grouped by run in file order."""
+    runs = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        if len(words) != 31 or any(len(row) != TAPS for row in words[22:]):
+            raise ValueError(f"{path}:{number}: expected 31 fields with rows of 9 bits")
+        try:
+            numbers = [int(word) for word in words[2:22]]
+            rows = [[int(bit) for bit in row] for row in words[22:]]
+        except ValueError as error:
+            raise ValueError(f"{path}:{number}: {error}") from error
+        frame = Frame(rows=np.array(rows), x_laps=np.array(numbers[2:11]),
+                      y_laps=np.array(numbers[11:20]), sign=numbers[0], done=numbers[1])
+        runs.setdefault(words[0], []).append(frame)
+    if not runs:
+        raise ValueError(f"{path} holds no frame")
+    return runs
+
+
+def converter_frames_case():
+    expected = Expected()
+    for frames in read_converter_frames().values():
+        expected.reset()
+        expected.add(frames)
+    return expected
+
+
 DIRECTED = {
     "wrap_sign0": lambda: wrap_case(0),
     "wrap_sign1": lambda: wrap_case(1),
@@ -232,6 +265,7 @@ DIRECTED = {
     "after_reset": after_reset_case,
     "garbled": garbled_case,
     "long_run": long_run_case,
+    "converter_frames": converter_frames_case,
 }
 
 

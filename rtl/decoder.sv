@@ -115,12 +115,18 @@ module decoder (
 
   // Check the step of the top between rows
   // Ring X gains 8/9 of a tap at every Y tap, so the top moves 0 or 1 tap and
-  // stays put at most once. The step from the newest row to the oldest spans
-  // the lap of ring Y and is left out.
+  // stays put at most once in the 8 steps. Two steps may stay in addition.
+  // The oldest row can count an X tap that rose just after its Y tap, because
+  // the SAFFs sample the X lines up to a few ps apart. The newest Y tap races
+  // the gating of both rings, so it can come late while ring X is held. The
+  // step from the newest row to the oldest spans the lap of ring Y and is left
+  // out.
   for (genvar r = 0; r < 9; r++) begin : g_step
     logic [8:0] next;
+    logic       inner;
     assign next     = tops[(r + 1) % 9];
-    assign stays[r] = !y_newest[r] && (next & tops[r]) != 9'd0;
+    assign inner    = !y_newest[r] && !y_newest[(r + 8) % 9] && !y_newest[(r + 1) % 9];
+    assign stays[r] = inner && (next & tops[r]) != 9'd0;
     assign leaps[r] = !y_newest[r] && (next & tops[r]) == 9'd0 && (down(next) & tops[r]) == 9'd0;
   end
 

@@ -34,6 +34,7 @@ from logic_frames import (  # noqa: E402
     j_max_of,
     random_expected,
     random_sequence,
+    read_converter_frames,
     ring_frames,
     stale_candidate,
     tap_edge_lines,
@@ -262,6 +263,59 @@ def test_reference_stale_top_bits_left_blind():
 def test_reference_flags_rows_out_of_step():
     expected = DIRECTED["long_run"]()
     assert [o.valid for o in expected.outputs] == [0, 1, 0, 0, 1, 0, 0, 1]
+
+
+# Frames of the transistor-level converter
+
+def converter_run():
+    runs = read_converter_frames()
+    assert list(runs) == ["convert_tt_run1"]
+    return runs["convert_tt_run1"]
+
+
+def test_reference_accepts_converter_frames():
+    frames = converter_run()
+    for frame in frames:
+        decoded = decode_frame(frame)
+        assert decoded.agrees and decoded.consistent
+    outputs = decode_sequence(frames)
+    assert [o.valid for o in outputs] == [0, 1, 1, 1, 1, 1, 1]
+    assert [o.code for o in outputs[1:]] == [-34, -19, -4, 11, 27, 43]
+
+
+def test_last_converter_frame_stays_at_both_ends():
+    # T = +1.000 ns: the oldest row counts X tap 8 and the newest Y tap comes late
+    frame = converter_run()[6]
+    p_new = newest_tap(frame.y_laps)
+    tops = [row_top(frame.rows[(p_new + k) % TAPS]) for k in range(1, TAPS + 1)]
+    steps = [(b - a) % TAPS for a, b in zip(tops, tops[1:])]
+    assert p_new == 6
+    assert steps == [0, 1, 1, 1, 1, 1, 1, 0]
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "# comment only\n",
+    "run 0 0 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 100000111\n",
+    "run 0 0 1" + " 1" * 18 + " 10000011x" * 9 + "\n",
+    "run 0 0 1" + " 1" * 18 + " 10000011" * 9 + "\n",
+])
+def test_converter_frames_reject_garbled_files(tmp_path, text):
+    path = tmp_path / "frames.txt"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        read_converter_frames(path)
+
+
+def test_converter_frames_need_their_file(tmp_path):
+    with pytest.raises(OSError):
+        read_converter_frames(tmp_path / "absent.txt")
+
+
+def test_decoder_converter_frames(benches):
+    expected = DIRECTED["converter_frames"]()
+    assert [o.valid for o in expected.outputs] == [0, 1, 1, 1, 1, 1, 1]
+    check_decoder(benches, expected, "converter_frames")
 
 
 # Lap counter
