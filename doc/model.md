@@ -29,7 +29,7 @@ To run the model bench at one temperature while you work:
 
     signoff sim signoff/tdc.toml model --corner ss_cold --at temp=-40 -j 1 --out /tmp/model-run
 
-The bench runs its twelve decks two at a time. At ss_cold each ring deck takes 31 to 41 s of CPU, the five slip frames 187 to 194 s, the driver bench 21 to 24 s, the edge bench 8 s and the noise run under 1 s, so a temperature costs about 8.7 CPU-minutes. The model part of the convert bench runs one nominal ring deck and the same four nominal decks, 276 s of CPU at tt.
+The bench runs its twelve decks two at a time. At ss_cold each ring deck takes 31 to 41 s of CPU, the five slip frames 187 to 215 s, the driver bench 21 to 24 s, the edge bench 8 s and the noise run under 1 s, so a temperature costs about 8.7 CPU-minutes. The model part of the convert bench runs one nominal ring deck and the same four nominal decks, 276 s of CPU at tt and 281 s at ss_cold.
 
 ## Limits of the model
 
