@@ -142,16 +142,24 @@ def rows_consistent(rows, tops, p_new):
     A node is high for 4 to 5 tap intervals, so every row holds a run of 4 or
     5 ones. Ring X gains 8/9 of a tap at each Y tap, so from one row to the
     next the top steps 0 or 1 tap forward, and stays put at most once in the
-    eight steps. The first and the last step may stay in addition: the oldest
-    row can count an X tap that rose just after its Y tap, because the SAFFs
-    sample a few ps apart, and the newest Y tap can come late while ring X is
-    already held by the gating.
+    eight steps. The SAFFs sample a few ps apart, so the two rows on either
+    side of the catch-up can each be off by one tap. The steps there read 0, 2
+    and 0, so a step of 2 must follow a stay, and each step of 2 allows one
+    more stay among the six inner steps. The first and the last step may stay
+    in addition: the oldest row can count an X tap that rose just after its Y
+    tap, and the newest Y tap can come late while ring X is already held by
+    the gating.
     """
     if any(sum(row) not in RUN_LENGTHS for row in rows):
         return False
     steps = [(tops[(p_new + k + 1) % TAPS] - tops[(p_new + k) % TAPS]) % TAPS
              for k in range(1, TAPS)]
-    return all(step in (0, 1) for step in steps) and steps[1:-1].count(0) <= 1
+    if any(step > 2 for step in steps):
+        return False
+    if any(step == 2 and steps[k - 1] != 0 for k, step in enumerate(steps) if k > 0):
+        return False
+    inner = steps[1:-1]
+    return inner.count(0) <= 1 + inner.count(2)
 
 
 def code_of(m, m_previous, sign):

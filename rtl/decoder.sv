@@ -82,7 +82,8 @@ module decoder (
   logic [8:0]      x_level, x_behind, y_level, y_behind;
   logic [8:0]      x_even, y_even, x_newest, y_newest, top_newest;
   logic [8:0][8:0] rows, tops;
-  logic [8:0]      single, run_fits, stays, leaps;
+  logic [8:0]      single, run_fits, stays, doubles, held, leaps;
+  logic            steps_fit;
   logic [7:0]      best, best_negated;
   logic            lag, agree, good, primed;
 
@@ -115,20 +116,30 @@ module decoder (
 
   // Check the step of the top between rows
   // Ring X gains 8/9 of a tap at every Y tap, so the top moves 0 or 1 tap and
-  // stays put at most once in the 8 steps. Two steps may stay in addition.
-  // The oldest row can count an X tap that rose just after its Y tap, because
-  // the SAFFs sample the X lines up to a few ps apart. The newest Y tap races
-  // the gating of both rings, so it can come late while ring X is held. The
-  // step from the newest row to the oldest spans the lap of ring Y and is left
-  // out.
+  // stays put at most once in the 8 steps. The SAFFs sample a few ps apart, so
+  // the two rows on either side of the catch-up can each be off by one tap and
+  // read steps of 0, 2 and 0. A step of 2 must therefore follow a stay, and
+  // each step of 2 allows one more stay among the six inner steps. The first
+  // and the last step may stay in addition, because the oldest row can count
+  // an X tap that rose just after its Y tap, and the newest Y tap races the
+  // gating while ring X is held. The step from the newest row to the oldest
+  // spans the lap of ring Y and is left out.
   for (genvar r = 0; r < 9; r++) begin : g_step
     logic [8:0] next;
-    logic       inner;
-    assign next     = tops[(r + 1) % 9];
-    assign inner    = !y_newest[r] && !y_newest[(r + 8) % 9] && !y_newest[(r + 1) % 9];
-    assign stays[r] = inner && (next & tops[r]) != 9'd0;
-    assign leaps[r] = !y_newest[r] && (next & tops[r]) == 9'd0 && (down(next) & tops[r]) == 9'd0;
+    logic       oldest, inner, stay, two;
+    assign next       = tops[(r + 1) % 9];
+    assign oldest     = y_newest[(r + 8) % 9];
+    assign inner      = !y_newest[r] && !oldest && !y_newest[(r + 1) % 9];
+    assign stay       = (next & tops[r]) != 9'd0;
+    assign two        = (down(down(next)) & tops[r]) != 9'd0;
+    assign stays[r]   = inner && stay;
+    assign doubles[r] = inner && two;
+    assign leaps[r]   = !y_newest[r] && !stay && (down(next) & tops[r]) == 9'd0
+                        && !(two && (oldest || held[(r + 8) % 9]));
+    assign held[r]    = !y_newest[r] && stay;
   end
+
+  assign steps_fit = $countones(stays) <= $countones(doubles) + 1;
 
   // Take the offset 8a - 9 dx of the row a taps back from the newest row, and
   // pick the best row by comparing every pair at once
@@ -226,7 +237,7 @@ module decoder (
   // stale top bit puts it 8 taps behind.
   assign agree = (top_newest & (x_newest | down(x_newest))) != 9'd0;
   assign good = done_held && agree && &single && &run_fits
-              && leaps == 9'd0 && (stays & (stays - 9'd1)) == 9'd0
+              && leaps == 9'd0 && steps_fit
               && staircase(x_level, x_behind) && staircase(y_level, y_behind);
 
   // Register the decoded frame

@@ -223,6 +223,29 @@ def test_reference_flags_stale_top_bit():
     assert not decode_frame(with_stale_top(frame)).agrees
 
 
+STALE_AFTER_STAY = ("a stale 1 after a stay into the newest row reads as the steps 0 and 2 that "
+                    "the SAFF spread gives real frames at the catch-up (offset sample 2, frame 1), "
+                    "so the checks allow it; 19.4 % of random frames stay blind to a stale 1")
+
+
+def last_steps(frame):
+    p_new = newest_tap(frame.y_laps)
+    tops = [row_top(frame.rows[(p_new + k) % TAPS]) for k in range(1, TAPS + 1)]
+    return [(b - a) % TAPS for a, b in zip(tops, tops[1:])][-2:]
+
+
+def test_reference_flags_stale_top_bit_unless_the_step_before_stays():
+    frames = [f for segment in random_sequence(2_000, seed=7) for f in segment]
+    advanced = [f for f in frames if (j_max_of(f) - decode_frame(f).j_new) % SPAN == 1]
+    caught = [f for f in advanced if last_steps(f) == [1, 1]]
+    after_stay = [f for f in advanced if last_steps(f) == [0, 1]]
+    progress(f"{len(caught)} frames advance on both last steps, {len(after_stay)} after a stay")
+    assert len(caught) > 100 and len(after_stay) > 20
+    assert not any(decode_frame(with_stale_top(f)).consistent for f in caught)
+    assert all(decode_frame(with_stale_top(f)).consistent for f in after_stay)
+
+
+@pytest.mark.xfail(strict=True, reason=STALE_AFTER_STAY)
 def test_reference_flags_stale_top_bit_after_an_advance():
     # X tap 7 rose after the newest Y tap, so its counter agrees with the stale 1
     frame = frame_with_m(3)
@@ -240,7 +263,7 @@ def test_reference_flags_stale_top_bit_after_an_advance():
 
 
 def test_reference_stale_top_bits_left_blind():
-    """Stale 1s that pass every check read M exactly one step high."""
+    """Stale 1s that pass every check read M one or two steps high."""
     progress("reference: stale 1 on every frame of 20000 whose X ring advanced one tap")
     frames = [f for segment in random_sequence(20_000, seed=2304) for f in segment]
     advanced = blind = 0
@@ -253,11 +276,11 @@ def test_reference_stale_top_bits_left_blind():
         stale = decode_frame(with_stale_top(frame))
         if stale.agrees and stale.consistent:
             blind += 1
-            assert (stale.m - decoded.m) % SPAN == 1
+            assert (stale.m - decoded.m) % SPAN in (1, 2)
     progress(f"{advanced} advanced one tap, {blind} stale 1s undetected "
              f"({100 * blind / len(frames):.1f} % of all frames)")
     assert 0.40 < advanced / len(frames) < 0.50
-    assert 0.08 < blind / len(frames) < 0.12
+    assert 0.17 < blind / len(frames) < 0.22
 
 
 def test_reference_flags_rows_out_of_step():
@@ -267,10 +290,10 @@ def test_reference_flags_rows_out_of_step():
 
 # Frames of the transistor-level converter
 
-def converter_run():
+def converter_run(name="convert_tt_run1"):
     runs = read_converter_frames()
-    assert list(runs) == ["convert_tt_run1"]
-    return runs["convert_tt_run1"]
+    assert list(runs) == ["convert_tt_run1", "offset_tt_sample_1", "offset_tt_sample_2"]
+    return runs[name]
 
 
 def test_reference_accepts_converter_frames():
@@ -281,6 +304,28 @@ def test_reference_accepts_converter_frames():
     outputs = decode_sequence(frames)
     assert [o.valid for o in outputs] == [0, 1, 1, 1, 1, 1, 1]
     assert [o.code for o in outputs[1:]] == [-34, -19, -4, 11, 27, 43]
+
+
+@pytest.mark.parametrize("name, codes", [
+    ("offset_tt_sample_1", [1, 1, 0, 2, 0, 2, 1, 0]),
+    ("offset_tt_sample_2", [2, 1, 1, 1, 1, 1, 2, 2]),
+])
+def test_reference_accepts_offset_frames(name, codes):
+    frames = converter_run(name)
+    for frame in frames:
+        decoded = decode_frame(frame)
+        assert decoded.agrees and decoded.consistent
+    outputs = decode_sequence(frames)
+    assert [o.valid for o in outputs] == [0] + [1] * 8
+    assert [o.code for o in outputs[1:]] == codes
+
+
+def test_first_offset_frame_of_sample_2_reads_two_taps_at_the_catch_up():
+    # both rows beside the catch-up are off by one tap, in opposite directions
+    frame = converter_run("offset_tt_sample_2")[1]
+    p_new = newest_tap(frame.y_laps)
+    tops = [row_top(frame.rows[(p_new + k) % TAPS]) for k in range(1, TAPS + 1)]
+    assert [(b - a) % TAPS for a, b in zip(tops, tops[1:])] == [1, 1, 0, 2, 0, 1, 1, 1]
 
 
 def test_last_converter_frame_stays_at_both_ends():
@@ -314,7 +359,7 @@ def test_converter_frames_need_their_file(tmp_path):
 
 def test_decoder_converter_frames(benches):
     expected = DIRECTED["converter_frames"]()
-    assert [o.valid for o in expected.outputs] == [0, 1, 1, 1, 1, 1, 1]
+    assert [o.valid for o in expected.outputs] == [0] + [1] * 6 + ([0] + [1] * 8) * 2
     check_decoder(benches, expected, "converter_frames")
 
 
@@ -370,6 +415,7 @@ def test_decoder_stale_top_bit(benches):
     check_decoder(benches, expected, "stale_top_bit")
 
 
+@pytest.mark.xfail(strict=True, reason=STALE_AFTER_STAY)
 def test_decoder_stale_top_bit_after_an_advance(benches):
     expected = DIRECTED["stale_advanced"]()
     assert [(o.valid, o.m) for o in expected.outputs] == [(0, 2290), (0, 5), (0, 5), (1, 20)]
