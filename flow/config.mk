@@ -29,11 +29,10 @@ export SKIP_INCREMENTAL_REPAIR = 1
 export POST_CTS_TCL           = $(PROJECT_ROOT)/flow/post_cts.tcl
 export FLOW_CONSTRAINT        = $(SDC_FILE)
 
-# Route on the access points found before global routing
-# The detailed router would otherwise search them again, which costs about five
-# CPU-minutes on this design. A route that has not converged by its last
-# iteration leaves violations that the flow script reports.
-export DETAILED_ROUTE_ARGS = -no_pin_access -droute_end_iter 30 -drc_report_iter_step 5 -verbose 1
+# Keep the stock detailed route
+# Reusing the global router's access points (-no_pin_access) saves about seven
+# CPU-minutes, but the reroute after antenna repair then stops on the new diodes
+# with DRT-0218.
 
 # Stay within two cores
 export NUM_CORES = 2

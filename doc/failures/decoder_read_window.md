@@ -2,23 +2,36 @@
 
 ## What failed
 
-The routed logic misses setup by tens of nanoseconds at the slow library corner (sky130_fd_sc_hd ss, 1.60 V, 100 C) with a 5 % derate. The worst paths run from the matrix, SIGN, DONE and the lap counters through the decoder into the CODE, VALID, OVR and M registers. After global routing the worst setup slack was -45.54 ns and the worst hold slack +0.118 ns. The run was stopped by the bench's 20-minute limit during detailed routing, so no routed figure exists yet.
+The logic misses setup at the slow library corner (sky130_fd_sc_hd ss, 1.60 V, 100 C) with a 5 % derate. In the first decoder the worst paths ran from the matrix, SIGN, DONE and the lap counters straight through the decode into the CODE, VALID, OVR and M registers, and missed by more than 42 ns. The pipelined decoder captures the matrix, SIGN, DONE and the lap counts at the rising CLK and decodes them in the next frame. It still misses, on three kinds of path.
+
+| Path | Start | End | Worst slack after the setup repair |
+|---|---|---|---|
+| decode stage | `decode.y_held[32]` (lap count of Y tap 4) | `decode.code[6]` | −3.86 ns |
+| lap count into the capture flops | `g_tap[0].y_counter.octets[0]` | `decode.y_held[6]` | −2.22 ns |
+| Johnson loop of a lap counter | `g_tap[p].y_counter.johnson[3]` | `g_tap[p].y_counter.johnson[0]` | −1.4 ns |
+
+The slacks are from the clock-tree netlist of the run below with placement parasitics, timed with the slow Liberty file alone. The routed figures are in the table at the end. The inputs into the capture flops meet their window (`q[80]` to `decode.q_held[80]`, +1.59 ns) and hold is met (+0.67 ns).
 
 ## Cause
 
-The decoder forms M, the difference against the last frame and the saturated code in one combinational stage between the inputs and the registers clocked by the rising edge of CLK. The inputs settle only at DONE. The later edge may arrive 4.5 ns before CLK rises, and at ss_cold it reaches REQY 0.15 ns later (`edge` bench) and DONE 3.14 ns after REQY (`driver` bench, worst of its mismatch samples). That leaves about 1.2 ns before CLK rises, and the constraint keeps 0.9 ns of it after a 0.3 ns margin.
+The inputs settle only at DONE. The later edge may arrive 4.5 ns before CLK rises, and at ss_cold it reaches REQY 0.15 ns later (`edge` bench) and DONE 3.14 ns after REQY (`driver` bench, worst of its mismatch samples). That leaves about 1.2 ns before CLK rises, and the constraint keeps 0.9 ns of it after a 0.3 ns margin. The lap counts share that bound, because the taps stop with DONE.
 
-The decoder's longest path from the synthesized netlist is about 46 ns at the slow library before placement. It holds long carry chains (the multiplications by 9 and 8, the sums modulo 2304 and the difference), the nine-row maximum, and wide fanout from the selected row. That is more than the whole 20 ns frame, so moving the read edge alone cannot close it.
+The decode stage takes 23.4 ns at the slow library against the 20 ns frame. Its longest path runs from a held lap count through the sum 9J − 8I modulo 2304, the offset of the best row and the saturation into CODE, a chain of about 48 cells, many of them adders.
+
+The lap count of a counter reaches the capture flop through the tap clock tree (0.84 ns), the last Johnson flop, the octet flop it clocks (0.73 ns) and the subtraction in `lap_counter` (1.9 ns), which is far longer than the 0.9 ns read window. The Johnson loops are described in the lap counter note (Lap counters slower than the tap clock at the slow library).
 
 ## Fix
 
-No fix is in place. The flow and its constraint keep the timing that the architecture states. Closing the logic needs a change of the decoder, for example:
+No fix is in place. The flow and its constraint keep the timing that the architecture states. Closing the logic needs a change of the RTL, for example:
 
-- Capture the matrix, SIGN, DONE and the counter states in registers on the rising edge of CLK. Only short paths then cross the read window.
-- Split the decode into register stages within the frames that follow, and shorten the arithmetic (the products by 9 and 8 as shift and add, the maximum as a tree of offsets), so that each stage fits in 20 ns at the slow library.
+- Split the decode into two register stages, with the sum 9J − 8I of the newest row in the first and the best offset, the difference and the saturation in the second. CODE then appears one frame later again.
+- Capture the raw Johnson and octet states at the rising CLK and form the lap count (the octet correction and the phase) after the capture flops, so that only a flop and a wire cross the read window. The ripple from the tap through the last Johnson flop into the octet flops still has to settle within it.
 
-CODE, VALID and OVR then appear one or more frames later, and the converter benches must expect that latency.
+## Runs that showed it
 
-## Run that showed it
+| Run | RTL | Setup | Hold | Tap-domain setup | Route violations |
+|---|---|---|---|---|---|
+| first flow run | combinational decode | −42.5 ns before routing | +0.08 ns | not reported | stopped in detailed routing |
+| `/tmp/flow-run9` | pipelined decode | −3.86 ns after clock tree | +0.67 ns | −1.4 ns | route converged to 0, stopped by the antenna reroute (DRT-0218) |
 
-`signoff sim signoff/tdc.toml flow --corner tt`, which runs `flow/run_flow.py` through the stock ORFS flow on sky130hd with `flow/constraint.sdc`.
+Each is `signoff sim signoff/tdc.toml flow --corner tt`, which runs `flow/run_flow.py` through the stock ORFS flow on sky130hd with `flow/constraint.sdc`.

@@ -6,8 +6,10 @@ The Johnson loops of the lap counters miss setup at the slow library corner (sky
 
 | Netlist | Worst tap-domain setup slack |
 |---|---|
-| placed, before repair (flow/constraint.sdc, placement parasitics) | −0.84 ns |
-| after the bounded setup repair | see the run below |
+| first decoder, placed, before repair | −0.84 ns |
+| pipelined decoder, clock tree built, after the bounded setup repair | −1.4 ns |
+
+Both are timed with the slow Liberty file alone and placement parasitics. The sparse core of the second run lengthens the wires of `johnson[3]`, and the repair did not recover them.
 
 ## Cause
 
@@ -24,7 +26,7 @@ A dfrtp_2 takes 0.75 ns from CLK to Q at this corner and needs 0.28 ns of setup,
 
 ## Fix
 
-No fix is in place, and the tap period is kept as the constraint states. The flow bounds its setup repair to 40 iterations so that it does not grind on these paths, and reports the tap-domain slack as its own figure (`flow.tap_setup_slack_ns`). Closing these paths needs a decision on the timing of the tap domain, because the ring and the logic share one die and the fastest lap (ff, −40 C) never meets the slowest logic (ss, 100 C) in silicon.
+No fix is in place, and the tap period is kept as the constraint states. The flow bounds its setup repair to 40 iterations so that it does not grind on these paths, and reports the tap-domain slack as its own figure (`flow.tap_setup_slack_ns`). Closing these paths needs a decision on how the tap domain is timed. The ring and the logic share one die, so the fastest lap (ff, −40 C) and the slowest logic (ss, 100 C) never occur together, but the constraint pairs them.
 
 ## Run that showed it
 
