@@ -4,13 +4,13 @@
 
 The logic misses setup at the slow library corner (sky130_fd_sc_hd ss, 1.60 V, 100 C) with a 5 % derate. In the first decoder the worst paths ran from the matrix, SIGN, DONE and the lap counters straight through the decode into the CODE, VALID, OVR and M registers, and missed by more than 42 ns. The pipelined decoder captures the matrix, SIGN, DONE and the lap counts at the rising CLK and decodes them in the next frame. It still misses, on three kinds of path.
 
-| Path | Start | End | Worst slack after the setup repair |
-|---|---|---|---|
-| decode stage | `decode.y_held[32]` (lap count of Y tap 4) | `decode.code[6]` | −3.86 ns |
-| lap count into the capture flops | `g_tap[0].y_counter.octets[0]` | `decode.y_held[6]` | −2.22 ns |
-| Johnson loop of a lap counter | `g_tap[p].y_counter.johnson[3]` | `g_tap[p].y_counter.johnson[0]` | −1.4 ns |
+| Path | Start | End | Clock tree, after repair | Routed |
+|---|---|---|---|---|
+| decode stage | `decode.y_held[32]` (lap count of Y tap 4) | `decode.code[3]`, `decode.code[6]` | −3.86 ns | −3.98 ns |
+| lap count into the capture flops | `g_tap[0].y_counter.octets[0]` | `decode.y_held[6]` | −2.22 ns | −2.27 ns |
+| Johnson loop of a lap counter | `g_tap[0].y_counter.johnson[3]` | `g_tap[0].y_counter.johnson[0]` | −1.4 ns | −1.39 ns |
 
-The slacks are from the clock-tree netlist of the run below with placement parasitics, timed with the slow Liberty file alone. The routed figures are in the table at the end. The inputs into the capture flops meet their window (`q[80]` to `decode.q_held[80]`, +1.59 ns) and hold is met (+0.67 ns).
+All are at the slow corner with the slow Liberty file alone, the clock-tree figures with placement parasitics and the routed ones with the extracted SPEF. At the fast corner the lap count still misses its window by 0.10 ns. The inputs into the capture flops meet theirs (`q[80]` to `decode.q_held[80]`, +1.41 ns routed), and hold is met at both corners.
 
 ## Cause
 
@@ -32,6 +32,7 @@ No fix is in place. The flow and its constraint keep the timing that the archite
 | Run | RTL | Setup | Hold | Tap-domain setup | Route violations |
 |---|---|---|---|---|---|
 | first flow run | combinational decode | −42.5 ns before routing | +0.08 ns | not reported | stopped in detailed routing |
-| `/tmp/flow-run9` | pipelined decode | −3.86 ns after clock tree | +0.67 ns | −1.4 ns | route converged to 0, stopped by the antenna reroute (DRT-0218) |
+| second run | pipelined decode | −3.86 ns after the clock tree | +0.67 ns | −1.4 ns | routed to 0, then stopped in the reroute after antenna repair (DRT-0218) |
+| third run | pipelined decode | −3.98 ns routed (fast corner −0.10 ns) | +0.169 ns routed (slow corner +0.661 ns) | −1.39 ns routed (fast corner +0.18 ns) | 0 |
 
-Each is `signoff sim signoff/tdc.toml flow --corner tt`, which runs `flow/run_flow.py` through the stock ORFS flow on sky130hd with `flow/constraint.sdc`.
+Each is `signoff sim signoff/tdc.toml flow --corner tt`, which runs `flow/run_flow.py` through the stock ORFS flow on sky130hd with `flow/constraint.sdc`. The third run took 57 CPU-minutes (31.6 minutes on two cores), of which detailed routing took 43 and global routing 8.

@@ -8,8 +8,9 @@ The Johnson loops of the lap counters miss setup at the slow library corner (sky
 |---|---|
 | first decoder, placed, before repair | −0.84 ns |
 | pipelined decoder, clock tree built, after the bounded setup repair | −1.4 ns |
+| pipelined decoder, routed | −1.39 ns |
 
-Both are timed with the slow Liberty file alone and placement parasitics. The sparse core of the second run lengthens the wires of `johnson[3]`, and the repair did not recover them.
+All are timed with the slow Liberty file alone, the first two with placement parasitics and the routed one with the extracted SPEF. At the fast library the loops meet the tap period (+0.18 ns routed). The sparse core of the second run lengthens the wires of `johnson[3]`, and the repair did not recover them.
 
 ## Cause
 
