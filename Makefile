@@ -5,7 +5,7 @@ COSIM := build/cosim
 PYTHON_EXE ?= python3
 PYTEST ?= python3 -m pytest -v -s
 
-.PHONY: all cosim lint test test-python test-logic test-cosim signoff convert errors clean layout plot crossed rings-compare
+.PHONY: all cosim lint test test-python test-logic test-cosim signoff convert errors clean layout plot plots crossed rings-compare
 
 all: cosim layout
 
@@ -77,6 +77,10 @@ build/lvs/gro_pair.spice: spice/gro_pair.spice
 # Picture of the drawn pair for the README
 plot: build/layout/gro_pair.gds
 	$(PYTHON_EXE) layout/plot.py build/layout/gro_pair.gds doc/gro_pair_layout.png
+
+# Datasheet plots from the last sign-off run of the converter
+plots:
+	python3 doc/plots.py build/signoff/tdc/spec doc/plots
 
 # Run the shortest bench of each block at the crossed corners
 CROSSED := ss_hot,ss_cold_hv,ff_hot_lv,ff_cold_hv,ss_rc_low,ff_rc_high,sf,fs

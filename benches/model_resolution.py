@@ -11,8 +11,8 @@ from ring_measure import MeasureError
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model.converter import ModelError  # noqa: E402
-from model.resolution import AMPLITUDE, resolution, worst  # noqa: E402
+from model.converter import ModelError, convert_sequence  # noqa: E402
+from model.resolution import AMPLITUDE, OSR, error_spectrum, resolution, sine_intervals, worst  # noqa: E402
 
 DRAWS = range(1, 9)
 WORKERS = 2
@@ -61,6 +61,7 @@ def main():
 
     # read every draw and run the model on the test sine
     figures = {}
+    drawn_parameters = {}
     for seed in DRAWS:
         table = blocks.read_table(folder / f"rings_draw{seed}" / "rings.txt")
         rings, slews = blocks.ring_figures(table)
@@ -68,6 +69,7 @@ def main():
         taus = {ring: blocks.tap_interval(rings, ring) for ring in blocks.RINGS}
         rho = (taus["y"] / taus["x"]) * 9 / 8 - 1
         figures[seed] = resolution(parameters, seed=seed)
+        drawn_parameters[seed] = parameters
         print(f"draw {seed}: tau1 {taus['x'] * 1e12:.2f} ps, tau2 {taus['y'] * 1e12:.2f} ps, "
               f"step {(taus['x'] - taus['y']) * 1e12:.2f} ps, rho {rho * 1e6:+.0f} ppm, "
               f"jitter estimate {jitter * 1e12:.3f} ps, resolution {figures[seed] * 1e12:.3f} ps",
@@ -81,6 +83,16 @@ def main():
     seed, value = worst(figures)
     print(f"worst draw: seed {seed}", flush=True)
     print(f"resolution_ps = {value * 1e12:.3f}")
+
+    # write the code-error spectrum of the worst draw for the datasheet
+    intervals = sine_intervals()
+    codes, _ = convert_sequence(drawn_parameters[seed], intervals, seed=seed)
+    frequencies, power = error_spectrum(intervals, codes)
+    lines = [f"# code error of draw {seed}, LSB squared per bin, from the model",
+             f"# band {1 / (2 * OSR)}"]
+    lines += [f"{frequency:.6g} {value:.6g}" for frequency, value in zip(frequencies[1:], power[1:])]
+    (folder / "spectrum.txt").write_text("\n".join(lines) + "\n")
+    print(f"spectrum of draw {seed} written to {folder / 'spectrum.txt'}", flush=True)
     return 0
 
 

@@ -35,8 +35,8 @@ def sine_intervals(samples=SAMPLES, cycles=CYCLES, amplitude=AMPLITUDE):
     return amplitude * np.sin(2 * np.pi * cycles * np.arange(samples) / samples)
 
 
-def equivalent_resolution(intervals, codes, osr=OSR):
-    """In-band rms of the code error after a gain and offset fit, times sqrt(12), in seconds."""
+def code_error(intervals, codes, osr=OSR):
+    """Code error after a least-squares gain and offset fit, in LSB, with the gain per second."""
     intervals = np.asarray(intervals, dtype=float)
     codes = np.asarray(codes, dtype=float)
     if intervals.ndim != 1 or intervals.shape != codes.shape or intervals.size < 4 * osr:
@@ -49,13 +49,27 @@ def equivalent_resolution(intervals, codes, osr=OSR):
     (gain, offset), *_ = np.linalg.lstsq(basis, codes, rcond=None)
     if not gain > 0:
         raise ModelError(f"codes fall as the interval grows (gain {gain:.4g} per second)")
-    error = (codes - gain * intervals - offset) / gain
+    return codes - gain * intervals - offset, gain
+
+
+def error_spectrum(intervals, codes, osr=OSR):
+    """One-sided power of the code error in LSB squared per bin, against frequency over fs."""
+    error, _ = code_error(intervals, codes, osr)
+    size = error.size
+    power = 2 * abs(np.fft.rfft(error)) ** 2 / size ** 2
+    power[0] /= 2
+    return np.arange(power.size) / size, power
+
+
+def equivalent_resolution(intervals, codes, osr=OSR):
+    """In-band rms of the code error after a gain and offset fit, times sqrt(12), in seconds."""
+    error, gain = code_error(intervals, codes, osr)
 
     # sum the band up to fs / (2 OSR)
-    spectrum = np.fft.rfft(error)
-    band = intervals.size // (2 * osr)
+    spectrum = np.fft.rfft(error / gain)
+    band = error.size // (2 * osr)
     power = abs(spectrum[0]) ** 2 + 2 * np.sum(abs(spectrum[1:band + 1]) ** 2)
-    return math.sqrt(12 * power) / intervals.size
+    return math.sqrt(12 * power) / error.size
 
 
 def resolution(parameters, seed=0):

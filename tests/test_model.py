@@ -21,6 +21,7 @@ from model.converter import (  # noqa: E402
 from model.resolution import (  # noqa: E402
     Mismatch,
     equivalent_resolution,
+    error_spectrum,
     resolution,
     sine_intervals,
     worst,
@@ -64,6 +65,20 @@ def test_resolution_of_a_known_error():
     figure = equivalent_resolution(intervals, codes)
     progress(f"figure = {figure * 1e12:.4f} ps, expected {2 * math.sqrt(6):.4f} ps")
     assert figure == pytest.approx(2e-12 * math.sqrt(6), rel=1e-3)
+
+
+def test_error_spectrum_of_a_known_tone():
+    progress("spectrum: a 0.5 LSB tone at bin 1000 beside a 0.1 LSB tone at bin 3")
+    intervals = sine_intervals()
+    index = np.arange(intervals.size)
+    tones = 0.5 * np.sin(2 * np.pi * 1000 * index / intervals.size) \
+        + 0.1 * np.sin(2 * np.pi * 3 * index / intervals.size)
+    frequencies, power = error_spectrum(intervals, intervals / DELTA + tones)
+    progress(f"bin 1000: {power[1000]:.5f}, bin 3: {power[3]:.5f} LSB^2")
+    assert frequencies[1000] == pytest.approx(1000 / intervals.size)
+    assert power[1000] == pytest.approx(0.125, rel=1e-3)
+    assert power[3] == pytest.approx(0.005, rel=1e-3)
+    assert np.sum(power) == pytest.approx(0.125 + 0.005, rel=1e-3)
 
 
 def test_resolution_rejects_bad_codes():
