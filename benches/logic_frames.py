@@ -224,6 +224,31 @@ def long_run_case():
     return expected
 
 
+def shifted_rows_case(count=3000, seed=3):
+    """Frames of ideal rings with one or two older rows moved or resized by a tap."""
+    rng = np.random.default_rng(seed)
+    rings = IdealRings(delta=1.0)
+    frames = []
+    for _ in range(count):
+        frame = rings.convert(rng.uniform(-60.0, 60.0), window=rng.uniform(9.0, 11.0))
+        p_new = newest_tap(frame.y_laps)
+        rows = frame.rows.copy()
+        for offset in rng.choice(np.arange(1, TAPS), size=rng.integers(1, 3), replace=False):
+            row = (p_new + offset) % TAPS
+            change = rng.integers(0, 4)
+            if change < 2:
+                rows[row] = np.roll(rows[row], (1, 2)[change] * rng.choice((-1, 1)))
+            else:
+                bottom = [c for c in range(TAPS) if rows[row, c] and not rows[row, c - 1]][0]
+                rows[row, (bottom - 1) % TAPS if change == 2 else bottom] = change == 2
+        frames.append(Frame(rows=rows, x_laps=frame.x_laps, y_laps=frame.y_laps,
+                            sign=frame.sign, done=frame.done))
+    expected = Expected()
+    expected.reset()
+    expected.add(frames)
+    return expected
+
+
 def read_converter_frames(path=CONVERTER_FRAMES):
     """Frames of a transistor-level converter run, grouped by run in file order."""
     runs = {}
@@ -265,6 +290,7 @@ DIRECTED = {
     "after_reset": after_reset_case,
     "garbled": garbled_case,
     "long_run": long_run_case,
+    "shifted_rows": shifted_rows_case,
     "converter_frames": converter_frames_case,
 }
 

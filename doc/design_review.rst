@@ -29,22 +29,22 @@ Icarus and a sign-off run from a clean clone.
      - The ratio error rho of tau2/tau1 adds 80 rho steps times SIGN, a step at zero. Corner drift and near-minimum ring devices put rho at 0.4 to 0.9 %, enough to spoil the resolution.
      - blocks resolution
      - Window of 10 Y taps, rho budgeted at 0.1 % systematic and 0.1 % sigma, loads that dominate the ring nodes and differ only in the number of unit MOS capacitors.
-     - ``rings`` bench, rows ``rho`` at every corner and temperature and ``rho_mismatch`` over 8 samples; the model's worst of eight draws is *later*.
+     - ``rings`` bench, rows ``rho`` at every corner and temperature and ``rho_mismatch`` over 8 samples; the ``model`` bench (row ``resolution``), whose worst of eight draws carries the ratio of each drawn ring deck.
    * - 3
      - The resolution budget used only the systematic skew and took quantization as fully shaped. With SIGN applied after differencing, every sign change leaves a residue unshaped.
      - blocks resolution
      - Budget rebuilt with the skew at 1.4 sigma and quantization at 0.085 steps. The window timer's load on ENY is matched by a dummy stage on ENX.
-     - ``driver`` bench (rows ``enable_start_skew`` and ``enable_stop_skew``, and their mismatch rows) and ``edge`` bench (row ``edge_skew`` and the mismatch rows of each order); the model's known-answer tests are *later*.
+     - ``driver`` bench (rows ``enable_start_skew`` and ``enable_stop_skew``, and their mismatch rows) and ``edge`` bench (row ``edge_skew`` and the mismatch rows of each order); the model's known-answer tests in ``tests/test_model.py`` (quantization alone near 0.085 step, a skew times SIGN at about 1.04 ps a ps).
    * - 4
      - SIGN and DONE were read on the CLK edge that cleared them, so on silicon every negative interval would read positive.
      - blocks the function
      - Clear by a short pulse after CLK falls, SIGN latched when DONE rises, everything static through CLK high.
-     - ``edge`` bench (row ``edge_sign``); the ff_hot run with a delayed decoder clock and the flow's hold slack are *later*.
+     - ``edge`` bench (row ``edge_sign``); the ``flow`` bench's hold slack (row ``hold_slack``), with the matrix, SIGN and DONE held from DONE until CLK falls; the ff_hot run with a delayed decoder clock is *later*.
    * - 5
      - Synchronous 8-bit lap counters at the tap rate cannot meet setup at ss, 1.60 V, -40 C.
      - blocks setup slack
      - A 4-flop Johnson counter per node at the tap rate and a synchronous 5-bit binary counter clocked by its last flop.
-     - Icarus run of one counter over 300 laps in ``tests/test_decoder.py``; the OpenROAD flow is *later*.
+     - Icarus run of one counter over 300 laps in ``tests/test_decoder.py``; the ``flow`` bench reports the tap-domain slack. The Johnson loop itself misses setup at the slow library (-1.39 ns at the 1.0 ns tap period), and no flop of the library closes it there (``doc/failures/lap_counter_tap_period.md``), so row ``setup_slack`` is open.
    * - 6
      - One 13-frame converter run exceeds 30 minutes and the default run limit of the sign-off.
      - blocks the CI aim
@@ -103,8 +103,8 @@ Icarus and a sign-off run from a clean clone.
    * - 17
      - A stale top bit goes undetected when ring X advanced one tap after the newest Y tap: VALID 1 and CODE 19 where 17 is right.
      - degrades the function
-     - The decoder and the reference decode drop VALID unless every row holds a run of 4 or 5 ones and each row's top steps 0 or 1 tap from the row before, with at most one step of 0. The frame of the review now reads VALID low. Over 20,000 random frames a stale bit is still missed in 10.3 % of them (23 % of the frames with the one-tap gap): the row before the newest was the catch-up, so the frame equals a real one whose tap rose less than one step earlier. The error there is one step, which enters two successive codes with opposite signs.
-     - ``test_decoder_stale_top_bit_after_an_advance`` and ``test_reference_stale_top_bits_left_blind`` in ``tests/test_decoder.py``; the ``logic`` bench (row ``logic_bench``) runs the frame as a directed case.
+     - The decoder and the reference decode drop VALID unless every row holds a run of 4 or 5 ones and the rows' top taps step 0, 1 or 2 taps (a 2 only after a stay). The stricter first rule (steps of 0 or 1) dropped VALID on real converter frames, where the sampling instants of the SAFFs and the race of the newest Y tap with the gating make the first and last steps stay and SAFF mismatch makes a 2. With the rule that real frames allow, the review's frame reads VALID 1 and CODE 19 again, and 19.4 % of 20,000 random frames stay blind to a stale bit, listed as open.
+     - ``test_decoder_stale_top_bit_after_an_advance`` and ``test_reference_stale_top_bits_left_blind`` in ``tests/test_decoder.py`` as expected failures; the 25 recorded converter frames in ``tests/cases/converter_frames.txt``; the ``logic`` bench (row ``logic_bench``).
    * - 18
      - ``make errors`` returned 0 whatever it found and judged the extra START against a typed-in step, so at ss_cold a correct code read as a difference.
      - degrades verification

@@ -108,7 +108,7 @@ def plot_rho(values_csv, out):
     plt.close(figure)
 
 
-def plot_spectrum(path, out):
+def plot_spectrum(path, out, where="ss_cold"):
     bins, band = read_spectrum(path)
     power = np.maximum(bins[:, 1], 1e-12)
     figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
@@ -116,7 +116,7 @@ def plot_spectrum(path, out):
     axes.axvline(band, color="red", linestyle="--", label=f"band edge fs/{round(0.5 / band) * 2}")
     axes.set_xlabel("Frequency (fraction of fs)")
     axes.set_ylabel("Code error (dB LSB^2 per bin)")
-    axes.set_title("Model code-error spectrum, ss_cold")
+    axes.set_title(f"Model code-error spectrum, worst draw, {where}")
     axes.grid(alpha=0.3)
     axes.legend()
     figure.tight_layout()
@@ -140,7 +140,8 @@ def main(argv):
     if not spectra:
         raise PlotError(f"{spec_dir / 'model'}: no spectrum.txt of the model bench")
     print(f"model spectrum from {spectra[0]}")
-    plot_spectrum(spectra[0], out_dir / "spectrum.png")
+    where = spectra[0].parent.name.replace("_temp_", ", ") + " C"
+    plot_spectrum(spectra[0], out_dir / "spectrum.png", where)
     return 0
 
 

@@ -56,8 +56,9 @@ module decoder (
   localparam logic [511:0] FittingRuns = fitting_runs();
 
   // Capture the frame at the rising CLK
-  // Only these flops see the read window after DONE. The decode below has the
-  // whole next frame, so its outputs appear one CLK later.
+  // The matrix, SIGN and DONE reach these flops within the read window after
+  // DONE, and so do the lap counts through their counters. The decode below has
+  // the whole next frame, so its outputs appear one CLK later.
   logic [80:0]     q_held;
   logic [8:0][7:0] x_held, y_held;
   logic            sign_held, done_held, loaded;

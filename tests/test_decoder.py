@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
+from model import decode  # noqa: E402
 from model.decode import (  # noqa: E402
     SPAN,
     TAPS,
@@ -547,3 +548,36 @@ def test_tdc_logic_from_tap_edges(benches):
     progress(f"{name}: {frames} frames, {failures} failures, {unknown} unknown")
     assert frames == LOGIC_FRAMES, log
     assert failures == 0 and unknown == 0, log
+
+
+# Row rule, one case a clause
+
+def _rows_with_steps(steps, first_top=3, run=4):
+    tops = [first_top]
+    for step in steps:
+        tops.append((tops[-1] + step) % 9)
+    rows = [[1 if (top - c) % 9 < run else 0 for c in range(9)] for top in tops]
+    return rows, tops
+
+
+@pytest.mark.parametrize("steps, accepted", [
+    ([1, 1, 1, 0, 1, 1, 1, 1], True),
+    ([2, 0, 1, 1, 1, 1, 1, 1], True),
+    ([0, 1, 1, 1, 1, 1, 1, 0], True),
+    ([1, 0, 2, 0, 1, 1, 1, 1], True),
+    ([1, 2, 1, 1, 1, 1, 1, 1], False),
+    ([1, 0, 1, 1, 0, 1, 1, 1], False),
+    ([1, 1, 3, 0, 1, 1, 1, 1], False),
+])
+def test_row_rule_clause(steps, accepted):
+    print(f"steps {steps}: expected {'accepted' if accepted else 'rejected'}")
+    rows, tops = _rows_with_steps(steps)
+    assert [decode.row_top(row) for row in rows] == tops
+    assert decode.rows_consistent(rows, tops, 8) is accepted
+
+
+@pytest.mark.parametrize("run", [3, 6])
+def test_row_rule_run_length(run):
+    print(f"every row a run of {run}: rejected")
+    rows, tops = _rows_with_steps([1, 1, 1, 0, 1, 1, 1, 1], run=run)
+    assert decode.rows_consistent(rows, tops, 8) is False

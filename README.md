@@ -99,6 +99,24 @@ About a third of each node's wiring is coupling to other ring nodes. With units 
 
 Because the drawn wiring makes both rings slower than their schematic, the window timer of the gate driver was lengthened, and the driver bench now prints the window in Y taps of the rings it drives (row `window_taps`). Before that, whole converter runs on the extracted pair read wrong codes, because the window held fewer than nine fresh matrix rows.
 
+## Model of errors and noise
+
+`model/` converts intervals as the converter does, frame by frame, with both rings' phases carried from one conversion to the next, and decodes every frame with the reference decode of the logic (`model/decode.py`). Its parameters come from block runs that the bench using them makes at its own corner, and nothing is kept between benches: the rise and fall delay of every stage of both rings (a 3.9 ns ring deck), the time each ring loses over a stop and restart against its held phase (the first five frames of the slip bench), the start and stop skews and the window (driver bench), the order-dependent skew of the edge-order detector (edge bench), and a ring-jitter estimate from `.noise` on one stage of each ring. `doc/model.md` describes the block runs and the limits of the model.
+
+The `model` bench draws the ring deck under eight fixed-seed mismatch draws (seeds 1 to 8; the other blocks are nominal), runs the model on 4,096 conversions of a 0.8 ns sine of 41 cycles (near fs/100), and takes the in-band rms of the code error after a gain and offset fit, at OSR 16, times sqrt(12). It prints every draw and the worst as `resolution_ps`. The convert bench runs the same model on its own twelve intervals, from the same reset state and with parameters from its own nominal block runs, and prints `model_error_lsb`, the rms of model code minus transistor code.
+
+MODEL_FIGURES
+
+## Logic
+
+`rtl/` holds a 4-flop Johnson counter and a 5-bit octet counter for every tap of both rings and the decoder. The decoder captures the matrix, SIGN, DONE and the eighteen lap counts at the rising edge of CLK and decodes them during the next frame, so CODE, VALID and OVR of a conversion appear one frame after its capture. It drops VALID unless every matrix row holds a run of 4 or 5 ones, the rows' top taps step as converter frames do (0, 1 or 2 taps, a 2 only after a stay), the newest row agrees with its lap counter and the lap counts form one staircase. The row rule was taken from 25 frames of the transistor-level converter at tt (`tests/cases/converter_frames.txt`, `doc/failures/decoder_row_checks_reject_frames.md`).
+
+The `logic` bench runs the RTL in Icarus on every frame of the decoder cases, 20,000 random frames, 3,000 frames through the lap counters, the recorded converter frames and the directed cases, and compares CODE, VALID, OVR and M with the reference decode (`failures`). A reset test counts the output bits that are still unknown after RSTB (`unknown_outputs`). The planted fault `tests/faults/decoder_wrap_2048.patch` reduces the decoder's wrap with the wrong quotient, and the logic bench must catch it.
+
+A stale top bit in the newest row, the case of the design review that the row checks were meant to catch, is still missed in 19.4 % of random frames, because the stays and steps of two taps that real frames show let it pass. The review's frame reads VALID 1 and CODE 19 where 17 is right. Its two decoder tests stay in as expected failures, and the item is listed in `signoff/pending`.
+
+FLOW_TEXT
+
 ## Getting started
 
 The project needs ngspice 45 with d_cosim, Verilator, Icarus Verilog, Python 3 with numpy, scipy, matplotlib and pytest, and the sign-off command `signoff`, with the SKY130 PDK under `$PDK_ROOT`. Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off; `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
