@@ -5,7 +5,7 @@ COSIM := build/cosim
 PYTHON_EXE ?= python3
 PYTEST ?= python3 -m pytest -v -s
 
-.PHONY: all cosim lint test test-python test-logic test-cosim signoff convert errors clean layout plot plots crossed rings-compare
+.PHONY: all cosim lint test test-python test-logic test-cosim signoff convert errors clean layout plot plots crossed rings-compare flow
 
 all: cosim layout
 
@@ -77,6 +77,10 @@ build/lvs/gro_pair.spice: spice/gro_pair.spice
 # Picture of the drawn pair for the README
 plot: build/layout/gro_pair.gds
 	$(PYTHON_EXE) layout/plot.py build/layout/gro_pair.gds doc/gro_pair_layout.png
+
+# Place and route the logic once, outside CI
+flow:
+	signoff sim sweeps/flow.toml flow --corner tt --out build/flow-run
 
 # Datasheet plots from the last sign-off run of the converter
 plots:

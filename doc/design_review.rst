@@ -9,7 +9,10 @@ reading of the plan against the specification, done without simulation, and were
 then checked against the circuit where it exists. Cases 14 to 24 come from the
 review of the first landed converter, which read its netlists, benches and
 measurement code and ran the gate driver with the ring pair, decoder frames in
-Icarus and a sign-off run from a clean clone.
+Icarus and a sign-off run from a clean clone. Cases 29 to 32 come from the
+review of the pipelined decoder by a reviewer who had no part in it, who read
+the RTL, the reference decode and the converter decks and ran hand-made frames
+through both in Icarus and Python.
 
 .. list-table::
    :header-rows: 1
@@ -160,3 +163,23 @@ Icarus and a sign-off run from a clean clone.
      - blocks the function
      - The detector clears its records from DONE on, so no request of the last frame stands when CLK falls, and the driver is armed as CLK falls and releases the rings once the clear pulse has reset DONE (halt falls 1.12 ns after CLK falls at ss_cold). Its reset sets DONE, so a request that came up with the supply is cleared before the first release. An earlier faster release without these changes ran ring X while the last frame's REQX still stood (+10 to +16 LSB of offset at tt); see the note on the late release.
      - ``convert`` bench at ss_cold (T = -1.0 ns puts STOP 1.5 ns after CLK falls), rows ``monotonic`` and ``linearity``; the ``driver`` bench places REQX 1.5 ns after CLK falls, rows ``enable_start_skew`` and ``enable_start_mismatch``; the convert bench stops on a ring run of fewer than three taps, which the standing request at power-up caused.
+   * - 29
+     - The new row rule was barely exercised: the 20,000 random frames never hold a step of 2 or two stays, so a decoder that rejected a first step of 2 passed the logic bench with 0 failures.
+     - degrades verification
+     - A unit test of each clause of the rule on the reference decode, and a directed case of 3,000 frames whose older rows are moved by one or two taps or lengthened or shortened by one, which the RTL must decode as the reference does.
+     - ``test_row_rule_clause`` and ``test_row_rule_run_length`` in ``tests/test_decoder.py``; the ``shifted_rows`` case of the ``logic`` bench, which reads 39 failures on a copy with that clause removed (run while designing).
+   * - 30
+     - The architecture still states that the code of a frame appears at its read edge, and lists no response to a matrix row out of step.
+     - minor
+     - The README and the datasheet state the one-frame latency and that a row out of step drops VALID for that frame and the next. The architecture document is not the project's to edit.
+     - ``logic`` bench (the ``long_run`` case reads VALID low for the frame with a run of 6 and the next); the converter decks read every frame one CLK later (``tests/test_convert_measure.py``).
+   * - 31
+     - A stale top bit after a stay passes the row checks: the review's frame with previous M 2290 reads CODE 19, M 5 where 17 and 3 are right, in 19.4 % of random frames with a stale bit.
+     - degrades the function
+     - None: a real catch-up at the newest row (steps 0, 2, 0) looks the same. Listed as open.
+     - The two expected failures in ``tests/test_decoder.py``; ``stale_top_bit_blind`` in the pending file.
+   * - 32
+     - Setup still fails at the slow library: the decode stage (-3.98 ns routed), a lap count into its capture flop (-2.27 ns) and the Johnson loops (-1.39 ns), and a decoder comment claimed that only the capture flops see the read window.
+     - blocks the function at the slow library corner
+     - Comment corrected. Open: capture the raw Johnson and octet states and form the lap counts after the capture flops, and split the decode stage.
+     - ``flow`` bench, row ``setup_slack``, listed in the pending file.
