@@ -116,7 +116,7 @@ def plot_spectrum(path, out, where="ss_cold"):
     axes.axvline(band, color="red", linestyle="--", label=f"band edge fs/{round(0.5 / band) * 2}")
     axes.set_xlabel("Frequency (fraction of fs)")
     axes.set_ylabel("Code error (dB LSB^2 per bin)")
-    axes.set_title(f"Model code-error spectrum, worst draw, {where}")
+    axes.set_title(f"Model code error, worst draw, {where}", fontsize=10)
     axes.grid(alpha=0.3)
     axes.legend()
     figure.tight_layout()

@@ -24,7 +24,7 @@ pan-vernier is a time-to-digital converter IP for SKY130 at 1.8 V. It turns the 
 
 The converter configuration `signoff/tdc.toml` simulates the ring pair from its drawn layout, extracted by Magic with wire capacitance (the layout key of `gro_pair`), and every other block from its schematic: hand-written netlists with junction areas and estimated wire capacitors. The ring pair's own configuration `signoff/gro_pair.toml` checks the drawing (see Drawn ring pair). The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 125 C). Rows that are not met, or not measured yet, are listed in `signoff/pending`.
 
-Every figure in the tables below comes from one clean-clone CI run of commit dc63064 (`bash .ci/run`, which calls `signoff run -j 4` on each configuration), recorded under Run time; the tree after it changes only text. "Extracted pair" means the ring pair from its layout and the other blocks from their schematics.
+Every figure in the tables below comes from one clean-clone CI run of commit 4421e70 (`bash .ci/run`, which calls `signoff run -j 4` on each configuration), recorded under Run time, except where a row names another run; the tree after it changes only text, the datasheet plots and the flow notes. The datasheet (`doc/datasheet.md`) gives the same figures per corner as a user guide. "Extracted pair" means the ring pair from its layout and the other blocks from their schematics.
 
 | Row | Limit | Figure (worst over the corners run) | Source |
 |---|---|---|---|
@@ -34,15 +34,15 @@ Every figure in the tables below comes from one clean-clone CI run of commit dc6
 | linearity (tt, ss_cold, ff_hot) | at most 2 LSB | 1.83 LSB at ff_hot (1.37 at tt, 0.90 at ss_cold) | extracted pair |
 | step (every corner at -40, 27 and 125 C) | 9 to 42 ps | 15.35 ps (ff_hot, -40 C) to 38.19 ps (ss_cold, -40 C) | extracted pair |
 | step on the drawn pair alone (`signoff/gro_pair.toml`) | 9 to 42 ps | 18.57 ps (ff_hot) to 38.00 ps (ss_cold), from a `signoff run` of the pair while designing | extracted |
-| supply_current (tt) | at most 800 uA | 793.5 uA | extracted pair |
+| supply_current (tt) | at most 800 uA | 793.8 uA | extracted pair |
 | offset (tt, 5 mismatch samples) | -2 to +2 LSB | -0.625 to +1.375 LSB over the five samples | extracted pair |
 | hold_drift (ff_hot) | at most 0.25 LSB | 0.104 LSB | extracted pair |
 | startup | exactly 1 wavefront | 1 in each ring at every corner | extracted pair |
-| resolution | at most 8 ps | not measured, the model is not built | |
-| model_agreement | at most 1 LSB rms | not measured, the model is not built | |
-| logic_bench | no failure | 0 frames differ from the reference decode (20,000 random, 3,000 through the lap counters, 74 directed), from `signoff sim signoff/tdc.toml logic` on this tree, not yet from a CI run | RTL in Icarus |
-| logic_reset | no unknown output | 0 of 22 output bits unknown after reset, from the same run | RTL in Icarus |
-| setup_slack, hold_slack, route_violations | | not measured, the OpenROAD flow is not built | |
+| resolution (ss_cold at -40 and 125 C) | at most 8 ps (stretch 4 ps) | 31.34 ps at -40 C and 17.26 ps at 125 C, worst of eight draws, open | model, parameters from the extracted pair |
+| model_agreement (tt, ss_cold, ff_hot) | at most 1 LSB rms | 0.707 (tt), 0.645 (ss_cold), 1.08 LSB (ff_hot), open | model against the extracted pair |
+| logic_bench | no failure | 0 frames differ from the reference decode (20,000 random, 3,000 through the lap counters, the directed cases with 3,000 frames of moved rows and 25 recorded converter frames) | RTL in Icarus |
+| logic_reset | no unknown output | 0 of 22 output bits unknown after reset | RTL in Icarus |
+| setup_slack, hold_slack, route_violations | at least 0 ns, at least 0 ns, none | not measured in CI; `make flow` outside CI gave -3.98 ns (open), +0.169 ns and 0 (see OpenROAD flow) | routed logic |
 
 The project adds rows of its own for the blocks.
 
@@ -62,7 +62,7 @@ The project adds rows of its own for the blocks.
 | node_wiring_spread (`signoff/gro_pair.toml`) | at most 10 % | 8.4 % | extracted |
 | enable_wiring_balance (`signoff/gro_pair.toml`) | at most 10 % | 11.9 %, open | extracted |
 
-The twelve intervals of the convert bench gave these codes. The fitted step is 23.92 ps at tt, 37.82 ps at ss_cold and 18.75 ps at ff_hot, and the supply current is 793.5, 635.2 and 1,051.7 uA (the specification sets its 800 uA limit at typical only).
+The twelve intervals of the convert bench gave these codes. The fitted step is 23.92 ps at tt, 37.82 ps at ss_cold and 18.75 ps at ff_hot, and the supply current is 793.8, 635.2 and 1,051.6 uA (the specification sets its 800 uA limit at typical only).
 
 | T (ns) | -1.000 | -0.818 | -0.636 | -0.455 | -0.273 | -0.091 | +0.091 | +0.273 | +0.455 | +0.636 | +0.818 | +1.000 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -105,29 +105,51 @@ Because the drawn wiring makes both rings slower than their schematic, the windo
 
 The `model` bench draws the ring deck under eight fixed-seed mismatch draws (seeds 1 to 8; the other blocks are nominal), runs the model on 4,096 conversions of a 0.8 ns sine of 41 cycles (near fs/100), and takes the in-band rms of the code error after a gain and offset fit, at OSR 16, times sqrt(12). It prints every draw and the worst as `resolution_ps`. The convert bench runs the same model on its own twelve intervals, from the same reset state and with parameters from its own nominal block runs, and prints `model_error_lsb`, the rms of model code minus transistor code.
 
-MODEL_FIGURES
+The CI run gave these figures at ss_cold, where the step is largest. The model bench took 375 s of CPU for its block decks at -40 C and 367 s at 125 C.
+
+| Draw (seed) | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|
+| resolution at -40 C (ps) | 24.88 | 5.84 | 16.30 | 9.43 | 4.93 | 13.90 | 7.38 | 31.34 |
+| resolution at 125 C (ps) | 5.09 | 10.46 | 6.85 | 17.26 | 15.71 | 9.16 | 16.93 | 6.79 |
+
+The jitter estimate is 0.17 ps per conversion at -40 C and 0.28 ps at 125 C, and the quantization alone gives about 0.085 step (3.2 ps). What sets the figure is two errors that enter as a constant times SIGN. The ratio spread under mismatch makes 80ρ reach 0.2 to 0.4 steps, and at -40 C ring X loses about 11 ps more than ring Y at each restart. The row is open (`doc/failures/model_resolution_ss_cold.md`). The model agrees with the transistor codes within 0.71 LSB rms at tt and 0.65 at ss_cold, and reads 1.08 LSB at ff_hot, where its phase carried from frame to frame drifts from the converter's over the twelve intervals (open).
+
+The planted fault `tests/faults/gro_pair_x_stage_missing_unit.patch` leaves one load unit out of an X stage. In a run of the model bench at ss_cold and -40 C while designing it moved the worst resolution from 31.3 to 43.9 ps, but the resolution row fails without it, so the sign-off's faults check cannot count it as caught. It has no `[[fault]]` entry yet and is listed in `signoff/pending`.
 
 ## Logic
 
 `rtl/` holds a 4-flop Johnson counter and a 5-bit octet counter for every tap of both rings and the decoder. The decoder captures the matrix, SIGN, DONE and the eighteen lap counts at the rising edge of CLK and decodes them during the next frame, so CODE, VALID and OVR of a conversion appear one frame after its capture. It drops VALID unless every matrix row holds a run of 4 or 5 ones, the rows' top taps step as converter frames do (0, 1 or 2 taps, a 2 only after a stay), the newest row agrees with its lap counter and the lap counts form one staircase. The row rule was taken from 25 frames of the transistor-level converter at tt (`tests/cases/converter_frames.txt`, `doc/failures/decoder_row_checks_reject_frames.md`).
 
-The `logic` bench runs the RTL in Icarus on every frame of the decoder cases, 20,000 random frames, 3,000 frames through the lap counters, the recorded converter frames and the directed cases, and compares CODE, VALID, OVR and M with the reference decode (`failures`). A reset test counts the output bits that are still unknown after RSTB (`unknown_outputs`). The planted fault `tests/faults/decoder_wrap_2048.patch` reduces the decoder's wrap with the wrong quotient, and the logic bench must catch it.
+The `logic` bench runs the RTL in Icarus on every frame of the decoder cases, 20,000 random frames, 3,000 frames through the lap counters, the recorded converter frames and the directed cases, and compares CODE, VALID, OVR and M with the reference decode (`failures`). A reset test counts the output bits that are still unknown after RSTB (`unknown_outputs`). The planted fault `tests/faults/decoder_wrap_2048.patch` makes the decoder wrap M at 2048 in place of 2304 taps, and the logic bench catches it.
 
 A stale top bit in the newest row, the case of the design review that the row checks were meant to catch, is still missed in 19.4 % of random frames, because the stays and steps of two taps that real frames show let it pass. The review's frame reads VALID 1 and CODE 19 where 17 is right. Its two decoder tests stay in as expected failures, and the item is listed in `signoff/pending`.
 
-FLOW_TEXT
+## OpenROAD flow of the logic
+
+`flow/run_flow.py` runs the logic (`tdc_logic`, without the d_cosim wrapper) through the kit's stock ORFS flow for sky130hd with `flow/config.mk` and `flow/constraint.sdc`: CLK at 20 ns, the tap clocks of the lap counters at 1.0 ns (the fastest lap, ring Y at ff_hot and -40 C, is 9 × 123.18 ps on the extracted pair), CORNERS = slow fast (ss, 1.60 V, 100 C and ff, 1.95 V, -40 C) with a 5 % derate, and input delays on SIGN, DONE, the matrix and the tap clocks from the read timing. It times the routed design one corner at a time and prints `setup_slack_ns`, `hold_slack_ns`, `violations` and the tap domain's own `tap_setup_slack_ns`.
+
+A run costs about 57 CPU-minutes (31.6 minutes on two cores), most of it in pin access and the first iterations of detailed routing (`doc/failures/flow_routing_cost.md`). That is more than the CI budget leaves, so the flow runs as `make flow` (`sweeps/flow.toml`) outside CI, and its three rows stand in `signoff/pending` as not measured in CI. Its last run, on the pipelined decoder before the row checks took their present form, gave:
+
+| Figure | Value |
+|---|---|
+| setup_slack_ns | -3.98 (slow library; -0.105 at the fast one) |
+| hold_slack_ns | +0.169 (fast library; +0.661 at the slow one) |
+| tap_setup_slack_ns | -1.39 (slow library; +0.18 at the fast one) |
+| violations | 0 |
+
+Three kinds of path miss setup at the slow library. The decode stage holds 23.4 ns of logic against the 20 ns frame. A lap count reaches its capture flop through the tap clock tree, the last Johnson flop, the octet flop and a subtraction, which is far longer than the 0.9 ns read window (`doc/failures/decoder_read_window.md`). The Johnson loop of each lap counter needs about 1.17 ns with the fastest flop of the library at that corner, longer than the fastest lap itself, so no sizing closes it while the constraint pairs the fastest ring with the slowest logic (`doc/failures/lap_counter_tap_period.md`).
 
 ## Getting started
 
 The project needs ngspice 45 with d_cosim, Verilator, Icarus Verilog, Python 3 with numpy, scipy, matplotlib and pytest, and the sign-off command `signoff`, with the SKY130 PDK under `$PDK_ROOT`. Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off; `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
 
-Convert the twelve test intervals once at typical and print their codes (two ngspice runs of about 470 s of CPU each, side by side, so about 8 minutes):
+Convert the twelve test intervals once at typical and print their codes (two ngspice runs of about 460 s of CPU each, side by side, and the model's block decks, about 180 s, so about 10 minutes):
 
 ```
 make convert
 ```
 
-It echoes each run's progress, prints the codes as a table with the fitted step, and exits 0 when every measured frame reads VALID high. `signoff sim` exits non-zero there while the model_agreement row has no figure; the job prints that output as it is and says so.
+It echoes each run's progress, prints the codes as a table with the fitted step, and exits 0 when every measured frame reads VALID high. The job also prints what `signoff sim` said about the rows, which includes the model's agreement, and its exit status.
 
 Build everything and run every test, then `signoff run` on each configuration in `signoff/`:
 
@@ -143,6 +165,8 @@ make test
 | `make crossed` | the shortest bench of each block at the crossed corners |
 | `make rings-compare` | the light ring bench against the one with the 81 SAFFs, at tt and ff_hot |
 | `make layout`, `make plot` | the drawn pair and its picture |
+| `make flow` | the OpenROAD flow of the logic (`sweeps/flow.toml`), about 57 CPU-minutes |
+| `make plots` | the datasheet's plots from the last `signoff run` of the converter |
 
 ## Pins
 
@@ -170,7 +194,7 @@ Each CLK period is one frame. The falling edge of CLK starts a clear pulse in th
 | ss_cold | 0.81 | 1.21 | 2.96 | 10.43 |
 | ff_hot | 0.55 | not run | 1.49 | 10.75 |
 
-The clear and window figures come from the `edge` bench (`clear_ns`) and the `driver` bench (`window_ns`, `window_taps`) of the CI run named under Results. The release time is where the driver's halt net falls through mid-rail, read from a probe deck of the detector, the driver and the extracted pair run with `signoff sim` at tt and ss_cold while designing (not at ff_hot). An edge 1.5 ns after CLK falls then starts its ring as a later edge does; the driver bench places REQX there. The rising edge of CLK reads the matrix, the lap counters, SIGN and DONE, which are static by then, and the code of that frame appears on CODE, VALID and OVR after the decoder's clock-to-output delay.
+The clear and window figures come from the `edge` bench (`clear_ns`) and the `driver` bench (`window_ns`, `window_taps`) of the CI run named under Results. The release time is where the driver's halt net falls through mid-rail, read from a probe deck of the detector, the driver and the extracted pair run with `signoff sim` at tt and ss_cold while designing (not at ff_hot). An edge 1.5 ns after CLK falls then starts its ring as a later edge does; the driver bench places REQX there. The rising edge of CLK captures the matrix, the lap counters, SIGN and DONE, which are static by then. The decoder works on the captured frame during the next frame, and its code appears on CODE, VALID and OVR at the rising edge after that, one frame after the capture.
 
 Both edges must arrive at least 1.5 ns after CLK falls, and the later edge at least 4.5 ns before CLK rises. The first frame after RSTB only primes the decoder and reads VALID low. A frame without DONE (an edge missing or too late) leaves its request standing into the next frame, which the rings then see before the detector's clear removes it; that next frame only primes the decoder and reads VALID low, as the specification requires.
 
@@ -187,7 +211,7 @@ Both edges must arrive at least 1.5 ns after CLK falls, and the later edge at le
 | extra_start | START at 2.5 and again at 2.9 ns, STOP at 3.5 ns | the second START ignored, T = 1.0 ns | 0 (0), +41 (1), +22 (1), +20 (1) | as required |
 | over_range | T = +3.0 ns | CODE +127 with OVR | 0 (0), +125 (1), +21 (1), +21 (1) | **differs** |
 
-These come from one run of `make errors` at tt on the circuits of this tree, with the ring pair extracted (six ngspice runs side by side, 275 to 341 s of CPU each). Every frame after a bad one converted again without RSTB. The over_range case is a listed miss of the case, not of the design. With the drawn pair's step of 23.8 ps, T = +3.0 ns lies inside the code range (+127 steps are 3.02 ns at tt), and +125 is its right code. With START 2.5 ns after CLK falls, the timing rule allows T up to +3.0 ns, so only an earlier START can take the converter beyond its range at tt.
+These come from one run of `make errors` at tt on the circuits of commit dc63064, before the decoder was pipelined and its row checks added, with the ring pair extracted (six ngspice runs side by side, 275 to 341 s of CPU each). Every frame after a bad one converted again without RSTB. The over_range case is a listed miss of the case, not of the design. With the drawn pair's step of 23.8 ps, T = +3.0 ns lies inside the code range (+127 steps are 3.02 ns at tt), and +125 is its right code. With START 2.5 ns after CLK falls, the timing rule allows T up to +3.0 ns, so only an earlier START can take the converter beyond its range at tt.
 
 A gap of many frames without edges at the fast corner can let a held ring node leak past its tap buffer's threshold and leave one lap counter a lap ahead until RSTB. The design does not recover from this by itself yet, so RSTB must be applied after such a gap (listed as open in `signoff/pending`).
 
@@ -235,16 +259,19 @@ The two agree within 0.2 ppm, well inside the 50 ppm that lets the light bench s
 
 ## Run time
 
-The whole clean-clone CI of commit dc63064 (`bash .ci/run` with an empty HOME and CI=true, in a fresh clone) took 37 minutes 46 seconds of wall time on 8 cores and 162 minutes of CPU (9,656 s user and 87 s system, from `/usr/bin/time` around the run). On a two-core machine that is about 81 minutes of work, within the 120 minutes that CI allows. `signoff run -j 4` runs at most eight ngspice processes at once, because every converter run takes about 2.3 GB of memory.
+The whole clean-clone CI of commit 4421e70 (`bash .ci/run` with an empty HOME and CI=true, in a fresh clone) took 38 minutes 28 seconds of wall time on 8 cores and 166 minutes of CPU (9,846 s user and 95 s system, from `/usr/bin/time` around the run). On a two-core machine that is about 83 minutes of work, within the 120 minutes that CI allows. `signoff run -j 4` runs at most eight ngspice processes at once, because every converter run takes about 2.3 GB of memory. The OpenROAD flow (about 57 CPU-minutes) is left out of CI for this budget and runs as `make flow`.
 
 A parse and operating point of a whole converter deck take about 11 s of CPU; the rest is the transient. Every transient uses ngspice's KLU solver, which halved it against the default sparse solver with the same codes within one LSB (`doc/failures/transient_cost.md`). The CI run before this one took 213 CPU-minutes; the driver bench then let ngspice take its 2 ps print step as its largest step through 20 ns in which nothing moves, and the convert bench ran four decks of three intervals. Each converter run prints its CPU time and the elapsed time of its transient.
 
 | Run | ngspice runs | Time of each run | Measured in |
 |---|---|---|---|
-| convert, one corner | 2 runs of 7 frames, side by side | 413 to 513 s of CPU | the CI run, as each run prints it |
-| offset, one mismatch sample | 1 run of 9 frames | 544 to 605 s of CPU | as above |
+| convert, one corner | 2 runs of 7 frames and one frame without edges, side by side | 390 to 482 s of CPU, and 169 to 188 s for the model's block decks | the CI run of 4421e70, as each run prints it |
+| offset, one mismatch sample | 1 run of 9 frames and one frame without edges | 444 to 516 s of CPU | as above |
+| model, one temperature | 12 block decks, two at a time, and the model | 367 to 375 s of CPU for the block decks | as above |
+| logic | Icarus runs of the logic bench and the reset test | 52 s of CPU | a `signoff sim` of the bench while designing |
+| flow (`make flow`, not in CI) | the stock ORFS flow on two cores | 3,385 s user and 46 s system, 31.6 minutes | the recorded flow run |
 | errors (`make errors`, not in CI) | 6 runs of 4 frames, side by side | 275 to 341 s of CPU | the recorded `make errors` run |
-| rings (light), one corner, temperature or sample | 1 run | 65 to 91 s elapsed | the CI run, from the start and end of each run (one thread each) |
+| rings (light), one corner, temperature or sample | 1 run | 65 to 91 s elapsed | the CI run of dc63064 (the same circuits and decks), from the start and end of each run (one thread each) |
 | hold (ff_hot) | 1 run of eight transients | 472 s elapsed | as above |
 | slip, one corner | 1 run of eight frames | 267 to 291 s elapsed | as above |
 | driver, one corner or sample | 1 run | 25 to 29 s elapsed | as above |
@@ -259,9 +286,10 @@ A parse and operating point of a whole converter deck take about 11 s of CPU; th
 | `spice/` | one hand-written subcircuit per block: `gro_pair`, `tap_buffer`, `saff`, `saff_matrix`, `edge_order`, `gate_driver`, `tdc_core` |
 | `rtl/` | lap counters, decoder and the d_cosim wrapper in SystemVerilog |
 | `benches/` | ngspice testbenches, the converter benches in Python and their measurement code |
-| `model/` | the reference decode written from the equations of the converter |
+| `model/` | the reference decode and the model of errors and noise, written from the equations of the converter |
+| `flow/` | the OpenROAD flow script, its configuration and constraints |
 | `layout/` | the klayout.db script that draws the ring pair, and the script of its picture |
 | `signoff/` | the sign-off configurations of the converter and of the drawn pair, the locked limits and the list of open items |
-| `sweeps/` | the crossed corners, for `make crossed` |
+| `sweeps/` | the crossed corners for `make crossed`, and the flow bench for `make flow` |
 | `tests/` | pytest suites, logic testbenches, test inputs and the planted faults |
-| `doc/` | the design review table and one note per design failure met so far |
+| `doc/` | the datasheet (`doc/datasheet.md`), the model guide, the design review table, the plot script and one note per design failure met so far |

@@ -35,4 +35,4 @@ No fix is in place. The flow and its constraint keep the timing that the archite
 | second run | pipelined decode | −3.86 ns after the clock tree | +0.67 ns | −1.4 ns | routed to 0, then stopped in the reroute after antenna repair (DRT-0218) |
 | third run | pipelined decode | −3.98 ns routed (fast corner −0.10 ns) | +0.169 ns routed (slow corner +0.661 ns) | −1.39 ns routed (fast corner +0.18 ns) | 0 |
 
-Each is `signoff sim signoff/tdc.toml flow --corner tt`, which runs `flow/run_flow.py` through the stock ORFS flow on sky130hd with `flow/constraint.sdc`. The third run took 57 CPU-minutes (31.6 minutes on two cores), of which detailed routing took 43 and global routing 8. The second and third runs used the decoder as first pipelined. The later changes to its row checks have not been through the flow yet.
+Each is a `signoff sim` of the flow bench at tt (now `make flow`, `sweeps/flow.toml`), which runs `flow/run_flow.py` through the stock ORFS flow on sky130hd with `flow/constraint.sdc`. The third run took 57 CPU-minutes (31.6 minutes on two cores), of which detailed routing took 43 and global routing 8. The second and third runs used the decoder as first pipelined. The later changes to its row checks have not been through the flow yet.

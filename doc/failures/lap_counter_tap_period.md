@@ -31,4 +31,4 @@ No fix is in place, and the tap period is kept as the constraint states. The flo
 
 ## Run that showed it
 
-`signoff sim signoff/tdc.toml flow --corner tt`, whose final timing at the slow corner is in `build/flow/timing_slow.log`. The ideal loop was timed with `sta` on a four-flop netlist written for the purpose and not kept.
+A `signoff sim` of the flow bench at tt (now `make flow`), whose final timing at the slow corner is in `build/flow/timing_slow.log`. The ideal loop was timed with `sta` on a four-flop netlist written for the purpose and not kept.

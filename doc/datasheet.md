@@ -1,0 +1,124 @@
+# pan-vernier datasheet
+
+pan-vernier is a time-to-digital converter macro for SKY130 at 1.8 V. It converts the interval T between a rising START edge and a rising STOP edge into a signed 8-bit code once in every period of a 50 MHz sample clock. Its step is about 24 ps at typical and lies between 15 and 39 ps over process, supply and temperature. Between conversions both ring oscillators hold their phase, so the quantization error of one conversion is carried into the next and its spectrum is first-order shaped. You get the best resolution when you average or filter the codes of an interval that changes slowly against the sample rate, as in the phase detector of a digital PLL or an on-die jitter monitor.
+
+## How it works
+
+Two 9-stage gated ring oscillators form a two-dimensional Vernier. The first of START and STOP starts the slow ring X (tap interval 9Δ), the second starts the fast ring Y (tap interval 8Δ), and SIGN records which edge came first. At every rising tap of Y, one row of a 9 by 9 matrix of sense-amplifier flip-flops records which taps of X have risen. About eleven Y taps after Y starts, both rings are gated off together and hold their node voltages. On the rising edge of CLK the logic captures the matrix, the lap counts of both rings, SIGN and DONE. It forms the Vernier coordinate M = max(9J - 8I) over the nine newest rows, where J and I are the absolute tap indices of X and Y, and the code is SIGN × (M(n) - M(n-1)). The moment at which the rings stop drops out of the difference, and so do the constant delays of the flip-flops and buffers.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| START, STOP | in | rising edges to be compared, T = t(STOP) - t(START) |
+| CLK | in | 50 MHz sample clock. The falling edge clears and arms the converter, the rising edge reads it |
+| RSTB | in | active low. Presets each ring to one wavefront and clears the logic. Apply it with CLK stopped |
+| VCTRL | in | static load bias of both rings. Tie it to VSSA through a low impedance (0 V at every corner) |
+| CODE[7:0] | out | two's-complement code, LSB = Δ, saturating at +127 and -127 |
+| VALID | out | CODE holds a valid conversion |
+| OVR | out | the interval lay beyond the code range and CODE is saturated |
+| VDDA, VSSA | supply | 1.8 V for the rings, matrix, edge-order detector and gate drivers |
+| VDDD, VSSD | supply | 1.8 V for the synthesized logic |
+
+## Operating conditions
+
+| Quantity | Minimum | Typical | Maximum |
+|---|---|---|---|
+| VDDA, VDDD | 1.62 V | 1.8 V | 1.98 V |
+| Junction temperature | -40 C | 27 C | 125 C |
+| CLK frequency | | 50 MHz | 50 MHz |
+| START and STOP rise time (50 ohm source) | | 50 ps | |
+| Earliest edge after CLK falls | 1.5 ns | | |
+| Latest edge before CLK rises | 4.5 ns | | |
+| VCTRL | 0 V | 0 V | 0 V |
+
+## Timing
+
+Each CLK period is one frame. The falling edge of CLK starts a short clear pulse in the edge-order detector and the gate driver, which releases both rings once DONE of the last frame is cleared (0.84 ns after CLK falls at typical, 1.21 ns at ss_cold). The two edges of a conversion must then arrive while CLK is low, the earlier at least 1.5 ns after CLK falls and the later at least 4.5 ns before CLK rises. The gate driver stops both rings about eleven Y taps after the later edge and raises DONE, and the matrix, the lap counts and SIGN stay static from DONE until CLK falls again.
+
+| Event | Time |
+|---|---|
+| rings released | CLK falling + 0.84 ns (tt), + 1.21 ns (ss_cold) |
+| earlier edge | at least CLK falling + 1.5 ns |
+| later edge | at least 4.5 ns before CLK rising |
+| DONE | 1.5 to 3.0 ns after the later edge (window of 10.4 to 11.0 Y taps) |
+| capture | CLK rising |
+| CODE, VALID, OVR of that conversion | after the next CLK rising edge, one frame after the capture |
+
+The first conversion after RSTB only primes the decoder and reads VALID low. A frame without DONE (an edge missing or later than the timing allows) reads VALID low, and so does the frame after it, which primes the decoder again.
+
+## Using the codes
+
+The logic captures a conversion at the rising edge of CLK that ends its frame and decodes it during the next frame, so CODE, VALID and OVR of frame n are registered at the rising edge that ends frame n + 1 and stay until the next rising edge. Read them on the falling edge of CLK or later. M, the Vernier coordinate of the frame modulo 2304, is kept inside the logic for the next difference.
+
+| Output | Meaning |
+|---|---|
+| CODE[7:0] | SIGN × (M(n) - M(n-1)) in steps, two's complement, saturated at +127 and -127 |
+| VALID | both edges came within the armed window, DONE rose, the lap counts and the matrix agree, and the frame before passed the same checks |
+| OVR | the difference lay beyond ±127 steps and CODE is saturated |
+
+CODE reads 0 whenever VALID is low. A code carries the first-order shaped quantization error of its frame, so neighbouring codes of a constant interval differ by one step now and then, and their average converges on T/Δ. To measure a slowly moving interval, average or low-pass filter the codes. With an oversampling ratio of 16, the in-band error is the equivalent resolution in the table below.
+
+The decoder drops VALID when a matrix row does not hold a run of 4 or 5 ones, when the rows' top taps do not step as the Vernier allows, or when the newest row disagrees with its lap counter. A stale top bit in the newest row can still pass these checks in 19.4 % of random frames and then moves the code by one or two steps (see Limitations).
+
+## Performance
+
+Every figure below comes from the clean-clone CI run of commit 4421e70 (`bash .ci/run`, which calls `signoff run` on each configuration), except where the source names another run. "Extracted pair" means the converter with the ring pair from its drawn layout (Magic, wire capacitance) and the other blocks from their schematics. The corners are tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 125 C).
+
+| Figure | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| step Δ at -40 / 27 / 125 C | 9 to 42 ps | 23.49 / 23.65 / 23.68 ps | 38.19 / 35.97 / 33.82 ps | 15.35 / 16.82 / 18.52 ps | rings bench, extracted pair |
+| fitted step of the twelve intervals | | 23.92 ps | 37.82 ps | 18.75 ps | convert bench, extracted pair |
+| smallest code step over the twelve intervals (monotonic) | at least 1 | 6 | 4 | 8 | convert bench, extracted pair |
+| largest distance from the straight-line fit (linearity) | at most 2 LSB | 1.37 LSB | 0.90 LSB | 1.83 LSB | convert bench, extracted pair |
+| zero-interval offset, 5 mismatch samples | within ±2 LSB | -0.625 to +1.375 LSB | | | offset bench, extracted pair |
+| supply current at 50 MS/s, logic excluded | at most 800 uA at tt | 793.8 uA | 635.2 uA | 1,051.6 uA | convert bench, extracted pair |
+| held phase drift over 20 ns | at most 0.25 Δ at ff_hot | | | 0.104 Δ | hold bench, extracted pair |
+| equivalent resolution, worst of 8 draws, at -40 / 125 C | at most 8 ps (stretch 4 ps) | | 31.34 / 17.26 ps, open | | model bench, parameters from the extracted pair |
+| model against transistor codes, rms | at most 1 LSB | 0.707 LSB | 0.645 LSB | 1.08 LSB, open | convert bench, model and extracted pair |
+| ring start-up | one wavefront | 1 | 1 | 1 | startup bench, extracted pair |
+| ratio error ρ at -40 / 27 / 125 C | within ±1,000 ppm | +698 / +1,904 / +3,485 ppm, open | +145 / +976 / +2,485 ppm, open | +357 / +1,695 / +3,030 ppm, open | rings bench, extracted pair |
+| ratio error ρ, sigma of 8 samples | at most 1,000 ppm | 2,370 ppm, open | | | rings bench, extracted pair |
+| time lost over a stop and restart, peak to peak | at most 0.1 Δ | 0.66 Δ, open | 0.58 Δ, open | 1.05 Δ, open | slip bench, extracted pair |
+| start skew of the rings | within ±1 ps | -0.15 ps | +0.60 ps | -0.29 ps | driver bench, extracted pair |
+| stop skew of the rings | within ±1 ps | -0.04 ps | -0.20 ps | -0.49 ps | driver bench, extracted pair |
+| start and stop skew, sigma of 8 samples | at most 0.6 ps | 0.57 and 0.35 ps | | | driver bench, extracted pair |
+| window in Y taps | at least 10 | 10.99 | 10.43 | 10.75 | driver bench, extracted pair |
+| edge-order error of REQY - REQX against abs(T) | at most 1 ps | 0.83 ps | 1.07 ps, open | 0.90 ps | edge bench, schematic |
+| edge-order error, sigma of 8 samples, START / STOP first | at most 0.6 ps | 0.89 ps (open) / 0.54 ps | | | edge bench, schematic |
+| SIGN errors, stale SAFF decisions | none | none | none | none | edge and saff benches, schematic |
+| logic bench failures, unknown outputs after reset | none | 0 and 0 | | | logic bench, RTL in Icarus |
+| setup / hold slack of the routed logic, route violations | at least 0 ns, none | -3.98 ns (open) / +0.169 ns / 0 | | | `make flow` run outside CI, slow and fast libraries |
+
+The jitter estimate of the model is 0.17 ps per conversion at ss_cold and -40 C and 0.28 ps at 125 C. It comes from `.noise` of one stage of each ring at its switching point, divided by the slew of the node, because ngspice has no periodic noise analysis, so it is an estimate and not a simulated figure.
+
+The equivalent resolution is computed by the model bench. The model takes the rise and fall delay of every stage of both rings from a ring deck drawn under eight fixed-seed mismatch draws (seeds 1 to 8), and the restart loss, the driver and detector skews and the jitter estimate from nominal runs of the slip, driver and edge benches and `.noise`, all at ss_cold at the temperature judged. It converts 4,096 samples of a 0.8 ns sine of 41 cycles, fits gain and offset by least squares, and takes the rms of the code error up to fs/32 (OSR 16) times sqrt(12). The worst draw at -40 C reads 31.3 ps, and the eight draws spread from 4.9 to 31.3 ps, because the ring ratio under mismatch and the restart losses enter as a constant times SIGN whose harmonics fall in band. The row is not met (see Limitations and `doc/model.md`).
+
+## Plots
+
+The plots are drawn by `make plots` (`doc/plots.py`) from the sign-off run named above: the codes of the convert bench, the rho figures of the rings bench and the code-error spectrum that the model bench writes for its worst draw. The picture of the drawn pair comes from `make plot` (`layout/plot.py`).
+
+![Transfer curve at the three corners](plots/transfer.png)
+
+![Ring ratio error against temperature](plots/rho.png)
+
+![Model code-error spectrum](plots/spectrum.png)
+
+![Drawn ring pair](gro_pair_layout.png)
+
+## Limitations
+
+The rows below are not met in the run named above, and each is listed in `signoff/pending` with its reason and the attempts made.
+
+| Figure | Limit | Result | Main cause |
+|---|---|---|---|
+| equivalent resolution (model) | at most 8 ps | 31.3 ps at ss_cold | the spread of the ring ratio under mismatch and, at -40 C, a restart loss of ring X about 11 ps above that of ring Y, both a constant times SIGN |
+| model agreement | at most 1 LSB rms | 1.08 LSB at ff_hot | the model's carried phase drifts from the converter's over the twelve intervals |
+| ratio error rho, systematic | within 1,000 ppm | up to +3,485 ppm at 125 C | the drawn nodes' wiring rises against the loads with temperature |
+| ratio error rho, mismatch | sigma at most 1,000 ppm | 2,370 ppm | ring devices sized within the supply current |
+| slip over a stop and restart | at most 0.1 step | 0.58 to 1.05 steps | charge sharing of the drawn stacks with the held output |
+| edge_skew | at most 1 ps | 1.07 ps at ss_cold | the tail of the detector's error at exactly coincident edges |
+| edge_order_start_first_mismatch | sigma at most 0.6 ps | 0.89 ps | the spread of the detector's record and request paths |
+| setup slack of the logic | at least 0 ns | -3.98 ns at the slow library (flow run outside CI) | the decode stage, the lap counts into the capture flops and the Johnson loops at the 1.0 ns tap period |
+
+In use, these show up as follows. A constant times SIGN is a step at zero of a few steps, so an interval that changes sign sees an offset that depends on its sign, and its third harmonic falls inside the band of the resolution row. A stale top bit in the newest matrix row passes the decoder's checks in 19.4 % of random frames and then moves one code by one or two steps, and the next code by as much the other way. After a long gap without edges at the fast corner a lap counter can stay one lap off, so you must apply RSTB after such a gap (with CLK stopped). The logic has not met setup at the slow library corner, so it has not been shown to work there.
