@@ -204,14 +204,14 @@ Both edges must arrive at least 1.5 ns after CLK falls, and the later edge at le
 
 | Case | Frame under test | Response required | Codes of the four frames (VALID) | Result |
 |---|---|---|---|---|
-| missing_stop | START only | VALID low for this frame and the next | 0 (0), 0 (0), 0 (0), +21 (1) | as required |
+| missing_stop | START only | VALID low for this frame and the next | 0 (0), 0 (0), 0 (0), +22 (1) | as required |
 | late_stop | START at 2.5 ns, STOP 2 ns before CLK rises | rings forced off, VALID low for this frame and the next | 0 (0), 0 (0), 0 (0), +22 (1) | as required |
 | start_in_clear | START 0.2 ns after CLK falls, STOP at 2.5 ns | START ignored, so an edge is missing | 0 (0), 0 (0), 0 (0), +21 (1) | as required |
 | coincident | START and STOP together | code near zero, within 2 LSB | 0 (0), +1 (1), +21 (1), +20 (1) | as required |
 | extra_start | START at 2.5 and again at 2.9 ns, STOP at 3.5 ns | the second START ignored, T = 1.0 ns | 0 (0), +41 (1), +22 (1), +20 (1) | as required |
 | over_range | T = +3.0 ns | CODE +127 with OVR | 0 (0), +125 (1), +21 (1), +21 (1) | **differs** |
 
-These come from one run of `make errors` at tt on the circuits of commit dc63064, before the decoder was pipelined and its row checks added, with the ring pair extracted (six ngspice runs side by side, 275 to 341 s of CPU each). Every frame after a bad one converted again without RSTB. The over_range case is a listed miss of the case, not of the design. With the drawn pair's step of 23.8 ps, T = +3.0 ns lies inside the code range (+127 steps are 3.02 ns at tt), and +125 is its right code. With START 2.5 ns after CLK falls, the timing rule allows T up to +3.0 ns, so only an earlier START can take the converter beyond its range at tt.
+These come from one run of `make errors` at tt on commit e93464a, with the pipelined decoder and its row checks and the ring pair extracted (six ngspice runs side by side, 283 to 339 s of CPU each, 1,880 s user and 28 s system in all). Every frame after a bad one converted again without RSTB. The over_range case is a listed miss of the case, not of the design. With the drawn pair's step of 23.8 ps, T = +3.0 ns lies inside the code range (+127 steps are 3.02 ns at tt), and +125 is its right code. With START 2.5 ns after CLK falls, the timing rule allows T up to +3.0 ns, so only an earlier START can take the converter beyond its range at tt.
 
 A gap of many frames without edges at the fast corner can let a held ring node leak past its tap buffer's threshold and leave one lap counter a lap ahead until RSTB. The design does not recover from this by itself yet, so RSTB must be applied after such a gap (listed as open in `signoff/pending`).
 
@@ -259,7 +259,7 @@ The two agree within 0.2 ppm, well inside the 50 ppm that lets the light bench s
 
 ## Run time
 
-The whole clean-clone CI of commit 4421e70 (`bash .ci/run` with an empty HOME and CI=true, in a fresh clone) took 38 minutes 28 seconds of wall time on 8 cores and 166 minutes of CPU (9,846 s user and 95 s system, from `/usr/bin/time` around the run). On a two-core machine that is about 83 minutes of work, within the 120 minutes that CI allows. `signoff run -j 4` runs at most eight ngspice processes at once, because every converter run takes about 2.3 GB of memory. The OpenROAD flow (about 57 CPU-minutes) is left out of CI for this budget and runs as `make flow`.
+The whole clean-clone CI of commit 4421e70 (`bash .ci/run` with an empty HOME and CI=true, in a fresh clone) took 38 minutes 28 seconds of wall time on 8 cores and 166 minutes of CPU (9,846 s user and 95 s system, from `/usr/bin/time` around the run). On a two-core machine that is about 83 minutes of work, within the 120 minutes that CI allows. `signoff run -j 4` runs at most eight ngspice processes at once, because every converter run takes about 2.3 GB of memory. The OpenROAD flow (about 57 CPU-minutes) is left out of CI for this budget and runs as `make flow`. A second clean-clone CI run, of commit e93464a (the same tree with the text and plots of this release), gave the same figures in 38 minutes 57 seconds and 169 CPU-minutes (10,063 s user and 96 s system).
 
 A parse and operating point of a whole converter deck take about 11 s of CPU; the rest is the transient. Every transient uses ngspice's KLU solver, which halved it against the default sparse solver with the same codes within one LSB (`doc/failures/transient_cost.md`). The CI run before this one took 213 CPU-minutes; the driver bench then let ngspice take its 2 ps print step as its largest step through 20 ns in which nothing moves, and the convert bench ran four decks of three intervals. Each converter run prints its CPU time and the elapsed time of its transient.
 
@@ -270,7 +270,7 @@ A parse and operating point of a whole converter deck take about 11 s of CPU; th
 | model, one temperature | 12 block decks, two at a time, and the model | 367 to 375 s of CPU for the block decks | as above |
 | logic | Icarus runs of the logic bench and the reset test | 52 s of CPU | a `signoff sim` of the bench while designing |
 | flow (`make flow`, not in CI) | the stock ORFS flow on two cores | 3,385 s user and 46 s system, 31.6 minutes | the recorded flow run |
-| errors (`make errors`, not in CI) | 6 runs of 4 frames, side by side | 275 to 341 s of CPU | the recorded `make errors` run |
+| errors (`make errors`, not in CI) | 6 runs of 4 frames and one frame without edges, side by side | 283 to 339 s of CPU | the recorded `make errors` run |
 | rings (light), one corner, temperature or sample | 1 run | 65 to 91 s elapsed | the CI run of dc63064 (the same circuits and decks), from the start and end of each run (one thread each) |
 | hold (ff_hot) | 1 run of eight transients | 472 s elapsed | as above |
 | slip, one corner | 1 run of eight frames | 267 to 291 s elapsed | as above |
