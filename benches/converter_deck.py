@@ -206,11 +206,11 @@ def figure_names(frames):
     return names
 
 
-def log_failure(text):
+def log_failure(text, signs=LOG_FAILURES):
     """The first sign of a failed simulation in an ngspice log, or None."""
     # the first operating-point method may fail while a later one converges
     lowered = text.lower().replace("warning: dynamic gmin stepping failed", "")
-    for sign in LOG_FAILURES:
+    for sign in signs:
         if sign in lowered:
             return sign
     return None

@@ -12,6 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from converter_deck import log_failure as deck_log_failure  # noqa: E402
 from edge_measure import load_waves, measure as edge_figures  # noqa: E402
 from ring_measure import MeasureError, column, crossings, half_supply, lost_times, read_table  # noqa: E402
 
@@ -45,11 +46,7 @@ def mismatch_header(text, seed):
 # Simulation
 
 def log_failure(text):
-    lowered = text.lower().replace("warning: dynamic gmin stepping failed", "")
-    for sign in LOG_FAILURES:
-        if sign in lowered:
-            return sign
-    return None
+    return deck_log_failure(text, LOG_FAILURES)
 
 
 def run_deck(folder, deck):
