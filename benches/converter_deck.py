@@ -22,6 +22,18 @@ EDGE_PS = 50
 SOURCE_OHMS = 50
 PULSE_NS = 4.0
 LATENCY_FRAMES = 1
+
+# Logic pins on the core outputs, sky130_fd_sc_hd__dfrtp_1 at tt (liberty)
+CLOCK_PIN_FF = 1.788
+DATA_PIN_FF = 1.977
+COUNTER_CLOCK_PINS = 4
+
+# Wire from the core to the logic, metal 2 at 0.12 fF/um
+# A tap line runs about 125 um to its lap counter, any other output about 80 um
+# to its capture flop.
+TAP_WIRE_FF = 15.0
+OUTPUT_WIRE_FF = 10.0
+
 LOG_FAILURES = ["error", "cannot open", "failed", "mismatched", "timestep too small",
                 "aborted", "no such vector"]
 
@@ -135,6 +147,15 @@ def edges_deck_text(frame_edges, header, netlist, title):
     return "\n".join(lines)
 
 
+def logic_load_ff(name):
+    """Capacitance that the logic and its wire hang on one core output."""
+    if name[:2] in ("xt", "yt"):
+        return COUNTER_CLOCK_PINS * CLOCK_PIN_FF + TAP_WIRE_FF
+    if name in ("sign", "done") or name.startswith("q"):
+        return DATA_PIN_FF + OUTPUT_WIRE_FF
+    raise ValueError(f"{name} is not a core output")
+
+
 def _continued(names, per_line=12):
     return ["+ " + " ".join(names[index:index + per_line]) for index in range(0, len(names), per_line)]
 
@@ -161,13 +182,9 @@ def cosim_lines():
               "Alogic_out ["]
     lines += _continued(digital_out) + ["+ ] ["] + _continued(analog_out) + ["+ ] tdc_to_analog"]
 
-    # load every logic input with a gate like the logic's own
-    lines += ["", "* logic input loads",
-              ".subckt logic_input A VDD VSS",
-              "XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
-              "XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88",
-              ".ends logic_input"]
-    lines += [f"xload_{name} {name} vddd 0 logic_input" for name in analog_in[2:]]
+    # load every core output with the logic's own input pins and its wire
+    lines += ["", "* logic input loads"]
+    lines += [f"cload_{name} {name} 0 {logic_load_ff(name):.3f}f" for name in analog_in[2:]]
     return lines
 
 

@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from converter_deck import cosim_lines, log_failure  # noqa: E402
+from converter_deck import cosim_lines, log_failure, logic_load_ff  # noqa: E402
 from model.decode import Frame, decode_sequence  # noqa: E402
 
 DECK = ROOT / "tests" / "cases" / "cosim_smoke.sp"
@@ -123,10 +123,7 @@ def generated_deck():
              "Vtap tap 0 pulse(0 {vdd} 3n 50p 50p 0.5n 20n)"]
     lines += [f"R{ring}t{p} tap {ring}t{p} 50" for ring in "xy" for p in range(9)]
     lines += [f"Rq{index} {'vddd' if level == '1' else '0'} q{index} 50" for index, level in enumerate(q_levels)]
-    # leave out the gate loads on the logic inputs, which need the kit's models
-    generated = cosim_lines()
-    generated = generated[:generated.index("* logic input loads")]
-    lines += [line.replace(str(LIBRARY), "$ROOT/build/cosim/tdc_cosim.so") for line in generated]
+    lines += [line.replace(str(LIBRARY), "$ROOT/build/cosim/tdc_cosim.so") for line in cosim_lines()]
     smoke = DECK.read_text()
     lines += [".options noinit", ".csparam high={vdd}", smoke[smoke.index(".control"):]]
     return "\n".join(lines)
@@ -149,3 +146,27 @@ def test_generated_lines_convert(library, tmp_path):
     assert (figures["valid_2"], figures["ovr_2"]) == (1, 0)
     assert figures["code_2"] == pytest.approx(-9, abs=1e-6)
     assert figures["m_2"] == pytest.approx(15, abs=1e-6)
+
+
+def test_every_core_output_carries_its_logic_pins_and_wire():
+    loads = {}
+    for line in cosim_lines():
+        if line.startswith("cload_"):
+            name, node, ground, value = line.split()
+            assert name == f"cload_{node}" and ground == "0" and node not in loads
+            loads[node] = float(value.rstrip("f"))
+    taps = {f"{ring}t{p}" for ring in "xy" for p in range(9)}
+    data = {"sign", "done"} | {f"q{index}" for index in range(81)}
+    assert set(loads) == taps | data
+
+    # four clock pins of 1.788 fF and 15 fF of wire on a tap line, one D pin of 1.977 fF and 10 fF elsewhere
+    for node in taps:
+        assert loads[node] == pytest.approx(22.152, abs=0.002)
+    for node in data:
+        assert loads[node] == pytest.approx(11.977, abs=0.002)
+
+
+def test_logic_load_refuses_a_line_that_is_not_a_core_output():
+    for name in ("clk", "rstb", "code0", ""):
+        with pytest.raises(ValueError):
+            logic_load_ff(name)
