@@ -109,13 +109,12 @@ def _ring_loads():
     for ring in RINGS:
         for tap in range(TAPS):
             node = f"{ring}{tap}"
-            lines += [f"xbuf{node} {node} {ring}t{tap} {ring}tb{tap} vdd 0 tap_buffer",
+            lines += [f"xbuf{node} {node} {ring}t{tap} {ring}n{tap} vdd 0 tap_buffer",
                       f"xline{node} {ring}t{tap} 0 line_load",
                       f"xcount{node} {ring}t{tap} vdd 0 counter_input"]
             if ring == "x":
-                lines.append(f"xlineb{node} {ring}tb{tap} 0 line_load")
-            else:
-                lines.append(f"cwtb{node} {ring}tb{tap} 0 15f")
+                lines += [f"xcomp{node} {ring}n{tap} {ring}tb{tap} vdd 0 tap_complement",
+                          f"xlineb{node} {ring}tb{tap} 0 line_load"]
     return lines
 
 
@@ -399,8 +398,10 @@ def noise_deck(header, netlist, schematic_text):
             raise MeasureError(f"ring {ring}: stage 0 not found in the schematic")
         body += stage
         body += [f"vmid_{ring} {ring}_mid 0 {{vdd/2}}",
-                 f"xbuf_{ring} {ring}0 {ring}_t {ring}_tb vdd 0 tap_buffer",
-                 f"cwt_{ring} {ring}_t 0 15f", f"cwtb_{ring} {ring}_tb 0 15f"]
+                 f"xbuf_{ring} {ring}0 {ring}_t {ring}_n vdd 0 tap_buffer",
+                 f"cwt_{ring} {ring}_t 0 15f"]
+        if ring == "x":
+            body += [f"xcomp_{ring} {ring}_n {ring}_tb vdd 0 tap_complement", f"cwtb_{ring} {ring}_tb 0 15f"]
 
     # the default solver, because KLU breaks .noise
     body += [".control", "set num_threads=1"]

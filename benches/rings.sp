@@ -21,25 +21,34 @@ xrings enx enxb eny enyb rstb vctrl
 + y0 y1 y2 y3 y4 y5 y6 y7 y8
 + vdd 0 gro_pair
 
-* tap buffers, Y complement outputs unloaded
-xbufx0 x0 xt0 xtb0 vdd 0 tap_buffer
-xbufx1 x1 xt1 xtb1 vdd 0 tap_buffer
-xbufx2 x2 xt2 xtb2 vdd 0 tap_buffer
-xbufx3 x3 xt3 xtb3 vdd 0 tap_buffer
-xbufx4 x4 xt4 xtb4 vdd 0 tap_buffer
-xbufx5 x5 xt5 xtb5 vdd 0 tap_buffer
-xbufx6 x6 xt6 xtb6 vdd 0 tap_buffer
-xbufx7 x7 xt7 xtb7 vdd 0 tap_buffer
-xbufx8 x8 xt8 xtb8 vdd 0 tap_buffer
-xbufy0 y0 yt0 ytb0 vdd 0 tap_buffer
-xbufy1 y1 yt1 ytb1 vdd 0 tap_buffer
-xbufy2 y2 yt2 ytb2 vdd 0 tap_buffer
-xbufy3 y3 yt3 ytb3 vdd 0 tap_buffer
-xbufy4 y4 yt4 ytb4 vdd 0 tap_buffer
-xbufy5 y5 yt5 ytb5 vdd 0 tap_buffer
-xbufy6 y6 yt6 ytb6 vdd 0 tap_buffer
-xbufy7 y7 yt7 ytb7 vdd 0 tap_buffer
-xbufy8 y8 yt8 ytb8 vdd 0 tap_buffer
+* tap buffers, complement stages on ring X only
+xbufx0 x0 xt0 xtn0 vdd 0 tap_buffer
+xcompx0 xtn0 xtb0 vdd 0 tap_complement
+xbufx1 x1 xt1 xtn1 vdd 0 tap_buffer
+xcompx1 xtn1 xtb1 vdd 0 tap_complement
+xbufx2 x2 xt2 xtn2 vdd 0 tap_buffer
+xcompx2 xtn2 xtb2 vdd 0 tap_complement
+xbufx3 x3 xt3 xtn3 vdd 0 tap_buffer
+xcompx3 xtn3 xtb3 vdd 0 tap_complement
+xbufx4 x4 xt4 xtn4 vdd 0 tap_buffer
+xcompx4 xtn4 xtb4 vdd 0 tap_complement
+xbufx5 x5 xt5 xtn5 vdd 0 tap_buffer
+xcompx5 xtn5 xtb5 vdd 0 tap_complement
+xbufx6 x6 xt6 xtn6 vdd 0 tap_buffer
+xcompx6 xtn6 xtb6 vdd 0 tap_complement
+xbufx7 x7 xt7 xtn7 vdd 0 tap_buffer
+xcompx7 xtn7 xtb7 vdd 0 tap_complement
+xbufx8 x8 xt8 xtn8 vdd 0 tap_buffer
+xcompx8 xtn8 xtb8 vdd 0 tap_complement
+xbufy0 y0 yt0 ytn0 vdd 0 tap_buffer
+xbufy1 y1 yt1 ytn1 vdd 0 tap_buffer
+xbufy2 y2 yt2 ytn2 vdd 0 tap_buffer
+xbufy3 y3 yt3 ytn3 vdd 0 tap_buffer
+xbufy4 y4 yt4 ytn4 vdd 0 tap_buffer
+xbufy5 y5 yt5 ytn5 vdd 0 tap_buffer
+xbufy6 y6 yt6 ytn6 vdd 0 tap_buffer
+xbufy7 y7 yt7 ytn7 vdd 0 tap_buffer
+xbufy8 y8 yt8 ytn8 vdd 0 tap_buffer
 
 * matrix lines, each loaded like its nine SAFF inputs and its wire
 .subckt line_load A VSS

@@ -10,13 +10,11 @@ vdd vdd 0 {vdd}
 vddq vddq 0 {vdd}
 
 * clock from one tap buffer, one rising edge a lap, high half the lap
-* Each line carries eight more flip-flops (2.7 fF each) and 15 fF of wire. The complement line of the
-* clock buffer is loaded as the data lines are.
+* Each line carries eight more flip-flops (2.7 fF each) and 15 fF of wire.
 vck cks 0 pulse(0 {vdd} {t0} {edge} {edge} {lap/2-edge} {lap})
 rck cks ckin 50
-xck ckin ckline ckbline vdd 0 tap_buffer
+xck ckin ckline ckn vdd 0 tap_buffer
 cline_ck ckline 0 37f
-cline_ckb ckbline 0 37f
 
 * data and complement from another tap buffer, lap k having its rising clock at t0+k*lap
 * Laps 2 and 4 probe the sampling instant. Laps 6 to 17 raise D 20, 5 and 1 ps before and after it,
@@ -55,7 +53,8 @@ vd ds 0 pwl(0 0
 + {t0+47*lap+0.25*lap} {vdd} {t0+47*lap+0.25*lap+edge} 0
 + {t0+48*lap+0.25*lap} 0 {t0+48*lap+0.25*lap+edge} {vdd})
 rd ds din 50
-xd din dline dbline vdd 0 tap_buffer
+xd din dline dn vdd 0 tap_buffer
+xdc dn dbline vdd 0 tap_complement
 cline_d dline 0 37f
 cline_db dbline 0 37f
 

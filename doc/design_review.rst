@@ -183,3 +183,8 @@ through both in Icarus and Python.
      - blocks the function at the slow library corner
      - Comment corrected. Open: capture the raw Johnson and octet states and form the lap counts after the capture flops, and split the decode stage.
      - ``flow`` bench, row ``setup_slack``, listed in the pending file.
+   * - 33
+     - With the logic's pins and wire on the core outputs, supply current read 850.4 uA at tt.
+     - misses a row
+     - Ring X complement stage in its own cell, ring Y dummy loads removed.
+     - ``convert`` bench, row ``supply_current``.

@@ -1,5 +1,5 @@
 * ring tap buffer
-.subckt tap_buffer IN OUT OUTB VDD VSS
+.subckt tap_buffer IN OUT OUTN VDD VSS
 
 * Schmitt trigger on the ring node
 * The hysteresis keeps the buffer from ever resting mid-rail when the ring is held with IN
@@ -11,22 +11,18 @@ XMS4 sn IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.5
 XMS5 sp s VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum feedback, sets the hysteresis
 XMS6 sn s VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMS5
 
-* isolate the trigger from the output loads
-XMA1 a s VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fan-out of about three
-XMA2 a s VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMA1
-
-* true output, two inverters
+* true output, three inverters
+XMA1 a s VDD VDD sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ narrow, sets the delay of OUT that the complement stage matches
+XMA2 a s VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XMB1 b a VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ taper towards the output stage
 XMB2 b a VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as XMB1
-XMO1 OUT b VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ nine matrix inputs, a counter and 20 fF of wire
+XMO1 OUT b VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ nine matrix inputs, four counter clock pins and 30 fF of wire
 XMO2 OUT b VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as XMO1
 
-* complement output, pass gate and one inverter
-* The pass gate stands in for the extra inverter of the true path. It is sized so that
-* OUTB falls within a few ps of OUT rising, which is the edge the matrix compares.
-XMG1 g VDD a VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ aligns falling OUTB with rising OUT
-XMG2 g VSS a VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ as XMG1
-XMC1 OUTB g VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as XMO1
-XMC2 OUTB g VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as XMO1
+* inverted tap for the complement stage
+* Its own inverter keeps the complement stage off the true path, so a ring Y buffer, whose
+* OUTN is left open, has the delay of a ring X buffer with the same trigger load.
+XMA3 OUTN s VDD VDD sky130_fd_pr__pfet_01v8 w=1.45 l=0.15 ad=0.42 as=0.42 pd=3.48 ps=3.48 $ with XMA1, 2 um of PMOS gate on the trigger output
+XMA4 OUTN s VSS VSS sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 ad=0.168 as=0.168 pd=1.74 ps=1.74 $ with XMA2, 1 um of NMOS gate on the trigger output
 
 .ends tap_buffer

@@ -283,7 +283,7 @@ A parse and operating point of a whole converter deck take about 11 s of CPU; th
 
 | Folder | Contents |
 |---|---|
-| `spice/` | one hand-written subcircuit per block: `gro_pair`, `tap_buffer`, `saff`, `saff_matrix`, `edge_order`, `gate_driver`, `tdc_core` |
+| `spice/` | one hand-written subcircuit per block: `gro_pair`, `tap_buffer`, `tap_complement`, `saff`, `saff_matrix`, `edge_order`, `gate_driver`, `tdc_core` |
 | `rtl/` | lap counters, decoder and the d_cosim wrapper in SystemVerilog |
 | `benches/` | ngspice testbenches, the converter benches in Python and their measurement code |
 | `model/` | the reference decode and the model of errors and noise, written from the equations of the converter |
