@@ -24,22 +24,22 @@ pan-vernier is a time-to-digital converter IP for SKY130 at 1.8 V. It turns the 
 
 The converter configuration `signoff/tdc.toml` simulates the ring pair from its drawn layout, extracted by Magic with wire capacitance (the layout key of `gro_pair`), and every other block from its schematic: hand-written netlists with junction areas and estimated wire capacitors. The ring pair's own configuration `signoff/gro_pair.toml` checks the drawing (see Drawn ring pair). The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 125 C). Rows that are not met, or not measured yet, are listed in `signoff/pending`.
 
-Every figure in the tables below comes from one clean-clone CI run of commit 4421e70 (`bash .ci/run`, which calls `signoff run -j 4` on each configuration), recorded under Run time, except where a row names another run; the tree after it changes only text, the datasheet plots and the flow notes. The datasheet (`doc/datasheet.md`) gives the same figures per corner as a user guide. "Extracted pair" means the ring pair from its layout and the other blocks from their schematics.
+Every figure in the tables below comes from one clean-clone CI run of commit a10454a (`bash .ci/run`, which calls `signoff run -j 4` on each configuration), recorded under Run time, except where a row names another run; the tree after it changes only text and the datasheet plots. The datasheet (`doc/datasheet.md`) gives the same figures per corner as a user guide. "Extracted pair" means the ring pair from its layout and the other blocks from their schematics.
 
 | Row | Limit | Figure (worst over the corners run) | Source |
 |---|---|---|---|
 | monotonic_tt | at least 1 code | 6 codes | extracted pair |
-| linearity_tt | at most 2 LSB | 1.37 LSB | extracted pair |
-| monotonic (tt, ss_cold, ff_hot) | at least 1 code | 4 codes at ss_cold (6 at tt, 8 at ff_hot) | extracted pair |
-| linearity (tt, ss_cold, ff_hot) | at most 2 LSB | 1.83 LSB at ff_hot (1.37 at tt, 0.90 at ss_cold) | extracted pair |
+| linearity_tt | at most 2 LSB | 1.30 LSB | extracted pair |
+| monotonic (tt, ss_cold, ff_hot) | at least 1 code | 4 codes at ss_cold (6 at tt, 9 at ff_hot) | extracted pair |
+| linearity (tt, ss_cold, ff_hot) | at most 2 LSB | 1.30 LSB at tt (1.04 at ss_cold, 0.95 at ff_hot) | extracted pair |
 | step (every corner at -40, 27 and 125 C) | 9 to 42 ps | 15.35 ps (ff_hot, -40 C) to 38.19 ps (ss_cold, -40 C) | extracted pair |
-| step on the drawn pair alone (`signoff/gro_pair.toml`) | 9 to 42 ps | 18.57 ps (ff_hot) to 38.00 ps (ss_cold), from a `signoff run` of the pair while designing | extracted |
-| supply_current (tt) | at most 800 uA | 793.8 uA | extracted pair |
-| offset (tt, 5 mismatch samples) | -2 to +2 LSB | -0.625 to +1.375 LSB over the five samples | extracted pair |
+| step on the drawn pair alone (`signoff/gro_pair.toml`) | 9 to 42 ps | 18.57 ps (ff_hot) to 38.00 ps (ss_cold) | extracted |
+| supply_current (tt) | at most 800 uA | 789.3 uA, with the logic's load on the core outputs (see below) | extracted pair |
+| offset (tt, 5 mismatch samples) | -2 to +2 LSB | -0.875 to +1.375 LSB over the five samples | extracted pair |
 | hold_drift (ff_hot) | at most 0.25 LSB | 0.104 LSB | extracted pair |
 | startup | exactly 1 wavefront | 1 in each ring at every corner | extracted pair |
-| resolution (ss_cold at -40 and 125 C) | at most 8 ps (stretch 4 ps) | 31.34 ps at -40 C and 17.26 ps at 125 C, worst of eight draws, open | model, parameters from the extracted pair |
-| model_agreement (tt, ss_cold, ff_hot) | at most 1 LSB rms | 0.707 (tt), 0.645 (ss_cold), 1.08 LSB (ff_hot), open | model against the extracted pair |
+| resolution (ss_cold at -40 and 125 C) | at most 8 ps (stretch 4 ps) | 31.93 ps at -40 C and 18.26 ps at 125 C, worst of eight draws, open | model, parameters from the extracted pair |
+| model_agreement (tt, ss_cold, ff_hot) | at most 1 LSB rms | 0.816 (tt), 0.764 (ss_cold), 0.764 LSB (ff_hot) | model against the extracted pair |
 | logic_bench | no failure | 0 frames differ from the reference decode (20,000 random, 3,000 through the lap counters, the directed cases with 3,000 frames of moved rows and 25 recorded converter frames) | RTL in Icarus |
 | logic_reset | no unknown output | 0 of 22 output bits unknown after reset | RTL in Icarus |
 | setup_slack, hold_slack, route_violations | at least 0 ns, at least 0 ns, none | not measured in CI; `make flow` outside CI gave -3.98 ns (open), +0.169 ns and 0 (see OpenROAD flow) | routed logic |
@@ -48,8 +48,8 @@ The project adds rows of its own for the blocks.
 
 | Row | Limit | Figure | Source |
 |---|---|---|---|
-| rho (every corner at -40, 27 and 125 C) | within 1,000 ppm | +145 ppm (ss_cold, -40 C) to +3,485 ppm (tt, 125 C), open | extracted pair |
-| rho_mismatch (tt, 8 samples) | sigma at most 1,000 ppm | 2,370 ppm, open | extracted pair |
+| rho (every corner at -40, 27 and 125 C) | within 1,000 ppm | +130 ppm (ss_cold, -40 C) to +3,497 ppm (tt, 125 C), open | extracted pair |
+| rho_mismatch (tt, 8 samples) | sigma at most 1,000 ppm | 2,258 ppm, open | extracted pair |
 | slip (every corner) | at most 0.1 steps | 0.66 (tt), 0.58 (ss_cold), 1.05 (ff_hot), open | extracted pair |
 | enable_start_mismatch, enable_stop_mismatch (tt, 8 samples) | sigma at most 0.6 ps | 0.57 ps and 0.35 ps, met | extracted pair |
 | edge_order_start_first_mismatch, edge_order_stop_first_mismatch (tt, 8 samples) | sigma at most 0.6 ps | 0.89 ps (open) and 0.54 ps (met) | schematic |
@@ -62,17 +62,17 @@ The project adds rows of its own for the blocks.
 | node_wiring_spread (`signoff/gro_pair.toml`) | at most 10 % | 8.4 % | extracted |
 | enable_wiring_balance (`signoff/gro_pair.toml`) | at most 10 % | 11.9 %, open | extracted |
 
-The twelve intervals of the convert bench gave these codes. The fitted step is 23.92 ps at tt, 37.82 ps at ss_cold and 18.75 ps at ff_hot, and the supply current is 793.8, 635.2 and 1,051.6 uA (the specification sets its 800 uA limit at typical only).
+The twelve intervals of the convert bench gave these codes. The fitted step is 23.96 ps at tt, 38.32 ps at ss_cold and 18.83 ps at ff_hot, and the supply current is 789.3, 624.7 and 1,039.9 uA (the specification sets its 800 uA limit at typical only).
 
 | T (ns) | -1.000 | -0.818 | -0.636 | -0.455 | -0.273 | -0.091 | +0.091 | +0.273 | +0.455 | +0.636 | +0.818 | +1.000 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| CODE, tt | -41 | -34 | -27 | -19 | -11 | -4 | +4 | +11 | +20 | +27 | +33 | +43 |
-| CODE, ss_cold | -27 | -22 | -16 | -12 | -8 | -2 | +2 | +8 | +12 | +16 | +22 | +26 |
-| CODE, ff_hot | -54 | -44 | -33 | -25 | -15 | -4 | +5 | +16 | +24 | +32 | +43 | +54 |
+| CODE, tt | -41 | -35 | -27 | -19 | -11 | -3 | +5 | +12 | +19 | +27 | +33 | +42 |
+| CODE, ss_cold | -26 | -21 | -16 | -12 | -8 | -3 | +2 | +6 | +12 | +17 | +22 | +26 |
+| CODE, ff_hot | -54 | -44 | -33 | -24 | -15 | -5 | +5 | +15 | +24 | +33 | +43 | +53 |
 
 Each code carries the first-order shaped quantization error of its frame, so neighbouring codes step by one more or one less than the interval alone gives. An edge 1.5 ns after CLK falls (STOP at T = -1.0 ns) converts at every corner, because the rings are now released soon after CLK falls (see Timing and `doc/failures/ring_release_late.md`).
 
-The supply current is the row with the least margin. Most of it goes into the rings while they run, so it follows the length of the window, which is cut to about eleven Y taps at tt. The edge-order detector reads about 21 ps of REQY - REQX at exactly coincident edges (see `doc/failures/edge_order_mismatch.md`), which moves intervals within about 20 ps of zero by about one step.
+The supply current holds for the load that the logic puts on the core. Each tap line (XT0 to XT8 and YT0 to YT8) carries the clock pins of the four Johnson flip-flops of its lap counter and 15 fF of wire, and each matrix output, SIGN and DONE carries one D pin and 10 fF of wire. The pins are those of sky130_fd_sc_hd__dfrtp_1 at tt (1.788 fF for CLK and 1.977 fF for D), and the wire allowance is about 125 um and 80 um of metal 2. The convert bench puts exactly this load on every output (`benches/converter_deck.py`). More wire or more pins on these lines raises the current. The supply current is the row with the least margin (10.7 uA). Most of it goes into the rings and the tap lines while the rings run, so it follows the length of the window, which is cut to about eleven Y taps at tt. Only ring X carries complement stages, which drive the DB inputs of the matrix (`doc/failures/supply_current_logic_load.md`). The edge-order detector reads about 21 ps of REQY - REQX at exactly coincident edges (see `doc/failures/edge_order_mismatch.md`), which moves intervals within about 20 ps of zero by about one step.
 
 ## Drawn ring pair
 
@@ -105,14 +105,14 @@ Because the drawn wiring makes both rings slower than their schematic, the windo
 
 The `model` bench draws the ring deck under eight fixed-seed mismatch draws (seeds 1 to 8; the other blocks are nominal), runs the model on 4,096 conversions of a 0.8 ns sine of 41 cycles (near fs/100), and takes the in-band rms of the code error after a gain and offset fit, at OSR 16, times sqrt(12). It prints every draw and the worst as `resolution_ps`. The convert bench runs the same model on its own twelve intervals, from the same reset state and with parameters from its own nominal block runs, and prints `model_error_lsb`, the rms of model code minus transistor code.
 
-The CI run gave these figures at ss_cold, where the step is largest. The model bench took 375 s of CPU for its block decks at -40 C and 367 s at 125 C.
+The CI run gave these figures at ss_cold, where the step is largest. The model bench took 546 s of CPU for its block decks at -40 C and 540 s at 125 C.
 
 | Draw (seed) | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 |---|---|---|---|---|---|---|---|---|
-| resolution at -40 C (ps) | 24.88 | 5.84 | 16.30 | 9.43 | 4.93 | 13.90 | 7.38 | 31.34 |
-| resolution at 125 C (ps) | 5.09 | 10.46 | 6.85 | 17.26 | 15.71 | 9.16 | 16.93 | 6.79 |
+| resolution at -40 C (ps) | 25.04 | 5.22 | 16.09 | 8.60 | 4.30 | 13.69 | 6.21 | 31.93 |
+| resolution at 125 C (ps) | 5.34 | 11.03 | 7.30 | 18.26 | 15.45 | 9.22 | 15.24 | 7.74 |
 
-The jitter estimate is 0.17 ps per conversion at -40 C and 0.28 ps at 125 C, and the quantization alone gives about 0.085 step (3.2 ps). What sets the figure is two errors that enter as a constant times SIGN. The ratio spread under mismatch makes 80ρ reach 0.2 to 0.4 steps, and at -40 C ring X loses about 11 ps more than ring Y at each restart. The row is open (`doc/failures/model_resolution_ss_cold.md`). The model agrees with the transistor codes within 0.71 LSB rms at tt and 0.65 at ss_cold, and reads 1.08 LSB at ff_hot, where its phase carried from frame to frame drifts from the converter's over the twelve intervals (open).
+The jitter estimate is 0.17 ps per conversion at -40 C and 0.28 ps at 125 C, and the quantization alone gives about 0.085 step (3.2 ps). What sets the figure is two errors that enter as a constant times SIGN. The ratio spread under mismatch makes 80ρ reach 0.2 to 0.4 steps, and at -40 C ring X loses about 11 ps more than ring Y at each restart. The row is open (`doc/failures/model_resolution_ss_cold.md`). The model agrees with the transistor codes within 0.82 LSB rms at tt and 0.76 LSB at ss_cold and ff_hot.
 
 The planted fault `tests/faults/gro_pair_x_stage_missing_unit.patch` leaves one load unit out of an X stage. In a run of the model bench at ss_cold and -40 C while designing it moved the worst resolution from 31.3 to 43.9 ps, but the resolution row fails without it, so the sign-off's faults check cannot count it as caught. It has no `[[fault]]` entry yet and is listed in `signoff/pending`.
 
@@ -143,7 +143,7 @@ Three kinds of path miss setup at the slow library. The decode stage holds 23.4 
 
 The project needs ngspice 45 with d_cosim, Verilator, Icarus Verilog, Python 3 with numpy, scipy, matplotlib and pytest, and the sign-off command `signoff`, with the SKY130 PDK under `$PDK_ROOT`. Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off; `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
 
-Convert the twelve test intervals once at typical and print their codes (two ngspice runs of about 460 s of CPU each, side by side, and the model's block decks, about 180 s, so about 10 minutes):
+Convert the twelve test intervals once at typical and print their codes (two ngspice runs of about 440 s of CPU each, side by side, and the model's block decks, about 260 s, so about 12 minutes):
 
 ```
 make convert
@@ -205,13 +205,13 @@ Both edges must arrive at least 1.5 ns after CLK falls, and the later edge at le
 | Case | Frame under test | Response required | Codes of the four frames (VALID) | Result |
 |---|---|---|---|---|
 | missing_stop | START only | VALID low for this frame and the next | 0 (0), 0 (0), 0 (0), +22 (1) | as required |
-| late_stop | START at 2.5 ns, STOP 2 ns before CLK rises | rings forced off, VALID low for this frame and the next | 0 (0), 0 (0), 0 (0), +22 (1) | as required |
-| start_in_clear | START 0.2 ns after CLK falls, STOP at 2.5 ns | START ignored, so an edge is missing | 0 (0), 0 (0), 0 (0), +21 (1) | as required |
+| late_stop | START at 2.5 ns, STOP 2 ns before CLK rises | rings forced off, VALID low for this frame and the next | 0 (0), 0 (0), 0 (0), +21 (1) | as required |
+| start_in_clear | START 0.2 ns after CLK falls, STOP at 2.5 ns | START ignored, so an edge is missing | 0 (0), 0 (0), 0 (0), +22 (1) | as required |
 | coincident | START and STOP together | code near zero, within 2 LSB | 0 (0), +1 (1), +21 (1), +20 (1) | as required |
-| extra_start | START at 2.5 and again at 2.9 ns, STOP at 3.5 ns | the second START ignored, T = 1.0 ns | 0 (0), +41 (1), +22 (1), +20 (1) | as required |
-| over_range | T = +3.0 ns | CODE +127 with OVR | 0 (0), +125 (1), +21 (1), +21 (1) | **differs** |
+| extra_start | START at 2.5 and again at 2.9 ns, STOP at 3.5 ns | the second START ignored, T = 1.0 ns | 0 (0), +41 (1), +22 (1), +21 (1) | as required |
+| over_range | T = +3.0 ns | CODE +127 with OVR | 0 (0), +126 (1), +20 (1), +22 (1) | **differs** |
 
-These come from one run of `make errors` at tt on commit e93464a, with the pipelined decoder and its row checks and the ring pair extracted (six ngspice runs side by side, 283 to 339 s of CPU each, 1,880 s user and 28 s system in all). Every frame after a bad one converted again without RSTB. The over_range case is a listed miss of the case, not of the design. With the drawn pair's step of 23.8 ps, T = +3.0 ns lies inside the code range (+127 steps are 3.02 ns at tt), and +125 is its right code. With START 2.5 ns after CLK falls, the timing rule allows T up to +3.0 ns, so only an earlier START can take the converter beyond its range at tt.
+These come from one run of `make errors` at tt on commit a10454a, with the ring pair extracted (six ngspice runs side by side, 267 to 325 s of CPU each). Every frame after a bad one converted again without RSTB. The over_range case is a listed miss of the case, not of the design. With the fitted step of 23.96 ps at tt, T = +3.0 ns lies inside the code range (+127 steps are 3.04 ns), and +125 or +126 is its right code. With START 2.5 ns after CLK falls, the timing rule allows T up to +3.0 ns, so only an earlier START can take the converter beyond its range at tt.
 
 A gap of many frames without edges at the fast corner can let a held ring node leak past its tap buffer's threshold and leave one lap counter a lap ahead until RSTB. The design does not recover from this by itself yet, so RSTB must be applied after such a gap (listed as open in `signoff/pending`).
 
@@ -259,25 +259,25 @@ The two agree within 0.2 ppm, well inside the 50 ppm that lets the light bench s
 
 ## Run time
 
-The whole clean-clone CI of commit 4421e70 (`bash .ci/run` with an empty HOME and CI=true, in a fresh clone) took 38 minutes 28 seconds of wall time on 8 cores and 166 minutes of CPU (9,846 s user and 95 s system, from `/usr/bin/time` around the run). On a two-core machine that is about 83 minutes of work, within the 120 minutes that CI allows. `signoff run -j 4` runs at most eight ngspice processes at once, because every converter run takes about 2.3 GB of memory. The OpenROAD flow (about 57 CPU-minutes) is left out of CI for this budget and runs as `make flow`. A second clean-clone CI run, of commit e93464a (the same tree with the text and plots of this release), gave the same figures in 38 minutes 57 seconds and 169 CPU-minutes (10,063 s user and 96 s system).
+The whole clean-clone CI of commit a10454a (`bash .ci/run` with an empty HOME and CI=true, in a fresh clone) took 47 minutes 2 seconds of wall time on 8 cores and 200 minutes of CPU (11,854 s user and 136 s system, from `/usr/bin/time` around the run). On a two-core machine that is about 100 minutes of work, within the 120 minutes that CI allows, and the whole CI is at the 200 CPU-minutes that such a machine leaves. `signoff run -j 4` runs at most eight ngspice processes at once, because every converter run takes about 2.3 GB of memory. The OpenROAD flow (about 57 CPU-minutes) is left out of CI for this budget and runs as `make flow`. The same benches took 166 CPU-minutes in the CI run of 4421e70 on an earlier machine. On this machine the model's block decks took 241 s at tt with the former tap buffers as well, in a `signoff sim` of the convert bench while designing, against 169 to 188 s in the run of 4421e70, so part of the rise comes with the machine and not with the circuit.
 
-A parse and operating point of a whole converter deck take about 11 s of CPU; the rest is the transient. Every transient uses ngspice's KLU solver, which halved it against the default sparse solver with the same codes within one LSB (`doc/failures/transient_cost.md`). The CI run before this one took 213 CPU-minutes; the driver bench then let ngspice take its 2 ps print step as its largest step through 20 ns in which nothing moves, and the convert bench ran four decks of three intervals. Each converter run prints its CPU time and the elapsed time of its transient.
+A parse and operating point of a whole converter deck take about 11 s of CPU; the rest is the transient. Every transient uses ngspice's KLU solver, which halved it against the default sparse solver with the same codes within one LSB (`doc/failures/transient_cost.md`). Each converter run prints its CPU time and the elapsed time of its transient.
 
 | Run | ngspice runs | Time of each run | Measured in |
 |---|---|---|---|
-| convert, one corner | 2 runs of 7 frames and one frame without edges, side by side | 390 to 482 s of CPU, and 169 to 188 s for the model's block decks | the CI run of 4421e70, as each run prints it |
-| offset, one mismatch sample | 1 run of 9 frames and one frame without edges | 444 to 516 s of CPU | as above |
-| model, one temperature | 12 block decks, two at a time, and the model | 367 to 375 s of CPU for the block decks | as above |
+| convert, one corner | 2 runs of 7 frames and one frame without edges, side by side | 399 to 477 s of CPU, and 237 to 258 s for the model's block decks | the CI run of a10454a, as each run prints it |
+| offset, one mismatch sample | 1 run of 9 frames and one frame without edges | 473 to 578 s of CPU | as above |
+| model, one temperature | 12 block decks, two at a time, and the model | 540 to 546 s of CPU for the block decks | as above |
 | logic | Icarus runs of the logic bench and the reset test | 52 s of CPU | a `signoff sim` of the bench while designing |
 | flow (`make flow`, not in CI) | the stock ORFS flow on two cores | 3,385 s user and 46 s system, 31.6 minutes | the recorded flow run |
-| errors (`make errors`, not in CI) | 6 runs of 4 frames and one frame without edges, side by side | 283 to 339 s of CPU | the recorded `make errors` run |
-| rings (light), one corner, temperature or sample | 1 run | 65 to 91 s elapsed | the CI run of dc63064 (the same circuits and decks), from the start and end of each run (one thread each) |
-| hold (ff_hot) | 1 run of eight transients | 472 s elapsed | as above |
-| slip, one corner | 1 run of eight frames | 267 to 291 s elapsed | as above |
-| driver, one corner or sample | 1 run | 25 to 29 s elapsed | as above |
-| startup, one corner | 1 run | 76 to 88 s elapsed | as above |
-| edge, one corner or sample | 1 run | 31 to 41 s elapsed | as above |
-| saff, one corner | 1 run | 21 to 22 s elapsed | as above |
+| errors (`make errors`, not in CI) | 6 runs of 4 frames and one frame without edges, side by side | 267 to 325 s of CPU | the recorded `make errors` run |
+| rings (light), one corner, temperature or sample | 1 run | 87 to 108 s elapsed | the CI run of a10454a, from the start and end of each run (one thread each) |
+| hold (ff_hot) | 1 run of eight transients | 560 s elapsed | as above |
+| slip, one corner | 1 run of eight frames | 298 to 324 s elapsed | as above |
+| driver, one corner or sample | 1 run | 27 to 34 s elapsed | as above |
+| startup, one corner | 1 run | 90 to 98 s elapsed | as above |
+| edge, one corner or sample | 1 run | 30 to 42 s elapsed | as above |
+| saff, one corner | 1 run | 23 to 28 s elapsed | as above |
 
 ## Files
 

@@ -63,22 +63,22 @@ The decoder drops VALID when a matrix row does not hold a run of 4 or 5 ones, wh
 
 ## Performance
 
-Every figure below comes from the clean-clone CI run of commit 4421e70 (`bash .ci/run`, which calls `signoff run` on each configuration), except where the source names another run. "Extracted pair" means the converter with the ring pair from its drawn layout (Magic, wire capacitance) and the other blocks from their schematics. The corners are tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 125 C).
+Every figure below comes from the clean-clone CI run of commit a10454a (`bash .ci/run`, which calls `signoff run` on each configuration), except where the source names another run. "Extracted pair" means the converter with the ring pair from its drawn layout (Magic, wire capacitance) and the other blocks from their schematics. The corners are tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 125 C).
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| step Δ at -40 / 27 / 125 C | 9 to 42 ps | 23.49 / 23.65 / 23.68 ps | 38.19 / 35.97 / 33.82 ps | 15.35 / 16.82 / 18.52 ps | rings bench, extracted pair |
-| fitted step of the twelve intervals | | 23.92 ps | 37.82 ps | 18.75 ps | convert bench, extracted pair |
-| smallest code step over the twelve intervals (monotonic) | at least 1 | 6 | 4 | 8 | convert bench, extracted pair |
-| largest distance from the straight-line fit (linearity) | at most 2 LSB | 1.37 LSB | 0.90 LSB | 1.83 LSB | convert bench, extracted pair |
-| zero-interval offset, 5 mismatch samples | within ±2 LSB | -0.625 to +1.375 LSB | | | offset bench, extracted pair |
-| supply current at 50 MS/s, logic excluded | at most 800 uA at tt | 793.8 uA | 635.2 uA | 1,051.6 uA | convert bench, extracted pair |
+| step Δ at -40 / 27 / 125 C | 9 to 42 ps | 23.49 / 23.65 / 23.68 ps | 38.19 / 35.97 / 33.82 ps | 15.35 / 16.81 / 18.51 ps | rings bench, extracted pair |
+| fitted step of the twelve intervals | | 23.96 ps | 38.32 ps | 18.83 ps | convert bench, extracted pair |
+| smallest code step over the twelve intervals (monotonic) | at least 1 | 6 | 4 | 9 | convert bench, extracted pair |
+| largest distance from the straight-line fit (linearity) | at most 2 LSB | 1.30 LSB | 1.04 LSB | 0.95 LSB | convert bench, extracted pair |
+| zero-interval offset, 5 mismatch samples | within ±2 LSB | -0.875 to +1.375 LSB | | | offset bench, extracted pair |
+| supply current at 50 MS/s, logic excluded, with the logic's load on the outputs (see below) | at most 800 uA at tt | 789.3 uA | 624.7 uA | 1,039.9 uA | convert bench, extracted pair |
 | held phase drift over 20 ns | at most 0.25 Δ at ff_hot | | | 0.104 Δ | hold bench, extracted pair |
-| equivalent resolution, worst of 8 draws, at -40 / 125 C | at most 8 ps (stretch 4 ps) | | 31.34 / 17.26 ps, open | | model bench, parameters from the extracted pair |
-| model against transistor codes, rms | at most 1 LSB | 0.707 LSB | 0.645 LSB | 1.08 LSB, open | convert bench, model and extracted pair |
+| equivalent resolution, worst of 8 draws, at -40 / 125 C | at most 8 ps (stretch 4 ps) | | 31.93 / 18.26 ps, open | | model bench, parameters from the extracted pair |
+| model against transistor codes, rms | at most 1 LSB | 0.816 LSB | 0.764 LSB | 0.764 LSB | convert bench, model and extracted pair |
 | ring start-up | one wavefront | 1 | 1 | 1 | startup bench, extracted pair |
-| ratio error ρ at -40 / 27 / 125 C | within ±1,000 ppm | +698 / +1,904 / +3,485 ppm, open | +145 / +976 / +2,485 ppm, open | +357 / +1,695 / +3,030 ppm, open | rings bench, extracted pair |
-| ratio error ρ, sigma of 8 samples | at most 1,000 ppm | 2,370 ppm, open | | | rings bench, extracted pair |
+| ratio error ρ at -40 / 27 / 125 C | within ±1,000 ppm | +700 / +1,911 / +3,497 ppm, open | +130 / +970 / +2,491 ppm, open | +375 / +1,712 / +3,045 ppm, open | rings bench, extracted pair |
+| ratio error ρ, sigma of 8 samples | at most 1,000 ppm | 2,258 ppm, open | | | rings bench, extracted pair |
 | time lost over a stop and restart, peak to peak | at most 0.1 Δ | 0.66 Δ, open | 0.58 Δ, open | 1.05 Δ, open | slip bench, extracted pair |
 | start skew of the rings | within ±1 ps | -0.15 ps | +0.60 ps | -0.29 ps | driver bench, extracted pair |
 | stop skew of the rings | within ±1 ps | -0.04 ps | -0.20 ps | -0.49 ps | driver bench, extracted pair |
@@ -90,9 +90,11 @@ Every figure below comes from the clean-clone CI run of commit 4421e70 (`bash .c
 | logic bench failures, unknown outputs after reset | none | 0 and 0 | | | logic bench, RTL in Icarus |
 | setup / hold slack of the routed logic, route violations | at least 0 ns, none | -3.98 ns (open) / +0.169 ns / 0 | | | `make flow` run outside CI, slow and fast libraries |
 
+The supply current holds for the load that the synthesized logic puts on the analog core. Each tap line carries the clock pins of the four Johnson flip-flops of its lap counter and 15 fF of wire, and each matrix output, SIGN and DONE carries one D pin and 10 fF of wire. The pins are those of sky130_fd_sc_hd__dfrtp_1 at tt (1.788 fF for CLK and 1.977 fF for D), and the wire allowance is about 125 um and 80 um of metal 2. If you place the logic farther from the core or give these lines more fan-out, the current rises above the figure in the table.
+
 The jitter estimate of the model is 0.17 ps per conversion at ss_cold and -40 C and 0.28 ps at 125 C. It comes from `.noise` of one stage of each ring at its switching point, divided by the slew of the node, because ngspice has no periodic noise analysis, so it is an estimate and not a simulated figure.
 
-The equivalent resolution is computed by the model bench. The model takes the rise and fall delay of every stage of both rings from a ring deck drawn under eight fixed-seed mismatch draws (seeds 1 to 8), and the restart loss, the driver and detector skews and the jitter estimate from nominal runs of the slip, driver and edge benches and `.noise`, all at ss_cold at the temperature judged. It converts 4,096 samples of a 0.8 ns sine of 41 cycles, fits gain and offset by least squares, and takes the rms of the code error up to fs/32 (OSR 16) times sqrt(12). The worst draw at -40 C reads 31.3 ps, and the eight draws spread from 4.9 to 31.3 ps, because the ring ratio under mismatch and the restart losses enter as a constant times SIGN whose harmonics fall in band. The row is not met (see Limitations and `doc/model.md`).
+The equivalent resolution is computed by the model bench. The model takes the rise and fall delay of every stage of both rings from a ring deck drawn under eight fixed-seed mismatch draws (seeds 1 to 8), and the restart loss, the driver and detector skews and the jitter estimate from nominal runs of the slip, driver and edge benches and `.noise`, all at ss_cold at the temperature judged. It converts 4,096 samples of a 0.8 ns sine of 41 cycles, fits gain and offset by least squares, and takes the rms of the code error up to fs/32 (OSR 16) times sqrt(12). The worst draw at -40 C reads 31.9 ps, and the eight draws spread from 4.3 to 31.9 ps, because the ring ratio under mismatch and the restart losses enter as a constant times SIGN whose harmonics fall in band. The row is not met (see Limitations and `doc/model.md`).
 
 ## Plots
 
@@ -112,10 +114,9 @@ The rows below are not met in the run named above, and each is listed in `signof
 
 | Figure | Limit | Result | Main cause |
 |---|---|---|---|
-| equivalent resolution (model) | at most 8 ps | 31.3 ps at ss_cold | the spread of the ring ratio under mismatch and, at -40 C, a restart loss of ring X about 11 ps above that of ring Y, both a constant times SIGN |
-| model agreement | at most 1 LSB rms | 1.08 LSB at ff_hot | the model's carried phase drifts from the converter's over the twelve intervals |
-| ratio error rho, systematic | within 1,000 ppm | up to +3,485 ppm at 125 C | the drawn nodes' wiring rises against the loads with temperature |
-| ratio error rho, mismatch | sigma at most 1,000 ppm | 2,370 ppm | ring devices sized within the supply current |
+| equivalent resolution (model) | at most 8 ps | 31.9 ps at ss_cold | the spread of the ring ratio under mismatch and, at -40 C, a restart loss of ring X about 11 ps above that of ring Y, both a constant times SIGN |
+| ratio error rho, systematic | within 1,000 ppm | up to +3,497 ppm at 125 C | the drawn nodes' wiring rises against the loads with temperature |
+| ratio error rho, mismatch | sigma at most 1,000 ppm | 2,258 ppm | ring devices sized within the supply current |
 | slip over a stop and restart | at most 0.1 step | 0.58 to 1.05 steps | charge sharing of the drawn stacks with the held output |
 | edge_skew | at most 1 ps | 1.07 ps at ss_cold | the tail of the detector's error at exactly coincident edges |
 | edge_order_start_first_mismatch | sigma at most 0.6 ps | 0.89 ps | the spread of the detector's record and request paths |

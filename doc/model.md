@@ -8,11 +8,11 @@ No figure is typed in. Every parameter comes from block runs that the bench itse
 
 | Parameter | Block run | Mismatch |
 |---|---|---|
-| rise and fall delay of every stage of both rings | ring deck: gro_pair, 18 tap buffers and their line loads, both rings released together and timed over one lap of X after tap 0 first rises | drawn, seeds 1 to 8 |
+| rise and fall delay of every stage of both rings | ring deck: gro_pair, 18 tap buffers, the 9 complement stages of ring X and their line loads, both rings released together and timed over one lap of X after tap 0 first rises | drawn, seeds 1 to 8 |
 | time lost at a restart against the held phase, drift over the hold included | slip bench (`benches/slip.sp`), first five frames at 50 MHz | nominal |
 | start skew, stop skew, window in Y taps | driver bench (`benches/driver.sp`), ended once DONE has stopped the rings | nominal |
 | REQY - REQX - \|T\| with START first and with STOP first | edge bench (`benches/edge.sp`), cut to T = -0.5 and +0.5 ns | nominal |
-| ring jitter (an estimate) | `.noise` of stage 0 of each ring, its input tied to its output, loaded by the next stage's input and a tap buffer | nominal |
+| ring jitter (an estimate) | `.noise` of stage 0 of each ring, its input tied to its output, loaded by the next stage's input and a tap buffer (with its complement stage on ring X) | nominal |
 
 The jitter is an estimate because ngspice has no periodic noise analysis. The rms noise of the stage at its switching point is divided by the node's slew at mid-supply to give the jitter of one edge. Edges are taken as independent, and ring X makes two a tap for the interval and the window, ring Y two a tap for the window.
 

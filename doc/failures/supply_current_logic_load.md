@@ -2,7 +2,7 @@
 
 ## What failed
 
-The convert bench used to load every core output with one small inverter (PMOS 1 um, NMOS 0.65 um), and the supply row read 793.8 uA at tt. The logic hangs more on the core than that. Each tap line clocks the four Johnson flip-flops of its lap counter, and the decoder captures every matrix output, SIGN and DONE in a flip-flop. With those pins on the lines (sky130_fd_sc_hd__dfrtp_1 at tt, 1.788 fF for a clock pin and 1.977 fF for a D pin) and 15 fF of wire on each tap line and 10 fF on every other output, the convert bench read 850.4 uA at tt against the 800 uA limit.
+The convert bench used to load every core output with one small inverter (PMOS 1 um, NMOS 0.65 um), and the supply row read 793.8 uA at tt in the CI run of 4421e70. The logic hangs more on the core than that. Each tap line clocks the four Johnson flip-flops of its lap counter, and the decoder captures every matrix output, SIGN and DONE in a flip-flop. With those pins on the lines (sky130_fd_sc_hd__dfrtp_1 at tt, 1.788 fF for a clock pin and 1.977 fF for a D pin) and 15 fF of wire on each tap line and 10 fF on every other output, the convert bench read 850.4 uA at tt against the 800 uA limit.
 
 ## Cause
 
