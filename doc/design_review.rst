@@ -188,3 +188,8 @@ through both in Icarus and Python.
      - misses a row
      - Ring X complement stage in its own cell, ring Y dummy loads removed.
      - ``convert`` bench, row ``supply_current``.
+   * - 34
+     - The datasheet gave the supply current with no input condition, though it rises with abs(T).
+     - minor
+     - The figure is named as the mean over the twelve intervals, and its rise is stated.
+     - ``convert`` bench, row ``supply_current``.

@@ -34,7 +34,7 @@ Every figure in the tables below comes from one clean-clone CI run of commit a10
 | linearity (tt, ss_cold, ff_hot) | at most 2 LSB | 1.30 LSB at tt (1.04 at ss_cold, 0.95 at ff_hot) | extracted pair |
 | step (every corner at -40, 27 and 125 C) | 9 to 42 ps | 15.35 ps (ff_hot, -40 C) to 38.19 ps (ss_cold, -40 C) | extracted pair |
 | step on the drawn pair alone (`signoff/gro_pair.toml`) | 9 to 42 ps | 18.57 ps (ff_hot) to 38.00 ps (ss_cold) | extracted |
-| supply_current (tt) | at most 800 uA | 789.3 uA, with the logic's load on the core outputs (see below) | extracted pair |
+| supply_current (tt) | at most 800 uA | 789.3 uA, mean over the twelve intervals, with the logic's load on the core outputs (see below) | extracted pair |
 | offset (tt, 5 mismatch samples) | -2 to +2 LSB | -0.875 to +1.375 LSB over the five samples | extracted pair |
 | hold_drift (ff_hot) | at most 0.25 LSB | 0.104 LSB | extracted pair |
 | startup | exactly 1 wavefront | 1 in each ring at every corner | extracted pair |
@@ -62,7 +62,7 @@ The project adds rows of its own for the blocks.
 | node_wiring_spread (`signoff/gro_pair.toml`) | at most 10 % | 8.4 % | extracted |
 | enable_wiring_balance (`signoff/gro_pair.toml`) | at most 10 % | 11.9 %, open | extracted |
 
-The twelve intervals of the convert bench gave these codes. The fitted step is 23.96 ps at tt, 38.32 ps at ss_cold and 18.83 ps at ff_hot, and the supply current is 789.3, 624.7 and 1,039.9 uA (the specification sets its 800 uA limit at typical only).
+The twelve intervals of the convert bench gave these codes. The fitted step is 23.96 ps at tt, 38.32 ps at ss_cold and 18.83 ps at ff_hot, and the supply current, the mean over the twelve intervals from -1.0 to +1.0 ns, is 789.3, 624.7 and 1,039.9 uA (the specification sets its 800 uA limit at typical only). The current rises with |T|, because ring X runs for |T| longer than ring Y in every conversion.
 
 | T (ns) | -1.000 | -0.818 | -0.636 | -0.455 | -0.273 | -0.091 | +0.091 | +0.273 | +0.455 | +0.636 | +0.818 | +1.000 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|

@@ -72,7 +72,7 @@ Every figure below comes from the clean-clone CI run of commit a10454a (`bash .c
 | smallest code step over the twelve intervals (monotonic) | at least 1 | 6 | 4 | 9 | convert bench, extracted pair |
 | largest distance from the straight-line fit (linearity) | at most 2 LSB | 1.30 LSB | 1.04 LSB | 0.95 LSB | convert bench, extracted pair |
 | zero-interval offset, 5 mismatch samples | within ±2 LSB | -0.875 to +1.375 LSB | | | offset bench, extracted pair |
-| supply current at 50 MS/s, logic excluded, with the logic's load on the outputs (see below) | at most 800 uA at tt | 789.3 uA | 624.7 uA | 1,039.9 uA | convert bench, extracted pair |
+| supply current at 50 MS/s, logic excluded, mean over the twelve intervals from -1.0 to +1.0 ns, with the logic's load on the outputs (see below) | at most 800 uA at tt | 789.3 uA | 624.7 uA | 1,039.9 uA | convert bench, extracted pair |
 | held phase drift over 20 ns | at most 0.25 Δ at ff_hot | | | 0.104 Δ | hold bench, extracted pair |
 | equivalent resolution, worst of 8 draws, at -40 / 125 C | at most 8 ps (stretch 4 ps) | | 31.93 / 18.26 ps, open | | model bench, parameters from the extracted pair |
 | model against transistor codes, rms | at most 1 LSB | 0.816 LSB | 0.764 LSB | 0.764 LSB | convert bench, model and extracted pair |
@@ -90,7 +90,7 @@ Every figure below comes from the clean-clone CI run of commit a10454a (`bash .c
 | logic bench failures, unknown outputs after reset | none | 0 and 0 | | | logic bench, RTL in Icarus |
 | setup / hold slack of the routed logic, route violations | at least 0 ns, none | -3.98 ns (open) / +0.169 ns / 0 | | | `make flow` run outside CI, slow and fast libraries |
 
-The supply current holds for the load that the synthesized logic puts on the analog core. Each tap line carries the clock pins of the four Johnson flip-flops of its lap counter and 15 fF of wire, and each matrix output, SIGN and DONE carries one D pin and 10 fF of wire. The pins are those of sky130_fd_sc_hd__dfrtp_1 at tt (1.788 fF for CLK and 1.977 fF for D), and the wire allowance is about 125 um and 80 um of metal 2. If you place the logic farther from the core or give these lines more fan-out, the current rises above the figure in the table.
+The supply current in the table is the mean over the twelve intervals of the convert bench, from -1.0 to +1.0 ns. It rises with |T|, because ring X runs for |T| longer than ring Y in every conversion, so a converter that works near |T| = 1 ns draws more than this mean. The figure holds for the load that the synthesized logic puts on the analog core. Each tap line carries the clock pins of the four Johnson flip-flops of its lap counter and 15 fF of wire, and each matrix output, SIGN and DONE carries one D pin and 10 fF of wire. The pins are those of sky130_fd_sc_hd__dfrtp_1 at tt (1.788 fF for CLK and 1.977 fF for D), and the wire allowance is about 125 um and 80 um of metal 2. If you place the logic farther from the core or give these lines more fan-out, the current rises above the figure in the table.
 
 The jitter estimate of the model is 0.17 ps per conversion at ss_cold and -40 C and 0.28 ps at 125 C. It comes from `.noise` of one stage of each ring at its switching point, divided by the slew of the node, because ngspice has no periodic noise analysis, so it is an estimate and not a simulated figure.
 
