@@ -10,11 +10,12 @@ vdd vdd 0 {vdd}
 vddq vddq 0 {vdd}
 
 * clock from one tap buffer, one rising edge a lap, high half the lap
-* Each line carries eight more flip-flops (2.7 fF each) and 15 fF of wire.
+* Each line carries eight more flip-flops (2.7 fF each) and 15 fF of wire. The clock and the true
+* data line also carry the lap counter's four clock pins (1.788 fF each) and 15 fF of wire to the logic.
 vck cks 0 pulse(0 {vdd} {t0} {edge} {edge} {lap/2-edge} {lap})
 rck cks ckin 50
 xck ckin ckline ckn vdd 0 tap_buffer
-cline_ck ckline 0 37f
+cline_ck ckline 0 59.15f
 
 * data and complement from another tap buffer, lap k having its rising clock at t0+k*lap
 * Laps 2 and 4 probe the sampling instant. Laps 6 to 17 raise D 20, 5 and 1 ps before and after it,
@@ -55,7 +56,7 @@ vd ds 0 pwl(0 0
 rd ds din 50
 xd din dline dn vdd 0 tap_buffer
 xdc dn dbline vdd 0 tap_complement
-cline_d dline 0 37f
+cline_d dline 0 59.15f
 cline_db dbline 0 37f
 
 * flip-flop with ammeters on its inputs and its own supply

@@ -20,8 +20,8 @@ XMO1 OUT b VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 p
 XMO2 OUT b VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as XMO1
 
 * inverted tap for the complement stage
-* Its own inverter keeps the complement stage off the true path, so a ring Y buffer, whose
-* OUTN is left open, has the delay of a ring X buffer with the same trigger load.
+* Its own inverter keeps the complement stage off the true path. A ring Y buffer leaves OUTN
+* open, and differs from a ring X buffer only by this inverter's Miller load on the trigger.
 XMA3 OUTN s VDD VDD sky130_fd_pr__pfet_01v8 w=1.45 l=0.15 ad=0.42 as=0.42 pd=3.48 ps=3.48 $ with XMA1, 2 um of PMOS gate on the trigger output
 XMA4 OUTN s VSS VSS sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 ad=0.168 as=0.168 pd=1.74 ps=1.74 $ with XMA2, 1 um of NMOS gate on the trigger output
 

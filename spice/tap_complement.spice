@@ -3,7 +3,7 @@
 
 * pass gate and one inverter from the inverted tap
 * The pass gate stands in for the extra inverter of the true path. It is sized so that the
-* crossing of OUT and OUTB follows a rising tap as closely as the OUT of a ring Y buffer does.
+* crossing of OUT and OUTB for a rising tap comes within a few ps of a ring Y buffer's OUT.
 XMG1 g VDD IN VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ sets the crossing of the rising tap
 XMG2 g VSS IN VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as XMG1
 XMC1 OUTB g VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as the true output stage, nine DB inputs and 15 fF of wire
