@@ -47,7 +47,7 @@ signoff: cosim layout
 	done
 
 # Convert the twelve intervals once at typical
-convert: cosim
+convert: cosim layout
 	python3 benches/convert_job.py tt
 
 test-logic:
@@ -60,7 +60,7 @@ clean:
 	rm -rf $(COSIM)
 
 # Run the bad-input cases once at typical
-errors: cosim
+errors: cosim layout
 	signoff sim signoff/tdc.toml errors --corner tt
 
 # Draw the ring pair
@@ -88,11 +88,11 @@ plots:
 
 # Run the shortest bench of each block at the crossed corners
 CROSSED := ss_hot,ss_cold_hv,ff_hot_lv,ff_cold_hv,ss_rc_low,ff_rc_high,sf,fs
-crossed: cosim
+crossed: cosim layout
 	signoff sim sweeps/crossed.toml saff edge driver rings slip startup --corner $(CROSSED) \
 		--samples 0 -j 4 --out build/crossed
 
 # Compare the light ring bench with the full matrix at typical and at the fast, hot corner
-rings-compare:
+rings-compare: layout
 	signoff sim signoff/tdc.toml rings rings_matrix --corner tt,ff_hot --at temp=27,125 \
 		--samples 0 -j 4 --out build/rings-compare
