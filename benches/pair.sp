@@ -1,4 +1,4 @@
-* ring pair alone, each tap loaded like its tap buffer
+* ring pair alone, each tap loaded by its tap buffer
 
 * supplies, and the load bias pin tied low through its route
 vdd vdd 0 {vdd}
@@ -21,37 +21,26 @@ xrings enx enxb eny enyb rstb vctrl
 + y0 y1 y2 y3 y4 y5 y6 y7 y8
 + vdd 0 gro_pair
 
-* input stage of the tap buffer, the Schmitt trigger and the two inverters on its output
-.subckt tap_load IN VDD VSS
-XMS1 sp IN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMS2 s IN sp VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMS3 s IN sn VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMS4 sn IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMS5 sp s VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMS6 sn s VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMA1 a s VDD VDD sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.16 as=0.16 pd=1.68 ps=1.68
-XMA2 a s VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMA3 n s VDD VDD sky130_fd_pr__pfet_01v8 w=1.45 l=0.15 ad=0.42 as=0.42 pd=3.48 ps=3.48
-XMA4 n s VSS VSS sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 ad=0.168 as=0.168 pd=1.74 ps=1.74
-.ends tap_load
-xloadx0 x0 vdd 0 tap_load
-xloadx1 x1 vdd 0 tap_load
-xloadx2 x2 vdd 0 tap_load
-xloadx3 x3 vdd 0 tap_load
-xloadx4 x4 vdd 0 tap_load
-xloadx5 x5 vdd 0 tap_load
-xloadx6 x6 vdd 0 tap_load
-xloadx7 x7 vdd 0 tap_load
-xloadx8 x8 vdd 0 tap_load
-xloady0 y0 vdd 0 tap_load
-xloady1 y1 vdd 0 tap_load
-xloady2 y2 vdd 0 tap_load
-xloady3 y3 vdd 0 tap_load
-xloady4 y4 vdd 0 tap_load
-xloady5 y5 vdd 0 tap_load
-xloady6 y6 vdd 0 tap_load
-xloady7 y7 vdd 0 tap_load
-xloady8 y8 vdd 0 tap_load
+* tap buffers, outputs unloaded
+.include $ROOT/spice/tap_buffer.spice
+xloadx0 x0 xt0 xn0 vdd 0 tap_buffer
+xloadx1 x1 xt1 xn1 vdd 0 tap_buffer
+xloadx2 x2 xt2 xn2 vdd 0 tap_buffer
+xloadx3 x3 xt3 xn3 vdd 0 tap_buffer
+xloadx4 x4 xt4 xn4 vdd 0 tap_buffer
+xloadx5 x5 xt5 xn5 vdd 0 tap_buffer
+xloadx6 x6 xt6 xn6 vdd 0 tap_buffer
+xloadx7 x7 xt7 xn7 vdd 0 tap_buffer
+xloadx8 x8 xt8 xn8 vdd 0 tap_buffer
+xloady0 y0 yt0 yn0 vdd 0 tap_buffer
+xloady1 y1 yt1 yn1 vdd 0 tap_buffer
+xloady2 y2 yt2 yn2 vdd 0 tap_buffer
+xloady3 y3 yt3 yn3 vdd 0 tap_buffer
+xloady4 y4 yt4 yn4 vdd 0 tap_buffer
+xloady5 y5 yt5 yn5 vdd 0 tap_buffer
+xloady6 y6 yt6 yn6 vdd 0 tap_buffer
+xloady7 y7 yt7 yn7 vdd 0 tap_buffer
+xloady8 y8 yt8 yn8 vdd 0 tap_buffer
 
 .control
 set num_threads=1
