@@ -106,7 +106,6 @@ def edges_deck_text(frame_edges, header, netlist, title):
              "",
              "* supplies and bias",
              "vdda vdda 0 {vdd}",
-             "vddd vddd 0 {vdd}",
              "vctrl vctrl_source 0 {vctrl_bias}",
              "rctrl vctrl_source vctrl 10",
              "",
