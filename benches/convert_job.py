@@ -61,7 +61,7 @@ def main(argv):
     corner = argv[1] if len(argv) > 1 else "tt"
 
     # run the bench through the sign-off's simulator set-up
-    print(f"converting {INTERVALS} intervals at {corner} (four ngspice runs, two at a time)", flush=True)
+    print(f"converting {INTERVALS} intervals at {corner} (two ngspice runs side by side)", flush=True)
     command = ["signoff", "sim", "signoff/tdc.toml", "convert", "--corner", corner, "--out", str(OUT)]
     process = subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     status = follow(process, "spec/convert/*/command.log")
