@@ -5,7 +5,7 @@ import sys
 
 import convert_model
 from convert_measure import MeasureError, average_current, fit_error, fitted_step_ps, min_step
-from converter_deck import charge_window_ns, deck_text, environment, ring_x_leads, run_all
+from converter_deck import charge_window_ns, deck_text, environment, ring_x_leads, run_all, tap_lags, tap_quiet
 
 INTERVALS_NS = [-1.000, -0.818, -0.636, -0.455, -0.273, -0.091,
                 0.091, 0.273, 0.455, 0.636, 0.818, 1.000]
@@ -22,11 +22,11 @@ def run_plan(run):
 def main():
     header, netlist, folder = environment()
 
-    # write and run the decks
+    # write and run the decks, the later edge of every frame at its latest
     plans = []
     for run in range(RUNS):
         intervals = [PRIMING_NS] + run_plan(run)
-        deck = deck_text(intervals, header, netlist, f"converter run {run}")
+        deck = deck_text(intervals, header, netlist, f"converter run {run}", late=True)
         plans.append((folder / f"run{run}", deck, len(intervals)))
     print(f"running {RUNS} converter runs, {WORKERS} at a time", flush=True)
     outcomes = run_all(plans, WORKERS)
@@ -61,8 +61,18 @@ def main():
         for interval in sorted(codes):
             table.write(f"{interval:+.3f} {codes[interval]:+d} {int(valid[interval])}\n")
 
-    # transfer-curve figures, only from frames that all read valid
+    # supply, lost frames, and how long before each capture the taps stood still
     print(f"idd_ua = {average_current(charges, durations) * 1e6:.1f}")
+    print(f"invalid_frames = {sum(1 for interval in valid if not valid[interval])}")
+    lags, quiet = [], []
+    for run, (frames, _, _) in enumerate(outcomes):
+        lags += tap_lags(folder / f"run{run}", len(frames))
+        quiet += tap_quiet(folder / f"run{run}", len(frames))
+    print("last tap edge after DONE, ps: " + " ".join(f"{lag * 1e12:+.0f}" for lag in lags))
+    print("last tap edge before CLK rises, ps: " + " ".join(f"{q * 1e12:.0f}" for q in quiet))
+    print(f"tap_quiet_ns = {min(quiet) * 1e9:.3f}")
+
+    # transfer-curve figures, only from frames that all read valid
     for failure in failures:
         print(f"failure: {failure}")
     if failures:

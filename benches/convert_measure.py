@@ -132,3 +132,54 @@ def stop_leads(time, enable, nodes, level):
         interval = float(np.mean(np.diff(run)))
         leads.append(float(run[-1] + interval - stop))
     return leads
+
+
+def _tap_edges(time, taps, level):
+    """Sorted times at which any tap crosses a level, rising or falling."""
+    if len(taps) == 0:
+        raise MeasureError("no taps")
+    return np.sort(np.concatenate([np.concatenate([rising_crossings(time, tap, level),
+                                                   rising_crossings(time, -np.asarray(tap), -level)])
+                                   for tap in taps]))
+
+
+def last_tap_after_done(time, done, taps, frame_starts, level):
+    """For each frame, the time from DONE rising to the last edge of any tap, in either direction.
+
+    Frame n runs from frame_starts[n] to frame_starts[n + 1]. A negative value means that every
+    tap had stopped before DONE rose. A frame without a DONE rise or without a tap edge fails.
+    """
+    time = _finite_array(time, "time")
+    done = _finite_array(done, "done")
+    edges = _tap_edges(time, taps, level)
+    dones = rising_crossings(time, done, level)
+    if len(frame_starts) < 2 or np.any(np.diff(frame_starts) <= 0):
+        raise MeasureError("frame bounds must rise and hold at least one frame")
+    lags = []
+    for frame, (begin, end) in enumerate(zip(frame_starts[:-1], frame_starts[1:])):
+        rise = dones[(dones >= begin) & (dones < end)]
+        if rise.size != 1:
+            raise MeasureError(f"frame {frame}: DONE rises {rise.size} times, expected once")
+        moved = edges[(edges >= begin) & (edges < end)]
+        if moved.size == 0:
+            raise MeasureError(f"frame {frame}: no tap moved")
+        lags.append(float(moved[-1] - rise[0]))
+    return lags
+
+
+def quiet_before_capture(time, taps, windows, level):
+    """For each (begin, capture) window, the time from the last edge of any tap to the capture.
+
+    A window without a tap edge fails, and so does a garbled wave.
+    """
+    time = _finite_array(time, "time")
+    edges = _tap_edges(time, taps, level)
+    quiet = []
+    for index, (begin, capture) in enumerate(windows):
+        if capture <= begin:
+            raise MeasureError(f"window {index} ends before it begins")
+        moved = edges[(edges >= begin) & (edges < capture)]
+        if moved.size == 0:
+            raise MeasureError(f"window {index}: no tap moved")
+        quiet.append(float(capture - moved[-1]))
+    return quiet

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from convert_measure import MeasureError, parse_figures, stop_leads
+from convert_measure import MeasureError, last_tap_after_done, parse_figures, quiet_before_capture, stop_leads
 
 ROOT = Path(__file__).resolve().parents[1]
 COSIM_LIBRARY = ROOT / "build" / "cosim" / "tdc_cosim.so"
@@ -22,6 +22,11 @@ EDGE_PS = 50
 SOURCE_OHMS = 50
 PULSE_NS = 4.0
 LATENCY_FRAMES = 1
+
+# The latest placement that the datasheet's Timing section allows: the later edge's ramp ends
+# 4.5 ns before CLK rises. Its START and STOP pulses are 3 ns wide, so both fall while CLK is low.
+LATE_MARGIN_NS = 4.5
+LATE_PULSE_NS = 3.0
 
 # Logic pins on the core outputs, sky130_fd_sc_hd__dfrtp_1 at tt (liberty)
 CLOCK_PIN_FF = 1.788
@@ -61,12 +66,12 @@ def charge_window_ns(frames):
     return clock_fall_ns(1) - 1.0, clock_fall_ns(frames) - 1.0
 
 
-def _edge_source(name, node, rises_ns):
-    """Pulses that rise at the given times and fall 4 ns later or just before the next rise."""
+def _edge_source(name, node, rises_ns, pulse_ns=PULSE_NS):
+    """Pulses that rise at the given times and fall pulse_ns later or just before the next rise."""
     points = ["0 0"]
     rises = sorted(rises_ns)
     for index, rise in enumerate(rises):
-        fall = rise + PULSE_NS
+        fall = rise + pulse_ns
         if index + 1 < len(rises):
             fall = min(fall, rises[index + 1] - 0.1)
         points += [f"{rise:.4f}n 0", f"{rise + EDGE_PS / 1000:.4f}n {{vdd}}",
@@ -80,17 +85,36 @@ def interval_edges(interval_ns):
     return {"start": [START_DELAY_NS], "stop": [START_DELAY_NS + interval_ns]}
 
 
+def late_interval_edges(interval_ns):
+    """The later edge's ramp ends LATE_MARGIN_NS before CLK rises, the earlier edge |T| before it."""
+    later = PERIOD_NS / 2 - LATE_MARGIN_NS - EDGE_PS / 1000
+    earlier = later - abs(interval_ns)
+    if interval_ns >= 0:
+        return {"start": [earlier], "stop": [later]}
+    return {"start": [later], "stop": [earlier]}
+
+
 def _bus(prefix, count):
     return " ".join(f"{prefix}{index}" for index in range(count))
 
 
-def deck_text(intervals_ns, header, netlist, title):
-    """A deck that resets the converter and converts one interval per frame."""
+def deck_text(intervals_ns, header, netlist, title, late=False):
+    """A deck that resets the converter and converts one interval per frame.
+
+    By default START comes 2.5 ns after CLK falls; late=True puts the later edge at the latest
+    time that the timing allows, with 3 ns pulses.
+    """
+    if late:
+        return edges_deck_text([late_interval_edges(interval) for interval in intervals_ns],
+                               header, netlist, title, LATE_PULSE_NS, record_taps=True)
     return edges_deck_text([interval_edges(interval) for interval in intervals_ns], header, netlist, title)
 
 
-def edges_deck_text(frame_edges, header, netlist, title):
-    """A deck that resets the converter and applies the given START and STOP edges in each frame."""
+def edges_deck_text(frame_edges, header, netlist, title, pulse_ns=PULSE_NS, record_taps=False):
+    """A deck that resets the converter and applies the given START and STOP edges in each frame.
+
+    record_taps writes DONE and the eighteen tap lines to taps.txt.
+    """
     frames = len(frame_edges)
     start_times = [clock_fall_ns(n) + t for n, edges in enumerate(frame_edges) for t in edges["start"]]
     stop_times = [clock_fall_ns(n) + t for n, edges in enumerate(frame_edges) for t in edges["stop"]]
@@ -115,14 +139,15 @@ def edges_deck_text(frame_edges, header, netlist, title):
               f"rclk clk_source clk {SOURCE_OHMS}",
               f"vrst rstb_source 0 pwl(0 0 2n 0 {2 + EDGE_PS / 1000}n {{vdd}})",
               f"rrst rstb_source rstb {SOURCE_OHMS}"]
-    lines += _edge_source("start", "start", start_times)
-    lines += _edge_source("stop", "stop", stop_times)
+    lines += _edge_source("start", "start", start_times, pulse_ns)
+    lines += _edge_source("stop", "stop", stop_times, pulse_ns)
     lines += ["",
               "* converter core",
               f"xcore start stop clk rstb vctrl {_bus('q', 81)}",
               f"+ {_bus('xt', 9)} {_bus('yt', 9)} sign done vdda 0 tdc_core",
               ""]
     lines += cosim_lines()
+    taps = [f"v(xt{p})" for p in range(9)] + [f"v(yt{p})" for p in range(9)]
     lines += ["",
               ".control",
               "set num_threads=1",
@@ -130,12 +155,15 @@ def edges_deck_text(frame_edges, header, netlist, title):
               "save " + " ".join(["v(done)", "v(sign)", "i(vdda)", "v(xcore.enx)"]
                                  + [f"v(code{bit})" for bit in range(8)]
                                  + ["v(valid)", "v(ovr)"] + [f"v(m{bit})" for bit in range(12)]
-                                 + [f"v(xcore.xn{node})" for node in range(9)]),
+                                 + [f"v(xcore.xn{node})" for node in range(9)]
+                                 + (taps if record_taps else [])),
               f"tran 5p {end_ns:.3f}n 0 0.5n",
               "rusage time",
               "set wr_singlescale",
-              "wrdata ring_x.txt v(xcore.enx) " + " ".join(f"v(xcore.xn{node})" for node in range(9)),
-              f"meas tran idd_charge integ i(vdda) from={charge_from_ns:.3f}n to={charge_to_ns:.3f}n"]
+              "wrdata ring_x.txt v(xcore.enx) " + " ".join(f"v(xcore.xn{node})" for node in range(9))]
+    if record_taps:
+        lines.append("wrdata taps.txt v(done) " + " ".join(taps))
+    lines.append(f"meas tran idd_charge integ i(vdda) from={charge_from_ns:.3f}n to={charge_to_ns:.3f}n")
     for frame in range(frames):
         outputs = [f"code{bit}" for bit in range(8)] + ["valid", "ovr"] + [f"m{bit}" for bit in range(12)]
         for signal in outputs:
@@ -291,12 +319,31 @@ def environment():
     return os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], Path(os.environ["SIGNOFF_DIR"])
 
 
-def ring_x_leads(folder):
-    """Lead of every stop of ring X over its next tap, from the run's ring_x.txt, in seconds."""
-    path = Path(folder) / "ring_x.txt"
+def _table(folder, name, columns):
+    """Time, first wave and the other waves of a table that a run wrote with wrdata."""
+    path = Path(folder) / name
     if not path.is_file():
         raise MeasureError(f"missing {path}")
     data = np.loadtxt(path, ndmin=2)
-    if data.shape[1] != 11:
-        raise MeasureError(f"{path} has {data.shape[1]} columns, expected 11")
-    return stop_leads(data[:, 0], data[:, 1], [data[:, column] for column in range(2, 11)], 0.9)
+    if data.shape[1] != columns:
+        raise MeasureError(f"{path} has {data.shape[1]} columns, expected {columns}")
+    return data[:, 0], data[:, 1], [data[:, column] for column in range(2, columns)]
+
+
+def tap_lags(folder, frames):
+    """Time from DONE to the last tap edge of every frame of a run, from its taps.txt, in seconds."""
+    time, done, taps = _table(folder, "taps.txt", 20)
+    return last_tap_after_done(time, done, taps, [clock_fall_ns(n) * 1e-9 for n in range(frames + 1)], 0.9)
+
+
+def tap_quiet(folder, frames):
+    """Time from the last tap edge of every frame to the rising CLK that captures it, in seconds."""
+    time, _, taps = _table(folder, "taps.txt", 20)
+    windows = [(clock_fall_ns(n) * 1e-9, (clock_fall_ns(n) + PERIOD_NS / 2) * 1e-9) for n in range(frames)]
+    return quiet_before_capture(time, taps, windows, 0.9)
+
+
+def ring_x_leads(folder):
+    """Lead of every stop of ring X over its next tap, from the run's ring_x.txt, in seconds."""
+    time, enable, nodes = _table(folder, "ring_x.txt", 11)
+    return stop_leads(time, enable, nodes, 0.9)

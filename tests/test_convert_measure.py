@@ -252,3 +252,146 @@ def test_deck_puts_no_edge_in_the_frame_that_reads_out():
         points = line[line.index("pwl(") + 4:line.rindex(")")].split()
         rises = [float(t.rstrip("n")) for t, v in zip(points[::2], points[1::2]) if v == "{vdd}"]
         assert max(rises) < clock_fall_ns(3)
+
+
+def _rises(deck, source):
+    line = next(line for line in deck.splitlines() if line.startswith(source + " "))
+    points = line[line.index("pwl(") + 4:line.rindex(")")].split()
+    times = [float(t.rstrip("n")) for t in points[::2]]
+    levels = points[1::2]
+    return [times[index - 1] for index in range(1, len(levels)) if levels[index] == "{vdd}" and levels[index - 1] == "0"]
+
+
+@pytest.mark.parametrize("interval, first, second", [(0.5, "vstart", "vstop"), (-0.5, "vstop", "vstart")])
+def test_late_deck_puts_the_later_edge_at_its_limit(interval, first, second):
+    from converter_deck import EDGE_PS, PERIOD_NS, clock_fall_ns, deck_text
+
+    print(f"late placement of T = {interval:+.1f} ns")
+    deck = deck_text([0.3, interval], "header.spice", "netlist.spice", "late", late=True)
+    clock_rise = clock_fall_ns(1) + PERIOD_NS / 2
+    later = _rises(deck, second)[1]
+    earlier = _rises(deck, first)[1]
+    assert clock_rise - (later + EDGE_PS / 1000) == pytest.approx(4.5)
+    assert later - earlier == pytest.approx(abs(interval))
+    assert "wrdata taps.txt v(done)" in deck
+
+
+def test_late_deck_pulses_fall_while_clk_is_low():
+    from converter_deck import PERIOD_NS, clock_fall_ns, deck_text
+
+    print("START and STOP pulses of the late placement")
+    deck = deck_text([0.3, 1.0, -1.0], "header.spice", "netlist.spice", "late", late=True)
+    for source in ("vstart", "vstop"):
+        line = next(line for line in deck.splitlines() if line.startswith(source + " "))
+        points = line[line.index("pwl(") + 4:line.rindex(")")].split()
+        times = [float(t.rstrip("n")) for t in points[::2]]
+        for frame in range(3):
+            inside = [t for t in times if clock_fall_ns(frame) < t < clock_fall_ns(frame + 1)]
+            assert inside and max(inside) < clock_fall_ns(frame) + PERIOD_NS / 2
+
+
+def _frames_of_taps(lags_ns, done_ns=(6.0, 26.0)):
+    """DONE rising in each 20 ns frame and one tap whose last edge comes lag ns after it."""
+    from convert_measure import last_tap_after_done
+
+    time = np.linspace(0.0, 40e-9, 40001)
+    done = np.zeros_like(time)
+    tap = np.zeros_like(time)
+    other = np.zeros_like(time)
+    for rise, lag in zip(done_ns, lags_ns):
+        done[(time >= rise * 1e-9) & (time < (rise + 8) * 1e-9)] = 1.8
+        tap[(time >= (rise - 3) * 1e-9) & (time < (rise + lag) * 1e-9)] = 1.8
+        other[(time >= (rise - 2) * 1e-9) & (time < (rise - 1) * 1e-9)] = 1.8
+    return last_tap_after_done(time, done, [other, tap], [0.0, 20e-9, 40e-9], 0.9)
+
+
+def test_tap_lag_of_known_frames():
+    print("a tap that falls 0.4 ns after DONE, then one that falls 1 ns before it")
+    lags = _frames_of_taps([0.4, -1.0])
+    assert lags[0] == pytest.approx(0.4e-9, abs=3e-12)
+    assert lags[1] == pytest.approx(-1.0e-9, abs=3e-12)
+
+
+@pytest.mark.parametrize("order", [[0.7, 0.2], [0.2, 0.7]])
+def test_tap_lag_worst_in_either_order(order):
+    print(f"lags {order} ns, the worst is the larger in either place")
+    assert max(_frames_of_taps(order)) == pytest.approx(0.7e-9, abs=3e-12)
+
+
+def test_tap_lag_counts_rising_edges_too():
+    from convert_measure import last_tap_after_done
+
+    print("a tap that rises 0.3 ns after DONE")
+    time = np.linspace(0.0, 20e-9, 20001)
+    done = np.where(time >= 6e-9, 1.8, 0.0)
+    tap = np.where(time >= 6.3e-9, 1.8, 0.0)
+    lags = last_tap_after_done(time, done, [tap], [0.0, 20e-9], 0.9)
+    assert lags == [pytest.approx(0.3e-9, abs=3e-12)]
+
+
+def test_tap_lag_needs_done_and_finite_waves():
+    from convert_measure import last_tap_after_done
+
+    print("a frame without DONE, and a garbled wave, must fail")
+    time = np.linspace(0.0, 20e-9, 2001)
+    tap = np.where(time >= 5e-9, 1.8, 0.0)
+    with pytest.raises(MeasureError):
+        last_tap_after_done(time, np.zeros_like(time), [tap], [0.0, 20e-9], 0.9)
+    done = np.where(time >= 6e-9, 1.8, 0.0)
+    bad = tap.copy()
+    bad[100] = np.nan
+    with pytest.raises(MeasureError):
+        last_tap_after_done(time, done, [bad], [0.0, 20e-9], 0.9)
+    with pytest.raises(MeasureError):
+        last_tap_after_done(time, done, [], [0.0, 20e-9], 0.9)
+
+
+def test_quiet_time_of_known_frames():
+    from convert_measure import quiet_before_capture
+
+    print("taps last move 9.2 and 7.0 ns into frames captured at 10 ns")
+    time = np.linspace(0.0, 40e-9, 40001)
+    tap = np.zeros_like(time)
+    tap[(time >= 3e-9) & (time < 9.2e-9)] = 1.8
+    tap[(time >= 24e-9) & (time < 27e-9)] = 1.8
+    quiet = quiet_before_capture(time, [tap], [(0.0, 10e-9), (20e-9, 30e-9)], 0.9)
+    assert quiet[0] == pytest.approx(0.8e-9, abs=3e-12)
+    assert quiet[1] == pytest.approx(3.0e-9, abs=3e-12)
+
+
+@pytest.mark.parametrize("order", [(9.5, 8.0), (8.0, 9.5)])
+def test_quiet_time_worst_in_either_order(order):
+    from convert_measure import quiet_before_capture
+
+    print(f"last edges {order} ns into two frames, the shortest quiet time is 0.5 ns in either place")
+    time = np.linspace(0.0, 40e-9, 40001)
+    tap = np.zeros_like(time)
+    for frame, last in enumerate(order):
+        tap[(time >= (20 * frame + 2) * 1e-9) & (time < (20 * frame + last) * 1e-9)] = 1.8
+    quiet = quiet_before_capture(time, [tap], [(0.0, 10e-9), (20e-9, 30e-9)], 0.9)
+    assert min(quiet) == pytest.approx(0.5e-9, abs=3e-12)
+
+
+def test_quiet_time_ignores_edges_after_the_capture():
+    from convert_measure import quiet_before_capture
+
+    print("an edge after CLK rises belongs to no capture window")
+    time = np.linspace(0.0, 20e-9, 20001)
+    tap = np.where((time >= 4e-9) & (time < 12e-9), 1.8, 0.0)
+    assert quiet_before_capture(time, [tap], [(0.0, 10e-9)], 0.9) == [pytest.approx(6e-9, abs=3e-12)]
+
+
+def test_quiet_time_needs_edges_and_finite_waves():
+    from convert_measure import quiet_before_capture
+
+    print("a window without edges, a garbled wave and no taps must fail")
+    time = np.linspace(0.0, 20e-9, 2001)
+    flat = np.zeros_like(time)
+    with pytest.raises(MeasureError):
+        quiet_before_capture(time, [flat], [(0.0, 10e-9)], 0.9)
+    tap = np.where(time >= 5e-9, 1.8, 0.0)
+    tap[50] = np.nan
+    with pytest.raises(MeasureError):
+        quiet_before_capture(time, [tap], [(0.0, 10e-9)], 0.9)
+    with pytest.raises(MeasureError):
+        quiet_before_capture(time, [], [(0.0, 10e-9)], 0.9)

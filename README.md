@@ -70,7 +70,7 @@ The twelve intervals of the convert bench gave these codes. The fitted step is 2
 | CODE, ss_cold | -26 | -21 | -16 | -12 | -8 | -3 | +2 | +6 | +12 | +17 | +22 | +26 |
 | CODE, ff_hot | -54 | -44 | -33 | -24 | -15 | -5 | +5 | +15 | +24 | +33 | +43 | +53 |
 
-Each code carries the first-order shaped quantization error of its frame, so neighbouring codes step by one more or one less than the interval alone gives. An edge 1.5 ns after CLK falls (STOP at T = -1.0 ns) converts at every corner, because the rings are now released soon after CLK falls (see Timing and `doc/failures/ring_release_late.md`).
+Each code carries the first-order shaped quantization error of its frame, so neighbouring codes step by one more or one less than the interval alone gives. The convert bench places the later edge of every frame at its latest, with its ramp ending 4.5 ns before CLK rises and 3 ns pulses on START and STOP, because there the rings stop closest to the capture. The earliest edge, 1.5 ns after CLK falls, is where the driver bench places REQX, and the rings are released before it (see Timing and `doc/failures/ring_release_late.md`).
 
 The supply current holds for the load that the logic puts on the core. Each tap line (XT0 to XT8 and YT0 to YT8) carries the clock pins of the four Johnson flip-flops of its lap counter and 15 fF of wire, and each matrix output, SIGN and DONE carries one D pin and 10 fF of wire. The pins are those of sky130_fd_sc_hd__dfrtp_1 at tt (1.788 fF for CLK and 1.977 fF for D), and the wire allowance is about 125 um and 80 um of metal 2. The convert bench puts exactly this load on every output (`benches/converter_deck.py`). More wire or more pins on these lines raises the current. The supply current is the row with the least margin (10.7 uA). Most of it goes into the rings and the tap lines while the rings run, so it follows the length of the window, which is cut to about eleven Y taps at tt. Only ring X carries complement stages, which drive the DB inputs of the matrix (`doc/failures/supply_current_logic_load.md`). The edge-order detector reads about 21 ps of REQY - REQX at exactly coincident edges (see `doc/failures/edge_order_mismatch.md`), which moves intervals within about 20 ps of zero by about one step.
 
@@ -194,7 +194,7 @@ Each CLK period is one frame. The falling edge of CLK starts a clear pulse in th
 | ss_cold | 0.81 | 1.21 | 2.96 | 10.43 |
 | ff_hot | 0.55 | not run | 1.49 | 10.75 |
 
-The clear and window figures come from the `edge` bench (`clear_ns`) and the `driver` bench (`window_ns`, `window_taps`) of the CI run named under Results. The release time is where the driver's halt net falls through mid-rail, read from a probe deck of the detector, the driver and the extracted pair run with `signoff sim` at tt and ss_cold while designing (not at ff_hot). An edge 1.5 ns after CLK falls then starts its ring as a later edge does; the driver bench places REQX there. The rising edge of CLK captures the matrix, the lap counters, SIGN and DONE, which are static by then. The decoder works on the captured frame during the next frame, and its code appears on CODE, VALID and OVR at the rising edge after that, one frame after the capture.
+The clear and window figures come from the `edge` bench (`clear_ns`) and the `driver` bench (`window_ns`, `window_taps`) of the CI run named under Results. The release time is where the driver's halt net falls through mid-rail, read from a probe deck of the detector, the driver and the extracted pair run with `signoff sim` at tt and ss_cold while designing (not at ff_hot). An edge 1.5 ns after CLK falls then starts its ring as a later edge does; the driver bench places REQX there. The rising edge of CLK captures the matrix, the lap counters, SIGN and DONE. The decoder works on the captured frame during the next frame, and its code appears on CODE, VALID and OVR at the rising edge after that, one frame after the capture.
 
 Both edges must arrive at least 1.5 ns after CLK falls, and the later edge at least 4.5 ns before CLK rises. The first frame after RSTB only primes the decoder and reads VALID low. A frame without DONE (an edge missing or too late) leaves its request standing into the next frame, which the rings then see before the detector's clear removes it; that next frame only primes the decoder and reads VALID low, as the specification requires.
 

@@ -34,7 +34,7 @@ Two 9-stage gated ring oscillators form a two-dimensional Vernier. The first of 
 
 ## Timing
 
-Each CLK period is one frame. The falling edge of CLK starts a short clear pulse in the edge-order detector and the gate driver, which releases both rings once DONE of the last frame is cleared (0.84 ns after CLK falls at typical, 1.21 ns at ss_cold). The two edges of a conversion must then arrive while CLK is low, the earlier at least 1.5 ns after CLK falls and the later at least 4.5 ns before CLK rises. The gate driver stops both rings about eleven Y taps after the later edge and raises DONE, and the matrix, the lap counts and SIGN stay static from DONE until CLK falls again.
+Each CLK period is one frame. The falling edge of CLK starts a short clear pulse in the edge-order detector and the gate driver, which releases both rings once DONE of the last frame is cleared (0.84 ns after CLK falls at typical, 1.21 ns at ss_cold). The two edges of a conversion must then arrive while CLK is low, the earlier at least 1.5 ns after CLK falls and the later at least 4.5 ns before CLK rises. The gate driver stops both rings about eleven Y taps after the later edge and raises DONE. A ring node held inside a transition can still move its tap after DONE. With the later edge 4.5 ns before CLK rises, such an edge can land just before the capture at ss_cold, and then that frame and the next read VALID low.
 
 | Event | Time |
 |---|---|
