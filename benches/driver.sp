@@ -31,6 +31,11 @@ cwy eny 0 10f
 cwyb enyb 0 10f
 xrings enx enxb eny enyb rstb vctrl x0 x1 x2 x3 x4 x5 x6 x7 x8 y0 y1 y2 y3 y4 y5 y6 y7 y8 vdd 0 gro_pair
 
+* tap buffer hold on DONE, loaded like its eighteen tap buffers and wire
+xhold done rstb hold holdb vdd 0 tap_hold
+chold hold 0 80f
+cholb holdb 0 62f
+
 * hand the threshold levels to the measures
 vfooter footer_ref 0 {footer_level}
 vheader header_ref 0 {header_level}

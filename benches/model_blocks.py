@@ -106,10 +106,11 @@ def _ring_loads():
              "XM1 o A VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
              "XM2 o A VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58",
              ".ends counter_input"]
+    lines += ["xhold enxb rstb hold holdb vdd 0 tap_hold", "cwhold hold 0 30f", "cwholdb holdb 0 30f"]
     for ring in RINGS:
         for tap in range(TAPS):
             node = f"{ring}{tap}"
-            lines += [f"xbuf{node} {node} {ring}t{tap} {ring}n{tap} vdd 0 tap_buffer",
+            lines += [f"xbuf{node} {node} hold holdb {ring}t{tap} {ring}n{tap} vdd 0 tap_buffer",
                       f"xline{node} {ring}t{tap} 0 line_load",
                       f"xcount{node} {ring}t{tap} vdd 0 counter_input"]
             if ring == "x":
@@ -398,7 +399,7 @@ def noise_deck(header, netlist, schematic_text):
             raise MeasureError(f"ring {ring}: stage 0 not found in the schematic")
         body += stage
         body += [f"vmid_{ring} {ring}_mid 0 {{vdd/2}}",
-                 f"xbuf_{ring} {ring}0 {ring}_t {ring}_n vdd 0 tap_buffer",
+                 f"xbuf_{ring} {ring}0 0 vdd {ring}_t {ring}_n vdd 0 tap_buffer",
                  f"cwt_{ring} {ring}_t 0 15f"]
         if ring == "x":
             body += [f"xcomp_{ring} {ring}_n {ring}_tb vdd 0 tap_complement", f"cwtb_{ring} {ring}_tb 0 15f"]

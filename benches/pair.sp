@@ -21,26 +21,26 @@ xrings enx enxb eny enyb rstb vctrl
 + y0 y1 y2 y3 y4 y5 y6 y7 y8
 + vdd 0 gro_pair
 
-* tap buffers, outputs unloaded
+* tap buffers tracking, as while the rings run, outputs unloaded
 .include $ROOT/spice/tap_buffer.spice
-xloadx0 x0 xt0 xn0 vdd 0 tap_buffer
-xloadx1 x1 xt1 xn1 vdd 0 tap_buffer
-xloadx2 x2 xt2 xn2 vdd 0 tap_buffer
-xloadx3 x3 xt3 xn3 vdd 0 tap_buffer
-xloadx4 x4 xt4 xn4 vdd 0 tap_buffer
-xloadx5 x5 xt5 xn5 vdd 0 tap_buffer
-xloadx6 x6 xt6 xn6 vdd 0 tap_buffer
-xloadx7 x7 xt7 xn7 vdd 0 tap_buffer
-xloadx8 x8 xt8 xn8 vdd 0 tap_buffer
-xloady0 y0 yt0 yn0 vdd 0 tap_buffer
-xloady1 y1 yt1 yn1 vdd 0 tap_buffer
-xloady2 y2 yt2 yn2 vdd 0 tap_buffer
-xloady3 y3 yt3 yn3 vdd 0 tap_buffer
-xloady4 y4 yt4 yn4 vdd 0 tap_buffer
-xloady5 y5 yt5 yn5 vdd 0 tap_buffer
-xloady6 y6 yt6 yn6 vdd 0 tap_buffer
-xloady7 y7 yt7 yn7 vdd 0 tap_buffer
-xloady8 y8 yt8 yn8 vdd 0 tap_buffer
+xloadx0 x0 0 vdd xt0 xn0 vdd 0 tap_buffer
+xloadx1 x1 0 vdd xt1 xn1 vdd 0 tap_buffer
+xloadx2 x2 0 vdd xt2 xn2 vdd 0 tap_buffer
+xloadx3 x3 0 vdd xt3 xn3 vdd 0 tap_buffer
+xloadx4 x4 0 vdd xt4 xn4 vdd 0 tap_buffer
+xloadx5 x5 0 vdd xt5 xn5 vdd 0 tap_buffer
+xloadx6 x6 0 vdd xt6 xn6 vdd 0 tap_buffer
+xloadx7 x7 0 vdd xt7 xn7 vdd 0 tap_buffer
+xloadx8 x8 0 vdd xt8 xn8 vdd 0 tap_buffer
+xloady0 y0 0 vdd yt0 yn0 vdd 0 tap_buffer
+xloady1 y1 0 vdd yt1 yn1 vdd 0 tap_buffer
+xloady2 y2 0 vdd yt2 yn2 vdd 0 tap_buffer
+xloady3 y3 0 vdd yt3 yn3 vdd 0 tap_buffer
+xloady4 y4 0 vdd yt4 yn4 vdd 0 tap_buffer
+xloady5 y5 0 vdd yt5 yn5 vdd 0 tap_buffer
+xloady6 y6 0 vdd yt6 yn6 vdd 0 tap_buffer
+xloady7 y7 0 vdd yt7 yn7 vdd 0 tap_buffer
+xloady8 y8 0 vdd yt8 yn8 vdd 0 tap_buffer
 
 .control
 set num_threads=1

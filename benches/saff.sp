@@ -14,7 +14,7 @@ vddq vddq 0 {vdd}
 * data line also carry the lap counter's four clock pins (1.788 fF each) and 15 fF of wire to the logic.
 vck cks 0 pulse(0 {vdd} {t0} {edge} {edge} {lap/2-edge} {lap})
 rck cks ckin 50
-xck ckin ckline ckn vdd 0 tap_buffer
+xck ckin 0 vdd ckline ckn vdd 0 tap_buffer
 cline_ck ckline 0 59.15f
 
 * data and complement from another tap buffer, lap k having its rising clock at t0+k*lap
@@ -54,7 +54,7 @@ vd ds 0 pwl(0 0
 + {t0+47*lap+0.25*lap} {vdd} {t0+47*lap+0.25*lap+edge} 0
 + {t0+48*lap+0.25*lap} 0 {t0+48*lap+0.25*lap+edge} {vdd})
 rd ds din 50
-xd din dline dn vdd 0 tap_buffer
+xd din 0 vdd dline dn vdd 0 tap_buffer
 xdc dn dbline vdd 0 tap_complement
 cline_d dline 0 59.15f
 cline_db dbline 0 37f
@@ -252,7 +252,7 @@ let charges = vector(4)
 let k = 0
 foreach edgelap 46.75 48.25 30.75 47.25
   let tc0 = t0 + $edgelap*lap
-  let tc1 = t0 + ($edgelap + 0.45)*lap
+  let tc1 = t0 + ($edgelap + 0.9)*lap
   let tpin = 0
   let qin = 0
   if k < 2

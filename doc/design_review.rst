@@ -193,3 +193,8 @@ through both in Icarus and Python.
      - minor
      - The figure is named as the mean over the twelve intervals, and its rise is stated.
      - ``convert`` bench, row ``supply_current``.
+   * - 35
+     - Taps moved after DONE, so two frames read VALID low at ss_cold with the later edge at its latest.
+     - loses conversions
+     - Tap buffers held from DONE to the clear.
+     - ``convert`` bench, ``every_frame_valid`` and ``taps_quiet_at_capture``.

@@ -26,8 +26,10 @@ set_load 0.01 [all_outputs]
 # Read timing
 # The later edge comes at least 4.5 ns before CLK rises. At ss_cold it reaches REQY in
 # 0.15 ns (edge testbench) and DONE 3.14 ns after REQY (driver testbench, worst of its
-# mismatch samples). The 3.6 ns used here keeps 0.3 ns of margin. Matrix, SIGN and the
-# counts are static from DONE until CLK falls and the clear pulse starts the next frame.
+# mismatch samples). The 3.6 ns used here keeps 0.3 ns of margin. The tap buffers hold
+# every tap from DONE until the clear, but tap edges already inside them when the rings stop
+# still arrive after DONE, and with the later edge at its latest the last one comes about
+# 0.34 ns before CLK rises at ss_cold (convert bench). This bound does not cover them yet.
 set edge_latest [expr {$period - 4.5}]
 set edge_to_done 3.60
 set read_max [expr {$edge_latest + $edge_to_done}]
@@ -37,7 +39,7 @@ set_input_delay -clock clk -max $read_max $matrix
 set_input_delay -clock clk -min $read_min $matrix
 
 # Count the last tap before DONE like the matrix
-# The taps stop with DONE and start again only after CLK falls, so the crossing into clk
+# The taps are held from DONE until the clear after CLK falls, so the crossing into clk
 # has the same bound as the matrix and no hold check.
 set_max_delay [expr {$period - $read_max}] \
   -from [get_clocks {x_tap y_tap}] -to [get_clocks clk]
@@ -77,7 +79,7 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
   set_clock_uncertainty 0.05 $octets
 
   # Bound the octet counts into clk like the taps
-  # The octet counts stop with the taps at DONE, so they share the read bound of the
+  # The octet counts stop with the held taps, so they share the read bound of the
   # constraint and have no hold check into clk.
   set_max_delay [expr {$period - $read_max}] -from $octets -to [get_clocks clk]
   set_false_path -hold -from $octets -to [get_clocks clk]

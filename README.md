@@ -194,7 +194,7 @@ Each CLK period is one frame. The falling edge of CLK starts a clear pulse in th
 | ss_cold | 0.81 | 1.21 | 2.96 | 10.43 |
 | ff_hot | 0.55 | not run | 1.49 | 10.75 |
 
-The clear and window figures come from the `edge` bench (`clear_ns`) and the `driver` bench (`window_ns`, `window_taps`) of the CI run named under Results. The release time is where the driver's halt net falls through mid-rail, read from a probe deck of the detector, the driver and the extracted pair run with `signoff sim` at tt and ss_cold while designing (not at ff_hot). An edge 1.5 ns after CLK falls then starts its ring as a later edge does; the driver bench places REQX there. The rising edge of CLK captures the matrix, the lap counters, SIGN and DONE. The decoder works on the captured frame during the next frame, and its code appears on CODE, VALID and OVR at the rising edge after that, one frame after the capture.
+The clear and window figures come from the `edge` bench (`clear_ns`) and the `driver` bench (`window_ns`, `window_taps`) of the CI run named under Results. The release time is where the driver's halt net falls through mid-rail, read from a probe deck of the detector, the driver and the extracted pair run with `signoff sim` at tt and ss_cold while designing (not at ff_hot). An edge 1.5 ns after CLK falls then starts its ring as a later edge does; the driver bench places REQX there. The rising edge of CLK captures the matrix, the lap counters, SIGN and DONE. The tap buffers hold every tap from DONE until the clear (`spice/tap_hold.spice`). Each Schmitt trigger's stack is then cut off and a keeper holds its output. In reset the taps track, so that they follow the preset ring nodes. Tap edges already inside the buffers when the rings stop still reach the tap lines after DONE, and the convert bench, which puts the later edge at its latest, reports the shortest time from the last of them to the rising CLK (row `taps_quiet_at_capture`). A ring node that drifts across its buffer's threshold while the rings are held moves its tap just after the clear, before either ring starts, and is counted in that frame (`doc/failures/taps_after_done.md`). The decoder works on the captured frame during the next frame, and its code appears on CODE, VALID and OVR at the rising edge after that, one frame after the capture.
 
 Both edges must arrive at least 1.5 ns after CLK falls, and the later edge at least 4.5 ns before CLK rises. The first frame after RSTB only primes the decoder and reads VALID low. A frame without DONE (an edge missing or too late) leaves its request standing into the next frame, which the rings then see before the detector's clear removes it; that next frame only primes the decoder and reads VALID low, as the specification requires.
 
@@ -283,7 +283,7 @@ A parse and operating point of a whole converter deck take about 11 s of CPU; th
 
 | Folder | Contents |
 |---|---|
-| `spice/` | one hand-written subcircuit per block: `gro_pair`, `tap_buffer`, `tap_complement`, `saff`, `saff_matrix`, `edge_order`, `gate_driver`, `tdc_core` |
+| `spice/` | one hand-written subcircuit per block: `gro_pair`, `tap_buffer`, `tap_complement`, `tap_hold`, `saff`, `saff_matrix`, `edge_order`, `gate_driver`, `tdc_core` |
 | `rtl/` | lap counters, decoder and the d_cosim wrapper in SystemVerilog |
 | `benches/` | ngspice testbenches, the converter benches in Python and their measurement code |
 | `model/` | the reference decode and the model of errors and noise, written from the equations of the converter |

@@ -34,7 +34,7 @@ Two 9-stage gated ring oscillators form a two-dimensional Vernier. The first of 
 
 ## Timing
 
-Each CLK period is one frame. The falling edge of CLK starts a short clear pulse in the edge-order detector and the gate driver, which releases both rings once DONE of the last frame is cleared (0.84 ns after CLK falls at typical, 1.21 ns at ss_cold). The two edges of a conversion must then arrive while CLK is low, the earlier at least 1.5 ns after CLK falls and the later at least 4.5 ns before CLK rises. The gate driver stops both rings about eleven Y taps after the later edge and raises DONE. A ring node held inside a transition can still move its tap after DONE. With the later edge 4.5 ns before CLK rises, such an edge can land just before the capture at ss_cold, and then that frame and the next read VALID low.
+Each CLK period is one frame. The falling edge of CLK starts a short clear pulse in the edge-order detector and the gate driver, which releases both rings once DONE of the last frame is cleared (0.84 ns after CLK falls at typical, 1.21 ns at ss_cold). The two edges of a conversion must then arrive while CLK is low, the earlier at least 1.5 ns after CLK falls and the later at least 4.5 ns before CLK rises. The gate driver stops both rings about eleven Y taps after the later edge and raises DONE. From then until the clear, the tap buffers hold every tap. Tap edges that were already inside the buffers when the rings stopped still reach the tap lines shortly after DONE, so the lap counts and the matrix settle a little after DONE and then stay static until CLK falls again. The row taps_quiet_at_capture gives the time that is left before CLK rises when the later edge comes at its latest. A ring node that drifts across its buffer's threshold while the rings are held moves its tap just after the clear, before either ring starts, and the lap counter counts it in that frame.
 
 | Event | Time |
 |---|---|

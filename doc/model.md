@@ -8,7 +8,7 @@ No figure is typed in. Every parameter comes from block runs that the bench itse
 
 | Parameter | Block run | Mismatch |
 |---|---|---|
-| rise and fall delay of every stage of both rings | ring deck: gro_pair, 18 tap buffers, the 9 complement stages of ring X and their line loads, both rings released together and timed over one lap of X after tap 0 first rises | drawn, seeds 1 to 8 |
+| rise and fall delay of every stage of both rings | ring deck: gro_pair, 18 tap buffers with their hold, the 9 complement stages of ring X and their line loads, both rings released together and timed over one lap of X after tap 0 first rises | drawn, seeds 1 to 8 |
 | time lost at a restart against the held phase, drift over the hold included | slip bench (`benches/slip.sp`), first five frames at 50 MHz | nominal |
 | start skew, stop skew, window in Y taps | driver bench (`benches/driver.sp`), ended once DONE has stopped the rings | nominal |
 | REQY - REQX - \|T\| with START first and with STOP first | edge bench (`benches/edge.sp`), cut to T = -0.5 and +0.5 ns | nominal |
