@@ -24,22 +24,22 @@ pan-vernier is a time-to-digital converter IP for SKY130 at 1.8 V. It turns the 
 
 The converter configuration `signoff/tdc.toml` simulates the ring pair from its drawn layout, extracted by Magic with wire capacitance (the layout key of `gro_pair`), and every other block from its schematic: hand-written netlists with junction areas and estimated wire capacitors. The ring pair's own configuration `signoff/gro_pair.toml` checks the drawing (see Drawn ring pair). The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 125 C). Rows that are not met, or not measured yet, are listed in `signoff/pending`.
 
-Every figure in the tables below comes from one clean-clone CI run of commit a10454a (`bash .ci/run`, which calls `signoff run -j 4` on each configuration), recorded under Run time, except where a row names another run; the tree after it changes only text and the datasheet plots. The datasheet (`doc/datasheet.md`) gives the same figures per corner as a user guide. "Extracted pair" means the ring pair from its layout and the other blocks from their schematics.
+Every figure in the tables below comes from one clean-clone CI run of commit 313a674 (`bash .ci/run`, which calls `signoff run -j 4` on each configuration), recorded under Run time, except where a row names another run; the tree after it changes only text and the datasheet plots. The datasheet (`doc/datasheet.md`) gives the same figures per corner as a user guide. "Extracted pair" means the ring pair from its layout and the other blocks from their schematics.
 
 | Row | Limit | Figure (worst over the corners run) | Source |
 |---|---|---|---|
-| monotonic_tt | at least 1 code | 6 codes | extracted pair |
-| linearity_tt | at most 2 LSB | 1.30 LSB | extracted pair |
-| monotonic (tt, ss_cold, ff_hot) | at least 1 code | 4 codes at ss_cold (6 at tt, 9 at ff_hot) | extracted pair |
-| linearity (tt, ss_cold, ff_hot) | at most 2 LSB | 1.30 LSB at tt (1.04 at ss_cold, 0.95 at ff_hot) | extracted pair |
-| step (every corner at -40, 27 and 125 C) | 9 to 42 ps | 15.35 ps (ff_hot, -40 C) to 38.19 ps (ss_cold, -40 C) | extracted pair |
-| step on the drawn pair alone (`signoff/gro_pair.toml`) | 9 to 42 ps | 18.57 ps (ff_hot) to 38.00 ps (ss_cold) | extracted |
-| supply_current (tt) | at most 800 uA | 789.3 uA, mean over the twelve intervals, with the logic's load on the core outputs (see below) | extracted pair |
-| offset (tt, 5 mismatch samples) | -2 to +2 LSB | -0.875 to +1.375 LSB over the five samples | extracted pair |
-| hold_drift (ff_hot) | at most 0.25 LSB | 0.104 LSB | extracted pair |
+| monotonic_tt | at least 1 code | 7 codes | extracted pair |
+| linearity_tt | at most 2 LSB | 0.82 LSB | extracted pair |
+| monotonic (tt, ss_cold, ff_hot) | at least 1 code | 3 codes at ss_cold (7 at tt, 9 at ff_hot) | extracted pair |
+| linearity (tt, ss_cold, ff_hot) | at most 2 LSB | 1.47 LSB at ss_cold (0.82 at tt, 0.86 at ff_hot) | extracted pair |
+| step (every corner at -40, 27 and 125 C) | 9 to 42 ps | 15.35 ps (ff_hot, -40 C) to 38.16 ps (ss_cold, -40 C) | extracted pair |
+| step on the drawn pair alone (`signoff/gro_pair.toml`) | 9 to 42 ps | 18.57 ps (ff_hot) to 37.89 ps (ss_cold) | extracted |
+| supply_current (tt) | at most 800 uA | 790.1 uA, mean over the twelve intervals, with the logic's load on the core outputs (see below) | extracted pair |
+| offset (tt, 5 mismatch samples) | -2 to +2 LSB | -0.625 to +1.125 LSB over samples 1 to 4; sample 5 lost one of its eight conversions, so its mean is withheld, open | extracted pair |
+| hold_drift (ff_hot) | at most 0.25 LSB | 0.097 LSB | extracted pair |
 | startup | exactly 1 wavefront | 1 in each ring at every corner | extracted pair |
-| resolution (ss_cold at -40 and 125 C) | at most 8 ps (stretch 4 ps) | 31.93 ps at -40 C and 18.26 ps at 125 C, worst of eight draws, open | model, parameters from the extracted pair |
-| model_agreement (tt, ss_cold, ff_hot) | at most 1 LSB rms | 0.816 (tt), 0.764 (ss_cold), 0.764 LSB (ff_hot) | model against the extracted pair |
+| resolution (ss_cold at -40 and 125 C) | at most 8 ps (stretch 4 ps) | 32.62 ps at -40 C and 25.37 ps at 125 C, worst of eight draws, open | model, parameters from the extracted pair |
+| model_agreement (tt, ss_cold, ff_hot) | at most 1 LSB rms | 0.764 (tt), 0.866 (ss_cold), 0.500 LSB (ff_hot) | model against the extracted pair |
 | logic_bench | no failure | 0 frames differ from the reference decode (20,000 random, 3,000 through the lap counters, the directed cases with 3,000 frames of moved rows and 25 recorded converter frames) | RTL in Icarus |
 | logic_reset | no unknown output | 0 of 22 output bits unknown after reset | RTL in Icarus |
 | setup_slack, hold_slack, route_violations | at least 0 ns, at least 0 ns, none | not measured in CI; `make flow` outside CI gave -3.98 ns (open), +0.169 ns and 0 (see OpenROAD flow) | routed logic |
@@ -48,31 +48,33 @@ The project adds rows of its own for the blocks.
 
 | Row | Limit | Figure | Source |
 |---|---|---|---|
-| rho (every corner at -40, 27 and 125 C) | within 1,000 ppm | +130 ppm (ss_cold, -40 C) to +3,497 ppm (tt, 125 C), open | extracted pair |
-| rho_mismatch (tt, 8 samples) | sigma at most 1,000 ppm | 2,258 ppm, open | extracted pair |
-| slip (every corner) | at most 0.1 steps | 0.66 (tt), 0.58 (ss_cold), 1.05 (ff_hot), open | extracted pair |
+| rho (every corner at -40, 27 and 125 C) | within 1,000 ppm | +117 ppm (ss_cold, -40 C) to +3,364 ppm (tt, 125 C), open | extracted pair |
+| rho_mismatch (tt, 8 samples) | sigma at most 1,000 ppm | 2,282 ppm, open | extracted pair |
+| slip (every corner) | at most 0.1 steps | 0.68 (tt), 0.48 (ss_cold), 0.87 (ff_hot), open | extracted pair |
 | enable_start_mismatch, enable_stop_mismatch (tt, 8 samples) | sigma at most 0.6 ps | 0.57 ps and 0.35 ps, met | extracted pair |
 | edge_order_start_first_mismatch, edge_order_stop_first_mismatch (tt, 8 samples) | sigma at most 0.6 ps | 0.89 ps (open) and 0.54 ps (met) | schematic |
-| enable_start_skew, enable_stop_skew | within 1 ps | -0.29 to +0.60 ps (start), -0.49 to -0.04 ps (stop) | extracted pair |
-| window_taps | at least 10 Y taps | 10.43 (ss_cold) to 11.00 (tt) | extracted pair |
+| enable_start_skew, enable_stop_skew | within 1 ps | -0.29 to +0.60 ps (start), -0.49 to -0.03 ps (stop) | extracted pair |
+| window_taps | at least 10 Y taps | 10.43 (ss_cold) to 10.99 (tt) | extracted pair |
 | edge_skew, edge_sign | at most 1 ps, no SIGN error | 0.83 ps (tt) to 1.07 ps (ss_cold), open; no SIGN error | schematic |
 | saff_decides | no stale decision | none | schematic |
 | startup_first_tap | tap 0 first | tap 0 in each ring at every corner | extracted pair |
 | stop_before_tap_covered | at least 1 frame | 7 to 9 frames | extracted pair |
+| every_frame_valid | no frame lost | none at any corner, with the later edge at its latest | extracted pair |
+| taps_quiet_at_capture | at least 0.3 ns | 0.342 ns (ss_cold), 1.724 ns (tt), 2.502 ns (ff_hot) | extracted pair |
 | node_wiring_spread (`signoff/gro_pair.toml`) | at most 10 % | 8.4 % | extracted |
 | enable_wiring_balance (`signoff/gro_pair.toml`) | at most 10 % | 11.9 %, open | extracted |
 
-The twelve intervals of the convert bench gave these codes. The fitted step is 23.96 ps at tt, 38.32 ps at ss_cold and 18.83 ps at ff_hot, and the supply current, the mean over the twelve intervals from -1.0 to +1.0 ns, is 789.3, 624.7 and 1,039.9 uA (the specification sets its 800 uA limit at typical only). The current rises with |T|, because ring X runs for |T| longer than ring Y in every conversion.
+The twelve intervals of the convert bench gave these codes. The fitted step is 23.83 ps at tt, 38.43 ps at ss_cold and 18.98 ps at ff_hot, and the supply current, the mean over the twelve intervals from -1.0 to +1.0 ns, is 790.1, 630.2 and 1,019.0 uA (the specification sets its 800 uA limit at typical only). The current rises with |T|, because ring X runs for |T| longer than ring Y in every conversion.
 
 | T (ns) | -1.000 | -0.818 | -0.636 | -0.455 | -0.273 | -0.091 | +0.091 | +0.273 | +0.455 | +0.636 | +0.818 | +1.000 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| CODE, tt | -41 | -35 | -27 | -19 | -11 | -3 | +5 | +12 | +19 | +27 | +33 | +42 |
-| CODE, ss_cold | -26 | -21 | -16 | -12 | -8 | -3 | +2 | +6 | +12 | +17 | +22 | +26 |
-| CODE, ff_hot | -54 | -44 | -33 | -24 | -15 | -5 | +5 | +15 | +24 | +33 | +43 | +53 |
+| CODE, tt | -42 | -34 | -26 | -19 | -12 | -4 | +3 | +11 | +19 | +27 | +35 | +42 |
+| CODE, ss_cold | -25 | -21 | -17 | -11 | -7 | -3 | +3 | +7 | +11 | +17 | +23 | +26 |
+| CODE, ff_hot | -53 | -43 | -33 | -24 | -14 | -5 | +5 | +15 | +25 | +34 | +43 | +52 |
 
 Each code carries the first-order shaped quantization error of its frame, so neighbouring codes step by one more or one less than the interval alone gives. The convert bench places the later edge of every frame at its latest, with its ramp ending 4.5 ns before CLK rises and 3 ns pulses on START and STOP, because there the rings stop closest to the capture. The earliest edge, 1.5 ns after CLK falls, is where the driver bench places REQX, and the rings are released before it (see Timing and `doc/failures/ring_release_late.md`).
 
-The supply current holds for the load that the logic puts on the core. Each tap line (XT0 to XT8 and YT0 to YT8) carries the clock pins of the four Johnson flip-flops of its lap counter and 15 fF of wire, and each matrix output, SIGN and DONE carries one D pin and 10 fF of wire. The pins are those of sky130_fd_sc_hd__dfrtp_1 at tt (1.788 fF for CLK and 1.977 fF for D), and the wire allowance is about 125 um and 80 um of metal 2. The convert bench puts exactly this load on every output (`benches/converter_deck.py`). More wire or more pins on these lines raises the current. The supply current is the row with the least margin (10.7 uA). Most of it goes into the rings and the tap lines while the rings run, so it follows the length of the window, which is cut to about eleven Y taps at tt. Only ring X carries complement stages, which drive the DB inputs of the matrix (`doc/failures/supply_current_logic_load.md`). The edge-order detector reads about 21 ps of REQY - REQX at exactly coincident edges (see `doc/failures/edge_order_mismatch.md`), which moves intervals within about 20 ps of zero by about one step.
+The supply current holds for the load that the logic puts on the core. Each tap line (XT0 to XT8 and YT0 to YT8) carries the clock pins of the four Johnson flip-flops of its lap counter and 15 fF of wire, and each matrix output, SIGN and DONE carries one D pin and 10 fF of wire. The pins are those of sky130_fd_sc_hd__dfrtp_1 at tt (1.788 fF for CLK and 1.977 fF for D), and the wire allowance is about 125 um and 80 um of metal 2. The convert bench puts exactly this load on every output (`benches/converter_deck.py`). More wire or more pins on these lines raises the current. The supply current is the row with the least margin (9.9 uA). Most of it goes into the rings and the tap lines while the rings run, so it follows the length of the window, which is cut to about eleven Y taps at tt. Only ring X carries complement stages, which drive the DB inputs of the matrix (`doc/failures/supply_current_logic_load.md`). The hold of the tap buffers costs current (14.8 uA at tt in its first form, one hold a ring, split by block in a diagnostic deck while designing), and a narrower second stage in each tap buffer and a narrower pass gate in each complement stage pay for it (`doc/failures/taps_after_done.md`). The edge-order detector reads about 21 ps of REQY - REQX at exactly coincident edges (see `doc/failures/edge_order_mismatch.md`), which moves intervals within about 20 ps of zero by about one step.
 
 ## Drawn ring pair
 
@@ -105,14 +107,14 @@ Because the drawn wiring makes both rings slower than their schematic, the windo
 
 The `model` bench draws the ring deck under eight fixed-seed mismatch draws (seeds 1 to 8; the other blocks are nominal), runs the model on 4,096 conversions of a 0.8 ns sine of 41 cycles (near fs/100), and takes the in-band rms of the code error after a gain and offset fit, at OSR 16, times sqrt(12). It prints every draw and the worst as `resolution_ps`. The convert bench runs the same model on its own twelve intervals, from the same reset state and with parameters from its own nominal block runs, and prints `model_error_lsb`, the rms of model code minus transistor code.
 
-The CI run gave these figures at ss_cold, where the step is largest. The model bench took 546 s of CPU for its block decks at -40 C and 540 s at 125 C.
+The CI run gave these figures at ss_cold, where the step is largest. The model bench took 270 s of CPU for its block decks at -40 C and 248 s at 125 C.
 
 | Draw (seed) | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 |---|---|---|---|---|---|---|---|---|
-| resolution at -40 C (ps) | 25.04 | 5.22 | 16.09 | 8.60 | 4.30 | 13.69 | 6.21 | 31.93 |
-| resolution at 125 C (ps) | 5.34 | 11.03 | 7.30 | 18.26 | 15.45 | 9.22 | 15.24 | 7.74 |
+| resolution at -40 C (ps) | 27.38 | 6.41 | 17.94 | 11.40 | 3.63 | 14.17 | 7.69 | 32.62 |
+| resolution at 125 C (ps) | 23.57 | 11.53 | 15.05 | 7.88 | 8.34 | 11.90 | 8.28 | 25.37 |
 
-The jitter estimate is 0.17 ps per conversion at -40 C and 0.28 ps at 125 C, and the quantization alone gives about 0.085 step (3.2 ps). What sets the figure is two errors that enter as a constant times SIGN. The ratio spread under mismatch makes 80ρ reach 0.2 to 0.4 steps, and at -40 C ring X loses about 11 ps more than ring Y at each restart. The row is open (`doc/failures/model_resolution_ss_cold.md`). The model agrees with the transistor codes within 0.82 LSB rms at tt and 0.76 LSB at ss_cold and ff_hot.
+The jitter estimate is 0.17 ps per conversion at -40 C and 0.28 ps at 125 C, and the quantization alone gives about 0.085 step (3.2 ps). What sets the figure is two errors that enter as a constant times SIGN. The ratio spread under mismatch makes 80ρ reach 0.2 to 0.4 steps, and at -40 C ring X loses about 11 ps more than ring Y at each restart. The row is open (`doc/failures/model_resolution_ss_cold.md`). The model agrees with the transistor codes within 0.76 LSB rms at tt, 0.87 LSB at ss_cold and 0.50 LSB at ff_hot.
 
 The planted fault `tests/faults/gro_pair_x_stage_missing_unit.patch` leaves one load unit out of an X stage. In a run of the model bench at ss_cold and -40 C while designing it moved the worst resolution from 31.3 to 43.9 ps, but the resolution row fails without it, so the sign-off's faults check cannot count it as caught. It has no `[[fault]]` entry yet and is listed in `signoff/pending`.
 
@@ -190,7 +192,7 @@ Each CLK period is one frame. The falling edge of CLK starts a clear pulse in th
 
 | Corner | Records' clear ends (ns after CLK falls) | Rings released (ns after CLK falls) | Window, ENY rising to falling (ns) | Window in Y taps |
 |---|---|---|---|---|
-| tt | 0.60 | 0.84 | 1.94 | 11.00 |
+| tt | 0.60 | 0.84 | 1.94 | 10.99 |
 | ss_cold | 0.81 | 1.21 | 2.96 | 10.43 |
 | ff_hot | 0.55 | not run | 1.49 | 10.75 |
 
@@ -259,15 +261,15 @@ The two agree within 0.2 ppm, well inside the 50 ppm that lets the light bench s
 
 ## Run time
 
-The whole clean-clone CI of commit a10454a (`bash .ci/run` with an empty HOME and CI=true, in a fresh clone) took 47 minutes 2 seconds of wall time on 8 cores and 200 minutes of CPU (11,854 s user and 136 s system, from `/usr/bin/time` around the run). On a two-core machine that is about 100 minutes of work, within the 120 minutes that CI allows, and the whole CI is at the 200 CPU-minutes that such a machine leaves. `signoff run -j 4` runs at most eight ngspice processes at once, because every converter run takes about 2.3 GB of memory. The OpenROAD flow (about 57 CPU-minutes) is left out of CI for this budget and runs as `make flow`. The same benches took 166 CPU-minutes in the CI run of 4421e70 on an earlier machine. On this machine the model's block decks took 241 s at tt with the former tap buffers as well, in a `signoff sim` of the convert bench while designing, against 169 to 188 s in the run of 4421e70, so part of the rise comes with the machine and not with the circuit.
+The whole clean-clone CI of commit 313a674 (`bash .ci/run` with an empty HOME and CI=true, in a fresh clone) took 20 minutes 36 seconds of wall time on 8 cores and 89.5 minutes of CPU (5,291 s user and 80 s system, from `/usr/bin/time` around the run). On a two-core machine that is about 45 minutes of work, well within the 120 minutes that CI allows and the 200 CPU-minutes that such a machine leaves. `signoff run -j 4` runs at most eight ngspice processes at once, because every converter run takes about 2.3 GB of memory. The OpenROAD flow (about 57 CPU-minutes) is left out of CI and runs as `make flow`. The CI run of a10454a took 200 CPU-minutes, and each of its converter runs 399 to 477 s of CPU against 192 to 230 s in this run. Converter runs of this circuit made while designing, with other simulations running beside them, took 340 to 390 s, so the load of the machine moves these figures a lot.
 
 A parse and operating point of a whole converter deck take about 11 s of CPU; the rest is the transient. Every transient uses ngspice's KLU solver, which halved it against the default sparse solver with the same codes within one LSB (`doc/failures/transient_cost.md`). Each converter run prints its CPU time and the elapsed time of its transient.
 
 | Run | ngspice runs | Time of each run | Measured in |
 |---|---|---|---|
-| convert, one corner | 2 runs of 7 frames and one frame without edges, side by side | 399 to 477 s of CPU, and 237 to 258 s for the model's block decks | the CI run of a10454a, as each run prints it |
-| offset, one mismatch sample | 1 run of 9 frames and one frame without edges | 473 to 578 s of CPU | as above |
-| model, one temperature | 12 block decks, two at a time, and the model | 540 to 546 s of CPU for the block decks | as above |
+| convert, one corner | 2 runs of 7 frames and one frame without edges, side by side | 192 to 230 s of CPU, and 97 to 109 s for the model's block decks | the CI run of 313a674, as each run prints it |
+| offset, one mismatch sample | 1 run of 9 frames and one frame without edges | 251 to 265 s of CPU | as above |
+| model, one temperature | 12 block decks, two at a time, and the model | 248 to 270 s of CPU for the block decks | as above |
 | logic | Icarus runs of the logic bench and the reset test | 52 s of CPU | a `signoff sim` of the bench while designing |
 | flow (`make flow`, not in CI) | the stock ORFS flow on two cores | 3,385 s user and 46 s system, 31.6 minutes | the recorded flow run |
 | errors (`make errors`, not in CI) | 6 runs of 4 frames and one frame without edges, side by side | 267 to 325 s of CPU | the recorded `make errors` run |

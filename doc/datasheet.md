@@ -34,7 +34,7 @@ Two 9-stage gated ring oscillators form a two-dimensional Vernier. The first of 
 
 ## Timing
 
-Each CLK period is one frame. The falling edge of CLK starts a short clear pulse in the edge-order detector and the gate driver, which releases both rings once DONE of the last frame is cleared (0.84 ns after CLK falls at typical, 1.21 ns at ss_cold). The two edges of a conversion must then arrive while CLK is low, the earlier at least 1.5 ns after CLK falls and the later at least 4.5 ns before CLK rises. The gate driver stops both rings about eleven Y taps after the later edge and raises DONE. From then until the clear, the tap buffers hold every tap. Tap edges that were already inside the buffers when the rings stopped still reach the tap lines shortly after DONE, so the lap counts and the matrix settle a little after DONE and then stay static until CLK falls again. The row taps_quiet_at_capture gives the time that is left before CLK rises when the later edge comes at its latest. A ring node that drifts across its buffer's threshold while the rings are held moves its tap just after the clear, before either ring starts, and the lap counter counts it in that frame.
+Each CLK period is one frame. The falling edge of CLK starts a short clear pulse in the edge-order detector and the gate driver, which releases both rings once DONE of the last frame is cleared (0.84 ns after CLK falls at typical, 1.21 ns at ss_cold). The two edges of a conversion must then arrive while CLK is low, the earlier at least 1.5 ns after CLK falls and the later at least 4.5 ns before CLK rises. The gate driver stops both rings about eleven Y taps after the later edge and raises DONE. From then until the clear, the tap buffers hold every tap. Tap edges that were already inside the buffers when the rings stopped still reach the tap lines shortly after DONE, so the lap counts and the matrix settle a little after DONE and then stay static until CLK falls again. The row taps_quiet_at_capture gives the time that is left before CLK rises when the later edge comes at its latest. A ring node that drifts across its buffer's threshold while the rings are held moves its tap just after the clear, before either ring starts, and the lap counter counts it in that frame. With the edges coincident, one conversion of one of the five mismatch samples of the offset bench still reads VALID low, and so does the one after it. Its cause is not traced (see Limitations).
 
 | Event | Time |
 |---|---|
@@ -63,26 +63,28 @@ The decoder drops VALID when a matrix row does not hold a run of 4 or 5 ones, wh
 
 ## Performance
 
-Every figure below comes from the clean-clone CI run of commit a10454a (`bash .ci/run`, which calls `signoff run` on each configuration), except where the source names another run. "Extracted pair" means the converter with the ring pair from its drawn layout (Magic, wire capacitance) and the other blocks from their schematics. The corners are tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 125 C).
+Every figure below comes from the clean-clone CI run of commit 313a674 (`bash .ci/run`, which calls `signoff run` on each configuration), except where the source names another run. "Extracted pair" means the converter with the ring pair from its drawn layout (Magic, wire capacitance) and the other blocks from their schematics. The corners are tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 125 C).
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| step Δ at -40 / 27 / 125 C | 9 to 42 ps | 23.49 / 23.65 / 23.68 ps | 38.19 / 35.97 / 33.82 ps | 15.35 / 16.81 / 18.51 ps | rings bench, extracted pair |
-| fitted step of the twelve intervals | | 23.96 ps | 38.32 ps | 18.83 ps | convert bench, extracted pair |
-| smallest code step over the twelve intervals (monotonic) | at least 1 | 6 | 4 | 9 | convert bench, extracted pair |
-| largest distance from the straight-line fit (linearity) | at most 2 LSB | 1.30 LSB | 1.04 LSB | 0.95 LSB | convert bench, extracted pair |
-| zero-interval offset, 5 mismatch samples | within ±2 LSB | -0.875 to +1.375 LSB | | | offset bench, extracted pair |
-| supply current at 50 MS/s, logic excluded, mean over the twelve intervals from -1.0 to +1.0 ns, with the logic's load on the outputs (see below) | at most 800 uA at tt | 789.3 uA | 624.7 uA | 1,039.9 uA | convert bench, extracted pair |
-| held phase drift over 20 ns | at most 0.25 Δ at ff_hot | | | 0.104 Δ | hold bench, extracted pair |
-| equivalent resolution, worst of 8 draws, at -40 / 125 C | at most 8 ps (stretch 4 ps) | | 31.93 / 18.26 ps, open | | model bench, parameters from the extracted pair |
-| model against transistor codes, rms | at most 1 LSB | 0.816 LSB | 0.764 LSB | 0.764 LSB | convert bench, model and extracted pair |
+| step Δ at -40 / 27 / 125 C | 9 to 42 ps | 23.48 / 23.64 / 23.66 ps | 38.16 / 35.94 / 33.80 ps | 15.35 / 16.81 / 18.51 ps | rings bench, extracted pair |
+| fitted step of the twelve intervals | | 23.83 ps | 38.43 ps | 18.98 ps | convert bench, extracted pair |
+| smallest code step over the twelve intervals (monotonic) | at least 1 | 7 | 3 | 9 | convert bench, extracted pair |
+| largest distance from the straight-line fit (linearity) | at most 2 LSB | 0.82 LSB | 1.47 LSB | 0.86 LSB | convert bench, extracted pair |
+| conversions that read VALID low, with the later edge at its latest | none | none | none | none | convert bench, extracted pair |
+| time from the last tap edge to the rising CLK, with the later edge at its latest | at least 0.3 ns | 1.724 ns | 0.342 ns | 2.502 ns | convert bench, extracted pair |
+| zero-interval offset, 5 mismatch samples | within ±2 LSB | -0.625 to +1.125 LSB over samples 1 to 4, sample 5 lost a conversion, open | | | offset bench, extracted pair |
+| supply current at 50 MS/s, logic excluded, mean over the twelve intervals from -1.0 to +1.0 ns, with the logic's load on the outputs (see below) | at most 800 uA at tt | 790.1 uA | 630.2 uA | 1,019.0 uA | convert bench, extracted pair |
+| held phase drift over 20 ns | at most 0.25 Δ at ff_hot | | | 0.097 Δ | hold bench, extracted pair |
+| equivalent resolution, worst of 8 draws, at -40 / 125 C | at most 8 ps (stretch 4 ps) | | 32.62 / 25.37 ps, open | | model bench, parameters from the extracted pair |
+| model against transistor codes, rms | at most 1 LSB | 0.764 LSB | 0.866 LSB | 0.500 LSB | convert bench, model and extracted pair |
 | ring start-up | one wavefront | 1 | 1 | 1 | startup bench, extracted pair |
-| ratio error ρ at -40 / 27 / 125 C | within ±1,000 ppm | +700 / +1,911 / +3,497 ppm, open | +130 / +970 / +2,491 ppm, open | +375 / +1,712 / +3,045 ppm, open | rings bench, extracted pair |
-| ratio error ρ, sigma of 8 samples | at most 1,000 ppm | 2,258 ppm, open | | | rings bench, extracted pair |
-| time lost over a stop and restart, peak to peak | at most 0.1 Δ | 0.66 Δ, open | 0.58 Δ, open | 1.05 Δ, open | slip bench, extracted pair |
-| start skew of the rings | within ±1 ps | -0.15 ps | +0.60 ps | -0.29 ps | driver bench, extracted pair |
-| stop skew of the rings | within ±1 ps | -0.04 ps | -0.20 ps | -0.49 ps | driver bench, extracted pair |
-| start and stop skew, sigma of 8 samples | at most 0.6 ps | 0.57 and 0.35 ps | | | driver bench, extracted pair |
+| ratio error ρ at -40 / 27 / 125 C | within ±1,000 ppm | +631 / +1,816 / +3,364 ppm, open | +117 / +932 / +2,389 ppm, open | +221 / +1,561 / +2,879 ppm, open | rings bench, extracted pair |
+| ratio error ρ, sigma of 8 samples | at most 1,000 ppm | 2,282 ppm, open | | | rings bench, extracted pair |
+| time lost over a stop and restart, peak to peak | at most 0.1 Δ | 0.68 Δ, open | 0.48 Δ, open | 0.87 Δ, open | slip bench, extracted pair |
+| start skew of the rings | within ±1 ps | -0.17 ps | +0.60 ps | -0.29 ps | driver bench, extracted pair |
+| stop skew of the rings | within ±1 ps | -0.03 ps | -0.19 ps | -0.49 ps | driver bench, extracted pair |
+| start and stop skew, sigma of 8 samples | at most 0.6 ps | 0.57 and 0.34 ps | | | driver bench, extracted pair |
 | window in Y taps | at least 10 | 10.99 | 10.43 | 10.75 | driver bench, extracted pair |
 | edge-order error of REQY - REQX against abs(T) | at most 1 ps | 0.83 ps | 1.07 ps, open | 0.90 ps | edge bench, schematic |
 | edge-order error, sigma of 8 samples, START / STOP first | at most 0.6 ps | 0.89 ps (open) / 0.54 ps | | | edge bench, schematic |
@@ -94,7 +96,7 @@ The supply current in the table is the mean over the twelve intervals of the con
 
 The jitter estimate of the model is 0.17 ps per conversion at ss_cold and -40 C and 0.28 ps at 125 C. It comes from `.noise` of one stage of each ring at its switching point, divided by the slew of the node, because ngspice has no periodic noise analysis, so it is an estimate and not a simulated figure.
 
-The equivalent resolution is computed by the model bench. The model takes the rise and fall delay of every stage of both rings from a ring deck drawn under eight fixed-seed mismatch draws (seeds 1 to 8), and the restart loss, the driver and detector skews and the jitter estimate from nominal runs of the slip, driver and edge benches and `.noise`, all at ss_cold at the temperature judged. It converts 4,096 samples of a 0.8 ns sine of 41 cycles, fits gain and offset by least squares, and takes the rms of the code error up to fs/32 (OSR 16) times sqrt(12). The worst draw at -40 C reads 31.9 ps, and the eight draws spread from 4.3 to 31.9 ps, because the ring ratio under mismatch and the restart losses enter as a constant times SIGN whose harmonics fall in band. The row is not met (see Limitations and `doc/model.md`).
+The equivalent resolution is computed by the model bench. The model takes the rise and fall delay of every stage of both rings from a ring deck drawn under eight fixed-seed mismatch draws (seeds 1 to 8), and the restart loss, the driver and detector skews and the jitter estimate from nominal runs of the slip, driver and edge benches and `.noise`, all at ss_cold at the temperature judged. It converts 4,096 samples of a 0.8 ns sine of 41 cycles, fits gain and offset by least squares, and takes the rms of the code error up to fs/32 (OSR 16) times sqrt(12). The worst draw at -40 C reads 32.6 ps, and the eight draws spread from 3.6 to 32.6 ps, because the ring ratio under mismatch and the restart losses enter as a constant times SIGN whose harmonics fall in band. The row is not met (see Limitations and `doc/model.md`).
 
 ## Plots
 
@@ -114,12 +116,13 @@ The rows below are not met in the run named above, and each is listed in `signof
 
 | Figure | Limit | Result | Main cause |
 |---|---|---|---|
-| equivalent resolution (model) | at most 8 ps | 31.9 ps at ss_cold | the spread of the ring ratio under mismatch and, at -40 C, a restart loss of ring X about 11 ps above that of ring Y, both a constant times SIGN |
-| ratio error rho, systematic | within 1,000 ppm | up to +3,497 ppm at 125 C | the drawn nodes' wiring rises against the loads with temperature |
-| ratio error rho, mismatch | sigma at most 1,000 ppm | 2,258 ppm | ring devices sized within the supply current |
-| slip over a stop and restart | at most 0.1 step | 0.58 to 1.05 steps | charge sharing of the drawn stacks with the held output |
+| equivalent resolution (model) | at most 8 ps | 32.6 ps at ss_cold | the spread of the ring ratio under mismatch and, at -40 C, a restart loss of ring X about 11 ps above that of ring Y, both a constant times SIGN |
+| ratio error rho, systematic | within 1,000 ppm | up to +3,364 ppm at 125 C | the drawn nodes' wiring rises against the loads with temperature |
+| ratio error rho, mismatch | sigma at most 1,000 ppm | 2,282 ppm | ring devices sized within the supply current |
+| slip over a stop and restart | at most 0.1 step | 0.48 to 0.87 steps | charge sharing of the drawn stacks with the held output |
 | edge_skew | at most 1 ps | 1.07 ps at ss_cold | the tail of the detector's error at exactly coincident edges |
 | edge_order_start_first_mismatch | sigma at most 0.6 ps | 0.89 ps | the spread of the detector's record and request paths |
+| zero-interval offset under mismatch | within ±2 LSB in each of 5 samples | sample 5 loses one of its eight conversions, so its mean is withheld | not traced; it appeared with the hold of the tap buffers |
 | setup slack of the logic | at least 0 ns | -3.98 ns at the slow library (flow run outside CI) | the decode stage, the lap counts into the capture flops and the Johnson loops at the 1.0 ns tap period |
 
 In use, these show up as follows. A constant times SIGN is a step at zero of a few steps, so an interval that changes sign sees an offset that depends on its sign, and its third harmonic falls inside the band of the resolution row. A stale top bit in the newest matrix row passes the decoder's checks in 19.4 % of random frames and then moves one code by one or two steps, and the next code by as much the other way. After a long gap without edges at the fast corner a lap counter can stay one lap off, so you must apply RSTB after such a gap (with CLK stopped). The logic has not met setup at the slow library corner, so it has not been shown to work there.
