@@ -23,7 +23,7 @@ Every attempt was run with `signoff sim` of the convert bench with the late plac
 3. One hold for both rings from DONE and RSTB, released at the clear. Linearity was back to 0.92 LSB at tt and 1.20 LSB at ss_cold, and the last tap edge came at most 785 ps after DONE at ss_cold, but the supply row read 804.5 uA.
 4. As attempt 3 with smaller headers and footers (1.0 and 0.5 um), smaller hold drivers, the tap buffer's second stage at 2.4/1.2 um in place of 3/1.5 um and the complement stage's pass gate at 2.4 um in place of 3 um. The supply row read 797.6 uA at tt and every frame read VALID at tt and ss_cold, but at ff_hot T = +0.455 ns read VALID low (and the frame after it), and the saff bench found 6 stale decisions at ss_cold. The slower trigger moved XT against XTB there, and with the headers at 1.5 um the saff bench found none.
 5. As attempt 3 (headers and footers 1.5 and 0.75 um) with the keeper fed from the tap buffer's first inverter in place of an inverter of its own, the second stage at 2/1 um and the pass gate at 2 um. The supply row read 790.1 uA at tt, every frame of the convert bench read VALID at the three corners, and the saff bench found no stale decision. In a clean-clone CI run, though, the offset bench lost the seventh of its eight conversions (and the eighth with it) under mismatch sample 5. This is the circuit kept.
-6. As attempt 5 with the second stage at 2.4/1.2 um and the pass gate at 2.4 um. A partial rerun of that offset deck with these cells converted the seventh frame, and the supply row read 794.0 uA at tt. In a clean-clone CI run, though, sample 5 lost the same frame again, and a tap edge came 0.12 ns before CLK rose at ss_cold. Why the rerun and the CI run differ is not traced, so attempt 5 was kept and the offset row is listed as open.
+6. As attempt 5 with the second stage at 2.4/1.2 um and the pass gate at 2.4 um. A partial rerun of that offset deck with these cells, made with ngspice outside signoff, converted the seventh frame, and the supply row read 794.0 uA at tt. In a clean-clone CI run, though, sample 5 lost the same frame again, and a tap edge came 0.12 ns before CLK rose at ss_cold, so attempt 5 was kept and the offset row is listed as open. A later run of the CI's own offset deck of attempt 5, also with ngspice outside signoff, converted every frame and differed from the CI run from the first conversion on, so such reruns of a mismatch deck do not reproduce signoff's runs, and that rerun of attempt 6 was no evidence.
 
 A window timer with one load capacitor less was also tried with attempt 4's headers and footers and the former second stage. The supply row read 794.7 uA, but linearity at tt rose to 2.03 LSB, so the window was left as it was.
 
