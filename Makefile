@@ -86,11 +86,13 @@ flow:
 plots:
 	python3 doc/plots.py build/signoff/tdc/spec doc/plots
 
-# Run the shortest bench of each block at the crossed corners
+# Run the shortest bench of each block at the crossed corners, and the whole converter at the
+# crossing where the rings are slowest against the gate driver (ff, 1.62 V, 125 C)
 CROSSED := ss_hot,ss_cold_hv,ff_hot_lv,ff_cold_hv,ss_rc_low,ff_rc_high,sf,fs
 crossed: cosim layout
 	signoff sim sweeps/crossed.toml saff edge driver rings slip startup --corner $(CROSSED) \
 		--samples 0 -j 4 --out build/crossed
+	signoff sim sweeps/crossed.toml convert --corner ff_hot_lv --samples 0 --out build/crossed-convert
 
 # Compare the light ring bench with the full matrix at typical and at the fast, hot corner
 rings-compare: layout

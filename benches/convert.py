@@ -1,4 +1,9 @@
-"""Twelve fixed intervals through the whole converter."""
+"""Twelve fixed intervals through the whole converter.
+
+Two runs of six interleaved intervals give the codes of the locked rows and the supply current.
+A third run takes the twelve in one ascending sweep, so that each frame starts from the phase
+that the frame before, one step of T shorter, left in the rings; it has rows of its own.
+"""
 
 import os
 import sys
@@ -19,17 +24,35 @@ def run_plan(run):
     return [INTERVALS_NS[index] for index in range(run, len(INTERVALS_NS), RUNS)]
 
 
+def ascending_plan():
+    """All twelve intervals from -1.0 to +1.0 ns in one run."""
+    return sorted(INTERVALS_NS)
+
+
+def sweep_figures(prefix, name, intervals, codes, valid):
+    """Lost frames, and the transfer-curve figures when every frame reads valid."""
+    print(f"{prefix}invalid_frames = {sum(1 for flag in valid if not flag)}")
+    if not all(valid):
+        print(f"{name}: transfer-curve figures withheld, a measured frame is not valid")
+        return
+    print(f"{prefix}min_step_codes = {min_step(intervals, codes):g}")
+    print(f"{prefix}fit_error_lsb = {fit_error(intervals, codes):.3f}")
+
+
 def main():
     header, netlist, folder = environment()
 
     # write and run the decks, the later edge of every frame at its latest
-    plans = []
+    # the long ascending run goes first, and the two short runs follow each other on the other worker
+    plans = [(folder / "ascending", deck_text([PRIMING_NS] + ascending_plan(), header, netlist,
+                                              "converter ascending run", late=True),
+              1 + len(ascending_plan()))]
     for run in range(RUNS):
         intervals = [PRIMING_NS] + run_plan(run)
         deck = deck_text(intervals, header, netlist, f"converter run {run}", late=True)
         plans.append((folder / f"run{run}", deck, len(intervals)))
-    print(f"running {RUNS} converter runs, {WORKERS} at a time", flush=True)
-    outcomes = run_all(plans, WORKERS)
+    print(f"running {len(plans)} converter runs, {WORKERS} at a time", flush=True)
+    ascending, *outcomes = run_all(plans, WORKERS)
 
     # collect codes of the measured frames
     codes = {}
@@ -61,13 +84,26 @@ def main():
         for interval in sorted(codes):
             table.write(f"{interval:+.3f} {codes[interval]:+d} {int(valid[interval])}\n")
 
+    # the ascending sweep
+    frames, figures, cpu = ascending
+    print(f"ascending run: {cpu:.0f} s of CPU, {figures['analysis_s']:.0f} s elapsed in the transient", flush=True)
+    print(f"cpu_s_ascending = {cpu:.1f}")
+    if frames[0]["valid"]:
+        failures.append("ascending run: the priming frame reads valid")
+    for interval, frame in zip(ascending_plan(), frames[1:]):
+        print(f"ascending T {interval:+.3f} ns: code {frame['code']:+d}, valid {int(frame['valid'])}, "
+              f"done {int(frame['done'])}, sign {int(frame['sign'])}, M {frame['m']}", flush=True)
+    sweep_figures("asc_", "ascending run", ascending_plan(), [frame["code"] for frame in frames[1:]],
+                  [frame["valid"] for frame in frames[1:]])
+
     # supply, lost frames, and how long before each capture the taps stood still
     print(f"idd_ua = {average_current(charges, durations) * 1e6:.1f}")
     print(f"invalid_frames = {sum(1 for interval in valid if not valid[interval])}")
     lags, quiet = [], []
-    for run, (frames, _, _) in enumerate(outcomes):
-        lags += tap_lags(folder / f"run{run}", len(frames))
-        quiet += tap_quiet(folder / f"run{run}", len(frames))
+    runs = [(folder / f"run{run}", len(frames)) for run, (frames, _, _) in enumerate(outcomes)]
+    for run_folder, count in runs + [(folder / "ascending", 1 + len(ascending_plan()))]:
+        lags += tap_lags(run_folder, count)
+        quiet += tap_quiet(run_folder, count)
     print("last tap edge after DONE, ps: " + " ".join(f"{lag * 1e12:+.0f}" for lag in lags))
     print("last tap edge before CLK rises, ps: " + " ".join(f"{q * 1e12:.0f}" for q in quiet))
     print(f"tap_quiet_ns = {min(quiet) * 1e9:.3f}")
