@@ -22,7 +22,7 @@ vrx rxs 0 pwl(0 0 11.5n 0 11.55n {vdd} 19.9n {vdd} 19.95n 0)
 rrx rxs reqx 50
 vry rys 0 pwl(0 0 12.0n 0 12.05n {vdd} 19.9n {vdd} 19.95n 0)
 rry rys reqy 50
-xdut reqx reqy clk rstb enx enxb eny enyb done vdrv 0 gate_driver
+xdut reqx reqy clk rstb ytn0 ytn1 ytn2 ytn3 ytn4 ytn5 ytn6 ytn7 ytn8 enx enxb eny enyb done vdrv 0 gate_driver
 .include $ROOT/benches/bias.spice
 vctrl vctrl 0 {vctrl_bias}
 cwx enx 0 10f
@@ -31,10 +31,37 @@ cwy eny 0 10f
 cwyb enyb 0 10f
 xrings enx enxb eny enyb rstb vctrl x0 x1 x2 x3 x4 x5 x6 x7 x8 y0 y1 y2 y3 y4 y5 y6 y7 y8 vdd 0 gro_pair
 
-* tap buffer hold on DONE, loaded like its eighteen tap buffers and wire
-xhold done rstb hold holdb vdd 0 tap_hold
-chold hold 0 80f
-cholb holdb 0 62f
+* tap buffer hold on DONE, ring X's side loaded like its nine tap buffers and their wire
+xhold done rstb holdx holdxb holdy holdyb vdd 0 tap_hold
+choldx holdx 0 42f
+choldxb holdxb 0 31f
+cwholdy holdy 0 15f
+cwholdyb holdyb 0 15f
+
+* Y tap buffers, which clock the window timer's flags, each line loaded like its nine SAFF clock
+* inputs and its wire (ring X carries no buffers here, so its loads differ from the core)
+.subckt line_load A VSS
+XM1 VSS A VSS VSS sky130_fd_pr__nfet_01v8 w=16.2 l=0.15 ad=4.698 as=4.698 pd=32.98 ps=32.98
+Cw A VSS 15f
+.ends line_load
+xbufy0 y0 holdy holdyb yt0 ytn0 vdd 0 tap_buffer
+xliney0 yt0 0 line_load
+xbufy1 y1 holdy holdyb yt1 ytn1 vdd 0 tap_buffer
+xliney1 yt1 0 line_load
+xbufy2 y2 holdy holdyb yt2 ytn2 vdd 0 tap_buffer
+xliney2 yt2 0 line_load
+xbufy3 y3 holdy holdyb yt3 ytn3 vdd 0 tap_buffer
+xliney3 yt3 0 line_load
+xbufy4 y4 holdy holdyb yt4 ytn4 vdd 0 tap_buffer
+xliney4 yt4 0 line_load
+xbufy5 y5 holdy holdyb yt5 ytn5 vdd 0 tap_buffer
+xliney5 yt5 0 line_load
+xbufy6 y6 holdy holdyb yt6 ytn6 vdd 0 tap_buffer
+xliney6 yt6 0 line_load
+xbufy7 y7 holdy holdyb yt7 ytn7 vdd 0 tap_buffer
+xliney7 yt7 0 line_load
+xbufy8 y8 holdy holdyb yt8 ytn8 vdd 0 tap_buffer
+xliney8 yt8 0 line_load
 
 * hand the threshold levels to the measures
 vfooter footer_ref 0 {footer_level}

@@ -106,11 +106,12 @@ def _ring_loads():
              "XM1 o A VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
              "XM2 o A VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58",
              ".ends counter_input"]
-    lines += ["xhold enxb rstb hold holdb vdd 0 tap_hold", "cwhold hold 0 30f", "cwholdb holdb 0 30f"]
+    lines += ["xhold enxb rstb holdx holdxb holdy holdyb vdd 0 tap_hold",
+              "cwholdx holdx 0 15f", "cwholdxb holdxb 0 15f", "cwholdy holdy 0 15f", "cwholdyb holdyb 0 15f"]
     for ring in RINGS:
         for tap in range(TAPS):
             node = f"{ring}{tap}"
-            lines += [f"xbuf{node} {node} hold holdb {ring}t{tap} {ring}n{tap} vdd 0 tap_buffer",
+            lines += [f"xbuf{node} {node} hold{ring} hold{ring}b {ring}t{tap} {ring}n{tap} vdd 0 tap_buffer",
                       f"xline{node} {ring}t{tap} 0 line_load",
                       f"xcount{node} {ring}t{tap} vdd 0 counter_input"]
             if ring == "x":

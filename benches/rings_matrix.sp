@@ -23,38 +23,40 @@ xrings enx enxb eny enyb rstb vctrl
 
 * tap buffer hold
 * with the rings stopped from outside, their enable stands in for DONE
-xhold enxb rstb hold holdb vdd 0 tap_hold
-cwhold hold 0 30f
-cwholdb holdb 0 30f
+xhold enxb rstb holdx holdxb holdy holdyb vdd 0 tap_hold
+cwholdx holdx 0 15f
+cwholdxb holdxb 0 15f
+cwholdy holdy 0 15f
+cwholdyb holdyb 0 15f
 
 * tap buffers, complement stages on ring X only
-xbufx0 x0 hold holdb xt0 xtn0 vdd 0 tap_buffer
+xbufx0 x0 holdx holdxb xt0 xtn0 vdd 0 tap_buffer
 xcompx0 xtn0 xtb0 vdd 0 tap_complement
-xbufx1 x1 hold holdb xt1 xtn1 vdd 0 tap_buffer
+xbufx1 x1 holdx holdxb xt1 xtn1 vdd 0 tap_buffer
 xcompx1 xtn1 xtb1 vdd 0 tap_complement
-xbufx2 x2 hold holdb xt2 xtn2 vdd 0 tap_buffer
+xbufx2 x2 holdx holdxb xt2 xtn2 vdd 0 tap_buffer
 xcompx2 xtn2 xtb2 vdd 0 tap_complement
-xbufx3 x3 hold holdb xt3 xtn3 vdd 0 tap_buffer
+xbufx3 x3 holdx holdxb xt3 xtn3 vdd 0 tap_buffer
 xcompx3 xtn3 xtb3 vdd 0 tap_complement
-xbufx4 x4 hold holdb xt4 xtn4 vdd 0 tap_buffer
+xbufx4 x4 holdx holdxb xt4 xtn4 vdd 0 tap_buffer
 xcompx4 xtn4 xtb4 vdd 0 tap_complement
-xbufx5 x5 hold holdb xt5 xtn5 vdd 0 tap_buffer
+xbufx5 x5 holdx holdxb xt5 xtn5 vdd 0 tap_buffer
 xcompx5 xtn5 xtb5 vdd 0 tap_complement
-xbufx6 x6 hold holdb xt6 xtn6 vdd 0 tap_buffer
+xbufx6 x6 holdx holdxb xt6 xtn6 vdd 0 tap_buffer
 xcompx6 xtn6 xtb6 vdd 0 tap_complement
-xbufx7 x7 hold holdb xt7 xtn7 vdd 0 tap_buffer
+xbufx7 x7 holdx holdxb xt7 xtn7 vdd 0 tap_buffer
 xcompx7 xtn7 xtb7 vdd 0 tap_complement
-xbufx8 x8 hold holdb xt8 xtn8 vdd 0 tap_buffer
+xbufx8 x8 holdx holdxb xt8 xtn8 vdd 0 tap_buffer
 xcompx8 xtn8 xtb8 vdd 0 tap_complement
-xbufy0 y0 hold holdb yt0 ytn0 vdd 0 tap_buffer
-xbufy1 y1 hold holdb yt1 ytn1 vdd 0 tap_buffer
-xbufy2 y2 hold holdb yt2 ytn2 vdd 0 tap_buffer
-xbufy3 y3 hold holdb yt3 ytn3 vdd 0 tap_buffer
-xbufy4 y4 hold holdb yt4 ytn4 vdd 0 tap_buffer
-xbufy5 y5 hold holdb yt5 ytn5 vdd 0 tap_buffer
-xbufy6 y6 hold holdb yt6 ytn6 vdd 0 tap_buffer
-xbufy7 y7 hold holdb yt7 ytn7 vdd 0 tap_buffer
-xbufy8 y8 hold holdb yt8 ytn8 vdd 0 tap_buffer
+xbufy0 y0 holdy holdyb yt0 ytn0 vdd 0 tap_buffer
+xbufy1 y1 holdy holdyb yt1 ytn1 vdd 0 tap_buffer
+xbufy2 y2 holdy holdyb yt2 ytn2 vdd 0 tap_buffer
+xbufy3 y3 holdy holdyb yt3 ytn3 vdd 0 tap_buffer
+xbufy4 y4 holdy holdyb yt4 ytn4 vdd 0 tap_buffer
+xbufy5 y5 holdy holdyb yt5 ytn5 vdd 0 tap_buffer
+xbufy6 y6 holdy holdyb yt6 ytn6 vdd 0 tap_buffer
+xbufy7 y7 holdy holdyb yt7 ytn7 vdd 0 tap_buffer
+xbufy8 y8 holdy holdyb yt8 ytn8 vdd 0 tap_buffer
 
 * sampling matrix
 * Its supply net must not share a name with a parameter, because ngspice rewrites such a

@@ -43,16 +43,23 @@ rry rys reqy 50
 cwreqx reqx 0 4f
 cwreqy reqy 0 4f
 
-* drivers and rings as in the core
-* The driver runs 20 mV low in every other frame, which lengthens the window by 20 ps at tt, about
-* a ninth of a Y tap. Ring Y always runs one window, so without it ring Y would hold at the same phase
-* in every frame wherever the window is close to a whole number of its taps (10.995 at tt).
+* drivers and rings as in the core, except for what starts the window timer
+* In the core the timer runs from the first Y tap that rises after ring Y starts, so ring Y stops
+* at one phase of its taps in every frame. Here a sine through 50 ohm stands in for the nine Y taps
+* at the timer's flags, 21 periods in 20.05 ns, so the timer starts at its first rise after ring Y
+* starts, which comes 50 ps later in each 20 ns frame (90 ps later after REQX), and the held phases
+* of both rings step through their tap intervals. A sine has no breakpoints. A pulse edge while
+* the rings were held stopped the transient in the second frame (timestep too small), with the
+* former gate driver too. The driver runs 20 mV low in every other frame, which moves the stop a
+* little more.
+vtrig ftrig_source 0 sin({vdd/2} {vdd/2} 1.0473815461g 0 0 0)
+rtrig ftrig_source ftrig 50
 vdrv vdrv 0 pwl(0 {vdd}
 + 25n {vdd} 25.05n {vdd-0.02} 45n {vdd-0.02} 45.05n {vdd}
 + 65n {vdd} 65.05n {vdd-0.02} 85n {vdd-0.02} 85.05n {vdd}
 + 105n {vdd} 105.05n {vdd-0.02} 125n {vdd-0.02} 125.05n {vdd}
 + 145n {vdd} 145.05n {vdd-0.02})
-xdriver reqx reqy clk rstb enx enxb eny enyb done vdrv 0 gate_driver
+xdriver reqx reqy clk rstb ftrig ftrig ftrig ftrig ftrig ftrig ftrig ftrig ftrig enx enxb eny enyb done vdrv 0 gate_driver
 cwenx enx 0 10f
 cwenxb enxb 0 10f
 cweny eny 0 10f
@@ -64,68 +71,70 @@ xrings enx enxb eny enyb rstb vctrl
 + vdd 0 gro_pair
 
 * tap buffer hold
-xhold done rstb hold holdb vdd 0 tap_hold
-cwhold hold 0 30f
-cwholdb holdb 0 30f
+xhold done rstb holdx holdxb holdy holdyb vdd 0 tap_hold
+cwholdx holdx 0 15f
+cwholdxb holdxb 0 15f
+cwholdy holdy 0 15f
+cwholdyb holdyb 0 15f
 
 * tap buffers, each matrix line loaded like its nine SAFF inputs and its wire
 .subckt line_load A VSS
 XM1 VSS A VSS VSS sky130_fd_pr__nfet_01v8 w=16.2 l=0.15 ad=4.698 as=4.698 pd=32.98 ps=32.98
 Cw A VSS 15f
 .ends line_load
-xbufx0 x0 hold holdb xt0 xtn0 vdd 0 tap_buffer
+xbufx0 x0 holdx holdxb xt0 xtn0 vdd 0 tap_buffer
 xcompx0 xtn0 xtb0 vdd 0 tap_complement
 xlinex0 xt0 0 line_load
 xlinebx0 xtb0 0 line_load
-xbufx1 x1 hold holdb xt1 xtn1 vdd 0 tap_buffer
+xbufx1 x1 holdx holdxb xt1 xtn1 vdd 0 tap_buffer
 xcompx1 xtn1 xtb1 vdd 0 tap_complement
 xlinex1 xt1 0 line_load
 xlinebx1 xtb1 0 line_load
-xbufx2 x2 hold holdb xt2 xtn2 vdd 0 tap_buffer
+xbufx2 x2 holdx holdxb xt2 xtn2 vdd 0 tap_buffer
 xcompx2 xtn2 xtb2 vdd 0 tap_complement
 xlinex2 xt2 0 line_load
 xlinebx2 xtb2 0 line_load
-xbufx3 x3 hold holdb xt3 xtn3 vdd 0 tap_buffer
+xbufx3 x3 holdx holdxb xt3 xtn3 vdd 0 tap_buffer
 xcompx3 xtn3 xtb3 vdd 0 tap_complement
 xlinex3 xt3 0 line_load
 xlinebx3 xtb3 0 line_load
-xbufx4 x4 hold holdb xt4 xtn4 vdd 0 tap_buffer
+xbufx4 x4 holdx holdxb xt4 xtn4 vdd 0 tap_buffer
 xcompx4 xtn4 xtb4 vdd 0 tap_complement
 xlinex4 xt4 0 line_load
 xlinebx4 xtb4 0 line_load
-xbufx5 x5 hold holdb xt5 xtn5 vdd 0 tap_buffer
+xbufx5 x5 holdx holdxb xt5 xtn5 vdd 0 tap_buffer
 xcompx5 xtn5 xtb5 vdd 0 tap_complement
 xlinex5 xt5 0 line_load
 xlinebx5 xtb5 0 line_load
-xbufx6 x6 hold holdb xt6 xtn6 vdd 0 tap_buffer
+xbufx6 x6 holdx holdxb xt6 xtn6 vdd 0 tap_buffer
 xcompx6 xtn6 xtb6 vdd 0 tap_complement
 xlinex6 xt6 0 line_load
 xlinebx6 xtb6 0 line_load
-xbufx7 x7 hold holdb xt7 xtn7 vdd 0 tap_buffer
+xbufx7 x7 holdx holdxb xt7 xtn7 vdd 0 tap_buffer
 xcompx7 xtn7 xtb7 vdd 0 tap_complement
 xlinex7 xt7 0 line_load
 xlinebx7 xtb7 0 line_load
-xbufx8 x8 hold holdb xt8 xtn8 vdd 0 tap_buffer
+xbufx8 x8 holdx holdxb xt8 xtn8 vdd 0 tap_buffer
 xcompx8 xtn8 xtb8 vdd 0 tap_complement
 xlinex8 xt8 0 line_load
 xlinebx8 xtb8 0 line_load
-xbufy0 y0 hold holdb yt0 ytn0 vdd 0 tap_buffer
+xbufy0 y0 holdy holdyb yt0 ytn0 vdd 0 tap_buffer
 xliney0 yt0 0 line_load
-xbufy1 y1 hold holdb yt1 ytn1 vdd 0 tap_buffer
+xbufy1 y1 holdy holdyb yt1 ytn1 vdd 0 tap_buffer
 xliney1 yt1 0 line_load
-xbufy2 y2 hold holdb yt2 ytn2 vdd 0 tap_buffer
+xbufy2 y2 holdy holdyb yt2 ytn2 vdd 0 tap_buffer
 xliney2 yt2 0 line_load
-xbufy3 y3 hold holdb yt3 ytn3 vdd 0 tap_buffer
+xbufy3 y3 holdy holdyb yt3 ytn3 vdd 0 tap_buffer
 xliney3 yt3 0 line_load
-xbufy4 y4 hold holdb yt4 ytn4 vdd 0 tap_buffer
+xbufy4 y4 holdy holdyb yt4 ytn4 vdd 0 tap_buffer
 xliney4 yt4 0 line_load
-xbufy5 y5 hold holdb yt5 ytn5 vdd 0 tap_buffer
+xbufy5 y5 holdy holdyb yt5 ytn5 vdd 0 tap_buffer
 xliney5 yt5 0 line_load
-xbufy6 y6 hold holdb yt6 ytn6 vdd 0 tap_buffer
+xbufy6 y6 holdy holdyb yt6 ytn6 vdd 0 tap_buffer
 xliney6 yt6 0 line_load
-xbufy7 y7 hold holdb yt7 ytn7 vdd 0 tap_buffer
+xbufy7 y7 holdy holdyb yt7 ytn7 vdd 0 tap_buffer
 xliney7 yt7 0 line_load
-xbufy8 y8 hold holdb yt8 ytn8 vdd 0 tap_buffer
+xbufy8 y8 holdy holdyb yt8 ytn8 vdd 0 tap_buffer
 xliney8 yt8 0 line_load
 
 .control

@@ -198,3 +198,8 @@ through both in Icarus and Python.
      - loses conversions
      - Tap buffers held from DONE to the clear.
      - ``convert`` bench, ``every_frame_valid`` and ``taps_quiet_at_capture``.
+   * - 36
+     - At ff, 1.62 V, 125 C a held Y tap crossed before ring Y started, so the fixed window held eight fresh rows and four ascending conversions read VALID low.
+     - loses conversions
+     - Window timed from the first Y tap that rises after the start, with a tracking delay. Ring Y's hold comes later than DONE.
+     - ``convert`` bench, ascending rows, at ff_hot_lv in ``make crossed``.

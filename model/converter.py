@@ -29,7 +29,8 @@ class BlockParameters:
     the measured interval per conversion and shared equally by the two rings.
     rho scales every Y stage on top of the delays given, so that a mismatch draw or a
     fault can set the ratio error alone. The edge skews are REQY - REQX - |T| of the
-    edge-order detector with START first and with STOP first.
+    edge-order detector with START first and with STOP first. window_taps counts the Y taps
+    from the first that rises after ring Y starts, that one included, to the stop.
     """
 
     x_rise: np.ndarray
@@ -181,7 +182,7 @@ class Converter:
         self.parameters = p
         self.ring_x = Ring(p.x_rise, p.x_fall, p.slip_x, lead_x)
         self.ring_y = Ring(p.y_rise * (1 + p.rho), p.y_fall * (1 + p.rho), p.slip_y, lead_y)
-        self.window = p.window_taps * self.ring_y.tap
+        self.window = (p.window_taps - 1) * self.ring_y.tap
         self.random = np.random.default_rng(seed)
 
     def convert(self, interval):
@@ -192,14 +193,19 @@ class Converter:
         sign = 1 if interval < p.sign_offset else 0
         magnitude = -interval if sign else interval
 
-        # enable and gate times, window timed from ENY
+        # enable and gate times; the window timer runs from the first Y tap that rises once
+        # ring Y runs, which the tap that ring Y was held closest to gives
         jitter = p.jitter_estimate / math.sqrt(2)
         x_go = x.restart_loss() + jitter * self.random.standard_normal()
         edge = p.edge_stop_first if sign else p.edge_start_first
         y_go = (magnitude + edge + p.start_skew + y.restart_loss()
                 + jitter * self.random.standard_normal())
-        x_stop = magnitude + self.window
-        y_stop = x_stop + p.stop_skew
+        first = y.last_event(y.held) // 2
+        while y.event_time(2 * first) <= y.held:
+            first += 1
+        y_first = y_go + y.event_time(2 * first) - y.held
+        y_stop = y_first + self.window
+        x_stop = y_stop - p.stop_skew
         if x_go >= x_stop or y_go >= y_stop:
             raise ModelError(f"a ring does not run for the interval {interval}")
 

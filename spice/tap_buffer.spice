@@ -31,9 +31,9 @@ XMB2 b a VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2
 XMO1 OUT b VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ nine matrix inputs, four counter clock pins and 30 fF of wire
 XMO2 OUT b VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as XMO1
 
-* inverted tap for the complement stage
-* Its own inverter keeps the complement stage off the true path. A ring Y buffer leaves OUTN
-* open, and differs from a ring X buffer only by this inverter's Miller load on the trigger.
+* early copy of the tap for the complement stage and the window timer
+* Its own inverter keeps their loads off the true path. OUTN drives a complement stage on ring X
+* and a flag of the gate driver's window timer on ring Y, which sits beside the buffer.
 XMA3 OUTN s VDD VDD sky130_fd_pr__pfet_01v8 w=1.45 l=0.15 ad=0.42 as=0.42 pd=3.48 ps=3.48 $ with XMA1, 2 um of PMOS gate on the trigger output
 XMA4 OUTN s VSS VSS sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 ad=0.168 as=0.168 pd=1.74 ps=1.74 $ with XMA2, 1 um of NMOS gate on the trigger output
 

@@ -9,7 +9,7 @@
 
 * edge order and gate drivers
 xorder START STOP CLK DONE reqx reqy SIGN VDDA VSSA edge_order
-xdriver reqx reqy CLK RSTB enx enxb eny enyb DONE VDDA VSSA gate_driver
+xdriver reqx reqy CLK RSTB ytn0 ytn1 ytn2 ytn3 ytn4 ytn5 ytn6 ytn7 ytn8 enx enxb eny enyb DONE VDDA VSSA gate_driver
 Cwreqx reqx VSSA 4f $ detector to driver, about 20 um
 Cwreqy reqy VSSA 4f $ detector to driver, about 20 um
 Cwenx enx VSSA 10f $ driver to ring X gates, about 60 um
@@ -23,40 +23,42 @@ xrings enx enxb eny enyb RSTB VCTRL xn0 xn1 xn2 xn3 xn4 xn5 xn6 xn7 xn8
 + yn0 yn1 yn2 yn3 yn4 yn5 yn6 yn7 yn8  VDDA VSSA gro_pair
 
 * tap buffer hold
-xhold DONE RSTB hold holdb VDDA VSSA tap_hold
-Cwhold hold VSSA 30f $ along the eighteen tap buffers, about 250 um
-Cwholdb holdb VSSA 30f
+xhold DONE RSTB holdx holdxb holdy holdyb VDDA VSSA tap_hold
+Cwholdx holdx VSSA 15f $ along the nine tap buffers of a ring, about 125 um
+Cwholdxb holdxb VSSA 15f
+Cwholdy holdy VSSA 15f
+Cwholdyb holdyb VSSA 15f
 
 * tap buffers and complement stages, ring X
-xbufx0 xn0 hold holdb XT0 xtn0 VDDA VSSA tap_buffer
+xbufx0 xn0 holdx holdxb XT0 xtn0 VDDA VSSA tap_buffer
 xcompx0 xtn0 xtb0 VDDA VSSA tap_complement
-xbufx1 xn1 hold holdb XT1 xtn1 VDDA VSSA tap_buffer
+xbufx1 xn1 holdx holdxb XT1 xtn1 VDDA VSSA tap_buffer
 xcompx1 xtn1 xtb1 VDDA VSSA tap_complement
-xbufx2 xn2 hold holdb XT2 xtn2 VDDA VSSA tap_buffer
+xbufx2 xn2 holdx holdxb XT2 xtn2 VDDA VSSA tap_buffer
 xcompx2 xtn2 xtb2 VDDA VSSA tap_complement
-xbufx3 xn3 hold holdb XT3 xtn3 VDDA VSSA tap_buffer
+xbufx3 xn3 holdx holdxb XT3 xtn3 VDDA VSSA tap_buffer
 xcompx3 xtn3 xtb3 VDDA VSSA tap_complement
-xbufx4 xn4 hold holdb XT4 xtn4 VDDA VSSA tap_buffer
+xbufx4 xn4 holdx holdxb XT4 xtn4 VDDA VSSA tap_buffer
 xcompx4 xtn4 xtb4 VDDA VSSA tap_complement
-xbufx5 xn5 hold holdb XT5 xtn5 VDDA VSSA tap_buffer
+xbufx5 xn5 holdx holdxb XT5 xtn5 VDDA VSSA tap_buffer
 xcompx5 xtn5 xtb5 VDDA VSSA tap_complement
-xbufx6 xn6 hold holdb XT6 xtn6 VDDA VSSA tap_buffer
+xbufx6 xn6 holdx holdxb XT6 xtn6 VDDA VSSA tap_buffer
 xcompx6 xtn6 xtb6 VDDA VSSA tap_complement
-xbufx7 xn7 hold holdb XT7 xtn7 VDDA VSSA tap_buffer
+xbufx7 xn7 holdx holdxb XT7 xtn7 VDDA VSSA tap_buffer
 xcompx7 xtn7 xtb7 VDDA VSSA tap_complement
-xbufx8 xn8 hold holdb XT8 xtn8 VDDA VSSA tap_buffer
+xbufx8 xn8 holdx holdxb XT8 xtn8 VDDA VSSA tap_buffer
 xcompx8 xtn8 xtb8 VDDA VSSA tap_complement
 
 * tap buffers, ring Y, clocks of the matrix rows with no complement
-xbufy0 yn0 hold holdb YT0 ytn0 VDDA VSSA tap_buffer
-xbufy1 yn1 hold holdb YT1 ytn1 VDDA VSSA tap_buffer
-xbufy2 yn2 hold holdb YT2 ytn2 VDDA VSSA tap_buffer
-xbufy3 yn3 hold holdb YT3 ytn3 VDDA VSSA tap_buffer
-xbufy4 yn4 hold holdb YT4 ytn4 VDDA VSSA tap_buffer
-xbufy5 yn5 hold holdb YT5 ytn5 VDDA VSSA tap_buffer
-xbufy6 yn6 hold holdb YT6 ytn6 VDDA VSSA tap_buffer
-xbufy7 yn7 hold holdb YT7 ytn7 VDDA VSSA tap_buffer
-xbufy8 yn8 hold holdb YT8 ytn8 VDDA VSSA tap_buffer
+xbufy0 yn0 holdy holdyb YT0 ytn0 VDDA VSSA tap_buffer
+xbufy1 yn1 holdy holdyb YT1 ytn1 VDDA VSSA tap_buffer
+xbufy2 yn2 holdy holdyb YT2 ytn2 VDDA VSSA tap_buffer
+xbufy3 yn3 holdy holdyb YT3 ytn3 VDDA VSSA tap_buffer
+xbufy4 yn4 holdy holdyb YT4 ytn4 VDDA VSSA tap_buffer
+xbufy5 yn5 holdy holdyb YT5 ytn5 VDDA VSSA tap_buffer
+xbufy6 yn6 holdy holdyb YT6 ytn6 VDDA VSSA tap_buffer
+xbufy7 yn7 holdy holdyb YT7 ytn7 VDDA VSSA tap_buffer
+xbufy8 yn8 holdy holdyb YT8 ytn8 VDDA VSSA tap_buffer
 
 * sampling matrix
 xmatrix YT0 YT1 YT2 YT3 YT4 YT5 YT6 YT7 YT8 

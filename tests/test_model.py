@@ -126,15 +126,23 @@ def test_skew_is_a_step_times_sign(quantization):
         assert 0.97 < step_part < 1.11
 
 
-def test_ratio_error_adds_80_rho_steps():
+def test_ratio_error_adds_8_rho_steps_a_tap_of_the_window():
+    """Both rings run together from ring Y's start to the stop: the first fresh Y tap comes up to
+    one tap after the start, and window_taps - 1 taps follow it, so 9 to 10 taps at window_taps 10."""
     for rho in (0.01, -0.005):
-        codes, _ = convert_sequence(parameters(rho=rho), [100e-12] * 200 + [-100e-12] * 200)
-        positive = codes[:200].mean() - 100e-12 / DELTA
-        negative = codes[200:].mean() + 100e-12 / DELTA
-        progress(f"rho {rho:+.3f}: step {positive:+.4f} and {negative:+.4f}, "
-                 f"expected {80 * rho:+.3f}")
-        assert positive == pytest.approx(80 * rho, abs=0.02)
-        assert negative == pytest.approx(-80 * rho, abs=0.02)
+        errors = {}
+        for window in (10.0, 11.0):
+            codes, _ = convert_sequence(parameters(rho=rho, window_taps=window),
+                                        [100e-12] * 200 + [-100e-12] * 200)
+            positive = codes[:200].mean() - 100e-12 / DELTA
+            negative = codes[200:].mean() + 100e-12 / DELTA
+            progress(f"rho {rho:+.3f}, window {window:g} taps: step {positive:+.4f} and {negative:+.4f}, "
+                     f"expected {8 * rho * (window - 1):+.3f} to {8 * rho * window:+.3f}")
+            assert negative == pytest.approx(-positive, abs=0.02)
+            low, high = sorted((8 * rho * (window - 1), 8 * rho * window))
+            assert low - 0.02 < positive < high + 0.02
+            errors[window] = positive
+        assert errors[11.0] - errors[10.0] == pytest.approx(8 * rho, abs=0.02)
 
 
 def test_jitter_estimate_is_white_and_unshaped(quantization):

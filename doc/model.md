@@ -2,6 +2,8 @@
 
 The model in `model/` converts intervals the way the transistor-level converter does. Each ring is a chain of eighteen stage delays (the rise and the fall of each of its nine nodes), started and stopped once a frame and held in between, so the residue of every conversion carries into the next. The matrix rows and lap counts of each frame go through the same decode as the logic (`model/decode.py`). On top of the stage delays the model adds the time each ring loses over a stop and restart as a function of its held phase, the start and stop skews of the gate driver, the order-dependent skew of the edge-order detector, and a white jitter per conversion.
 
+As in the gate driver, the window runs from the first Y tap that rises after ring Y starts, so ring Y stops at the same phase of its taps in every frame.
+
 No figure is typed in. Every parameter comes from block runs that the bench itself makes at the corner it is judged at, and nothing is kept between benches.
 
 ## Block runs
@@ -10,7 +12,7 @@ No figure is typed in. Every parameter comes from block runs that the bench itse
 |---|---|---|
 | rise and fall delay of every stage of both rings | ring deck: gro_pair, 18 tap buffers with their hold, the 9 complement stages of ring X and their line loads, both rings released together and timed over one lap of X after tap 0 first rises | drawn, seeds 1 to 8 |
 | time lost at a restart against the held phase, drift over the hold included | slip bench (`benches/slip.sp`), first five frames at 50 MHz | nominal |
-| start skew, stop skew, window in Y taps | driver bench (`benches/driver.sp`), ended once DONE has stopped the rings | nominal |
+| start skew, stop skew, window in Y taps from the first Y tap of the first lap | driver bench (`benches/driver.sp`), ended once DONE has stopped the rings | nominal |
 | REQY - REQX - \|T\| with START first and with STOP first | edge bench (`benches/edge.sp`), cut to T = -0.5 and +0.5 ns | nominal |
 | ring jitter (an estimate) | `.noise` of stage 0 of each ring, its input tied to its output, loaded by the next stage's input and a tap buffer (with its complement stage on ring X) | nominal |
 

@@ -1,0 +1,33 @@
+# Window short of nine fresh rows after a held tap crossed
+
+## What failed
+
+At ff, 1.62 V and 125 C, the convert bench's ascending run (the twelve intervals from -1.0 to +1.0 ns in one run, the later edge at its latest) read VALID low at T = +0.455, +0.636, +0.818 and +1.000 ns on the circuit of c816f15 (`signoff sim sweeps/crossed.toml convert --corner ff_hot_lv`). Its two interleaved runs converted every frame. The three corners of CI do not cross fast process with 1.62 V, so no CI run saw it.
+
+## Cause
+
+The window timer was a fixed chain of slow inverters started by ENY. A ring Y node held near its tap buffer's threshold between conversions crossed it after the clear, before ring Y started, so that tap rose outside the conversion and rose again only about nine taps later. Such a frame needs a window of nine Y taps plus ring Y's restart loss and the Schmitt decision of the last tap. At this crossing the rings are slow against a chain of standard inverters (window_taps 9.92 in the driver bench), so the window held eight fresh rows and the decoder dropped VALID, and the frame after it as well.
+
+## Fix
+
+The timer now starts at the first Y tap that rises after ring Y starts (`spice/gate_driver.spice`). Each Y tap buffer's OUTN sets a flag as it rises. The flags are cleared while ENY is low and arm only while their tap is low, so a tap that crossed before the start does not count. The first flag starts a chain of 14 stages with high-threshold PMOS, which follows the rings over supply and temperature far better than the former chain (window_taps 10.84 to 10.97 at ss_cold, tt and ff_hot, and 10.35 at ff_hot_lv, driver bench while designing). All nine Y taps rise within eight taps of the first, so the matrix holds nine fresh rows whatever phase ring Y was held at.
+
+Because the window counts from one of ring Y's own taps, ring Y now stops at one phase of its taps in every frame, about 0.9 tap past its last node crossing. The Schmitt trigger of that node takes about one Y tap to decide, so the hold cut it in flight in every frame. The hold of ring Y's buffers therefore comes four slow stages after DONE (`spice/tap_hold.spice`), while ring X's buffers are still held from DONE.
+
+The slip bench cannot let ring Y's own taps start the timer, because ring Y would then hold at one phase and its restart loss could not be measured over the tap interval. A sine stands in for the taps there. A pulse source with edges while the rings were held stopped that transient in the second frame (timestep too small), with the former gate driver as well.
+
+## Attempts
+
+Every attempt ran the convert bench with `signoff sim` while designing.
+
+1. A timer that waits for all nine flags. The driver bench read 12.6 to 13.6 Y taps at tt, because the Schmitt decision, the flags and the stop path add about 2.3 taps after the ninth tap, and the supply current would have risen with it. Not taken further.
+2. The first-flag timer with the former chain's standard inverters (10 stages of 0.6 um and 6 of 1.2 um of gate load). Every frame converted at tt, and linearity read 0.537 LSB, but the supply row read 801.9 uA.
+3. High-threshold PMOS in a chain of 14 stages, smaller flags. The supply row read 791.8 uA at tt, and every frame converted at the three corners, but taps_quiet_at_capture read 0.065 ns at ss_cold and model_agreement 1.08 LSB.
+4. The former timer started by ENY, with two long-channel stages for supply tracking (window_taps 10.09 to 10.94). The ascending run still lost two conversions at ff_hot_lv, and two at ss_cold.
+5. Attempt 3 with the chain trimmed (ring Y stopping about 0.97 tap past its last tap), the flags' wires, the tap's device next to fs and the flag clear taken straight from ENY. Every frame converted at all four corners, and taps_quiet_at_capture read 0.404 ns at ss_cold, but model_agreement read 1.155 LSB at tt.
+6. As attempt 5 with the hold of both rings four slow stages after DONE. Linearity read 0.632, 0.884 and 0.779 LSB and model_agreement 0.645, 0.707 and 0.764 LSB at tt, ss_cold and ff_hot, but ring X nodes held near a threshold then moved their taps up to 1.27 ns after DONE at ss_cold, and taps_quiet_at_capture read 0.084 ns. Two slow stages read 0.045 ns, and two longer ones 0.005 ns.
+7. As attempt 5 with only ring Y's hold delayed. This is the circuit kept. Every frame converted at tt, ss_cold, ff_hot and ff_hot_lv, and taps_quiet_at_capture read 0.441 ns at ss_cold, but model_agreement read 1.155 LSB at tt with the same codes as attempt 5.
+
+## Open
+
+model_agreement at tt is listed in `signoff/pending` with its figure. In the first of the two interleaved runs the transistor codes alternate by two codes against the model, and no model window from 10.5 to 11.2 taps changes that. With ring X's hold delayed as well (attempt 6) the same intervals agreed within 0.645 LSB, so it is ring X's edges that the hold cuts in flight which move these codes. A hold of ring X that neither cuts edges in flight nor lets held nodes move its taps late at ss_cold is not found yet.
