@@ -101,11 +101,9 @@ XMN44 ENYB ry ny VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.5
 XMN45 ny run VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as MN35
 
 * load ENX as the flag clear loads ENY
-XMP50 tdx ENX VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as XMP51
-XMN50 tdx ENX VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XMP51
-XMC50 VSS tdx VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=1 ad=0.17 as=0.17 pd=1.78 ps=1.78 $ as XMC51
-XMP49 tdxb tdx VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as XMP52, output open
-XMN49 tdxb tdx VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XMP52, output open
+XMP50 tdx ENX VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ as XMP51
+XMN50 tdx ENX VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ as XMP51
+Cwtdx tdx VSS 12f $ as Cwfclr
 
 * window timer
 * The timer runs a fixed delay from the first Y tap that rises after ring Y starts. That tap comes
@@ -115,13 +113,8 @@ XMN49 tdxb tdx VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 * their OR sit by the Y tap buffers, so only fclr and trig run to the driver.
 
 * clear the flags while ENY is low
-XMP51 t1 ENY VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum pair, so that ENY carries little more than ENX and the enables stay matched
-XMN51 t1 ENY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XMP51
-XMC51 VSS t1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=1 ad=0.17 as=0.17 pd=1.78 ps=1.78 $ kept from the former timer, whose load on ENY the start skews were matched with
-XMP52 fb t1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ taper to the clear driver
-XMN52 fb t1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XMP52
-XMP53 fclr fb VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ nine flag clears and about 100 um of wire, so that the flags arm well before the first tap
-XMN53 fclr fb VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as XMP53
+XMP51 fclr ENY VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ nine flag clears and about 100 um of wire, fast so that the flags arm before the first tap
+XMN51 fclr ENY VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ as XMP51
 Cwfclr fclr VSS 12f $ to the flags by the Y tap buffers
 
 * set a flag as each Y tap rises
