@@ -24,7 +24,7 @@ pan-vernier is a time-to-digital converter IP for SKY130 at 1.8 V. It turns the 
 
 The converter configuration `signoff/tdc.toml` simulates the ring pair from its drawn layout, extracted by Magic with wire capacitance (the layout key of `gro_pair`), and every other block from its schematic: hand-written netlists with junction areas and estimated wire capacitors. The ring pair's own configuration `signoff/gro_pair.toml` checks the drawing (see Drawn ring pair). The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 125 C). Rows that are not met, or not measured yet, are listed in `signoff/pending`.
 
-Every figure in the tables below comes from one clean-clone CI run of commit 313a674 (`bash .ci/run`, which calls `signoff run -j 4` on each configuration), recorded under Run time, except where a row names another run; the tree after it changes only text and the datasheet plots. The datasheet (`doc/datasheet.md`) gives the same figures per corner as a user guide. "Extracted pair" means the ring pair from its layout and the other blocks from their schematics.
+Every figure in the tables below comes from one clean-clone CI run of commit 313a674 (`bash .ci/run`, which calls `signoff run -j 4` on each configuration), recorded under Run time, except where a row names another run; the tree after it changes only text and the datasheet plots. The window timer and the hold of ring Y changed after that run. Rows that name `signoff sim` come from runs of the present circuit made while designing, and the other figures are from the run of 313a674 and are not refreshed yet. The datasheet (`doc/datasheet.md`) gives the same figures per corner as a user guide. "Extracted pair" means the ring pair from its layout and the other blocks from their schematics.
 
 | Row | Limit | Figure (worst over the corners run) | Source |
 |---|---|---|---|
@@ -34,12 +34,12 @@ Every figure in the tables below comes from one clean-clone CI run of commit 313
 | linearity (tt, ss_cold, ff_hot) | at most 2 LSB | 1.47 LSB at ss_cold (0.82 at tt, 0.86 at ff_hot) | extracted pair |
 | step (every corner at -40, 27 and 125 C) | 9 to 42 ps | 15.35 ps (ff_hot, -40 C) to 38.16 ps (ss_cold, -40 C) | extracted pair |
 | step on the drawn pair alone (`signoff/gro_pair.toml`) | 9 to 42 ps | 18.57 ps (ff_hot) to 37.89 ps (ss_cold) | extracted |
-| supply_current (tt) | at most 800 uA | 790.1 uA, mean over the twelve intervals, with the logic's load on the core outputs (see below) | extracted pair |
-| offset (tt, 5 mismatch samples) | -2 to +2 LSB | -0.625 to +1.125 LSB over samples 1 to 4; sample 5 lost one of its eight conversions, so its mean is withheld, open | extracted pair |
+| supply_current (tt) | at most 800 uA | 798.8 uA (signoff sim of this circuit while designing), mean over the twelve intervals, with the logic's load on the core outputs (see below) | extracted pair |
+| offset (tt, 5 mismatch samples) | -2 to +2 LSB | -1.000 to +1.125 LSB over the five samples, every conversion valid (signoff sim of this circuit while designing) | extracted pair |
 | hold_drift (ff_hot) | at most 0.25 LSB | 0.097 LSB | extracted pair |
 | startup | exactly 1 wavefront | 1 in each ring at every corner | extracted pair |
 | resolution (ss_cold at -40 and 125 C) | at most 8 ps (stretch 4 ps) | 32.62 ps at -40 C and 25.37 ps at 125 C, worst of eight draws, open | model, parameters from the extracted pair |
-| model_agreement (tt, ss_cold, ff_hot) | at most 1 LSB rms | 0.764 (tt), 0.866 (ss_cold), 0.500 LSB (ff_hot) | model against the extracted pair |
+| model_agreement (tt, ss_cold, ff_hot) | at most 1 LSB rms | 1.155 (tt, open), 0.707 (ss_cold), 0.957 LSB (ff_hot) (signoff sim of this circuit while designing) | model against the extracted pair |
 | logic_bench | no failure | 0 frames differ from the reference decode (20,000 random, 3,000 through the lap counters, the directed cases with 3,000 frames of moved rows and 25 recorded converter frames) | RTL in Icarus |
 | logic_reset | no unknown output | 0 of 22 output bits unknown after reset | RTL in Icarus |
 | setup_slack, hold_slack, route_violations | at least 0 ns, at least 0 ns, none | not measured in CI; `make flow` outside CI gave -3.98 ns (open), +0.169 ns and 0 (see OpenROAD flow) | routed logic |
@@ -51,30 +51,32 @@ The project adds rows of its own for the blocks.
 | rho (every corner at -40, 27 and 125 C) | within 1,000 ppm | +117 ppm (ss_cold, -40 C) to +3,364 ppm (tt, 125 C), open | extracted pair |
 | rho_mismatch (tt, 8 samples) | sigma at most 1,000 ppm | 2,282 ppm, open | extracted pair |
 | slip (every corner) | at most 0.1 steps | 0.68 (tt), 0.48 (ss_cold), 0.87 (ff_hot), open | extracted pair |
-| enable_start_mismatch, enable_stop_mismatch (tt, 8 samples) | sigma at most 0.6 ps | 0.57 ps and 0.35 ps, met | extracted pair |
+| enable_start_mismatch, enable_stop_mismatch (tt, 8 samples) | sigma at most 0.6 ps | 0.726 ps (start, open, clean-clone CI run of c04c5de) and 0.35 ps (stop) | extracted pair |
 | edge_order_start_first_mismatch, edge_order_stop_first_mismatch (tt, 8 samples) | sigma at most 0.6 ps | 0.89 ps (open) and 0.54 ps (met) | schematic |
 | enable_start_skew, enable_stop_skew | within 1 ps | -0.29 to +0.60 ps (start), -0.49 to -0.03 ps (stop) | extracted pair |
-| window_taps | at least 10 Y taps | 10.43 (ss_cold) to 10.99 (tt) | extracted pair |
+| window_taps | at least 10 Y taps | 10.84 (ss_cold) to 10.97 (tt), signoff sim of the driver bench while designing | extracted pair |
 | edge_skew, edge_sign | at most 1 ps, no SIGN error | 0.83 ps (tt) to 1.07 ps (ss_cold), open; no SIGN error | schematic |
 | saff_decides | no stale decision | none | schematic |
 | startup_first_tap | tap 0 first | tap 0 in each ring at every corner | extracted pair |
-| stop_before_tap_covered | at least 1 frame | 7 to 9 frames | extracted pair |
-| every_frame_valid | no frame lost | none at any corner, with the later edge at its latest | extracted pair |
-| taps_quiet_at_capture | at least 0.3 ns | 0.342 ns (ss_cold), 1.724 ns (tt), 2.502 ns (ff_hot) | extracted pair |
+| stop_before_tap_covered | at least 1 frame | 7 to 11 frames (signoff sim of this circuit while designing) | extracted pair |
+| every_frame_valid | no frame lost | none at tt, ss_cold and ff_hot, with the later edge at its latest (signoff sim of this circuit while designing) | extracted pair |
+| taps_quiet_at_capture | at least 0.3 ns | 0.441 ns (ss_cold), 1.867 ns (tt), 2.447 ns (ff_hot) (signoff sim of this circuit while designing) | extracted pair |
+| ascending_every_frame_valid | no frame lost in the ascending run | none at tt, ss_cold and ff_hot (signoff sim of this circuit while designing) | extracted pair |
+| ascending_monotonic, ascending_linearity | rising codes, at most 2 LSB | 5, 3 and 9 codes; 1.297 (tt), 1.079 (ss_cold), 0.677 LSB (ff_hot) (signoff sim of this circuit while designing) | extracted pair |
 | node_wiring_spread (`signoff/gro_pair.toml`) | at most 10 % | 8.4 % | extracted |
 | enable_wiring_balance (`signoff/gro_pair.toml`) | at most 10 % | 11.9 %, open | extracted |
 
-The twelve intervals of the convert bench gave these codes. The fitted step is 23.83 ps at tt, 38.43 ps at ss_cold and 18.98 ps at ff_hot, and the supply current, the mean over the twelve intervals from -1.0 to +1.0 ns, is 790.1, 630.2 and 1,019.0 uA (the specification sets its 800 uA limit at typical only). The current rises with |T|, because ring X runs for |T| longer than ring Y in every conversion.
+The twelve intervals of the convert bench's two interleaved runs gave these codes (signoff sim of this circuit while designing). The fitted step is 24.37 ps at tt, 38.29 ps at ss_cold and 19.07 ps at ff_hot, and the supply current, the mean over the twelve intervals from -1.0 to +1.0 ns, is 798.8, 652.1 and 1,046.4 uA (the specification sets its 800 uA limit at typical only). The current rises with |T|, because ring X runs for |T| longer than ring Y in every conversion.
 
 | T (ns) | -1.000 | -0.818 | -0.636 | -0.455 | -0.273 | -0.091 | +0.091 | +0.273 | +0.455 | +0.636 | +0.818 | +1.000 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| CODE, tt | -42 | -34 | -26 | -19 | -12 | -4 | +3 | +11 | +19 | +27 | +35 | +42 |
-| CODE, ss_cold | -25 | -21 | -17 | -11 | -7 | -3 | +3 | +7 | +11 | +17 | +23 | +26 |
-| CODE, ff_hot | -53 | -43 | -33 | -24 | -14 | -5 | +5 | +15 | +25 | +34 | +43 | +52 |
+| CODE, tt | -40 | -34 | -28 | -19 | -10 | -4 | +5 | +11 | +19 | +26 | +33 | +41 |
+| CODE, ss_cold | -26 | -21 | -16 | -12 | -8 | -2 | +2 | +7 | +11 | +16 | +22 | +27 |
+| CODE, ff_hot | -52 | -43 | -34 | -24 | -14 | -5 | +5 | +13 | +24 | +34 | +42 | +53 |
 
 Each code carries the first-order shaped quantization error of its frame, so neighbouring codes step by one more or one less than the interval alone gives. The convert bench places the later edge of every frame at its latest, with its ramp ending 4.5 ns before CLK rises and 3 ns pulses on START and STOP, because there the rings stop closest to the capture. The earliest edge, 1.5 ns after CLK falls, is where the driver bench places REQX, and the rings are released before it (see Timing and `doc/failures/ring_release_late.md`).
 
-The supply current holds for the load that the logic puts on the core. Each tap line (XT0 to XT8 and YT0 to YT8) carries the clock pins of the four Johnson flip-flops of its lap counter and 15 fF of wire, and each matrix output, SIGN and DONE carries one D pin and 10 fF of wire. The pins are those of sky130_fd_sc_hd__dfrtp_1 at tt (1.788 fF for CLK and 1.977 fF for D), and the wire allowance is about 125 um and 80 um of metal 2. The convert bench puts exactly this load on every output (`benches/converter_deck.py`). More wire or more pins on these lines raises the current. The supply current is the row with the least margin (9.9 uA). Most of it goes into the rings and the tap lines while the rings run, so it follows the length of the window, which is cut to about eleven Y taps at tt. Only ring X carries complement stages, which drive the DB inputs of the matrix (`doc/failures/supply_current_logic_load.md`). The hold of the tap buffers costs current (14.8 uA at tt in its first form, one hold a ring, split by block in a diagnostic deck while designing), and a narrower second stage in each tap buffer and a narrower pass gate in each complement stage pay for it (`doc/failures/taps_after_done.md`). The edge-order detector reads about 21 ps of REQY - REQX at exactly coincident edges (see `doc/failures/edge_order_mismatch.md`), which moves intervals within about 20 ps of zero by about one step.
+The supply current holds for the load that the logic puts on the core. Each tap line (XT0 to XT8 and YT0 to YT8) carries the clock pins of the four Johnson flip-flops of its lap counter and 15 fF of wire, and each matrix output, SIGN and DONE carries one D pin and 10 fF of wire. The pins are those of sky130_fd_sc_hd__dfrtp_1 at tt (1.788 fF for CLK and 1.977 fF for D), and the wire allowance is about 125 um and 80 um of metal 2. The convert bench puts exactly this load on every output (`benches/converter_deck.py`). More wire or more pins on these lines raises the current. The supply current is the row with the least margin (1.2 uA, signoff sim of this circuit while designing). Most of it goes into the rings and the tap lines while the rings run, so it follows the length of the window, about ten Y taps from ring Y's start. Only ring X carries complement stages, which drive the DB inputs of the matrix (`doc/failures/supply_current_logic_load.md`). The hold of the tap buffers costs current (14.8 uA at tt in its first form, one hold a ring, split by block in a diagnostic deck while designing), and a narrower second stage in each tap buffer and a narrower pass gate in each complement stage pay for it (`doc/failures/taps_after_done.md`). The edge-order detector reads about 21 ps of REQY - REQX at exactly coincident edges (see `doc/failures/edge_order_mismatch.md`), which moves intervals within about 20 ps of zero by about one step.
 
 ## Drawn ring pair
 
@@ -99,7 +101,7 @@ These come from Magic's capacitance-only extraction. The nodes of a ring lie wit
 
 About a third of each node's wiring is coupling to other ring nodes. With units of devices alone, the ratio of the two rings moved by 3,700 ppm between ss_cold and ff_hot; the stubs take most of that out, but the ratio still rises by about 2,000 to 2,900 ppm from -40 to 125 C at every corner (`doc/failures/ring_ratio_drawn_tracking.md`). The units are centred at ss_cold, where the resolution row is judged. The drawn stacks also carry larger internal nodes than the schematic, which makes the slip of one stop and restart larger on the extracted pair (`doc/failures/ring_slip_held_polarity.md`).
 
-Because the drawn wiring makes both rings slower than their schematic, the window timer of the gate driver was lengthened, and the driver bench now prints the window in Y taps of the rings it drives (row `window_taps`). Before that, whole converter runs on the extracted pair read wrong codes, because the window held fewer than nine fresh matrix rows.
+Because the drawn wiring makes both rings slower than their schematic, the window timer of the gate driver was lengthened, and the driver bench now prints the window in Y taps of the rings it drives (row `window_taps`). Before that, whole converter runs on the extracted pair read wrong codes, because the window held fewer than nine fresh matrix rows. The timer now runs from the first Y tap that rises after ring Y starts, through stages with high-threshold PMOS that follow the rings over supply and temperature, so every frame holds nine fresh rows whatever phase ring Y was held at, also when a held Y node crossed its buffer's threshold before the start (`doc/failures/window_held_tap.md`). Ring Y then stops at the same phase of its taps in every frame.
 
 ## Model of errors and noise
 
@@ -114,7 +116,7 @@ The CI run gave these figures at ss_cold, where the step is largest. The model b
 | resolution at -40 C (ps) | 27.38 | 6.41 | 17.94 | 11.40 | 3.63 | 14.17 | 7.69 | 32.62 |
 | resolution at 125 C (ps) | 23.57 | 11.53 | 15.05 | 7.88 | 8.34 | 11.90 | 8.28 | 25.37 |
 
-The jitter estimate is 0.17 ps per conversion at -40 C and 0.28 ps at 125 C, and the quantization alone gives about 0.085 step (3.2 ps). What sets the figure is two errors that enter as a constant times SIGN. The ratio spread under mismatch makes 80ρ reach 0.2 to 0.4 steps, and at -40 C ring X loses about 11 ps more than ring Y at each restart. The row is open (`doc/failures/model_resolution_ss_cold.md`). The model agrees with the transistor codes within 0.76 LSB rms at tt, 0.87 LSB at ss_cold and 0.50 LSB at ff_hot.
+The jitter estimate is 0.17 ps per conversion at -40 C and 0.28 ps at 125 C, and the quantization alone gives about 0.085 step (3.2 ps). What sets the figure is two errors that enter as a constant times SIGN. The ratio spread under mismatch makes 80ρ reach 0.2 to 0.4 steps, and at -40 C ring X loses about 11 ps more than ring Y at each restart. The row is open (`doc/failures/model_resolution_ss_cold.md`). The model agrees with the transistor codes within 1.155 LSB rms at tt (open), 0.707 LSB at ss_cold and 0.957 LSB at ff_hot (signoff sim of this circuit while designing).
 
 The planted fault `tests/faults/gro_pair_x_stage_missing_unit.patch` leaves one load unit out of an X stage. In a run of the model bench at ss_cold and -40 C while designing it moved the worst resolution from 31.3 to 43.9 ps, but the resolution row fails without it, so the sign-off's faults check cannot count it as caught. It has no `[[fault]]` entry yet and is listed in `signoff/pending`.
 
@@ -188,7 +190,7 @@ VCTRL is held at 0 V. The MOS load capacitors then turn on as early in the swing
 
 ## Timing
 
-Each CLK period is one frame. The falling edge of CLK starts a clear pulse in the edge-order detector and in the gate driver. The gate driver is armed while CLK is low, and it releases both rings once its clear pulse has reset DONE. The detector clears its records, and with them REQX and REQY, from DONE of the frame before until its clear pulse ends, so no request of the last frame stands when the rings are released. The first of START and STOP starts the slow ring X, the second starts the fast ring Y, and both rings stop together about eleven Y taps after Y started at tt (ten and a half at ss_cold). The gate driver's reset sets DONE, so a request that came up with the supply is cleared before the rings are first released.
+Each CLK period is one frame. The falling edge of CLK starts a clear pulse in the edge-order detector and in the gate driver. The gate driver is armed while CLK is low, and it releases both rings once its clear pulse has reset DONE. The detector clears its records, and with them REQX and REQY, from DONE of the frame before until its clear pulse ends, so no request of the last frame stands when the rings are released. The first of START and STOP starts the slow ring X, the second starts the fast ring Y, and both rings stop together a fixed delay after the first Y tap that rises once ring Y runs, about ten Y taps after ring Y started at every corner. The gate driver's reset sets DONE, so a request that came up with the supply is cleared before the rings are first released.
 
 | Corner | Records' clear ends (ns after CLK falls) | Rings released (ns after CLK falls) | Window, ENY rising to falling (ns) | Window in Y taps |
 |---|---|---|---|---|
@@ -196,24 +198,24 @@ Each CLK period is one frame. The falling edge of CLK starts a clear pulse in th
 | ss_cold | 0.81 | 1.21 | 2.96 | 10.43 |
 | ff_hot | 0.55 | not run | 1.49 | 10.75 |
 
-The clear and window figures come from the `edge` bench (`clear_ns`) and the `driver` bench (`window_ns`, `window_taps`) of the CI run named under Results. The release time is where the driver's halt net falls through mid-rail, read from a probe deck of the detector, the driver and the extracted pair run with `signoff sim` at tt and ss_cold while designing (not at ff_hot). An edge 1.5 ns after CLK falls then starts its ring as a later edge does; the driver bench places REQX there. The rising edge of CLK captures the matrix, the lap counters, SIGN and DONE. The tap buffers hold every tap from DONE until the clear (`spice/tap_hold.spice`). Each Schmitt trigger's stack is then cut off and a keeper holds its output. In reset the taps track, so that they follow the preset ring nodes. Tap edges already inside the buffers when the rings stop still reach the tap lines after DONE, and the convert bench, which puts the later edge at its latest, reports the shortest time from the last of them to the rising CLK (row `taps_quiet_at_capture`). A ring node that drifts across its buffer's threshold while the rings are held moves its tap just after the clear, before either ring starts, and is counted in that frame (`doc/failures/taps_after_done.md`). The decoder works on the captured frame during the next frame, and its code appears on CODE, VALID and OVR at the rising edge after that, one frame after the capture.
+The clear and window figures come from the `edge` bench (`clear_ns`) and the `driver` bench (`window_ns`, `window_taps`) of the CI run named under Results. The release time is where the driver's halt net falls through mid-rail, read from a probe deck of the detector, the driver and the extracted pair run with `signoff sim` at tt and ss_cold while designing (not at ff_hot). An edge 1.5 ns after CLK falls then starts its ring as a later edge does; the driver bench places REQX there. The rising edge of CLK captures the matrix, the lap counters, SIGN and DONE. The tap buffers of ring X hold their taps from DONE, and those of ring Y from about one Y tap later, until the clear (`spice/tap_hold.spice`). Each Schmitt trigger's stack is then cut off and a keeper holds its output. Ring Y's hold waits because ring Y stops just after one of its nodes crossed mid-rail, and that node's trigger is still deciding. In reset the taps track, so that they follow the preset ring nodes. Tap edges already inside the buffers when the rings stop still reach the tap lines after DONE, and the convert bench, which puts the later edge at its latest, reports the shortest time from the last of them to the rising CLK (row `taps_quiet_at_capture`). A ring node that drifts across its buffer's threshold while the rings are held moves its tap just after the clear, before either ring starts, and is counted in that frame (`doc/failures/taps_after_done.md`). The decoder works on the captured frame during the next frame, and its code appears on CODE, VALID and OVR at the rising edge after that, one frame after the capture.
 
 Both edges must arrive at least 1.5 ns after CLK falls, and the later edge at least 4.5 ns before CLK rises. The first frame after RSTB only primes the decoder and reads VALID low. A frame without DONE (an edge missing or too late) leaves its request standing into the next frame, which the rings then see before the detector's clear removes it; that next frame only primes the decoder and reads VALID low, as the specification requires.
 
 ## Bad input
 
-`make errors` runs each case below from reset as one priming frame, the frame under test and two normal frames (T = +0.5 ns), and checks the response that the design gives. The step that the extra_start case is judged against comes from the last normal frame of every case (23.81 ps in the run below). The command prints `cases_differ` and exits non-zero when any case differs.
+`make errors` runs each case below from reset as one priming frame, the frame under test and two normal frames (T = +0.5 ns), and checks the response that the design gives. The step that the extra_start case is judged against comes from the last normal frame of every case (24.39 ps in the run below). The command prints `cases_differ` and exits non-zero when any case differs.
 
 | Case | Frame under test | Response required | Codes of the four frames (VALID) | Result |
 |---|---|---|---|---|
-| missing_stop | START only | VALID low for this frame and the next | 0 (0), 0 (0), 0 (0), +22 (1) | as required |
+| missing_stop | START only | VALID low for this frame and the next | 0 (0), 0 (0), 0 (0), +21 (1) | as required |
 | late_stop | START at 2.5 ns, STOP 2 ns before CLK rises | rings forced off, VALID low for this frame and the next | 0 (0), 0 (0), 0 (0), +21 (1) | as required |
-| start_in_clear | START 0.2 ns after CLK falls, STOP at 2.5 ns | START ignored, so an edge is missing | 0 (0), 0 (0), 0 (0), +22 (1) | as required |
-| coincident | START and STOP together | code near zero, within 2 LSB | 0 (0), +1 (1), +21 (1), +20 (1) | as required |
-| extra_start | START at 2.5 and again at 2.9 ns, STOP at 3.5 ns | the second START ignored, T = 1.0 ns | 0 (0), +41 (1), +22 (1), +21 (1) | as required |
-| over_range | T = +3.0 ns | CODE +127 with OVR | 0 (0), +126 (1), +20 (1), +22 (1) | **differs** |
+| start_in_clear | START 0.2 ns after CLK falls, STOP at 2.5 ns | START ignored, so an edge is missing | 0 (0), 0 (0), 0 (0), +20 (1) | as required |
+| coincident | START and STOP together | code near zero, within 2 LSB | 0 (0), +1 (1), +20 (1), +20 (1) | as required |
+| extra_start | START at 2.5 and again at 2.9 ns, STOP at 3.5 ns | the second START ignored, T = 1.0 ns | 0 (0), +40 (1), +23 (1), +20 (1) | as required |
+| over_range | T = +3.0 ns | CODE +127 with OVR | 0 (0), +125 (1), +20 (1), +21 (1) | **differs** |
 
-These come from one run of `make errors` at tt on commit a10454a, with the ring pair extracted (six ngspice runs side by side, 267 to 325 s of CPU each). Every frame after a bad one converted again without RSTB. The over_range case is a listed miss of the case, not of the design. With the fitted step of 23.96 ps at tt, T = +3.0 ns lies inside the code range (+127 steps are 3.04 ns), and +125 or +126 is its right code. With START 2.5 ns after CLK falls, the timing rule allows T up to +3.0 ns, so only an earlier START can take the converter beyond its range at tt.
+These come from one run of `make errors` at tt on the present circuit, with `signoff sim` while designing, with the ring pair extracted (six ngspice runs side by side, 179 to 204 s of CPU each). Every frame after a bad one converted again without RSTB. The over_range case is a listed miss of the case, not of the design. With the fitted step of 23.96 ps at tt, T = +3.0 ns lies inside the code range (+127 steps are 3.04 ns), and +125 or +126 is its right code. With START 2.5 ns after CLK falls, the timing rule allows T up to +3.0 ns, so only an earlier START can take the converter beyond its range at tt.
 
 A gap of many frames without edges at the fast corner can let a held ring node leak past its tap buffer's threshold and leave one lap counter a lap ahead until RSTB. The design does not recover from this by itself yet, so RSTB must be applied after such a gap (listed as open in `signoff/pending`).
 
@@ -231,20 +233,20 @@ A gap of many frames without edges at the fast corner can let a held ring node l
 | ff_rc_high | ff, 1.98 V, 125 C, res and cap high |
 | sf, fs | skewed process, 1.8 V, 27 C |
 
-One run of it on the circuits and benches of this tree gave:
+Its last run, made on the circuits before the window timer changed, gave the figures below. On the present circuit only the driver bench (window_taps 10.35) and the convert bench were run at ff_hot_lv, with `signoff sim` while designing. The whole converter there converted every frame of its three runs, with linearity 1.064 LSB and 1.201 LSB in the ascending run, where the former window lost four of the twelve conversions (VALID low from T = +0.455 ns on).
 
 | Row | Figure over the eight corners | Result |
 |---|---|---|
 | saff_decides | 0 stale decisions at every corner; resolution 158 ps (ff_cold_hv) to 686 ps (ss_rc_low) | met |
 | edge_skew, edge_sign | 0.45 to 3.72 ps (ss_hot), 1.14 ps at ff_hot_lv and 1.07 ps at ss_rc_low, no SIGN error | edge_skew missed at three corners |
 | enable_start_skew, enable_stop_skew | -0.43 to +0.60 ps (start), -0.65 to +0.28 ps (stop), with REQX 1.5 ns after CLK falls | met |
-| window_taps | 9.92 (ff_hot_lv) to 12.29 Y taps | missed at ff_hot_lv |
+| window_taps | 9.92 (ff_hot_lv) to 12.29 Y taps, with the former timer | missed at ff_hot_lv, now 10.35 there |
 | step (each corner at -40, 27 and 125 C) | 15.35 ps (ff_cold_hv, -40 C) to 38.19 ps (ss_hot, -40 C) | met |
 | rho | -307 to +4,138 ppm (fs, 125 C) | missed, as at the locked corners |
 | startup, startup_first_tap | one wavefront in each ring, tap 0 first, at every corner | met |
 | slip | 0.42 to 1.05 steps at seven corners, 3.81 steps at ff_cold_hv | missed, as at the locked corners |
 
-What failed at a crossed corner: the window at ff_hot_lv, where the rings are slow against the timer, the detector's edge_skew at ss_hot, ff_hot_lv and ss_rc_low, the tail of its coincident-edge error, and the ratio and slip rows that are open at the locked corners too. At ff_cold_hv one stop of ring X read 42 ps gained where its six other stops read 10 to 16 ps lost, which sets the 3.81 steps there; its cause is not traced. These are listed in `signoff/pending`, and the command exits non-zero while they are missed. The passives corners change nothing here, because these blocks hold no kit resistor or capacitor.
+What failed at a crossed corner in that run: the window at ff_hot_lv, where the rings were slow against the former timer, the detector's edge_skew at ss_hot, ff_hot_lv and ss_rc_low, the tail of its coincident-edge error, and the ratio and slip rows that are open at the locked corners too. At ff_cold_hv one stop of ring X read 42 ps gained where its six other stops read 10 to 16 ps lost, which sets the 3.81 steps there; its cause is not traced. These are listed in `signoff/pending`, and the command exits non-zero while they are missed. The passives corners change nothing here, because these blocks hold no kit resistor or capacitor.
 
 ## Light ring bench
 

@@ -1,8 +1,6 @@
 # Model of errors and noise
 
-The model in `model/` converts intervals the way the transistor-level converter does. Each ring is a chain of eighteen stage delays (the rise and the fall of each of its nine nodes), started and stopped once a frame and held in between, so the residue of every conversion carries into the next. The matrix rows and lap counts of each frame go through the same decode as the logic (`model/decode.py`). On top of the stage delays the model adds the time each ring loses over a stop and restart as a function of its held phase, the start and stop skews of the gate driver, the order-dependent skew of the edge-order detector, and a white jitter per conversion.
-
-As in the gate driver, the window runs from the first Y tap that rises after ring Y starts, so ring Y stops at the same phase of its taps in every frame.
+The model in `model/` converts intervals the way the transistor-level converter does. Each ring is a chain of eighteen stage delays (the rise and the fall of each of its nine nodes), started and stopped once a frame and held in between, so the residue of every conversion carries into the next. As in the gate driver, the window runs from the first Y tap that rises after ring Y starts, so ring Y stops at the same phase of its taps in every frame. The matrix rows and lap counts of each frame go through the same decode as the logic (`model/decode.py`). On top of the stage delays the model adds the time each ring loses over a stop and restart as a function of its held phase, the start and stop skews of the gate driver, the order-dependent skew of the edge-order detector, and a white jitter per conversion.
 
 No figure is typed in. Every parameter comes from block runs that the bench itself makes at the corner it is judged at, and nothing is kept between benches.
 

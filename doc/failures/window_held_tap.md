@@ -26,7 +26,7 @@ Every attempt ran the convert bench with `signoff sim` while designing.
 4. The former timer started by ENY, with two long-channel stages for supply tracking (window_taps 10.09 to 10.94). The ascending run still lost two conversions at ff_hot_lv, and two at ss_cold.
 5. Attempt 3 with the chain trimmed (ring Y stopping about 0.97 tap past its last tap), the flags' wires, the tap's device next to fs and the flag clear taken straight from ENY. Every frame converted at all four corners, and taps_quiet_at_capture read 0.404 ns at ss_cold, but model_agreement read 1.155 LSB at tt.
 6. As attempt 5 with the hold of both rings four slow stages after DONE. Linearity read 0.632, 0.884 and 0.779 LSB and model_agreement 0.645, 0.707 and 0.764 LSB at tt, ss_cold and ff_hot, but ring X nodes held near a threshold then moved their taps up to 1.27 ns after DONE at ss_cold, and taps_quiet_at_capture read 0.084 ns. Two slow stages read 0.045 ns, and two longer ones 0.005 ns.
-7. As attempt 5 with only ring Y's hold delayed. This is the circuit kept. Every frame converted at tt, ss_cold, ff_hot and ff_hot_lv, and taps_quiet_at_capture read 0.441 ns at ss_cold, but model_agreement read 1.155 LSB at tt with the same codes as attempt 5.
+7. As attempt 5 with only ring Y's hold delayed. This is the circuit kept, except that its first clean-clone CI run found enable_start_mismatch at 0.726 ps against 0.6 ps, because the flag clear put a 2.52/1.26 um inverter on ENY and an equal dummy on ENX. Taking the clear through the former timer's first stage and two tapering stages read 0.416 ps, but armed the flags after the first Y tap in some frames, so the window ran a tap longer, the supply read 828.4 uA at tt and two frames were lost at ss_cold in its CI run. That change was taken back, and enable_start_mismatch is listed as open. Every frame converted at tt, ss_cold, ff_hot and ff_hot_lv, and taps_quiet_at_capture read 0.441 ns at ss_cold, but model_agreement read 1.155 LSB at tt with the same codes as attempt 5.
 
 ## Open
 
