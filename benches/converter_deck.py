@@ -8,7 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from convert_measure import MeasureError, last_tap_after_done, parse_figures, quiet_before_capture, stop_leads
+from convert_measure import (MeasureError, last_tap_after_done, parse_figures, quiet_before_capture,
+                             rising_crossings, stop_leads)
 
 ROOT = Path(__file__).resolve().parents[1]
 COSIM_LIBRARY = ROOT / "build" / "cosim" / "tdc_cosim.so"
@@ -80,9 +81,9 @@ def _edge_source(name, node, rises_ns, pulse_ns=PULSE_NS):
             f"r{name} {node}_source {node} {SOURCE_OHMS}"]
 
 
-def interval_edges(interval_ns):
-    """START 2.5 ns after CLK falls and STOP the interval later, relative to CLK falling."""
-    return {"start": [START_DELAY_NS], "stop": [START_DELAY_NS + interval_ns]}
+def interval_edges(interval_ns, start_ns=START_DELAY_NS):
+    """START start_ns after CLK falls and STOP the interval later, relative to CLK falling."""
+    return {"start": [start_ns], "stop": [start_ns + interval_ns]}
 
 
 def late_interval_edges(interval_ns):
@@ -98,23 +99,34 @@ def _bus(prefix, count):
     return " ".join(f"{prefix}{index}" for index in range(count))
 
 
-def deck_text(intervals_ns, header, netlist, title, late=False):
+def deck_text(intervals_ns, header, netlist, title, late=False, start_ns=START_DELAY_NS,
+              record_matrix=False):
     """A deck that resets the converter and converts one interval per frame.
 
-    By default START comes 2.5 ns after CLK falls; late=True puts the later edge at the latest
-    time that the timing allows, with 3 ns pulses.
+    By default START comes start_ns after CLK falls; late=True puts the later edge at the latest
+    time that the timing allows, with 3 ns pulses. record_matrix keeps what the logic captures.
     """
     if late:
         return edges_deck_text([late_interval_edges(interval) for interval in intervals_ns],
-                               header, netlist, title, LATE_PULSE_NS, record_taps=True)
-    return edges_deck_text([interval_edges(interval) for interval in intervals_ns], header, netlist, title)
+                               header, netlist, title, LATE_PULSE_NS, record_taps=True,
+                               record_matrix=record_matrix)
+    return edges_deck_text([interval_edges(interval, start_ns) for interval in intervals_ns],
+                           header, netlist, title, record_matrix=record_matrix)
 
 
-def edges_deck_text(frame_edges, header, netlist, title, pulse_ns=PULSE_NS, record_taps=False):
+def capture_time_ns(frame):
+    """The rising CLK at which the logic captures a frame's matrix, SIGN, DONE and lap counts."""
+    return clock_fall_ns(frame) + PERIOD_NS / 2
+
+
+def edges_deck_text(frame_edges, header, netlist, title, pulse_ns=PULSE_NS, record_taps=False,
+                    record_matrix=False):
     """A deck that resets the converter and applies the given START and STOP edges in each frame.
 
-    record_taps writes DONE and the eighteen tap lines to taps.txt.
+    record_taps writes DONE and the eighteen tap lines to taps.txt. record_matrix does so too,
+    and measures the 81 matrix outputs of every frame at the rising CLK that captures them.
     """
+    record_taps = record_taps or record_matrix
     frames = len(frame_edges)
     start_times = [clock_fall_ns(n) + t for n, edges in enumerate(frame_edges) for t in edges["start"]]
     stop_times = [clock_fall_ns(n) + t for n, edges in enumerate(frame_edges) for t in edges["stop"]]
@@ -156,7 +168,8 @@ def edges_deck_text(frame_edges, header, netlist, title, pulse_ns=PULSE_NS, reco
                                  + [f"v(code{bit})" for bit in range(8)]
                                  + ["v(valid)", "v(ovr)"] + [f"v(m{bit})" for bit in range(12)]
                                  + [f"v(xcore.xn{node})" for node in range(9)]
-                                 + (taps if record_taps else [])),
+                                 + (taps if record_taps else [])
+                                 + ([f"v(q{index})" for index in range(81)] if record_matrix else [])),
               f"tran 5p {end_ns:.3f}n 0 0.5n",
               "rusage time",
               "set wr_singlescale",
@@ -170,6 +183,9 @@ def edges_deck_text(frame_edges, header, netlist, title, pulse_ns=PULSE_NS, reco
             lines.append(f"meas tran f{frame}_{signal} find v({signal}) at={output_time_ns(frame):.3f}n")
         for signal in ["done", "sign"]:
             lines.append(f"meas tran f{frame}_{signal} find v({signal}) at={read_time_ns(frame):.3f}n")
+        if record_matrix:
+            for index in range(81):
+                lines.append(f"meas tran f{frame}_q{index} find v(q{index}) at={capture_time_ns(frame):.3f}n")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -241,12 +257,14 @@ def frame_results(figures, frames):
     return results
 
 
-def figure_names(frames):
+def figure_names(frames, matrix=False):
     names = ["idd_charge"]
     for frame in range(frames):
         names += [f"f{frame}_{signal}" for signal in
                   [f"code{bit}" for bit in range(8)] + ["valid", "ovr", "done", "sign"]
                   + [f"m{bit}" for bit in range(12)]]
+        if matrix:
+            names += [f"f{frame}_q{index}" for index in range(81)]
     return names
 
 
@@ -294,12 +312,15 @@ def analysis_seconds(text):
     return values[0]
 
 
-def run_all(plans, workers):
-    """Run several (folder, deck, frames) plans side by side, one thread each."""
+def run_all(plans, workers, matrix=False):
+    """Run several (folder, deck, frames) plans side by side, one thread each.
+
+    matrix=True reads the matrix outputs that decks with record_matrix measure.
+    """
     def task(plan):
         folder, deck, frames = plan
         text, cpu = run_one(folder, deck)
-        figures = parse_figures(text, figure_names(frames))
+        figures = parse_figures(text, figure_names(frames, matrix))
         figures["analysis_s"] = analysis_seconds(text)
         return frame_results(figures, frames), figures, cpu
 
@@ -347,3 +368,23 @@ def ring_x_leads(folder):
     """Lead of every stop of ring X over its next tap, from the run's ring_x.txt, in seconds."""
     time, enable, nodes = _table(folder, "ring_x.txt", 11)
     return stop_leads(time, enable, nodes, 0.9)
+
+
+def captured_frames(folder, figures, frames, level):
+    """Every frame of a run with record_matrix as the logic captures it at the rising CLK.
+
+    Each frame is a line of tests/cases/converter_frames.txt without its run name: the frame,
+    SIGN, DONE, the lap counts of X taps 0 to 8 and Y taps 0 to 8 (rising edges since the reset,
+    modulo 256), then matrix rows 0 to 8, each from X tap 0 to X tap 8.
+    """
+    time, _, taps = _table(folder, "taps.txt", 20)
+    rises = [rising_crossings(time, tap, level) for tap in taps]
+    lines = []
+    for frame in range(frames):
+        capture = capture_time_ns(frame) * 1e-9
+        laps = [int(np.sum(edges < capture)) % 256 for edges in rises]
+        bits = ["1" if figures[f"f{frame}_q{index}"] > level else "0" for index in range(81)]
+        rows = ["".join(bits[9 * row:9 * row + 9]) for row in range(9)]
+        flags = [int(figures[f"f{frame}_{name}"] > level) for name in ("sign", "done")]
+        lines.append(" ".join(str(value) for value in [frame] + flags + laps) + " " + " ".join(rows))
+    return lines

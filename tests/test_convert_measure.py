@@ -395,3 +395,87 @@ def test_quiet_time_needs_edges_and_finite_waves():
         quiet_before_capture(time, [tap], [(0.0, 10e-9)], 0.9)
     with pytest.raises(MeasureError):
         quiet_before_capture(time, [], [(0.0, 10e-9)], 0.9)
+
+
+# Frames as the logic captures them, for the offset bench's record of lost frames
+
+def _capture_table(folder, rises_ns, times_ns=np.linspace(0.0, 60.0, 60001)):
+    """taps.txt of a two-frame run: DONE low, then 18 taps with the given rising edges in ns.
+
+    Each tap rises at each of its times and falls 0.3 ns later.
+    """
+    columns = [times_ns * 1e-9, np.zeros_like(times_ns)]
+    for rises in rises_ns:
+        wave = np.zeros_like(times_ns)
+        for rise in rises:
+            wave[(times_ns >= rise) & (times_ns < rise + 0.3)] = 1.8
+        columns.append(wave)
+    np.savetxt(folder / "taps.txt", np.column_stack(columns))
+
+
+def _capture_figures(frames, rows, sign=0, done=1):
+    figures = {}
+    for frame in range(frames):
+        bits = "".join(rows)
+        for index in range(81):
+            figures[f"f{frame}_q{index}"] = 1.8 if bits[index] == "1" else 0.0
+        figures[f"f{frame}_sign"] = 1.8 * sign
+        figures[f"f{frame}_done"] = 1.8 * done
+    return figures
+
+
+ROWS = ["111100000", "011110000", "001111000", "000111100", "000011110",
+        "000001111", "100000111", "110000011", "111000001"]
+
+
+def test_captured_frames_count_laps_until_each_capture(tmp_path):
+    from converter_deck import capture_time_ns, captured_frames
+
+    # X tap 0 rises twice before the first capture and once more before the second;
+    # Y tap 8 rises only after the first capture; every other tap once in frame 0
+    first, second = capture_time_ns(0), capture_time_ns(1)
+    rises = [[first - 3.0, first - 1.0, second - 2.0]] + [[first - 2.0]] * 16 + [[first + 1.0]]
+    _capture_table(tmp_path, rises)
+    lines = captured_frames(tmp_path, _capture_figures(2, ROWS, sign=1), 2, 0.9)
+    print("\n".join(lines))
+    assert lines[0] == "0 1 1 2 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 0 " + " ".join(ROWS)
+    assert lines[1] == "1 1 1 3 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 " + " ".join(ROWS)
+
+
+def test_captured_frames_keep_the_matrix_order(tmp_path):
+    from converter_deck import captured_frames
+
+    # Q[9r + c] is row r, X tap c: a lone 1 at Q10 is row 1, tap 1
+    _capture_table(tmp_path, [[1.0]] * 18)
+    figures = _capture_figures(1, ["0" * 9] * 9)
+    figures["f0_q10"] = 1.8
+    rows = captured_frames(tmp_path, figures, 1, 0.9)[0].split()[21:]
+    assert rows[1] == "010000000" and all(row == "0" * 9 for index, row in enumerate(rows) if index != 1)
+
+
+def test_captured_frames_need_their_table(tmp_path):
+    from converter_deck import captured_frames
+
+    with pytest.raises(MeasureError):
+        captured_frames(tmp_path, _capture_figures(1, ROWS), 1, 0.9)
+    np.savetxt(tmp_path / "taps.txt", np.zeros((10, 12)))
+    with pytest.raises(MeasureError):
+        captured_frames(tmp_path, _capture_figures(1, ROWS), 1, 0.9)
+    _capture_table(tmp_path, [[1.0]] * 18)
+    with pytest.raises(KeyError):
+        captured_frames(tmp_path, {}, 1, 0.9)
+
+
+@pytest.mark.parametrize("start_ns", [2.5, 3.0])
+def test_offset_deck_places_start_and_stop_together(start_ns):
+    from converter_deck import PERIOD_NS, capture_time_ns, clock_fall_ns, deck_text
+
+    print(f"coincident edges {start_ns} ns after CLK falls")
+    deck = deck_text([0.0, 0.0, 0.0], "header.spice", "netlist.spice", "offset", start_ns=start_ns,
+                     record_matrix=True)
+    starts, stops = _rises(deck, "vstart"), _rises(deck, "vstop")
+    assert starts == stops
+    assert starts == pytest.approx([clock_fall_ns(frame) + start_ns for frame in range(3)])
+    times = _measure_times(deck)
+    assert times["f2_q80"] == pytest.approx(capture_time_ns(2)) == pytest.approx(clock_fall_ns(2) + PERIOD_NS / 2)
+    assert "v(q80)" in next(line for line in deck.splitlines() if line.startswith("save "))
