@@ -107,7 +107,7 @@ through both in Icarus and Python.
      - A stale top bit goes undetected when ring X advanced one tap after the newest Y tap: VALID 1 and CODE 19 where 17 is right.
      - degrades the function
      - The decoder and the reference decode drop VALID unless every row holds a run of 4 or 5 ones and the rows' top taps step 0, 1 or 2 taps (a 2 only after a stay). The stricter first rule (steps of 0 or 1) dropped VALID on real converter frames, where the sampling instants of the SAFFs and the race of the newest Y tap with the gating make the first and last steps stay and SAFF mismatch makes a 2. With the rule that real frames allow, the review's frame reads VALID 1 and CODE 19 again, and 19.4 % of 20,000 random frames stay blind to a stale bit, listed as open.
-     - ``test_decoder_stale_top_bit_after_an_advance`` and ``test_reference_stale_top_bits_left_blind`` in ``tests/test_decoder.py`` as expected failures; the 25 recorded converter frames in ``tests/cases/converter_frames.txt``; the ``logic`` bench (row ``logic_bench``).
+     - ``test_decoder_stale_top_bit_after_an_advance`` and ``test_reference_stale_top_bits_left_blind`` in ``tests/test_decoder.py`` as expected failures; the recorded converter frames in ``tests/cases/converter_frames.txt``; the ``logic`` bench (row ``logic_bench``).
    * - 18
      - ``make errors`` returned 0 whatever it found and judged the extra START against a typed-in step, so at ss_cold a correct code read as a difference.
      - degrades verification
@@ -203,3 +203,8 @@ through both in Icarus and Python.
      - loses conversions
      - Window timed from the first Y tap that rises after the start, with a tracking delay. Ring Y's hold comes later than DONE.
      - ``convert`` bench, ascending rows, at ff_hot_lv in ``make crossed``.
+   * - 37
+     - Under mismatch a late Y row read one X tap more; the row checks rejected its steps 2, 0 and lost coincident conversions.
+     - loses conversions
+     - Checks also accept 0, 1, 2, 0.
+     - ``offset_late_start`` rows; recorded frames in the decoder tests.

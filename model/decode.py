@@ -142,13 +142,19 @@ def rows_consistent(rows, tops, p_new):
     A node is high for 4 to 5 tap intervals, so every row holds a run of 4 or
     5 ones. Ring X gains 8/9 of a tap at each Y tap, so from one row to the
     next the top steps 0 or 1 tap forward, and stays put at most once in the
-    eight steps. The SAFFs sample a few ps apart, so the two rows on either
-    side of the catch-up can each be off by one tap. The steps there read 0, 2
-    and 0, so a step of 2 must follow a stay, and each step of 2 allows one
-    more stay among the six inner steps. The first and the last step may stay
-    in addition: the oldest row can count an X tap that rose just after its Y
-    tap, and the newest Y tap can come late while ring X is already held by
-    the gating.
+    eight steps. The SAFFs sample a few ps apart and the tap lines are not
+    evenly spaced under mismatch, so a row can be off by one tap. A row that
+    reads one tap less (an early Y tap or a late X tap) gives the steps 0 and
+    2, so a step of 2 may follow a stay. A Y tap that comes late by up to
+    about three steps reads one tap more only in the first rows after the
+    catch-up, where the next X tap is near, and gives the steps 2 and 0 there:
+    a step of 2 two steps after a stay may also be followed by a stay. Each
+    step of 2 allows one more stay among the six inner steps. The first and
+    the last step may stay in addition: the oldest row can count an X tap that
+    rose just after its Y tap, and the newest Y tap can come late while ring X
+    is already held by the gating. The first step may be 2, and a step of 2
+    as the second step counts the lap of ring Y before the oldest row as its
+    stay.
     """
     if any(sum(row) not in RUN_LENGTHS for row in rows):
         return False
@@ -156,10 +162,18 @@ def rows_consistent(rows, tops, p_new):
              for k in range(1, TAPS)]
     if any(step > 2 for step in steps):
         return False
-    if any(step == 2 and steps[k - 1] != 0 for k, step in enumerate(steps) if k > 0):
+    if any(step == 2 and k > 0 and not _two_fits(steps, k) for k, step in enumerate(steps)):
         return False
     inner = steps[1:-1]
     return inner.count(0) <= 1 + inner.count(2)
+
+
+def _two_fits(steps, k):
+    """A step of 2 right after a stay, or two steps after one and followed by a stay."""
+    if steps[k - 1] == 0:
+        return True
+    followed = k + 1 < len(steps) and steps[k + 1] == 0
+    return followed and (k < 2 or steps[k - 2] == 0)
 
 
 def code_of(m, m_previous, sign):

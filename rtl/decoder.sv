@@ -117,14 +117,18 @@ module decoder (
 
   // Check the step of the top between rows
   // Ring X gains 8/9 of a tap at every Y tap, so the top moves 0 or 1 tap and
-  // stays put at most once in the 8 steps. The SAFFs sample a few ps apart, so
-  // the two rows on either side of the catch-up can each be off by one tap and
-  // read steps of 0, 2 and 0. A step of 2 must therefore follow a stay, and
-  // each step of 2 allows one more stay among the six inner steps. The first
-  // and the last step may stay in addition, because the oldest row can count
-  // an X tap that rose just after its Y tap, and the newest Y tap races the
-  // gating while ring X is held. The step from the newest row to the oldest
-  // spans the lap of ring Y and is left out.
+  // stays put at most once in the 8 steps. The SAFFs sample a few ps apart and
+  // the tap lines are not evenly spaced under mismatch, so a row can be off by
+  // one tap. One tap less (an early Y tap or a late X tap) reads steps of 0
+  // and 2, so a step of 2 may follow a stay. A Y tap up to about three steps
+  // late reads one tap more only in the first rows after the catch-up, where
+  // the next X tap is near, as steps of 2 and 0: a step of 2 two steps after a
+  // stay may also be followed by a stay. Each step of 2 allows one more stay
+  // among the six inner steps. The first and the last step may stay in
+  // addition, because the oldest row can count an X tap that rose just after
+  // its Y tap, and the newest Y tap races the gating while ring X is held. The
+  // step from the newest row to the oldest spans the lap of ring Y and is left
+  // out, and counts as the stay before the second step.
   for (genvar r = 0; r < 9; r++) begin : g_step
     logic [8:0] next;
     logic       oldest, inner, stay, two;
@@ -136,7 +140,8 @@ module decoder (
     assign stays[r]   = inner && stay;
     assign doubles[r] = inner && two;
     assign leaps[r]   = !y_newest[r] && !stay && (down(next) & tops[r]) == 9'd0
-                        && !(two && (oldest || held[(r + 8) % 9]));
+                        && !(two && (oldest || held[(r + 8) % 9]
+                                     || (held[(r + 1) % 9] && (y_newest[(r + 7) % 9] || held[(r + 7) % 9]))));
     assign held[r]    = !y_newest[r] && stay;
   end
 

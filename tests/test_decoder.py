@@ -284,6 +284,30 @@ def test_reference_stale_top_bits_left_blind():
     assert 0.17 < blind / len(frames) < 0.22
 
 
+def test_reference_rows_a_tap_ahead_left_blind():
+    """Older rows moved one tap forward, as a late Y tap line would: how many pass every check."""
+    progress("reference: each older row of 4000 random frames moved one tap forward")
+    frames = [f for segment in random_sequence(4_000, seed=11) for f in segment]
+    moved = passed = far = 0
+    for frame in frames:
+        decoded = decode_frame(frame)
+        p_new = newest_tap(frame.y_laps)
+        for k in range(1, TAPS):
+            rows = frame.rows.copy()
+            rows[(p_new + k) % TAPS] = np.roll(rows[(p_new + k) % TAPS], 1)
+            ahead = decode_frame(Frame(rows=rows, x_laps=frame.x_laps, y_laps=frame.y_laps))
+            moved += 1
+            if ahead.agrees and ahead.consistent:
+                passed += 1
+                step = (ahead.m - decoded.m) % SPAN
+                assert 1 <= step <= 8
+                far += step > 3
+    progress(f"{moved} rows moved, {passed} pass ({100 * passed / moved:.1f} %), "
+             f"{far} of them with M more than 3 steps high")
+    assert 0.40 < passed / moved < 0.52
+    assert 0.10 < far / moved < 0.17
+
+
 def test_reference_flags_rows_out_of_step():
     expected = DIRECTED["long_run"]()
     assert [o.valid for o in expected.outputs] == [0, 1, 0, 0, 1, 0, 0, 1]
@@ -293,7 +317,9 @@ def test_reference_flags_rows_out_of_step():
 
 def converter_run(name="convert_tt_run1"):
     runs = read_converter_frames()
-    assert list(runs) == ["convert_tt_run1", "offset_tt_sample_1", "offset_tt_sample_2"]
+    assert list(runs) == ["convert_tt_run1", "offset_tt_sample_1", "offset_tt_sample_2",
+                          "offset_late_start_tt_sample_1", "offset_late_start_tt_sample_2",
+                          "offset_late_start_tt_sample_5"]
     return runs[name]
 
 
@@ -310,6 +336,9 @@ def test_reference_accepts_converter_frames():
 @pytest.mark.parametrize("name, codes", [
     ("offset_tt_sample_1", [1, 1, 0, 2, 0, 2, 1, 0]),
     ("offset_tt_sample_2", [2, 1, 1, 1, 1, 1, 2, 2]),
+    ("offset_late_start_tt_sample_1", [1, -1, 1, 3, 1, -1, 3, 1]),
+    ("offset_late_start_tt_sample_2", [0, 2, 1, 3, -1, 1, 3, 0]),
+    ("offset_late_start_tt_sample_5", [1, 4, 1, 1, 0, 1, 1, 3]),
 ])
 def test_reference_accepts_offset_frames(name, codes):
     frames = converter_run(name)
@@ -327,6 +356,19 @@ def test_first_offset_frame_of_sample_2_reads_two_taps_at_the_catch_up():
     p_new = newest_tap(frame.y_laps)
     tops = [row_top(frame.rows[(p_new + k) % TAPS]) for k in range(1, TAPS + 1)]
     assert [(b - a) % TAPS for a, b in zip(tops, tops[1:])] == [1, 1, 0, 2, 0, 1, 1, 1]
+
+
+@pytest.mark.parametrize("name, frame", [
+    ("offset_late_start_tt_sample_1", 4),
+    ("offset_late_start_tt_sample_2", 7),
+    ("offset_late_start_tt_sample_5", 2),
+])
+def test_late_y_row_reads_two_taps_then_a_stay(name, frame):
+    # the fourth row from the oldest counts one X tap more than its neighbours
+    captured = converter_run(name)[frame]
+    p_new = newest_tap(captured.y_laps)
+    tops = [row_top(captured.rows[(p_new + k) % TAPS]) for k in range(1, TAPS + 1)]
+    assert [(b - a) % TAPS for a, b in zip(tops, tops[1:])] == [0, 1, 2, 0, 1, 1, 1, 1]
 
 
 def test_last_converter_frame_stays_at_both_ends():
@@ -360,7 +402,7 @@ def test_converter_frames_need_their_file(tmp_path):
 
 def test_decoder_converter_frames(benches):
     expected = DIRECTED["converter_frames"]()
-    assert [o.valid for o in expected.outputs] == [0] + [1] * 6 + ([0] + [1] * 8) * 2
+    assert [o.valid for o in expected.outputs] == [0] + [1] * 6 + ([0] + [1] * 8) * 5
     check_decoder(benches, expected, "converter_frames")
 
 
@@ -565,7 +607,16 @@ def _rows_with_steps(steps, first_top=3, run=4):
     ([2, 0, 1, 1, 1, 1, 1, 1], True),
     ([0, 1, 1, 1, 1, 1, 1, 0], True),
     ([1, 0, 2, 0, 1, 1, 1, 1], True),
+    ([0, 1, 2, 0, 1, 1, 1, 1], True),
+    ([1, 1, 1, 0, 1, 2, 0, 1], True),
+    ([1, 2, 0, 1, 1, 1, 1, 1], True),
+    ([1, 1, 1, 1, 1, 2, 0, 1], False),
+    ([0, 1, 1, 2, 0, 1, 1, 1], False),
+    ([0, 1, 2, 1, 1, 1, 1, 1], False),
     ([1, 2, 1, 1, 1, 1, 1, 1], False),
+    ([1, 1, 1, 1, 1, 1, 1, 2], False),
+    ([1, 1, 1, 1, 1, 1, 0, 2], True),
+    ([1, 2, 0, 1, 1, 2, 1, 1], False),
     ([1, 0, 1, 1, 0, 1, 1, 1], False),
     ([1, 1, 3, 0, 1, 1, 1, 1], False),
 ])

@@ -35,12 +35,12 @@ Every figure in the tables below comes from one clean-clone CI run of commit 313
 | step (every corner at -40, 27 and 125 C) | 9 to 42 ps | 15.35 ps (ff_hot, -40 C) to 38.16 ps (ss_cold, -40 C) | extracted pair |
 | step on the drawn pair alone (`signoff/gro_pair.toml`) | 9 to 42 ps | 18.57 ps (ff_hot) to 37.89 ps (ss_cold) | extracted |
 | supply_current (tt) | at most 800 uA | 798.8 uA (signoff sim of this circuit while designing), mean over the twelve intervals, with the logic's load on the core outputs (see below) | extracted pair |
-| offset (tt, 5 mismatch samples) | -2 to +2 LSB | -1.000 to +1.125 LSB over the five samples, every conversion valid (signoff sim of this circuit while designing) | extracted pair |
+| offset (tt, 5 mismatch samples) | -2 to +2 LSB | -1.000 to +1.125 LSB over the five samples, every conversion valid (signoff sim of this circuit with the present decoder while designing) | extracted pair |
 | hold_drift (ff_hot) | at most 0.25 LSB | 0.097 LSB | extracted pair |
 | startup | exactly 1 wavefront | 1 in each ring at every corner | extracted pair |
 | resolution (ss_cold at -40 and 125 C) | at most 8 ps (stretch 4 ps) | 32.62 ps at -40 C and 25.37 ps at 125 C, worst of eight draws, open | model, parameters from the extracted pair |
 | model_agreement (tt, ss_cold, ff_hot) | at most 1 LSB rms | 1.155 (tt, open), 0.707 (ss_cold), 0.957 LSB (ff_hot) (signoff sim of this circuit while designing) | model against the extracted pair |
-| logic_bench | no failure | 0 frames differ from the reference decode (20,000 random, 3,000 through the lap counters, the directed cases with 3,000 frames of moved rows and 25 recorded converter frames) | RTL in Icarus |
+| logic_bench | no failure | 0 frames differ from the reference decode (20,000 random, 3,000 through the lap counters, the directed cases with 3,000 frames of moved rows and 52 recorded converter frames) | RTL in Icarus |
 | logic_reset | no unknown output | 0 of 22 output bits unknown after reset | RTL in Icarus |
 | setup_slack, hold_slack, route_violations | at least 0 ns, at least 0 ns, none | not measured in CI; `make flow` outside CI gave -3.98 ns (open), +0.169 ns and 0 (see OpenROAD flow) | routed logic |
 
@@ -54,6 +54,8 @@ The project adds rows of its own for the blocks.
 | enable_start_mismatch, enable_stop_mismatch (tt, 8 samples) | sigma at most 0.6 ps | 0.726 ps (start, open, clean-clone CI run of c04c5de) and 0.35 ps (stop) | extracted pair |
 | edge_order_start_first_mismatch, edge_order_stop_first_mismatch (tt, 8 samples) | sigma at most 0.6 ps | 0.89 ps (open) and 0.54 ps (met) | schematic |
 | enable_start_skew, enable_stop_skew | within 1 ps | -0.29 to +0.60 ps (start), -0.49 to -0.03 ps (stop) | extracted pair |
+| offset_every_conversion_valid (tt, 5 samples) | no conversion lost | none (signoff sim while designing, as the offset row) | extracted pair |
+| offset_late_start, offset_late_start_every_conversion_valid (tt, 8 samples) | -2 to +2 LSB, no conversion lost | -1.125 to +1.500 LSB, none lost, START and STOP coincident 3.0 ns after CLK falls (signoff sim of this circuit with the present decoder while designing) | extracted pair |
 | window_taps | at least 10 Y taps | 10.84 (ss_cold) to 10.97 (tt), signoff sim of the driver bench while designing | extracted pair |
 | edge_skew, edge_sign | at most 1 ps, no SIGN error | 0.83 ps (tt) to 1.07 ps (ss_cold), open; no SIGN error | schematic |
 | saff_decides | no stale decision | none | schematic |
@@ -122,7 +124,7 @@ The planted fault `tests/faults/gro_pair_x_stage_missing_unit.patch` leaves one 
 
 ## Logic
 
-`rtl/` holds a 4-flop Johnson counter and a 5-bit octet counter for every tap of both rings and the decoder. The decoder captures the matrix, SIGN, DONE and the eighteen lap counts at the rising edge of CLK and decodes them during the next frame, so CODE, VALID and OVR of a conversion appear one frame after its capture. It drops VALID unless every matrix row holds a run of 4 or 5 ones, the rows' top taps step as converter frames do (0, 1 or 2 taps, a 2 only after a stay), the newest row agrees with its lap counter and the lap counts form one staircase. The row rule was taken from 25 frames of the transistor-level converter at tt (`tests/cases/converter_frames.txt`, `doc/failures/decoder_row_checks_reject_frames.md`).
+`rtl/` holds a 4-flop Johnson counter and a 5-bit octet counter for every tap of both rings and the decoder. The decoder captures the matrix, SIGN, DONE and the eighteen lap counts at the rising edge of CLK and decodes them during the next frame, so CODE, VALID and OVR of a conversion appear one frame after its capture. It drops VALID unless every matrix row holds a run of 4 or 5 ones, the rows' top taps step as converter frames do (0, 1 or 2 taps; a 2 right after a stay, or two steps after one and followed by a stay), the newest row agrees with its lap counter and the lap counts form one staircase. The row rule was taken from 52 frames of the transistor-level converter at tt (`tests/cases/converter_frames.txt`, `doc/failures/decoder_row_checks_reject_frames.md`, `doc/failures/late_y_row_rejected.md`).
 
 The `logic` bench runs the RTL in Icarus on every frame of the decoder cases, 20,000 random frames, 3,000 frames through the lap counters, the recorded converter frames and the directed cases, and compares CODE, VALID, OVR and M with the reference decode (`failures`). A reset test counts the output bits that are still unknown after RSTB (`unknown_outputs`). The planted fault `tests/faults/decoder_wrap_2048.patch` makes the decoder wrap M at 2048 in place of 2304 taps, and the logic bench catches it.
 

@@ -59,7 +59,7 @@ The logic captures a conversion at the rising edge of CLK that ends its frame an
 
 CODE reads 0 whenever VALID is low. A code carries the first-order shaped quantization error of its frame, so neighbouring codes of a constant interval differ by one step now and then, and their average converges on T/Δ. To measure a slowly moving interval, average or low-pass filter the codes. With an oversampling ratio of 16, the in-band error is the equivalent resolution in the table below.
 
-The decoder drops VALID when a matrix row does not hold a run of 4 or 5 ones, when the rows' top taps do not step as the Vernier allows, or when the newest row disagrees with its lap counter. A stale top bit in the newest row can still pass these checks in 19.4 % of random frames and then moves the code by one or two steps (see Limitations).
+The decoder drops VALID when a matrix row does not hold a run of 4 or 5 ones, when the rows' top taps do not step as the Vernier allows (a row may be off by one tap, as the spread of the tap lines under mismatch gives), or when the newest row disagrees with its lap counter. A stale top bit in the newest row can still pass these checks in 19.4 % of random frames and then moves the code by one or two steps (see Limitations).
 
 ## Performance
 
@@ -73,7 +73,8 @@ Every figure below comes from the clean-clone CI run of commit 313a674 (`bash .c
 | largest distance from the straight-line fit (linearity) | at most 2 LSB | 0.82 LSB | 1.47 LSB | 0.86 LSB | convert bench, extracted pair |
 | conversions that read VALID low, with the later edge at its latest | none | none | none | none | convert bench, extracted pair |
 | time from the last tap edge to the rising CLK, with the later edge at its latest | at least 0.3 ns | 1.724 ns | 0.342 ns | 2.502 ns | convert bench, extracted pair |
-| zero-interval offset, 5 mismatch samples | within ±2 LSB | -1.000 to +1.125 LSB, every conversion valid | | | offset bench, extracted pair, signoff sim of this circuit while designing |
+| zero-interval offset, 5 mismatch samples, START 2.5 ns after CLK falls | within ±2 LSB | -1.000 to +1.125 LSB, every conversion valid | | | offset bench, extracted pair, signoff sim of this circuit with the present decoder while designing |
+| zero-interval offset, 8 mismatch samples, START 3.0 ns after CLK falls | within ±2 LSB | -1.125 to +1.500 LSB, every conversion valid | | | offset_late_start bench, as above |
 | supply current at 50 MS/s, logic excluded, mean over the twelve intervals from -1.0 to +1.0 ns, with the logic's load on the outputs (see below) | at most 800 uA at tt | 790.1 uA | 630.2 uA | 1,019.0 uA | convert bench, extracted pair |
 | held phase drift over 20 ns | at most 0.25 Δ at ff_hot | | | 0.097 Δ | hold bench, extracted pair |
 | equivalent resolution, worst of 8 draws, at -40 / 125 C | at most 8 ps (stretch 4 ps) | | 32.62 / 25.37 ps, open | | model bench, parameters from the extracted pair |
