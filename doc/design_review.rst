@@ -208,8 +208,3 @@ through both in Icarus and Python.
      - loses conversions
      - Checks also accept 0, 1, 2, 0.
      - ``offset_late_start`` rows; recorded frames in the decoder tests.
-   * - 38
-     - Ring X's tap hold from DONE cut tap decisions in flight; codes strayed two steps in alternate frames (model agreement 1.155 LSB at tt).
-     - misses a row
-     - Ring X held two minimum inverters after DONE.
-     - ``convert`` bench, ``model_agreement`` and ``taps_quiet_at_capture``.

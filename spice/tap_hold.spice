@@ -1,22 +1,14 @@
 * tap buffer hold control
 .subckt tap_hold DONE RSTB HOLDX HOLDXB HOLDY HOLDYB VDD VSS
 
-* hold every tap from soon after DONE until the clear, except in reset
+* hold every tap from DONE until the clear, except in reset
 * In reset the taps must follow the preset ring nodes, so that the lap counters start in step.
 * The hold ends at the clear, before either ring can start, so no tap edge of a running ring waits.
 
-* hold ring X two gate delays after DONE
-* Ring X stops at any phase, often with a node frozen inside its transition whose trigger is
-* still deciding when DONE rises. Two minimum inverters let such a decision finish before the
-* footers are cut. Cut at DONE, codes came two steps off in alternate frames; four slow stages
-* let held nodes near a threshold move their taps up to 1.27 ns after DONE at ss_cold.
+* hold ring X from DONE
 XMP1 HOLDXB DONE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ releases the footers at the clear, not timed
 XMP2 HOLDXB RSTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset only, not timed
-XMF1 f1 DONE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, sets the delay with XMF3 and XMF4
-XMF2 f1 DONE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-XMF3 fd f1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-XMF4 fd f1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives XMN1 alone
-XMN1 HOLDXB fd n1 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ cuts the nine footers soon after the delayed DONE
+XMN1 HOLDXB DONE n1 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ cuts the nine footers soon after DONE
 XMN2 n1 RSTB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as XMN1
 XMP3 HOLDX HOLDXB VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ cuts the nine headers, about 42 fF with the wire
 XMN3 HOLDX HOLDXB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ releases the headers at the clear, not timed

@@ -39,7 +39,7 @@ Every figure in the tables below comes from one clean-clone CI run of commit 313
 | hold_drift (ff_hot) | at most 0.25 LSB | 0.097 LSB | extracted pair |
 | startup | exactly 1 wavefront | 1 in each ring at every corner | extracted pair |
 | resolution (ss_cold at -40 and 125 C) | at most 8 ps (stretch 4 ps) | 32.62 ps at -40 C and 25.37 ps at 125 C, worst of eight draws, open | model, parameters from the extracted pair |
-| model_agreement (tt, ss_cold, ff_hot) | at most 1 LSB rms | 0.645 (tt), 0.707 (ss_cold), 0.866 LSB (ff_hot) (signoff sim of this circuit while designing) | model against the extracted pair |
+| model_agreement (tt, ss_cold, ff_hot) | at most 1 LSB rms | 1.155 (tt, open), 0.707 (ss_cold), 0.957 LSB (ff_hot) (signoff sim of this circuit while designing) | model against the extracted pair |
 | logic_bench | no failure | 0 frames differ from the reference decode (20,000 random, 3,000 through the lap counters, the directed cases with 3,000 frames of moved rows and 52 recorded converter frames) | RTL in Icarus |
 | logic_reset | no unknown output | 0 of 22 output bits unknown after reset | RTL in Icarus |
 | setup_slack, hold_slack, route_violations | at least 0 ns, at least 0 ns, none | not measured in CI; `make flow` outside CI gave -3.98 ns (open), +0.169 ns and 0 (see OpenROAD flow) | routed logic |
@@ -118,7 +118,7 @@ The CI run gave these figures at ss_cold, where the step is largest. The model b
 | resolution at -40 C (ps) | 27.38 | 6.41 | 17.94 | 11.40 | 3.63 | 14.17 | 7.69 | 32.62 |
 | resolution at 125 C (ps) | 23.57 | 11.53 | 15.05 | 7.88 | 8.34 | 11.90 | 8.28 | 25.37 |
 
-The jitter estimate is 0.17 ps per conversion at -40 C and 0.28 ps at 125 C, and the quantization alone gives about 0.085 step (3.2 ps). What sets the figure is two errors that enter as a constant times SIGN. The ratio spread under mismatch makes 80ρ reach 0.2 to 0.4 steps, and at -40 C ring X loses about 11 ps more than ring Y at each restart. The row is open (`doc/failures/model_resolution_ss_cold.md`). The model agrees with the transistor codes within 0.645 LSB rms at tt, 0.707 LSB at ss_cold and 0.866 LSB at ff_hot (signoff sim of this circuit while designing).
+The jitter estimate is 0.17 ps per conversion at -40 C and 0.28 ps at 125 C, and the quantization alone gives about 0.085 step (3.2 ps). What sets the figure is two errors that enter as a constant times SIGN. The ratio spread under mismatch makes 80ρ reach 0.2 to 0.4 steps, and at -40 C ring X loses about 11 ps more than ring Y at each restart. The row is open (`doc/failures/model_resolution_ss_cold.md`). The model agrees with the transistor codes within 1.155 LSB rms at tt (open), 0.707 LSB at ss_cold and 0.957 LSB at ff_hot (signoff sim of this circuit while designing).
 
 The planted fault `tests/faults/gro_pair_x_stage_missing_unit.patch` leaves one load unit out of an X stage. In a run of the model bench at ss_cold and -40 C while designing it moved the worst resolution from 31.3 to 43.9 ps, but the resolution row fails without it, so the sign-off's faults check cannot count it as caught. It has no `[[fault]]` entry yet and is listed in `signoff/pending`.
 

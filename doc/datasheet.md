@@ -123,6 +123,7 @@ The rows below are not met in the run named above or in the run that they name, 
 | slip over a stop and restart | at most 0.1 step | 0.48 to 0.87 steps | charge sharing of the drawn stacks with the held output |
 | edge_skew | at most 1 ps | 1.07 ps at ss_cold | the tail of the detector's error at exactly coincident edges |
 | edge_order_start_first_mismatch | sigma at most 0.6 ps | 0.89 ps | the spread of the detector's record and request paths |
+| model agreement at tt | at most 1 LSB rms | 1.155 LSB (signoff sim while designing) | ring Y stops at one phase of its taps, and ring X's edges that the hold cuts in flight move codes by two in alternate frames |
 | start skew of the rings, sigma of 8 samples | at most 0.6 ps | 0.726 ps (CI run of c04c5de) | the window timer's flag clear on ENY and its dummy on ENX |
 | setup slack of the logic | at least 0 ns | -3.98 ns at the slow library (flow run outside CI) | the decode stage, the lap counts into the capture flops and the Johnson loops at the 1.0 ns tap period |
 
