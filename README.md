@@ -24,22 +24,22 @@ pan-vernier is a time-to-digital converter IP for SKY130 at 1.8 V. It turns the 
 
 The converter configuration `signoff/tdc.toml` simulates the ring pair from its drawn layout, extracted by Magic with wire capacitance (the layout key of `gro_pair`), and every other block from its schematic: hand-written netlists with junction areas and estimated wire capacitors. The ring pair's own configuration `signoff/gro_pair.toml` checks the drawing (see Drawn ring pair). The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 125 C). Rows that are not met, or not measured yet, are listed in `signoff/pending`.
 
-Every figure in the tables below comes from one clean-clone CI run of commit 313a674 (`bash .ci/run`, which calls `signoff run -j 4` on each configuration), recorded under Run time, except where a row names another run; the tree after it changes only text and the datasheet plots. The window timer and the hold of ring Y changed after that run. Rows that name `signoff sim` come from runs of the present circuit made while designing, and the other figures are from the run of 313a674 and are not refreshed yet. The datasheet (`doc/datasheet.md`) gives the same figures per corner as a user guide. "Extracted pair" means the ring pair from its layout and the other blocks from their schematics.
+The figures of the convert, offset and offset_late_start benches in the tables below come from the clean-clone CI run of commit e1bc025 (`bash .ci/run`, which calls `signoff run -j 4` on each configuration), the present circuit. Every other figure comes from the clean-clone CI run of commit 313a674, recorded under Run time, made on the circuit before the window timer and the hold of ring Y changed, except where a row names another run. The datasheet (`doc/datasheet.md`) gives the same figures per corner as a user guide. "Extracted pair" means the ring pair from its layout and the other blocks from their schematics.
 
 | Row | Limit | Figure (worst over the corners run) | Source |
 |---|---|---|---|
-| monotonic_tt | at least 1 code | 7 codes | extracted pair |
-| linearity_tt | at most 2 LSB | 0.82 LSB | extracted pair |
-| monotonic (tt, ss_cold, ff_hot) | at least 1 code | 3 codes at ss_cold (7 at tt, 9 at ff_hot) | extracted pair |
-| linearity (tt, ss_cold, ff_hot) | at most 2 LSB | 1.47 LSB at ss_cold (0.82 at tt, 0.86 at ff_hot) | extracted pair |
+| monotonic_tt | at least 1 code | 6 codes (CI run of e1bc025) | extracted pair |
+| linearity_tt | at most 2 LSB | 1.899 LSB (CI run of e1bc025) | extracted pair |
+| monotonic (tt, ss_cold, ff_hot) | at least 1 code | 4 codes at ss_cold (6 at tt, 8 at ff_hot) (CI run of e1bc025) | extracted pair |
+| linearity (tt, ss_cold, ff_hot) | at most 2 LSB | 1.899 LSB at tt (0.884 at ss_cold, 1.234 at ff_hot) (CI run of e1bc025) | extracted pair |
 | step (every corner at -40, 27 and 125 C) | 9 to 42 ps | 15.35 ps (ff_hot, -40 C) to 38.16 ps (ss_cold, -40 C) | extracted pair |
 | step on the drawn pair alone (`signoff/gro_pair.toml`) | 9 to 42 ps | 18.57 ps (ff_hot) to 37.89 ps (ss_cold) | extracted |
-| supply_current (tt) | at most 800 uA | 798.8 uA (signoff sim of this circuit while designing), mean over the twelve intervals, with the logic's load on the core outputs (see below) | extracted pair |
-| offset (tt, 5 mismatch samples) | -2 to +2 LSB | -1.000 to +1.125 LSB over the five samples, every conversion valid (signoff sim of this circuit with the present decoder while designing) | extracted pair |
+| supply_current (tt) | at most 800 uA | 798.8 uA (CI run of e1bc025), mean over the twelve intervals, with the logic's load on the core outputs (see below) | extracted pair |
+| offset (tt, 5 mismatch samples) | -2 to +2 LSB | -1.000 to +1.125 LSB over the five samples, every conversion valid (CI run of e1bc025) | extracted pair |
 | hold_drift (ff_hot) | at most 0.25 LSB | 0.097 LSB | extracted pair |
 | startup | exactly 1 wavefront | 1 in each ring at every corner | extracted pair |
 | resolution (ss_cold at -40 and 125 C) | at most 8 ps (stretch 4 ps) | 32.62 ps at -40 C and 25.37 ps at 125 C, worst of eight draws, open | model, parameters from the extracted pair |
-| model_agreement (tt, ss_cold, ff_hot) | at most 1 LSB rms | 1.155 (tt, open), 0.707 (ss_cold), 0.957 LSB (ff_hot) (signoff sim of this circuit while designing) | model against the extracted pair |
+| model_agreement (tt, ss_cold, ff_hot) | at most 1 LSB rms | 1.155 (tt, open), 0.707 (ss_cold), 0.957 LSB (ff_hot) (CI run of e1bc025) | model against the extracted pair |
 | logic_bench | no failure | 0 frames differ from the reference decode (20,000 random, 3,000 through the lap counters, the directed cases with 3,000 frames of moved rows and 52 recorded converter frames) | RTL in Icarus |
 | logic_reset | no unknown output | 0 of 22 output bits unknown after reset | RTL in Icarus |
 | setup_slack, hold_slack, route_violations | at least 0 ns, at least 0 ns, none | not measured in CI; `make flow` outside CI gave -3.98 ns (open), +0.169 ns and 0 (see OpenROAD flow) | routed logic |
@@ -54,21 +54,21 @@ The project adds rows of its own for the blocks.
 | enable_start_mismatch, enable_stop_mismatch (tt, 8 samples) | sigma at most 0.6 ps | 0.726 ps (start, open, clean-clone CI run of c04c5de) and 0.35 ps (stop) | extracted pair |
 | edge_order_start_first_mismatch, edge_order_stop_first_mismatch (tt, 8 samples) | sigma at most 0.6 ps | 0.89 ps (open) and 0.54 ps (met) | schematic |
 | enable_start_skew, enable_stop_skew | within 1 ps | -0.29 to +0.60 ps (start), -0.49 to -0.03 ps (stop) | extracted pair |
-| offset_every_conversion_valid (tt, 5 samples) | no conversion lost | none (signoff sim while designing, as the offset row) | extracted pair |
-| offset_late_start, offset_late_start_every_conversion_valid (tt, 8 samples) | -2 to +2 LSB, no conversion lost | -1.125 to +1.500 LSB, none lost, START and STOP coincident 3.0 ns after CLK falls (signoff sim of this circuit with the present decoder while designing) | extracted pair |
+| offset_every_conversion_valid (tt, 5 samples) | no conversion lost | none (CI run of e1bc025) | extracted pair |
+| offset_late_start, offset_late_start_every_conversion_valid (tt, 8 samples) | -2 to +2 LSB, no conversion lost | -1.125 to +1.500 LSB, none lost, START and STOP coincident 3.0 ns after CLK falls (CI run of e1bc025) | extracted pair |
 | window_taps | at least 10 Y taps | 10.84 (ss_cold) to 10.97 (tt), signoff sim of the driver bench while designing | extracted pair |
 | edge_skew, edge_sign | at most 1 ps, no SIGN error | 0.83 ps (tt) to 1.07 ps (ss_cold), open; no SIGN error | schematic |
 | saff_decides | no stale decision | none | schematic |
 | startup_first_tap | tap 0 first | tap 0 in each ring at every corner | extracted pair |
-| stop_before_tap_covered | at least 1 frame | 7 to 11 frames (signoff sim of this circuit while designing) | extracted pair |
-| every_frame_valid | no frame lost | none at tt, ss_cold and ff_hot, with the later edge at its latest (signoff sim of this circuit while designing) | extracted pair |
-| taps_quiet_at_capture | at least 0.3 ns | 0.441 ns (ss_cold), 1.867 ns (tt), 2.447 ns (ff_hot) (signoff sim of this circuit while designing) | extracted pair |
-| ascending_every_frame_valid | no frame lost in the ascending run | none at tt, ss_cold and ff_hot (signoff sim of this circuit while designing) | extracted pair |
-| ascending_monotonic, ascending_linearity | rising codes, at most 2 LSB | 5, 3 and 9 codes; 1.297 (tt), 1.079 (ss_cold), 0.677 LSB (ff_hot) (signoff sim of this circuit while designing) | extracted pair |
+| stop_before_tap_covered | at least 1 frame | 7 to 11 frames (CI run of e1bc025) | extracted pair |
+| every_frame_valid | no frame lost | none at tt, ss_cold and ff_hot, with the later edge at its latest (CI run of e1bc025) | extracted pair |
+| taps_quiet_at_capture | at least 0.3 ns | 0.441 ns (ss_cold), 1.867 ns (tt), 2.447 ns (ff_hot) (CI run of e1bc025) | extracted pair |
+| ascending_every_frame_valid | no frame lost in the ascending run | none at tt, ss_cold and ff_hot (CI run of e1bc025) | extracted pair |
+| ascending_monotonic, ascending_linearity | rising codes, at most 2 LSB | 5, 3 and 9 codes; 1.297 (tt), 1.079 (ss_cold), 0.677 LSB (ff_hot) (CI run of e1bc025) | extracted pair |
 | node_wiring_spread (`signoff/gro_pair.toml`) | at most 10 % | 8.4 % | extracted |
 | enable_wiring_balance (`signoff/gro_pair.toml`) | at most 10 % | 11.9 %, open | extracted |
 
-The twelve intervals of the convert bench's two interleaved runs gave these codes (signoff sim of this circuit while designing). The fitted step is 24.37 ps at tt, 38.29 ps at ss_cold and 19.07 ps at ff_hot, and the supply current, the mean over the twelve intervals from -1.0 to +1.0 ns, is 798.8, 652.1 and 1,046.4 uA (the specification sets its 800 uA limit at typical only). The current rises with |T|, because ring X runs for |T| longer than ring Y in every conversion.
+The twelve intervals of the convert bench's two interleaved runs gave these codes (CI run of e1bc025). The fitted step is 24.37 ps at tt, 38.29 ps at ss_cold and 19.07 ps at ff_hot, and the supply current, the mean over the twelve intervals from -1.0 to +1.0 ns, is 798.8, 652.1 and 1,046.4 uA (the specification sets its 800 uA limit at typical only). The current rises with |T|, because ring X runs for |T| longer than ring Y in every conversion.
 
 | T (ns) | -1.000 | -0.818 | -0.636 | -0.455 | -0.273 | -0.091 | +0.091 | +0.273 | +0.455 | +0.636 | +0.818 | +1.000 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -118,7 +118,7 @@ The CI run gave these figures at ss_cold, where the step is largest. The model b
 | resolution at -40 C (ps) | 27.38 | 6.41 | 17.94 | 11.40 | 3.63 | 14.17 | 7.69 | 32.62 |
 | resolution at 125 C (ps) | 23.57 | 11.53 | 15.05 | 7.88 | 8.34 | 11.90 | 8.28 | 25.37 |
 
-The jitter estimate is 0.17 ps per conversion at -40 C and 0.28 ps at 125 C, and the quantization alone gives about 0.085 step (3.2 ps). What sets the figure is two errors that enter as a constant times SIGN. The ratio spread under mismatch makes 80ρ reach 0.2 to 0.4 steps, and at -40 C ring X loses about 11 ps more than ring Y at each restart. The row is open (`doc/failures/model_resolution_ss_cold.md`). The model agrees with the transistor codes within 1.155 LSB rms at tt (open), 0.707 LSB at ss_cold and 0.957 LSB at ff_hot (signoff sim of this circuit while designing).
+The jitter estimate is 0.17 ps per conversion at -40 C and 0.28 ps at 125 C, and the quantization alone gives about 0.085 step (3.2 ps). What sets the figure is two errors that enter as a constant times SIGN. The ratio spread under mismatch makes 80ρ reach 0.2 to 0.4 steps, and at -40 C ring X loses about 11 ps more than ring Y at each restart. The row is open (`doc/failures/model_resolution_ss_cold.md`). The model agrees with the transistor codes within 1.155 LSB rms at tt (open), 0.707 LSB at ss_cold and 0.957 LSB at ff_hot (CI run of e1bc025).
 
 The planted fault `tests/faults/gro_pair_x_stage_missing_unit.patch` leaves one load unit out of an X stage. In a run of the model bench at ss_cold and -40 C while designing it moved the worst resolution from 31.3 to 43.9 ps, but the resolution row fails without it, so the sign-off's faults check cannot count it as caught. It has no `[[fault]]` entry yet and is listed in `signoff/pending`.
 
@@ -265,7 +265,7 @@ The two agree within 0.2 ppm, well inside the 50 ppm that lets the light bench s
 
 ## Run time
 
-The whole clean-clone CI of commit 313a674 (`bash .ci/run` with an empty HOME and CI=true, in a fresh clone) took 20 minutes 36 seconds of wall time on 8 cores and 89.5 minutes of CPU (5,291 s user and 80 s system, from `/usr/bin/time` around the run). On a two-core machine that is about 45 minutes of work, well within the 120 minutes that CI allows and the 200 CPU-minutes that such a machine leaves. `signoff run -j 4` runs at most eight ngspice processes at once, because every converter run takes about 2.3 GB of memory. The OpenROAD flow (about 57 CPU-minutes) is left out of CI and runs as `make flow`. The CI run of a10454a took 200 CPU-minutes, and each of its converter runs 399 to 477 s of CPU against 192 to 230 s in this run. Converter runs of this circuit made while designing, with other simulations running beside them, took 340 to 390 s, so the load of the machine moves these figures a lot.
+The whole clean-clone CI of commit e1bc025 (`bash .ci/run` with an empty HOME, in a fresh clone) took 33 minutes 21 seconds of wall time on 8 cores and 147.6 minutes of CPU (8,748 s user and 107 s system, from `/usr/bin/time` around the run), with eight samples of the offset_late_start bench added. The clean-clone CI run of 3bd1399 took 42 minutes 47 seconds and 189.3 CPU-minutes on the same machine, so the load of the machine moves these figures a lot; both stay within the 200 CPU-minutes that a two-core machine leaves in CI's 120 minutes. The earlier figures follow. The whole clean-clone CI of commit 313a674 (`bash .ci/run` with an empty HOME and CI=true, in a fresh clone) took 20 minutes 36 seconds of wall time on 8 cores and 89.5 minutes of CPU (5,291 s user and 80 s system, from `/usr/bin/time` around the run). On a two-core machine that is about 45 minutes of work, well within the 120 minutes that CI allows and the 200 CPU-minutes that such a machine leaves. `signoff run -j 4` runs at most eight ngspice processes at once, because every converter run takes about 2.3 GB of memory. The OpenROAD flow (about 57 CPU-minutes) is left out of CI and runs as `make flow`. The CI run of a10454a took 200 CPU-minutes, and each of its converter runs 399 to 477 s of CPU against 192 to 230 s in this run. Converter runs of this circuit made while designing, with other simulations running beside them, took 340 to 390 s, so the load of the machine moves these figures a lot.
 
 A parse and operating point of a whole converter deck take about 11 s of CPU; the rest is the transient. Every transient uses ngspice's KLU solver, which halved it against the default sparse solver with the same codes within one LSB (`doc/failures/transient_cost.md`). Each converter run prints its CPU time and the elapsed time of its transient.
 

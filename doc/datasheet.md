@@ -63,34 +63,34 @@ The decoder drops VALID when a matrix row does not hold a run of 4 or 5 ones, wh
 
 ## Performance
 
-Every figure below comes from the clean-clone CI run of commit 313a674 (`bash .ci/run`, which calls `signoff run` on each configuration), except where the source names another run. "Extracted pair" means the converter with the ring pair from its drawn layout (Magic, wire capacitance) and the other blocks from their schematics. The corners are tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 125 C).
+The figures of the convert, offset and offset_late_start benches below come from the clean-clone CI run of commit e1bc025 (`bash .ci/run`, which calls `signoff run` on each configuration), the converter of this datasheet. The other rows keep the figures of the clean-clone CI run of commit 313a674, made on the circuit before the window timer and the hold of ring Y changed, and say so in their source, except where the source names another run. "Extracted pair" means the converter with the ring pair from its drawn layout (Magic, wire capacitance) and the other blocks from their schematics. The corners are tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 125 C).
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| step Δ at -40 / 27 / 125 C | 9 to 42 ps | 23.48 / 23.64 / 23.66 ps | 38.16 / 35.94 / 33.80 ps | 15.35 / 16.81 / 18.51 ps | rings bench, extracted pair |
-| fitted step of the twelve intervals | | 23.83 ps | 38.43 ps | 18.98 ps | convert bench, extracted pair |
-| smallest code step over the twelve intervals (monotonic) | at least 1 | 7 | 3 | 9 | convert bench, extracted pair |
-| largest distance from the straight-line fit (linearity) | at most 2 LSB | 0.82 LSB | 1.47 LSB | 0.86 LSB | convert bench, extracted pair |
-| conversions that read VALID low, with the later edge at its latest | none | none | none | none | convert bench, extracted pair |
-| time from the last tap edge to the rising CLK, with the later edge at its latest | at least 0.3 ns | 1.724 ns | 0.342 ns | 2.502 ns | convert bench, extracted pair |
-| zero-interval offset, 5 mismatch samples, START 2.5 ns after CLK falls | within ±2 LSB | -1.000 to +1.125 LSB, every conversion valid | | | offset bench, extracted pair, signoff sim of this circuit with the present decoder while designing |
-| zero-interval offset, 8 mismatch samples, START 3.0 ns after CLK falls | within ±2 LSB | -1.125 to +1.500 LSB, every conversion valid | | | offset_late_start bench, as above |
-| supply current at 50 MS/s, logic excluded, mean over the twelve intervals from -1.0 to +1.0 ns, with the logic's load on the outputs (see below) | at most 800 uA at tt | 790.1 uA | 630.2 uA | 1,019.0 uA | convert bench, extracted pair |
-| held phase drift over 20 ns | at most 0.25 Δ at ff_hot | | | 0.097 Δ | hold bench, extracted pair |
-| equivalent resolution, worst of 8 draws, at -40 / 125 C | at most 8 ps (stretch 4 ps) | | 32.62 / 25.37 ps, open | | model bench, parameters from the extracted pair |
-| model against transistor codes, rms | at most 1 LSB | 0.764 LSB | 0.866 LSB | 0.500 LSB | convert bench, model and extracted pair |
-| ring start-up | one wavefront | 1 | 1 | 1 | startup bench, extracted pair |
-| ratio error ρ at -40 / 27 / 125 C | within ±1,000 ppm | +631 / +1,816 / +3,364 ppm, open | +117 / +932 / +2,389 ppm, open | +221 / +1,561 / +2,879 ppm, open | rings bench, extracted pair |
-| ratio error ρ, sigma of 8 samples | at most 1,000 ppm | 2,282 ppm, open | | | rings bench, extracted pair |
-| time lost over a stop and restart, peak to peak | at most 0.1 Δ | 0.68 Δ, open | 0.48 Δ, open | 0.87 Δ, open | slip bench, extracted pair |
-| start skew of the rings | within ±1 ps | -0.17 ps | +0.60 ps | -0.29 ps | driver bench, extracted pair |
-| stop skew of the rings | within ±1 ps | -0.03 ps | -0.19 ps | -0.49 ps | driver bench, extracted pair |
-| start and stop skew, sigma of 8 samples | at most 0.6 ps | 0.726 ps (open, CI run of c04c5de) and 0.34 ps | | | driver bench, extracted pair |
+| step Δ at -40 / 27 / 125 C | 9 to 42 ps | 23.48 / 23.64 / 23.66 ps | 38.16 / 35.94 / 33.80 ps | 15.35 / 16.81 / 18.51 ps | rings bench, extracted pair, CI run of 313a674 (circuit before the window timer changed) |
+| fitted step of the twelve intervals | | 24.37 ps | 38.29 ps | 19.07 ps | convert bench, extracted pair, CI run of e1bc025 |
+| smallest code step over the twelve intervals (monotonic) | at least 1 | 6 | 4 | 8 | convert bench, extracted pair, CI run of e1bc025 |
+| largest distance from the straight-line fit (linearity) | at most 2 LSB | 1.899 LSB | 0.884 LSB | 1.234 LSB | convert bench, extracted pair, CI run of e1bc025 |
+| conversions that read VALID low, with the later edge at its latest, interleaved and ascending runs | none | none | none | none | convert bench, extracted pair, CI run of e1bc025 |
+| time from the last tap edge to the rising CLK, with the later edge at its latest | at least 0.3 ns | 1.867 ns | 0.441 ns | 2.447 ns | convert bench, extracted pair, CI run of e1bc025 |
+| zero-interval offset, 5 mismatch samples, START 2.5 ns after CLK falls | within ±2 LSB | -1.000 to +1.125 LSB, every conversion valid | | | offset bench, extracted pair, CI run of e1bc025 |
+| zero-interval offset, 8 mismatch samples, START 3.0 ns after CLK falls | within ±2 LSB | -1.125 to +1.500 LSB, every conversion valid | | | offset_late_start bench, extracted pair, CI run of e1bc025 |
+| supply current at 50 MS/s, logic excluded, mean over the twelve intervals from -1.0 to +1.0 ns, with the logic's load on the outputs (see below) | at most 800 uA at tt | 798.8 uA | 652.1 uA | 1,046.4 uA | convert bench, extracted pair, CI run of e1bc025 |
+| held phase drift over 20 ns | at most 0.25 Δ at ff_hot | | | 0.097 Δ | hold bench, extracted pair, CI run of 313a674 (circuit before the window timer changed) |
+| equivalent resolution, worst of 8 draws, at -40 / 125 C | at most 8 ps (stretch 4 ps) | | 32.62 / 25.37 ps, open | | model bench, parameters from the extracted pair, CI run of 313a674 (circuit before the window timer changed) |
+| model against transistor codes, rms | at most 1 LSB | 1.155 LSB, not met | 0.707 LSB | 0.957 LSB | convert bench, model and extracted pair, CI run of e1bc025 |
+| ring start-up | one wavefront | 1 | 1 | 1 | startup bench, extracted pair, CI run of 313a674 (circuit before the window timer changed) |
+| ratio error ρ at -40 / 27 / 125 C | within ±1,000 ppm | +631 / +1,816 / +3,364 ppm, open | +117 / +932 / +2,389 ppm, open | +221 / +1,561 / +2,879 ppm, open | rings bench, extracted pair, CI run of 313a674 (circuit before the window timer changed) |
+| ratio error ρ, sigma of 8 samples | at most 1,000 ppm | 2,282 ppm, open | | | rings bench, extracted pair, CI run of 313a674 (circuit before the window timer changed) |
+| time lost over a stop and restart, peak to peak | at most 0.1 Δ | 0.68 Δ, open | 0.48 Δ, open | 0.87 Δ, open | slip bench, extracted pair, CI run of 313a674 (circuit before the window timer changed) |
+| start skew of the rings | within ±1 ps | -0.17 ps | +0.60 ps | -0.29 ps | driver bench, extracted pair, CI run of 313a674 (circuit before the window timer changed) |
+| stop skew of the rings | within ±1 ps | -0.03 ps | -0.19 ps | -0.49 ps | driver bench, extracted pair, CI run of 313a674 (circuit before the window timer changed) |
+| start and stop skew, sigma of 8 samples | at most 0.6 ps | 0.726 ps (open, CI run of c04c5de) and 0.34 ps | | | driver bench, extracted pair; the other figures CI run of 313a674, circuit before the window timer changed |
 | window in Y taps | at least 10 | 10.97 | 10.84 | 10.97 | driver bench, extracted pair, signoff sim while designing |
-| edge-order error of REQY - REQX against abs(T) | at most 1 ps | 0.83 ps | 1.07 ps, open | 0.90 ps | edge bench, schematic |
-| edge-order error, sigma of 8 samples, START / STOP first | at most 0.6 ps | 0.89 ps (open) / 0.54 ps | | | edge bench, schematic |
-| SIGN errors, stale SAFF decisions | none | none | none | none | edge and saff benches, schematic |
-| logic bench failures, unknown outputs after reset | none | 0 and 0 | | | logic bench, RTL in Icarus |
+| edge-order error of REQY - REQX against abs(T) | at most 1 ps | 0.83 ps | 1.07 ps, open | 0.90 ps | edge bench, schematic, CI run of 313a674 (circuit before the window timer changed) |
+| edge-order error, sigma of 8 samples, START / STOP first | at most 0.6 ps | 0.89 ps (open) / 0.54 ps | | | edge bench, schematic, CI run of 313a674 (circuit before the window timer changed) |
+| SIGN errors, stale SAFF decisions | none | none | none | none | edge and saff benches, schematic, CI run of 313a674 (circuit before the window timer changed) |
+| logic bench failures, unknown outputs after reset | none | 0 and 0 | | | logic bench, RTL in Icarus, CI run of 313a674 (circuit before the window timer changed) |
 | setup / hold slack of the routed logic, route violations | at least 0 ns, none | -3.98 ns (open) / +0.169 ns / 0 | | | `make flow` run outside CI, slow and fast libraries |
 
 The supply current in the table is the mean over the twelve intervals of the convert bench, from -1.0 to +1.0 ns. It rises with |T|, because ring X runs for |T| longer than ring Y in every conversion, so a converter that works near |T| = 1 ns draws more than this mean. The figure holds for the load that the synthesized logic puts on the analog core. Each tap line carries the clock pins of the four Johnson flip-flops of its lap counter and 15 fF of wire, and each matrix output, SIGN and DONE carries one D pin and 10 fF of wire. The pins are those of sky130_fd_sc_hd__dfrtp_1 at tt (1.788 fF for CLK and 1.977 fF for D), and the wire allowance is about 125 um and 80 um of metal 2. If you place the logic farther from the core or give these lines more fan-out, the current rises above the figure in the table.
@@ -123,7 +123,7 @@ The rows below are not met in the run named above or in the run that they name, 
 | slip over a stop and restart | at most 0.1 step | 0.48 to 0.87 steps | charge sharing of the drawn stacks with the held output |
 | edge_skew | at most 1 ps | 1.07 ps at ss_cold | the tail of the detector's error at exactly coincident edges |
 | edge_order_start_first_mismatch | sigma at most 0.6 ps | 0.89 ps | the spread of the detector's record and request paths |
-| model agreement at tt | at most 1 LSB rms | 1.155 LSB (signoff sim while designing) | ring Y stops at one phase of its taps, and ring X's edges that the hold cuts in flight move codes by two in alternate frames |
+| model agreement at tt | at most 1 LSB rms | 1.155 LSB (CI run of e1bc025) | ring X's tap decisions still under way at the stop are cut by the hold at DONE, and codes come two steps off in alternate frames; a later hold of ring X met the row but lost coincident conversions under mismatch |
 | start skew of the rings, sigma of 8 samples | at most 0.6 ps | 0.726 ps (CI run of c04c5de) | the window timer's flag clear on ENY and its dummy on ENX |
 | setup slack of the logic | at least 0 ns | -3.98 ns at the slow library (flow run outside CI) | the decode stage, the lap counts into the capture flops and the Johnson loops at the 1.0 ns tap period |
 
