@@ -265,7 +265,7 @@ The two agree within 0.2 ppm, well inside the 50 ppm that lets the light bench s
 
 ## Run time
 
-The whole clean-clone CI of commit e1bc025 (`bash .ci/run` with an empty HOME, in a fresh clone) took 33 minutes 21 seconds of wall time on 8 cores and 147.6 minutes of CPU (8,748 s user and 107 s system, from `/usr/bin/time` around the run), with eight samples of the offset_late_start bench added. The clean-clone CI run of 3bd1399 took 42 minutes 47 seconds and 189.3 CPU-minutes on the same machine, so the load of the machine moves these figures a lot; both stay within the 200 CPU-minutes that a two-core machine leaves in CI's 120 minutes. The earlier figures follow. The whole clean-clone CI of commit 313a674 (`bash .ci/run` with an empty HOME and CI=true, in a fresh clone) took 20 minutes 36 seconds of wall time on 8 cores and 89.5 minutes of CPU (5,291 s user and 80 s system, from `/usr/bin/time` around the run). On a two-core machine that is about 45 minutes of work, well within the 120 minutes that CI allows and the 200 CPU-minutes that such a machine leaves. `signoff run -j 4` runs at most eight ngspice processes at once, because every converter run takes about 2.3 GB of memory. The OpenROAD flow (about 57 CPU-minutes) is left out of CI and runs as `make flow`. The CI run of a10454a took 200 CPU-minutes, and each of its converter runs 399 to 477 s of CPU against 192 to 230 s in this run. Converter runs of this circuit made while designing, with other simulations running beside them, took 340 to 390 s, so the load of the machine moves these figures a lot.
+The whole clean-clone CI of commit e1bc025 (`bash .ci/run` with an empty HOME, in a fresh clone) took 33 minutes 21 seconds of wall time on 8 cores and 147.6 minutes of CPU (8,748 s user and 107 s system, from `/usr/bin/time` around the run), with eight samples of the offset_late_start bench added. The clean-clone CI run of cd86b8b took 42 minutes 47 seconds and 189.3 CPU-minutes on the same machine, so the load of the machine moves these figures a lot; both stay within the 200 CPU-minutes that a two-core machine leaves in CI's 120 minutes. The earlier figures follow. The whole clean-clone CI of commit 313a674 (`bash .ci/run` with an empty HOME and CI=true, in a fresh clone) took 20 minutes 36 seconds of wall time on 8 cores and 89.5 minutes of CPU (5,291 s user and 80 s system, from `/usr/bin/time` around the run). On a two-core machine that is about 45 minutes of work, well within the 120 minutes that CI allows and the 200 CPU-minutes that such a machine leaves. `signoff run -j 4` runs at most eight ngspice processes at once, because every converter run takes about 2.3 GB of memory. The OpenROAD flow (about 57 CPU-minutes) is left out of CI and runs as `make flow`. The CI run of a10454a took 200 CPU-minutes, and each of its converter runs 399 to 477 s of CPU against 192 to 230 s in this run. Converter runs of this circuit made while designing, with other simulations running beside them, took 340 to 390 s, so the load of the machine moves these figures a lot.
 
 A parse and operating point of a whole converter deck take about 11 s of CPU; the rest is the transient. Every transient uses ngspice's KLU solver, which halved it against the default sparse solver with the same codes within one LSB (`doc/failures/transient_cost.md`). Each converter run prints its CPU time and the elapsed time of its transient.
 

@@ -34,6 +34,6 @@ The circuit of attempt 7 was run again with `signoff sim signoff/tdc.toml conver
 
 - Where the codes leave the line. The second interleaved run lies within 0.5 LSB of the line fitted to all twelve codes. In the first, T = -1.000, -0.636 and -0.273 ns read +1.0, -1.9 and +1.2 LSB off it, so M is off by about two steps in alternate frames. Those three stops held ring X 6.1 to 6.6 steps before its next tap, about 0.3 of a tap past its last one, with a node frozen inside its transition. Its tap buffer decides slowly: tap edges of ring X came up to 0.39 ns after DONE at tt, and in four of the seven frames of that run the hold cut an edge, which the tap line then made at the clear.
 - Attempt 8, in the model only: the slip tables from all eight frames of the slip bench in place of the first five. Ring X's held phases still left 0.42 to 0.93 of a tap unsampled, and model_agreement read 1.080 LSB at tt and 1.118 LSB at ss_cold, so the change was not kept. The restart losses that the slip bench reads between 0.0 and 0.42 of a tap differ by no more than 6.5 ps, a quarter step, so the slip tables cannot give the two-step errors of the first run.
-- Attempt 9: ring X's hold taken from DONE through two minimum inverters, so that tap decisions already under way finish. With `signoff sim` of the convert bench (nominal), model_agreement read 0.645, 0.707 and 0.866 LSB at tt, ss_cold and ff_hot, linearity 0.632, 0.884 and 0.753 LSB, taps_quiet_at_capture 1.969, 0.431 and 2.343 ns and the supply 799.1 uA at tt, and every frame converted there and at ff_hot_lv. Its clean-clone CI run (commit 3bd1399) then lost two coincident conversions under mismatch: the fourth and fifth of offset sample 5 (START 2.5 ns after CLK falls) and the first two of offset_late_start samples 6 and 8 (START 3.0 ns), where the circuit with ring X held from DONE converts every one. Lost conversions weigh more than model agreement, which binds at the project's corners only, so the change was taken back and model_agreement stays open. Why the later hold loses these frames was not traced.
+- Attempt 9: ring X's hold taken from DONE through two minimum inverters, so that tap decisions already under way finish. With `signoff sim` of the convert bench (nominal), model_agreement read 0.645, 0.707 and 0.866 LSB at tt, ss_cold and ff_hot, linearity 0.632, 0.884 and 0.753 LSB, taps_quiet_at_capture 1.969, 0.431 and 2.343 ns and the supply 799.1 uA at tt, and every frame converted there and at ff_hot_lv. Its clean-clone CI run (commit cd86b8b) then lost two coincident conversions under mismatch: the fourth and fifth of offset sample 5 (START 2.5 ns after CLK falls) and the first two of offset_late_start samples 6 and 8 (START 3.0 ns), where the circuit with ring X held from DONE converts every one. Lost conversions weigh more than model agreement, which binds at the project's corners only, so the change was taken back and model_agreement stays open. Why the later hold loses these frames was not traced.
 
 A stronger keeper in the tap buffer, which would let ring X's hold come later without a held node moving its tap close to the capture, was not tried: four keeper devices of 1 um in each of the 18 buffers would switch about 6 uA more at tt (an estimate from their added capacitance, not simulated), where the supply row leaves 1.2 uA.
