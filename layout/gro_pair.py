@@ -413,11 +413,15 @@ def strip_height(group):
     return depth + 2 * side, side
 
 
-def tap_strip(shapes, column, y_center, role):
-    """Well or substrate tap across the whole column, strapped on metal 1."""
+def tap_strip(shapes, column, y_center, role, row_width):
+    """Well or substrate tap across the whole column, strapped on metal 1. At the cell's
+    left and right edges the tap stops IMPLANT_ENCLOSURE short of its implant (nsd.5a,
+    psd.5a); between columns the strips abut into one."""
     layer = "nsdm" if role == "VDD" else "psdm"
     x0, x1 = column.x0, column.x0 + column.width
-    shapes.box("tap", x0, y_center - 205, x1, y_center + 205)
+    tap_x0 = x0 + IMPLANT_ENCLOSURE if x0 == 0 else x0
+    tap_x1 = x1 - IMPLANT_ENCLOSURE if x1 == row_width else x1
+    shapes.box("tap", tap_x0, y_center - 205, tap_x1, y_center + 205)
     shapes.box(layer, x0, y_center - 330, x1, y_center + 330)
     spots = list(range(x0 + 300, x1 - 300, 510))
     for x in spots:
@@ -431,6 +435,7 @@ def tap_strip(shapes, column, y_center, role):
 
 
 TAP_HEIGHT = 1200
+IMPLANT_ENCLOSURE = 125  # nsdm or psdm beyond a tap's outer end, nsd.5a and psd.5a
 TAP_REACH = 12000
 
 
@@ -673,7 +678,7 @@ def build(out_path, pads):
             side = strip_height(group)[1]
             draw_strip(shapes, column, group, slot_of(group) + side, net_of, dummy)
         for y, role in taps:
-            tap_strip(shapes, column, y, role)
+            tap_strip(shapes, column, y, role, row_width)
 
     def stage_slot(group):
         return bottoms[group.key]

@@ -90,6 +90,8 @@ Each stage is one column, with NMOS below, PMOS above and tap rows at the bottom
 
 The cell is 249.1 um by 83.7 um (20,878 um2). `signoff run signoff/gro_pair.toml` finds no error in Magic's full rules or the kit's KLayout deck, netgen matches the 208 devices and 26 ports, and the planted layout fault (one Y stage drawn with the X load count) is caught by LVS.
 
+Neither deck of that run judges the enclosure of a diffusion or tap by its drawn implant, 0.125 um (nsd.5a, psd.5a): the kit's KLayout deck has no such rule, and Magic's run, which reads the implants to type the diffusion under them, passes a tap that reaches its implant's edge. `layout/implant_check.py` checks these two rules with klayout.db, excusing an edge where nsdm butts against psdm, and `tests/test_implant_check.py` runs it on the pair as `make layout` draws it and on small cases with a known answer. The well and substrate taps stop 0.125 um short of their implant at the cell's left and right edges, and the check finds none of either rule in the pair.
+
 | Extracted wiring | Capacitance |
 |---|---|
 | ring X nodes, two units each | 36.2 to 38.8 fF |
@@ -294,7 +296,7 @@ A parse and operating point of a whole converter deck take about 11 s of CPU; th
 | `benches/` | ngspice testbenches, the converter benches in Python and their measurement code |
 | `model/` | the reference decode and the model of errors and noise, written from the equations of the converter |
 | `flow/` | the OpenROAD flow script, its configuration and constraints |
-| `layout/` | the klayout.db script that draws the ring pair, and the script of its picture |
+| `layout/` | the klayout.db script that draws the ring pair, the check of its implant enclosures (nsd.5a, psd.5a) and the script of its picture |
 | `signoff/` | the sign-off configurations of the converter and of the drawn pair, the locked limits and the list of open items |
 | `sweeps/` | the crossed corners for `make crossed`, and the flow bench for `make flow` |
 | `tests/` | pytest suites, logic testbenches, test inputs and the planted faults |
