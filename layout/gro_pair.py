@@ -37,6 +37,7 @@ SHARED_STEP = 325
 SHARED_FLAVOUR = {"hvtp": 360, "lvtn": 600}
 STEP_WIDE = 250
 ENDCAP = 130
+IMPLANT_ENCLOSURE = 125  # nsdm or psdm beyond a diffusion or tap, nsd.5a and psd.5a
 BAR_GAP = 340
 BAR = 270
 STRAP_GAP = 200
@@ -397,7 +398,8 @@ def draw_strip(shapes, column, group, y0, net_of, dummy):
                 contact_column(shapes, grid(x + gap / 2), y0, y0 + min(left, right), 1, top_strap, True)
             x += gap
     shapes.regions["diff"] += diffusion
-    shapes.box(implant, column.device_x - 125, y0 - 125, x + 125, y0 + depth + 125)
+    e = IMPLANT_ENCLOSURE
+    shapes.box(implant, column.device_x - e, y0 - e, x + e, y0 + depth + e)
     for (side, net), spots in fingers.items():
         gate_line(shapes, column, net, spots, bars[side])
     column.rail(nets[0], top_strap, STRAP, x)
@@ -435,7 +437,6 @@ def tap_strip(shapes, column, y_center, role, row_width):
 
 
 TAP_HEIGHT = 1200
-IMPLANT_ENCLOSURE = 125  # nsdm or psdm beyond a tap's outer end, nsd.5a and psd.5a
 TAP_REACH = 12000
 
 

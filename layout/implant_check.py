@@ -13,8 +13,9 @@ import sys
 
 import klayout.db as db
 
-DIFF, TAP, NSDM, PSDM = (65, 20), (65, 44), (93, 44), (94, 20)
-ENCLOSURE_NM = 125
+from gro_pair import IMPLANT_ENCLOSURE as ENCLOSURE_NM, LAYERS
+
+DIFF, TAP, NSDM, PSDM = (LAYERS[name] for name in ("diff", "tap", "nsdm", "psdm"))
 
 
 def region(layout, cell, layer):
@@ -47,7 +48,7 @@ def main(path):
     except RuntimeError as error:
         print(f"implant_check: can't read {path}: {error}")
         return 2
-    if layout.top_cells() == [] or len(layout.top_cells()) != 1:
+    if len(layout.top_cells()) != 1:
         print(f"implant_check: {path} needs one top cell, has {len(layout.top_cells())}")
         return 2
     cell = layout.top_cell()
